@@ -1,0 +1,32 @@
+# Wasatch-Unroll receiver slice
+
+PYTHON ?= python3
+CONFIG = signoff/slice.toml
+
+.PHONY: setup build channel test lane blocks signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# regenerate the channel netlist and check it against the committed one
+channel: setup
+	mkdir -p build/channel
+	$(PYTHON) channel/backplane.py build/channel/backplane.sp
+	diff -q channel/backplane.sp build/channel/backplane.sp
+
+build: channel
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+blocks: build
+	signoff sim $(CONFIG) blocks --corner tt
+
+lane: build
+	signoff sim $(CONFIG) lane --corner tt
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

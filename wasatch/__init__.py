@@ -1,0 +1,1 @@
+"""Wasatch-Unroll receiver slice: benches, measurements and link budget"""

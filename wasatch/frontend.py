@@ -1,0 +1,100 @@
+"""Step and pulse response from the transmitter to the CTLE output"""
+
+import numpy as np
+
+from . import measure, spice, tx
+
+UI = 100e-12
+SETTLE = 9e-9
+STOP = SETTLE + 10e-9
+POST = 40
+
+
+def deck(boost):
+    """Bench transmitter stepping from 0 to 1 after a long run of zeros, channel, pad, term, bias, CTLE."""
+    bits = [0] * int(SETTLE / UI) + [1] * int((STOP - SETTLE) / UI - 2)
+    codes = "\n".join(f"vboost{bit} boost{bit} 0 {'{vdd}' if (boost >> bit) & 1 else '0'}" for bit in range(3))
+    return f"""Front-end step response, boost code {boost}
+.include header.spice
+.include cells.spice
+.include sg13g2_esd.lib
+.include backplane.sp
+
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+iiref vcc iref 100u
+vsleep sleep 0 0
+{codes}
+
+{tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=0.5e-9)}
+xchannel tx_p tx_n pad_p pad_n backplane
+xpad pad_p pad_n in_p in_n vcc 0 rx_pad
+xterm in_p in_n vterm 0 rx_term
+xbias iref sleep nbias vterm vcc vdd 0 bias
+xctle in_p in_n out_p out_n boost0 boost1 boost2 nbias vcc vdd 0 ctle
+
+* six sampler inputs and the wire between them
+xload_p out_p 0 cparasitic c=240f
+xload_n out_n 0 cparasitic c=240f
+
+.options warn=1 maxwarns=100
+.tran 1p {STOP:.4e} 0 1p
+.control
+run
+linearize v(out_p) v(out_n)
+set wr_singlescale
+wrdata step.txt v(out_p)-v(out_n)
+.endc
+.end
+"""
+
+
+def step_start():
+    """Time of the middle of the transmitter's step edge."""
+    return 0.5e-9 + SETTLE
+
+
+def read_step(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 100:
+        raise measure.MeasureError(f"{path}: not a step record")
+    return data[:, 0], data[:, 1]
+
+
+def pulse_from_step(t, step, ui=UI):
+    """Pulse response of one UI from a step response on a uniform grid."""
+    t, step = measure._waveform(t, step)
+    delayed = np.interp(t - ui, t, step, left=step[0])
+    return t, step - delayed
+
+
+def cursors(t, pulse, t_edge, ui=UI, post=POST):
+    """Cursors of a pulse response: h0 at its peak, h[-1] one UI before, then post-cursors."""
+    t, pulse = measure._waveform(t, pulse)
+    after = t > t_edge
+    if not np.any(after):
+        raise measure.MeasureError("no response after the edge")
+    index = int(np.argmax(np.where(after, pulse, -np.inf)))
+    peak = t[index]
+    times = peak + np.arange(-1, post + 1) * ui
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise measure.MeasureError("pulse record too short for the cursors")
+    values = np.interp(times, t, pulse)
+    return peak, {k: float(v) for k, v in zip(range(-1, post + 1), values)}
+
+
+def predicted_eye(cursors_by_index):
+    """Conditioned eye from cursors: h0 less every other cursor but h1, in the unit of the cursors."""
+    if 0 not in cursors_by_index or 1 not in cursors_by_index:
+        raise measure.MeasureError("cursors h0 and h1 are needed")
+    rest = sum(abs(value) for index, value in cursors_by_index.items() if index not in (0, 1))
+    return cursors_by_index[0] - rest
+
+
+def run(folder, boost):
+    """Run the step deck for one boost code; return the cursors and the peak delay from the edge."""
+    spice.run(deck(boost), folder, name=f"step{boost}")
+    t, step = read_step(folder / "step.txt")
+    t, pulse = pulse_from_step(t, step)
+    peak, values = cursors(t, pulse, step_start())
+    return peak - step_start(), values

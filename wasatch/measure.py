@@ -1,0 +1,149 @@
+"""Lane measurements"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("waveform needs two equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("waveform time is not monotonic")
+    return t, v
+
+
+def sample(t, v, times):
+    """Values of a waveform at given times, linearly interpolated."""
+    t, v = _waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("sample time outside the waveform")
+    return np.interp(times, t, v)
+
+
+def crossings(t, v, level=0.0, direction=+1):
+    """Times where v crosses level upwards (+1) or downwards (-1)."""
+    t, v = _waveform(t, v)
+    above = v > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def conditioned_eye(t, v, bits, t_first, ui, phase=0.0):
+    """Eye height conditioned on the previous bit, at one sampling phase.
+
+    Bit k is sampled at t_first + k*ui + phase. For each previous bit the
+    opening is the lowest sample of current ones less the highest sample of
+    current zeros; the smaller of the two openings is returned, in the unit
+    of v. A negative result is a closed eye.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size < 3 or np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("bits must be a 1-D sequence of 0 and 1, three or more")
+    if ui <= 0:
+        raise MeasureError("unit interval must be positive")
+    times = t_first + np.arange(bits.size) * ui + phase
+    values = sample(t, v, times)
+    previous, current, values = bits[:-1], bits[1:], values[1:]
+    openings = []
+    for before in (0, 1):
+        ones = values[(previous == before) & (current == 1)]
+        zeros = values[(previous == before) & (current == 0)]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasureError(f"no pair of both values after a previous {before}")
+        openings.append(ones.min() - zeros.max())
+    return min(openings)
+
+
+def eye_scan(t, v, bits, t_first, ui, steps=50):
+    """Conditioned eye height across one UI, its best phase and its width in UI.
+
+    Phases run from -ui/2 to ui/2 about each bit's nominal time. The width is
+    the span of phases, contiguous with the best one and wrapping round the
+    UI, where the conditioned eye stays open.
+    """
+    if steps < 4:
+        raise MeasureError("an eye scan needs four steps or more")
+    phases = np.arange(steps) * ui / steps - ui / 2
+    heights = np.array([conditioned_eye(t, v, bits, t_first, ui, phase) for phase in phases])
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return heights, phases, phases[best], 0.0
+    span = 1
+    for direction in (+1, -1):
+        step = 1
+        while span < steps and heights[(best + direction * step) % steps] > 0:
+            span += 1
+            step += 1
+    return heights, phases, phases[best], span / steps
+
+
+def align(received, sent):
+    """Best alignment of received bits inside the sent sequence.
+
+    Returns (offset, errors, compared): received[i] is compared with
+    sent[offset + i] at the offset with fewest errors.
+    """
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    for name, bits in (("received", received), ("sent", sent)):
+        if bits.ndim != 1 or np.any((bits != 0) & (bits != 1)):
+            raise MeasureError(f"{name} bits must be a 1-D sequence of 0 and 1")
+    if received.size < 8:
+        raise MeasureError("fewer than 8 received bits")
+    if sent.size < received.size:
+        raise MeasureError("fewer bits sent than received")
+    best = None
+    for offset in range(sent.size - received.size + 1):
+        errors = int(np.count_nonzero(sent[offset:offset + received.size] != received))
+        if best is None or errors < best[1]:
+            best = (offset, errors)
+    return best[0], best[1], int(received.size)
+
+
+def average_power(t, current, volts, t_start, t_stop):
+    """Mean power drawn from one supply over a window, in W.
+
+    current is the current delivered by the supply (positive when the supply
+    sources it) and volts its voltage.
+    """
+    t, current = _waveform(t, current)
+    if not t_start < t_stop or t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError("power window outside the waveform or empty")
+    inside = (t >= t_start) & (t <= t_stop)
+    grid = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(grid, t, current)
+    return volts * float(np.trapezoid(values, grid)) / (t_stop - t_start)
+
+
+def crossing_margin(data_edges, capture_edges, window):
+    """Smaller distance from a capture edge to the nearest data edge, as a share of the window.
+
+    Every capture edge is checked; a margin of 0.5 is a capture in the
+    middle of the data window.
+    """
+    data_edges = np.sort(np.asarray(data_edges, dtype=float))
+    capture_edges = np.asarray(capture_edges, dtype=float)
+    if data_edges.size < 2 or capture_edges.size < 1:
+        raise MeasureError("a crossing needs two data edges and one capture edge")
+    if window <= 0:
+        raise MeasureError("window must be positive")
+    worst = np.inf
+    for edge in capture_edges:
+        if edge < data_edges[0] or edge > data_edges[-1]:
+            continue
+        worst = min(worst, np.min(np.abs(data_edges - edge)))
+    if not np.isfinite(worst):
+        raise MeasureError("no capture edge lies among the data edges")
+    return min(worst, window / 2) / window
