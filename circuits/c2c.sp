@@ -1,41 +1,40 @@
 * CML to CMOS converter
 .subckt c2c in_p in_n out nbias vcc vdd vss drive=1
 
-* input dividers
-* Resistors scale the inputs by 0.4 and cap_cmim in the same ratio keeps the
-* scaling flat in frequency, so no lv gate meets a vcc node.
-xrtp in_p gate_p vss rppd w=0.5u l=76u       $ 40k, 30 uA from the driving CML load
-xrbp gate_p vss vss rppd w=0.5u l=51u        $ 27k, input common mode 0.94 V at tt
-xctp in_p gate_p cap_cmim w=5.3u l=5.3u      $ 42 fF, flat divider to 5 GHz
-xcbp gate_p vss cap_cmim w=6.3u l=6.3u       $ 60 fF, 1.5 times the top less the pair gate
-xrtn in_n gate_n vss rppd w=0.5u l=76u       $ as in_p side
-xrbn gate_n vss vss rppd w=0.5u l=51u        $ as in_p side
-xctn in_n gate_n cap_cmim w=5.3u l=5.3u      $ as in_p side
-xcbn gate_n vss cap_cmim w=6.3u l=6.3u       $ as in_p side
+* wake switch
+xrwake vcc wake_n vss rhigh w=0.5u l=34u                    $ 100 kohm pull-up, 25 uA awake
+xmwake wake_n nbias vss vss sg13_hv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u     $ 40 uA capacity, pulls wake_n low while nbias is up
+xmsw vsw wake_n vcc vcc sg13_hv_pmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.6u ps=20.6u        $ under 0.1 V drop at 0.5 mA
 
-* input pair and tail
-xmip drain_p gate_p tail vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ 100 uA each, wide for gain at 0.4 of the CML swing
-xmin drain_n gate_n tail vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ matches xmip
-xmtail tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u $ 200 uA tail from nbias
+* emitter followers and transconductance resistors
+xqa vsw in_p emit_a vss npn13G2 Nx=1                         $ about 200 uA at tt
+xqb vsw in_n emit_b vss npn13G2 Nx=1                         $ matches xqa
+xrea emit_a diode_a vss rppd w=1u l=19u                      $ 5 kohm, drops about 1 V at 200 uA
+xreb emit_b diode_b vss rppd w=1u l=19u                      $ matches xrea
+xcea emit_a diode_a cap_cmim w=4u l=4u                       $ 24 fF speed-up across xrea
+xceb emit_b diode_b cap_cmim w=4u l=4u                       $ matches xcea
 
-* pmos loads and mirrors
-xmlp drain_p drain_p vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ diode load, low drop for headroom at ss_cold
-xmln drain_n drain_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ matches xmlp
-xmup sum drain_p vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u       $ 1:1 pull-up of sum
-xmdn fold drain_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u      $ 1:1 into the nmos mirror
-xmfd fold fold vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u         $ small diode keeps the extra pole short
-xmfo sum fold vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u          $ 1:1 pull-down of sum
+* current comparator
+xmda diode_a diode_a vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ Vgs about 0.55 V at 200 uA
+xmdb diode_b diode_b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ matches xmda
+xmxa diode_a diode_b vss vss sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u    $ 0.75 of the diode, four times the differential gain without a latch
+xmxb diode_b diode_a vss vss sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u    $ matches xmxa
+xmturn turn diode_a vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u    $ 1:1 into the pmos mirror
+xmpd turn turn vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u       $ pmos diode
+xmpush sum turn vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u      $ 1:1 pull-up of sum
+xmpull sum diode_b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u     $ 1:1 pull-down of sum
 
-* Hold sum low in sleep, when the tail is cut and sum would float.
-xmkeep sum vdd vss vss sg13_lv_nmos w=0.15u l=4u ad=0.04p as=0.04p pd=0.88u ps=0.88u         $ about 2 uA, 1% of the tail
+* Hold sum low in sleep, when both mirrors are off and sum would float.
+xmkeep sum vdd vss vss sg13_lv_nmos w=0.15u l=4u ad=0.04p as=0.04p pd=0.88u ps=0.88u         $ about 2 uA
 
-* output inverters
-xmi1n mid sum vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.17p as=0.17p pd=1.78u ps=1.78u        $ light load on sum
-xmi1p mid sum vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.35p as=0.35p pd=2.98u ps=2.98u        $ threshold near vdd/2
-xmi2n out mid vss vss sg13_lv_nmos w={1u*drive} l=0.13u ad={0.29p*drive} as={0.29p*drive} pd={2.58u*drive} ps={2.58u*drive}  $ drive=1 for one deser4 d, 4 for a clock tree
-xmi2p out mid vdd vdd sg13_lv_pmos w={2u*drive} l=0.13u ad={0.58p*drive} as={0.58p*drive} pd={4.58u*drive} ps={4.58u*drive}  $ twice the nmos for equal edges
+* feedback inverter and output stage
+xmi1n inv1 sum vss vss sg13_lv_nmos w={1u*sqrt(drive)} l=0.13u ad={0.29p*sqrt(drive)} as={0.29p*sqrt(drive)} pd={2u*sqrt(drive)+0.58u} ps={2u*sqrt(drive)+0.58u}
+xmi1p inv1 sum vdd vdd sg13_lv_pmos w={2u*sqrt(drive)} l=0.13u ad={0.58p*sqrt(drive)} as={0.58p*sqrt(drive)} pd={4u*sqrt(drive)+0.58u} ps={4u*sqrt(drive)+0.58u}
+xrf inv1 sum vss rhigh w=0.5u l=2u
+xmon out inv1 vss vss sg13_lv_nmos w={1u*drive} l=0.13u ad={0.29p*drive} as={0.29p*drive} pd={2u*drive+0.58u} ps={2u*drive+0.58u}
+xmop out inv1 vdd vdd sg13_lv_pmos w={2u*drive} l=0.13u ad={0.58p*drive} as={0.58p*drive} pd={4u*drive+0.58u} ps={4u*drive+0.58u}
 
 * wire loads
 xwsum sum vss cparasitic c=3f
-xwmid mid vss cparasitic c=2f
+xwinv1 inv1 vss cparasitic c=2f
 .ends c2c

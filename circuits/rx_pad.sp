@@ -14,8 +14,8 @@ xw_pad_p pad_p vss cparasitic c=128f        ; pad stack over substrate, fills th
 xw_pad_n pad_n vss cparasitic c=128f        ; pad stack over substrate, fills the 200 fF budget
 
 * connect to the termination
-xr_route_p pad_p in_p Rparasitic r=0.5      ; short wide route
-xr_route_n pad_n in_n Rparasitic r=0.5      ; short wide route
+xr_route_p pad_p in_p vss rsil w=20u l=1u     ; short wide route, about 0.6 ohm
+xr_route_n pad_n in_n vss rsil w=20u l=1u     ; short wide route, about 0.6 ohm
 xw_route_p in_p vss cparasitic c=25f        ; route and termination contact
 xw_route_n in_n vss cparasitic c=25f        ; route and termination contact
 .ends rx_pad

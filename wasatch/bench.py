@@ -39,6 +39,7 @@ class Runner:
         self.soa = set()
         corner_table = spice.corners()[corner]
         self.vdd = float(os.environ.get("SIGNOFF_VDD", corner_table["vdd"]))
+        self.vcc = float(os.environ.get("SIGNOFF_VCC", corner_table["params"]["vcc"]))
 
     def prepare(self, name):
         return spice.prepare(self.folder / name, header=self.header, netlist=self.netlist, corner=self.corner)
@@ -133,7 +134,9 @@ def lane_run(runner, codes, latency, clock_delay, words=9, probes=lane.PROBES, d
     while first_edge - 2 * lane.UI > 0.3e-9:
         first_edge -= 2 * lane.UI
     transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=t_data)
-    text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, probes=probes)
+    netlist = pathlib.Path(runner.netlist).read_text() if runner.netlist else spice.cell_netlist()
+    start = lane.nodesets(netlist, runner.vcc)
+    text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, probes=probes, start=start)
     folder, _, _ = runner.run("lane", text)
     waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]
@@ -164,6 +167,82 @@ def lane_run(runner, codes, latency, clock_delay, words=9, probes=lane.PROBES, d
                 first_edge=first_edge, capture=capture, errs=errs, latency=measured, first=first, last=last)
 
 
+THRESHOLD_LSB = 2e-3
+
+
+def codes_from_cursors(figures, lsb=THRESHOLD_LSB):
+    """Codes at this corner from the front end's pulse response: trims 0, alpha = h1, dLev = h0 + h1.
+
+    The cursors are full-swing pulse samples, so the half amplitudes are taken.
+    """
+    cursors = figures["cursors"]
+    alpha = cursors[1] / 2
+    dlev = (cursors[0] + cursors[1]) / 2
+    alpha_code = int(round(alpha / lsb))
+    dlev_code = int(round(dlev / lsb))
+    codes = {"boost": figures["boost"]}
+    for phase in rx.PHASES:
+        codes[phase] = dict(thp=alpha_code, thm=-alpha_code, trp=0, trm=0, eth=dlev_code, etr=0)
+    report("alpha_code", alpha_code)
+    report("dlev_code", dlev_code)
+    report("dlev_mv", 1e3 * dlev_code * lsb)
+    return codes, dlev_code * lsb
+
+
+def transmitter_swing(runner):
+    """Launch swing of the bench transmitter into 50 ohm per side."""
+    folder = runner.prepare("tx_swing")
+    values = channel.run_prbs(folder, runner.corner, stop=20e-9, matched=True)
+    report("tx_swing_mvppd", values["swing_mvppd"], "into 50 ohm per side")
+
+
+def lane_bench(runner, figures):
+    codes, dlev = codes_from_cursors(figures)
+    clock_delay = 30e-12
+    probes = dict(lane.PROBES)
+    probes.update({"ckev_p": "v(xslice.ckev_p)", "ckev_n": "v(xslice.ckev_n)"})
+    result = lane_run(runner, codes, figures["latency"], clock_delay, probes=probes)
+    waves = result["waves"]
+    t = waves["t"]
+    v = waves["ctle_p"] - waves["ctle_n"]
+
+    # clock path delay, bench edge to the even samplers' clock pair
+    bench_edges = measure.crossings(t, waves["ck5_p"] - waves["ck5_n"], 0, +1)
+    slice_edges = measure.crossings(t, waves["ckev_p"] - waves["ckev_n"], 0, +1)
+    bench_edges = bench_edges[bench_edges > result["t_data"]]
+    delays = [float(np.min(np.abs(slice_edges - edge))) for edge in bench_edges[:20]]
+    path = float(np.median(delays))
+    report("clock_path_delay_ps", 1e12 * path)
+
+    # eye at the bench edge and at the decision instant
+    bits = result["bits"]
+    first_bit = result["first"] + 1
+    count = result["last"] - first_bit - 1
+    centre = result["t_data"] + result["latency"] + first_bit * lane.UI
+    edge = bench_edges[np.argmin(np.abs(bench_edges - centre))]
+    decision_offset = {}
+    for name, offset in (("eye_bench_edge_mv", 0.0), ("eye_height_mv", path)):
+        # rising and falling edges alternate one UI apart, so the instants form one grid
+        start = edge + offset
+        decision_offset[name] = start - result["t_data"] - first_bit * lane.UI
+        height = measure.conditioned_eye(t, v, bits[first_bit:first_bit + count], start, lane.UI)
+        report(name, 1e3 * height, "conditioned, CTLE output")
+
+    # error bits against the CTLE output
+    mismatches, ambiguous, checked = lane.error_bit_check(
+        waves, result["capture"], result["errs"], result["offset"], result["t_data"],
+        decision_offset["eye_height_mv"], dlev)
+    report("error_bit_mismatches", mismatches, f"of {checked} checked, {ambiguous} within 5 mV of dLev")
+
+    # energy over the data words
+    start, stop = result["capture"][0], result["capture"][-1]
+    power = measure.average_power(t, -waves["ivcc"], runner.vcc, start, stop)
+    power += measure.average_power(t, -waves["ivdd"], runner.vdd, start, stop)
+    report("power_mw", 1e3 * power)
+    report("energy_pj_per_bit", power / 10e9 * 1e12, "both supplies, every block and clock buffer")
+    transmitter_swing(runner)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["blocks", "lane"])
@@ -176,10 +255,13 @@ def main(argv=None):
     progress(f"bench {args.bench} at {args.corner} in {folder}")
     try:
         figures = blocks(runner)
-        report("soa_warnings", len(runner.soa), "devices past vce_max or vbe_max")
-    except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError) as error:
+        if args.bench == "lane":
+            lane_bench(runner, figures)
+    except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        report("soa_warnings", len(runner.soa), "devices past vce_max or vbe_max")
     return 0
 
 

@@ -54,7 +54,8 @@ def slice_instance():
     return f"xslice {ports.replace(' vss', ' 0')} rx_slice\n{loads}\ncloaderr0 err0 0 10f\ncloaderr1 err1 0 10f\n"
 
 
-def deck(title, transmitter, codes, first_edge, stop, probes=PROBES, step=1e-12, sleep="vsleep sleep 0 0"):
+def deck(title, transmitter, codes, first_edge, stop, probes=PROBES, step=1e-12, sleep="vsleep sleep 0 0",
+         start=""):
     """A whole lane deck: transmitter, channel, bench clocks and sources, the slice."""
     vectors = " ".join(list(probes.values()) + [f"v(dout{i})" for i in range(rx.WORD_BITS)] + ["v(err0)", "v(err1)"])
     return f"""{title}
@@ -80,8 +81,10 @@ iiref vcc iref 100u
 {rx.code_levels(codes)}
 * slice and its loads
 {slice_instance()}
+* starting state
+{start}
 .options warn=1 maxwarns=100
-.tran {step:.3e} {stop:.6e} 0 {step:.3e}
+.tran {step:.3e} {stop:.6e} 0 {4 * step:.3e}
 
 .control
 run
@@ -169,3 +172,66 @@ def error_bit_check(waves, capture_times, errs, offset, t_data, decision_offset,
     if checked == 0:
         raise measure.MeasureError("no error bit could be checked")
     return mismatches, ambiguous, checked
+
+
+def _subcircuits(text):
+    """Body lines of each subcircuit in a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    blocks, current = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            blocks[current] = {"ports": ports, "lines": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            blocks[current]["lines"].append([word.lower() for word in words])
+    return blocks
+
+
+def load_nodes(netlist_text, top="rx_slice", prefix="xslice"):
+    """Hierarchical names of every CML load node (a resistor from vcc) under the top cell.
+
+    Returns (p, n) pairs, a node ending _p with its partner ending _n.
+    """
+    blocks = _subcircuits(netlist_text)
+    pairs = []
+
+    def walk(name, path, mapping):
+        block = blocks[name]
+        loads = set()
+        for words in block["lines"]:
+            if words[0].startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                child = nodes[-1]
+                if child in blocks:
+                    inner = dict(zip(blocks[child]["ports"], nodes[:-1]))
+                    walk(child, f"{path}.{words[0]}", {port: mapping.get(net, f"{path}.{net}") for port, net in inner.items()})
+                elif child in ("rppd", "rhigh", "rsil") and len(nodes) >= 3 and nodes[0] == "vcc":
+                    loads.add(nodes[1])
+        for node in sorted(loads):
+            if node.endswith("_p") and node[:-2] + "_n" in loads:
+                partner = node[:-2] + "_n"
+                pairs.append((mapping.get(node, f"{path}.{node}"), mapping.get(partner, f"{path}.{partner}")))
+
+    walk(top, prefix, {})
+    return sorted(set(pairs))
+
+
+def nodesets(netlist_text, vcc, swing=0.3):
+    """Node sets that start every CML load pair at a logic 0, to break the latches' symmetry."""
+    lines = []
+    for positive, negative in load_nodes(netlist_text):
+        # linear stages sit balanced, so they get no node set
+        if "ctle_" in positive or "_amp_" in positive:
+            continue
+        lines.append(f".nodeset v({positive})={vcc - swing:.3f} v({negative})={vcc:.3f}")
+    return "\n".join(lines) + "\n"

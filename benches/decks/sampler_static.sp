@@ -1,242 +1,320 @@
-Sampler DAC transfer
+Sampler operating points, DAC transfer and headroom
 .include header.spice
 .include cells.spice
-.option warn=1 rshunt=1e12 method=gear
+.option warn=1
+.param ckcm={vcc-0.85}
+.param thp=0 thm=0 trp=0 trm=0 eth=0 etr=0
+.func bit(code, k) {vdd*(floor(abs(code)/2**k) - 2*floor(abs(code)/2**(k+1)))}
+.func sign(code) {code < 0 ? vdd : 0}
 
 * supplies and bias stand-in
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-vcc_spec vcc vcc_spec 0
+vcc_pair vcc vcc_pair 0
 vcc_err vcc vcc_err 0
-vdd_spec vdd vdd_spec 0
+vdd_pair vdd vdd_pair 0
 vdd_err vdd vdd_err 0
 ibias vcc nbias 100u
-xm_bias nbias nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xm_bias nbias nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 
-* input around the CTLE common mode
+* clock held low, so both master latches track
+vck_p ckp_src 0 {ckcm-0.15}
+vck_n ckn_src 0 {ckcm+0.15}
+rck_p ckp_src ck_p 50
+rck_n ckn_src ck_n 50
+
+* input from the CTLE
 vcm cm 0 {vcc-0.45}
-ep src_p cm dif 0 0.5
-en src_n cm dif 0 -0.5
-rs_p src_p in_p 200
-rs_n src_n in_n 200
+vdif dif 0 0
+ein_p src_p cm dif 0 0.5
+ein_n src_n cm dif 0 -0.5
+rin_p src_p in_p 100
+rin_n src_n in_n 100
 
-* clock parked high, select high
-vck_p ck_p 0 {vcc-0.85+0.15}
-vck_n ck_n 0 {vcc-0.85-0.15}
-vsel_p sel_p 0 {vcc}
-vsel_n sel_n 0 {vcc-0.3}
+* codes, signed integers on sign-magnitude pins
+vthp0 thp0 0 {bit(thp,0)}
+vthp1 thp1 0 {bit(thp,1)}
+vthp2 thp2 0 {bit(thp,2)}
+vthp3 thp3 0 {bit(thp,3)}
+vthp4 thp4 0 {bit(thp,4)}
+vthp5 thp5 0 {bit(thp,5)}
+vthp6 thp6 0 {bit(thp,6)}
+vthp7 thp7 0 {sign(thp)}
+vthm0 thm0 0 {bit(thm,0)}
+vthm1 thm1 0 {bit(thm,1)}
+vthm2 thm2 0 {bit(thm,2)}
+vthm3 thm3 0 {bit(thm,3)}
+vthm4 thm4 0 {bit(thm,4)}
+vthm5 thm5 0 {bit(thm,5)}
+vthm6 thm6 0 {bit(thm,6)}
+vthm7 thm7 0 {sign(thm)}
+vtrp0 trp0 0 {bit(trp,0)}
+vtrp1 trp1 0 {bit(trp,1)}
+vtrp2 trp2 0 {bit(trp,2)}
+vtrp3 trp3 0 {bit(trp,3)}
+vtrp4 trp4 0 {bit(trp,4)}
+vtrp5 trp5 0 {sign(trp)}
+vtrm0 trm0 0 {bit(trm,0)}
+vtrm1 trm1 0 {bit(trm,1)}
+vtrm2 trm2 0 {bit(trm,2)}
+vtrm3 trm3 0 {bit(trm,3)}
+vtrm4 trm4 0 {bit(trm,4)}
+vtrm5 trm5 0 {sign(trm)}
+veth0 eth0 0 {bit(eth,0)}
+veth1 eth1 0 {bit(eth,1)}
+veth2 eth2 0 {bit(eth,2)}
+veth3 eth3 0 {bit(eth,3)}
+veth4 eth4 0 {bit(eth,4)}
+veth5 eth5 0 {bit(eth,5)}
+veth6 eth6 0 {bit(eth,6)}
+veth7 eth7 0 {bit(eth,7)}
+veth8 eth8 0 {sign(eth)}
+vetr0 etr0 0 {bit(etr,0)}
+vetr1 etr1 0 {bit(etr,1)}
+vetr2 etr2 0 {bit(etr,2)}
+vetr3 etr3 0 {bit(etr,3)}
+vetr4 etr4 0 {bit(etr,4)}
+vetr5 etr5 0 {sign(etr)}
 
-* codes, one set every 70 ns from 1 ns
-vthp0 thp0 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd} 491n {0*vdd} 491.1n {1*vdd})
-vthp1 thp1 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthp2 thp2 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthp3 thp3 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthp4 thp4 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthp5 thp5 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthp6 thp6 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthp7 thp7 0 pwl(0 0 141n {0*vdd} 141.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd} 281n {0*vdd} 281.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm0 thm0 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd} 491n {0*vdd} 491.1n {1*vdd})
-vthm1 thm1 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm2 thm2 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm3 thm3 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm4 thm4 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm5 thm5 0 pwl(0 0 211n {0*vdd} 211.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm6 thm6 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vthm7 thm7 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 141n {1*vdd} 141.1n {0*vdd} 211n {0*vdd} 211.1n {1*vdd} 281n {1*vdd} 281.1n {0*vdd} 491n {0*vdd} 491.1n {1*vdd})
-vtrp0 trp0 0 pwl(0 0)
-vtrp1 trp1 0 pwl(0 0)
-vtrp2 trp2 0 pwl(0 0)
-vtrp3 trp3 0 pwl(0 0)
-vtrp4 trp4 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtrp5 trp5 0 pwl(0 0 421n {0*vdd} 421.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtrm0 trm0 0 pwl(0 0)
-vtrm1 trm1 0 pwl(0 0)
-vtrm2 trm2 0 pwl(0 0)
-vtrm3 trm3 0 pwl(0 0)
-vtrm4 trm4 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtrm5 trm5 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 421n {1*vdd} 421.1n {0*vdd})
-vth0 th0 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd} 491n {0*vdd} 491.1n {1*vdd})
-vth1 th1 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd})
-vth2 th2 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd})
-vth3 th3 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vth4 th4 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd})
-vth5 th5 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd})
-vth6 th6 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vth7 th7 0 pwl(0 0 71n {0*vdd} 71.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vth8 th8 0 pwl(0 0 141n {0*vdd} 141.1n {1*vdd} 211n {1*vdd} 211.1n {0*vdd} 281n {0*vdd} 281.1n {1*vdd} 351n {1*vdd} 351.1n {0*vdd})
-vtr0 tr0 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtr1 tr1 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtr2 tr2 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtr3 tr3 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtr4 tr4 0 pwl(0 0 351n {0*vdd} 351.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
-vtr5 tr5 0 pwl(0 0 421n {0*vdd} 421.1n {1*vdd} 491n {1*vdd} 491.1n {0*vdd})
+* samplers, select held high
+xpair in_p in_n ck_p ck_n sel_p sel_n d_p d_n thp0 thp1 thp2 thp3 thp4 thp5 thp6 thp7
++ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 trp0 trp1 trp2 trp3 trp4 trp5 trm0 trm1 trm2 trm3 trm4
++ trm5 nbias vcc_pair vdd_pair 0 spec_pair
+xerr in_p in_n ck_p ck_n e_p e_n eth0 eth1 eth2 eth3 eth4 eth5 eth6 eth7 eth8 etr0 etr1 etr2
++ etr3 etr4 etr5 nbias vcc_err vdd_err 0 err_sampler
+vsel_p selp_src 0 {vcc}
+vsel_n seln_src 0 {vcc-0.3}
+rsel_p selp_src sel_p 250
+rsel_n seln_src sel_n 250
+xw_sel_p sel_p 0 cparasitic c=20f
+xw_sel_n sel_n 0 cparasitic c=20f
 
-* input ramps up then down in each set, so the preamp lag averages out
-vdif dif 0 pwl(0 0 1n -0.75 11n -0.75 41n 0.75 71n -0.75 81n -0.75 111n 0.75 141n -0.75 151n -0.75 181n 0.75 211n -0.75 221n -0.75 251n 0.75 281n -0.75 291n -0.75 321n 0.75 351n -0.75 361n -0.75 391n 0.75 421n -0.75 431n -0.75 461n 0.75 491n -0.75 501n -0.75 531n 0.75 561n -0.75)
+* mux output load, retimer input pair
+xq_next_p next_n d_p next_tail 0 npn13G2 Nx=1
+xq_next_n next_p d_n next_tail 0 npn13G2 Nx=1
+xm_next next_tail nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+xr_next_p vcc next_p 0 rppd w=2u l=1.65u
+xr_next_n vcc next_n 0 rppd w=2u l=1.65u
+xw_d_p d_p 0 cparasitic c=20f
+xw_d_n d_n 0 cparasitic c=20f
 
-* blocks under test
-xspec in_p in_n ck_p ck_n sel_p sel_n d_p d_n
-+ thp0 thp1 thp2 thp3 thp4 thp5 thp6 thp7 thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7
-+ trp0 trp1 trp2 trp3 trp4 trp5 trm0 trm1 trm2 trm3 trm4 trm5 nbias vcc_spec vdd_spec 0 spec_pair
-xerr in_p in_n ck_p ck_n e_p e_n th0 th1 th2 th3 th4 th5 th6 th7 th8
-+ tr0 tr1 tr2 tr3 tr4 tr5 nbias vcc_err vdd_err 0 err_sampler
+* error output load, one latch pair
+xq_load_p load_n e_p load_tail 0 npn13G2 Nx=1
+xq_load_n load_p e_n load_tail 0 npn13G2 Nx=1
+xm_load load_tail nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+xr_load_p vcc load_p 0 rppd w=2u l=1.65u
+xr_load_n vcc load_n 0 rppd w=2u l=1.65u
+xw_e_p e_p 0 cparasitic c=20f
+xw_e_n e_n 0 cparasitic c=20f
 
 .control
 set noaskquit
-echo "static: operating point"
-op
-let spec_ma = -1000 * i(vcc_spec)
-let spec_vdd_ma = -1000 * i(vdd_spec)
-let err_ma = -1000 * i(vcc_err)
-let err_vdd_ma = -1000 * i(vdd_err)
-print spec_ma spec_vdd_ma err_ma err_vdd_ma
 
-echo "static: ramping the input through eight code sets"
-tran 0.2n 561n 0 0.2n
-let dp = v(xspec.plus_amp_p) - v(xspec.plus_amp_n)
-let dm = v(xspec.minus_amp_p) - v(xspec.minus_amp_n)
-let de = v(xerr.amp_p) - v(xerr.amp_n)
-let cp = (v(xspec.plus_amp_p) + v(xspec.plus_amp_n)) / 2
-let ce = (v(xerr.amp_p) + v(xerr.amp_n)) / 2
-let lag = vector(8)
-let tp = vector(8)
-let tm = vector(8)
-let te = vector(8)
-let cmp = vector(8)
-let cme = vector(8)
+* code sets: thp thm eth, each with trims 0, +31 and -31
+compose set_thp values 7 0 127 -127
+compose set_thm values -7 0 -127 127
+compose set_eth values 149 0 255 -255
+compose set_trim values 0 31 -31
+let converged = 0
+let attempts = 0
+let margin_min = 10
+let vce_max = 0
 
-* thresholds, input referred, per code set
-meas tran up find v(dif) when dp=0 rise=1 td=11n
-meas tran down find v(dif) when dp=0 fall=1 td=41n
-let lag[0] = up - down
-let tp[0] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=11n
-meas tran down find v(dif) when dm=0 fall=1 td=41n
-let tm[0] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=11n
-meas tran down find v(dif) when de=0 fall=1 td=41n
-let te[0] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=11n
-let cmp[0] = x
-meas tran x find ce when de=0 rise=1 td=11n
-let cme[0] = x
-meas tran up find v(dif) when dp=0 rise=1 td=81n
-meas tran down find v(dif) when dp=0 fall=1 td=111n
-let lag[1] = up - down
-let tp[1] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=81n
-meas tran down find v(dif) when dm=0 fall=1 td=111n
-let tm[1] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=81n
-meas tran down find v(dif) when de=0 fall=1 td=111n
-let te[1] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=81n
-let cmp[1] = x
-meas tran x find ce when de=0 rise=1 td=81n
-let cme[1] = x
-meas tran up find v(dif) when dp=0 rise=1 td=151n
-meas tran down find v(dif) when dp=0 fall=1 td=181n
-let lag[2] = up - down
-let tp[2] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=151n
-meas tran down find v(dif) when dm=0 fall=1 td=181n
-let tm[2] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=151n
-meas tran down find v(dif) when de=0 fall=1 td=181n
-let te[2] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=151n
-let cmp[2] = x
-meas tran x find ce when de=0 rise=1 td=151n
-let cme[2] = x
-meas tran up find v(dif) when dp=0 rise=1 td=221n
-meas tran down find v(dif) when dp=0 fall=1 td=251n
-let lag[3] = up - down
-let tp[3] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=221n
-meas tran down find v(dif) when dm=0 fall=1 td=251n
-let tm[3] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=221n
-meas tran down find v(dif) when de=0 fall=1 td=251n
-let te[3] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=221n
-let cmp[3] = x
-meas tran x find ce when de=0 rise=1 td=221n
-let cme[3] = x
-meas tran up find v(dif) when dp=0 rise=1 td=291n
-meas tran down find v(dif) when dp=0 fall=1 td=321n
-let lag[4] = up - down
-let tp[4] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=291n
-meas tran down find v(dif) when dm=0 fall=1 td=321n
-let tm[4] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=291n
-meas tran down find v(dif) when de=0 fall=1 td=321n
-let te[4] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=291n
-let cmp[4] = x
-meas tran x find ce when de=0 rise=1 td=291n
-let cme[4] = x
-meas tran up find v(dif) when dp=0 rise=1 td=361n
-meas tran down find v(dif) when dp=0 fall=1 td=391n
-let lag[5] = up - down
-let tp[5] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=361n
-meas tran down find v(dif) when dm=0 fall=1 td=391n
-let tm[5] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=361n
-meas tran down find v(dif) when de=0 fall=1 td=391n
-let te[5] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=361n
-let cmp[5] = x
-meas tran x find ce when de=0 rise=1 td=361n
-let cme[5] = x
-meas tran up find v(dif) when dp=0 rise=1 td=431n
-meas tran down find v(dif) when dp=0 fall=1 td=461n
-let lag[6] = up - down
-let tp[6] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=431n
-meas tran down find v(dif) when dm=0 fall=1 td=461n
-let tm[6] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=431n
-meas tran down find v(dif) when de=0 fall=1 td=461n
-let te[6] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=431n
-let cmp[6] = x
-meas tran x find ce when de=0 rise=1 td=431n
-let cme[6] = x
-meas tran up find v(dif) when dp=0 rise=1 td=501n
-meas tran down find v(dif) when dp=0 fall=1 td=531n
-let lag[7] = up - down
-let tp[7] = (up + down) / 2
-meas tran up find v(dif) when dm=0 rise=1 td=501n
-meas tran down find v(dif) when dm=0 fall=1 td=531n
-let tm[7] = (up + down) / 2
-meas tran up find v(dif) when de=0 rise=1 td=501n
-meas tran down find v(dif) when de=0 fall=1 td=531n
-let te[7] = (up + down) / 2
-meas tran x find cp when dp=0 rise=1 td=501n
-let cmp[7] = x
-meas tran x find ce when de=0 rise=1 td=501n
-let cme[7] = x
-print lag tp tm te
+* run every operating point
+let i = 0
+while i < 4
+  let j = 0
+  while j < 3
+    let value = set_thp[i]
+    set value = "$&value"
+    alterparam thp = $value
+    let value = set_thm[i]
+    set value = "$&value"
+    alterparam thm = $value
+    let value = set_eth[i]
+    set value = "$&value"
+    alterparam eth = $value
+    let value = set_trim[j]
+    set value = "$&value"
+    alterparam trp = $value
+    alterparam trm = $value
+    alterparam etr = $value
+    reset
+    echo "op: thp thm eth" $&set_thp[$&i] $&set_thm[$&i] $&set_eth[$&i] "trims" $&set_trim[$&j]
+    op
+    let attempts = attempts + 1
+    if v(nbias) > 0.5
+      let converged = converged + 1
+    end
+
+    * record supply at code 0
+    if i = 1
+      if j = 0
+        let pair_ma = -1000 * i(vcc_pair)
+        let err_ma = -1000 * i(vcc_err)
+        let pair_vdd_ua = -1e6 * i(vdd_pair)
+        let err_vdd_ua = -1e6 * i(vdd_err)
+        let cm_zero = (v(xerr.amp_p) + v(xerr.amp_n)) / 2
+      end
+    end
+    if i = 2
+      if j = 0
+        let cm_full = (v(xerr.amp_p) + v(xerr.amp_n)) / 2
+      end
+    end
+
+    * tail and DAC cell headroom, Vds less Vdsat
+    let m = vector(16)
+    let m[0] = v(xpair.plus_emit_p) - @n.xpair.xm_plus_tail_p.nsg13_hv_nmos[vdss]
+    let m[1] = v(xpair.minus_emit_n) - @n.xpair.xm_minus_tail_n.nsg13_hv_nmos[vdss]
+    let m[2] = v(xpair.plus_master_tail) - @n.xpair.xm_plus_master_tail.nsg13_hv_nmos[vdss]
+    let m[3] = v(xpair.plus_slave_tail) - @n.xpair.xm_plus_slave_tail.nsg13_hv_nmos[vdss]
+    let m[4] = v(xpair.mux_tail) - @n.xpair.xm_mux_tail.nsg13_hv_nmos[vdss]
+    let m[5] = v(xpair.shift_n) - @n.xpair.xm_shift_n.nsg13_hv_nmos[vdss]
+    let m[6] = v(xpair.plus_th6_a_src) - @n.xpair.xm_plus_th6_a_cell.nsg13_hv_nmos[vdss]
+    let m[7] = v(xpair.plus_th0_b_src) - @n.xpair.xm_plus_th0_b_cell.nsg13_hv_nmos[vdss]
+    let m[8] = v(xpair.minus_tr4_a_src) - @n.xpair.xm_minus_tr4_a_cell.nsg13_hv_nmos[vdss]
+    let m[9] = v(xerr.emit_p) - @n.xerr.xm_tail_p.nsg13_hv_nmos[vdss]
+    let m[10] = v(xerr.emit_n) - @n.xerr.xm_tail_n.nsg13_hv_nmos[vdss]
+    let m[11] = v(xerr.master_tail) - @n.xerr.xm_master_tail.nsg13_hv_nmos[vdss]
+    let m[12] = v(xerr.th7_a_src) - @n.xerr.xm_th7_a_cell.nsg13_hv_nmos[vdss]
+    let m[13] = v(xerr.th7_b_src) - @n.xerr.xm_th7_b_cell.nsg13_hv_nmos[vdss]
+    let m[14] = v(xerr.tr0_a_src) - @n.xerr.xm_tr0_a_cell.nsg13_hv_nmos[vdss]
+    let m[15] = v(xpair.dac_pgate) - @n.xpair.xm_dac_ref.nsg13_hv_nmos[vdss]
+    if vecmin(m) < margin_min
+      let margin_min = vecmin(m)
+    end
+    let src_pair = v(xpair.plus_th6_a_src)
+    let src_err = v(xerr.th7_a_src)
+
+    * largest collector-emitter voltage
+    let c = vector(6)
+    let c[0] = v(xpair.plus_amp_n) - v(xpair.plus_emit_p)
+    let c[1] = v(xpair.plus_master_n) - v(xpair.plus_master_track)
+    let c[2] = v(xpair.plus_master_track) - v(xpair.plus_master_tail)
+    let c[3] = v(vcc) - v(xpair.shift_p)
+    let c[4] = v(xerr.amp_p) - v(xerr.emit_n)
+    let c[5] = v(xerr.master_hold) - v(xerr.master_tail)
+    if vecmax(c) > vce_max
+      let vce_max = vecmax(c)
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+let op_converged = 0
+if converged = attempts
+  let op_converged = 1
+end
+let tail_margin_mv = 1000 * margin_min
+let cm_shift_mv = 1000 * (cm_full - cm_zero)
+let vce_awake_v = vce_max
+print op_converged pair_ma err_ma pair_vdd_ua err_vdd_ua tail_margin_mv cm_shift_mv vce_awake_v
+print src_pair src_err
+
+* thresholds from the preamp zero crossings
+echo "dc: thresholds at +64 and +255"
+alterparam thp=64
+alterparam thm=64
+alterparam eth=255
+alterparam trp=0
+alterparam trm=0
+alterparam etr=0
+reset
+dc vdif 0 0.6 0.005
+let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
+let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+meas dc plus_high when plus=0
+meas dc minus_high when minus=0
+meas dc error_high when error=0
+
+echo "dc: thresholds at -64 and -255"
+alterparam thp=-64
+alterparam thm=-64
+alterparam eth=-255
+reset
+dc vdif 0 -0.6 -0.005
+let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
+let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+meas dc plus_low when plus=0
+meas dc minus_low when minus=0
+meas dc error_low when error=0
+
+echo "dc: trims at +31, error threshold at +64"
+alterparam thp=0
+alterparam thm=0
+alterparam eth=64
+alterparam trp=31
+alterparam trm=31
+alterparam etr=31
+reset
+dc vdif -0.05 0.2 0.002
+let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
+let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+meas dc plus_trim_high when plus=0
+meas dc minus_trim_high when minus=0
+meas dc error_mid_high when error=0
+
+echo "dc: trims at -31, error threshold at -64"
+alterparam eth=-64
+alterparam trp=-31
+alterparam trm=-31
+alterparam etr=-31
+reset
+dc vdif 0.05 -0.2 -0.002
+let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
+let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+meas dc plus_trim_low when plus=0
+meas dc minus_trim_low when minus=0
+meas dc error_mid_low when error=0
+
+echo "dc: error trim at +31 and -31, threshold 0"
+alterparam eth=0
+alterparam etr=31
+reset
+dc vdif -0.05 0.1 0.002
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+meas dc error_trim_high when error=0
+alterparam etr=-31
+reset
+dc vdif 0.05 -0.1 -0.002
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+meas dc error_trim_low when error=0
 
 * figures
-let th_lsb_mv = 1000 * (tp[1] - tp[2]) / 128
-let th_lsb_minus_mv = 1000 * (tm[2] - tm[1]) / 128
-let th_full_lsb_mv = 1000 * (tp[3] - tp[4]) / 254
-let th_one_mv = 1000 * (tp[7] - tp[0])
-let trim_lsb_mv = 1000 * (tp[5] - tp[6]) / 32
-let trim_lsb_err_mv = 1000 * (te[5] - te[6]) / 62
-let err_plus_mv = 1000 * te[1]
-let err_minus_mv = 1000 * te[2]
-let err_reach_mv = min(abs(err_plus_mv), abs(err_minus_mv))
-let err_lsb_mv = 1000 * (te[1] - te[2]) / 510
-let err_lsb_400_mv = 1000 * (te[3] - te[4]) / 400
-let offset_mv = 1000 * max(max(abs(tp[0]), abs(tm[0])), abs(te[0]))
-let cm_shift_spec_mv = 1000 * (cmp[3] - cmp[0])
-let cm_shift_err_mv = 1000 * (cme[1] - cme[0])
-print th_lsb_mv th_lsb_minus_mv th_full_lsb_mv th_one_mv trim_lsb_mv trim_lsb_err_mv
-print err_plus_mv err_minus_mv err_reach_mv err_lsb_mv err_lsb_400_mv offset_mv
-print cm_shift_spec_mv cm_shift_err_mv
+let th_lsb_mv = 1000 * (plus_high - plus_low) / 128
+let th_lsb_minus_mv = 1000 * (minus_high - minus_low) / 128
+let th_lsb_err_mv = 1000 * (error_mid_high - error_mid_low) / 128
+let trim_lsb_mv = 1000 * (plus_trim_high - plus_trim_low) / 62
+let trim_lsb_minus_mv = 1000 * (minus_trim_high - minus_trim_low) / 62
+let trim_lsb_err_mv = 1000 * (error_trim_high - error_trim_low) / 62
+let err_reach_mv = 1000 * error_high
+if -error_low < error_high
+  let err_reach_mv = -1000 * error_low
+end
+let err_fullscale_lsb_mv = 1000 * (error_high - error_low) / 510
+print th_lsb_mv th_lsb_minus_mv th_lsb_err_mv trim_lsb_mv trim_lsb_minus_mv trim_lsb_err_mv
+print err_reach_mv err_fullscale_lsb_mv
+
+* cut the bias and check the largest Vce asleep
+echo "op: asleep"
+alter ibias dc=0
+op
+let c = vector(8)
+let c[0] = v(xpair.plus_amp_n) - v(xpair.plus_emit_p)
+let c[1] = v(xpair.plus_master_n) - v(xpair.plus_master_track)
+let c[2] = v(xpair.plus_master_track) - v(xpair.plus_master_tail)
+let c[3] = v(vcc) - v(xpair.shift_p)
+let c[4] = v(d_p) - v(xpair.mux_plus)
+let c[5] = v(xpair.mux_plus) - v(xpair.mux_tail)
+let c[6] = v(xerr.amp_p) - v(xerr.emit_n)
+let c[7] = v(xerr.master_hold) - v(xerr.master_tail)
+let vce_asleep_v = vecmax(c)
+let sleep_ua = -1e6 * (i(vcc_pair) + i(vcc_err) + i(vdd_pair) + i(vdd_err))
+print vce_asleep_v sleep_ua
 .endc
 .end

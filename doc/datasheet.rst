@@ -1,0 +1,200 @@
+Wasatch-Unroll receiver slice
+=============================
+
+Wasatch-Unroll receives 10 Gb/s NRZ data from a switch backplane and delivers it as 32-bit words
+at 312.5 MHz, with two error bits per word for adaptation. It is built on IHP SG13G2. The data path
+is npn13G2 CML on vcc (2.5 V). Bias, DACs, the CMOS deserialisers and the logic run on vdd
+(1.2 V), with sg13_hv devices wherever a device meets a vcc node. Both supplies are specified
+within 5 % over a junction range of -40 to 125 C.
+
+This datasheet describes the transistor slice as it stands. The transistor lane does not close
+yet, so no figure of the whole lane is given here. The limits the slice is held to are those of
+the specification.
+
+Operation
+---------
+
+The input pads carry kit ESD diodes and terminate in rsil, 50 ohm per side, to vterm (about
+vcc - 0.5 V). A single emitter-degenerated npn13G2 stage with rppd loads and a switched cap_cmim
+array equalises the channel. Its boost code selects 4 to 12 dB of boost at 5 GHz.
+
+The equaliser output feeds two phases, clocked by the two edges of the 5 GHz clock. In each phase
+two speculative samplers decide against +alpha and -alpha, and a 2:1 mux picks one with the other
+phase's decision, retimed on the other edge. The retimed decision is both the select of the other
+phase's mux and the data sent on, so the loop closes within one UI. A third sampler in each phase
+compares the input with dLev and gives the error bit. Each sampler is a degenerated preamp with
+its threshold and trim currents steered into its loads, followed by a CML master-slave flip-flop.
+
+Each phase's stream is demultiplexed 1:2 at 2.5 GHz and again 1:2 at 1.25 GHz in CML, converted to
+CMOS and deserialised 1:4, which gives 16 bits a phase at 312.5 MHz. The error bit of each phase is
+taken once a word by a flip-flop at 1.25 GHz and one deserialiser slot.
+
+Clocking
+--------
+
+The bench supplies aligned differential clocks of 5, 2.5 and 1.25 GHz and a CMOS clock of
+312.5 MHz. Every edge of the slower clocks falls on a rising 5 GHz edge. Each stage therefore
+launches its data on the edge opposite to the one that captures it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Captures on
+     - Output changes on
+   * - even samplers
+     - rising 5 GHz
+     - rising 5 GHz
+   * - odd samplers
+     - falling 5 GHz
+     - falling 5 GHz
+   * - even retimer (data and odd select)
+     - falling 5 GHz
+     - falling 5 GHz
+   * - odd retimer (even select), then relaunch latch
+     - rising 5 GHz
+     - falling 5 GHz
+   * - demux12 at 2.5 GHz
+     - both 2.5 GHz edges
+     - falling 2.5 GHz
+   * - demux12 at 1.25 GHz (inverted clock)
+     - both 1.25 GHz edges
+     - rising 1.25 GHz
+   * - deser4 shift register
+     - falling 1.25 GHz
+     - falling 1.25 GHz
+   * - deser4 output register
+     - rising 312.5 MHz
+     - rising 312.5 MHz
+   * - error bit flip-flop (two subsample latches)
+     - rising 1.25 GHz
+     - rising 1.25 GHz
+
+Bit order
+---------
+
+Bit n of a word (n = 0 is the earliest in time) is found as follows. `dout[16p + 4l + s]` carries
+bit `8s + 2l + 1 - p`, where p is 0 for the even phase and 1 for the odd phase, l is the 1.25 Gb/s
+lane of that phase in time order and s the slot of its deserialiser. The odd bit of each pair comes
+first, because the odd stream is relaunched half a UI after the even one. The error bit `err0`
+(even phase) belongs to bit 9 of the word and `err1` (odd phase) to bit 10. The same table is
+`wasatch/slice.py`, which the lane bench uses without any search over orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dout
+     - Bit n
+   * - 0 to 3 (even, lane 0, slots 0 to 3)
+     - 1, 9, 17, 25
+   * - 4 to 7 (even, lane 1)
+     - 3, 11, 19, 27
+   * - 8 to 11 (even, lane 2)
+     - 5, 13, 21, 29
+   * - 12 to 15 (even, lane 3)
+     - 7, 15, 23, 31
+   * - 16 to 19 (odd, lane 0)
+     - 0, 8, 16, 24
+   * - 20 to 23 (odd, lane 1)
+     - 2, 10, 18, 26
+   * - 24 to 27 (odd, lane 2)
+     - 4, 12, 20, 28
+   * - 28 to 31 (odd, lane 3)
+     - 6, 14, 22, 30
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Level
+     - Function
+   * - pad_p, pad_n
+     - vterm common mode
+     - data input from the channel, 50 ohm per side
+   * - ck5_p/n, ck2g5_p/n, ck1g25_p/n
+     - any common mode, about 600 mVppd
+     - bench clocks, AC coupled inside each clock buffer
+   * - ck312
+     - CMOS
+     - word clock
+   * - iref
+     - about 0.9 V
+     - 100 uA reference current into the pin
+   * - sleep
+     - CMOS
+     - high cuts every CML tail and DAC current; vterm stays on
+   * - boost[2:0]
+     - CMOS
+     - CTLE boost code
+   * - ev\_/od\_ thp[7:0], thm[7:0]
+     - CMOS
+     - +alpha and -alpha thresholds, sign-magnitude (bit 7 is the sign), about 2 mV a step
+   * - ev\_/od\_ trp[5:0], trm[5:0], etr[5:0]
+     - CMOS
+     - sampler trims, sign-magnitude (bit 5 is the sign), about 1 mV a step
+   * - ev\_/od\_ eth[8:0]
+     - CMOS
+     - error sampler threshold dLev, sign-magnitude (bit 8 is the sign), about 2 mV a step
+   * - dout[31:0], err0, err1
+     - CMOS
+     - word and error bits, valid from each rising ck312 edge to the next
+
+Block currents
+--------------
+
+Currents are from each block's own deck at tt (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Current at tt
+   * - ctle
+     - 1
+     - 6.00 mA from vcc
+   * - clkbuf_cml (unit 44)
+     - 4
+     - 7.5 mA each from vcc
+   * - retimer
+     - 2
+     - 2.38 mA
+   * - relaunch
+     - 2
+     - 1.19 mA
+   * - demux12 at 2.5 GHz (unit 6) and 1.25 GHz (unit 3)
+     - 2 and 4
+     - 3.00 and 1.51 mA
+   * - subsample
+     - 4
+     - 0.60 mA
+   * - deser4
+     - 10
+     - 0.17 mA from vdd
+   * - bias
+     - 1
+     - 1.98 mA from vcc plus iref
+
+Changes from the reference receiver
+-----------------------------------
+
+The technique is the one-tap loop-unrolled DFE with an extra error sampler and dual-loop data-level
+and equaliser adaptation on selected bit pairs, from "Adaptive Equalization and Data Recovery in a
+Dual-Mode (PAM2/4) Serial Link Transceiver" (slides 6 to 10 and 23 to 27). The slice differs from
+that receiver as follows.
+
+* The PAM4 mode is left out. A PAM4 mode that reuses the speculative latches is later work.
+* HBT CML latches replace the CMOS sense amplifiers, because npn13G2 latches resolve at 5 GHz with
+  300 mV of swing, where CMOS latches of this kit need about 0.55 V.
+* Thresholds and offset trims are currents steered into each sampler's preamp loads from CMOS
+  DACs, so the common mode does not move with the code.
+* The slice has no CDR, no transmit equaliser and no back-channel. The bench places the clock phase
+  as a host CDR would.
+* Clocking is half rate with separate 2.5 and 1.25 GHz clocks, and every slower stage is launched on
+  the edge opposite to its capture edge, because every slower edge is aligned with a rising 5 GHz
+  edge.
+* A CTLE with a 3-bit boost code is placed ahead of the DFE, as in the CTLE plus DFE case studies of
+  "Equalizer part, rev. 2" (translated from the Korean title, slides 32 to 35).

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it and reported only faults they could show. A second review of the plan added three
+cases (S1 to S3). The table keeps each finding with its fix and the run or test that covers it.
+"Not run yet" means that no run covers the finding today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every 2.5 and 1.25 GHz edge falls on a rising 5 GHz edge, where the odd decision and the
+       even error bit are launched, so the slower stages capture one clock-to-q after their data
+       changes and the odd lane can slip 2 UI.
+     - blocking
+     - Relaunch latches on the falling 5 GHz edge after the odd retimer and the even error
+       flip-flop. Every demux12 output changes on its falling clock edge, the 1.25 GHz stage and the
+       deserialisers run on the inverted 1.25 GHz clock, and the error path is a flip-flop on the
+       rising 1.25 GHz edge. Clock buffers are one design, so their delays match.
+     - The behavioural lane test checks the bit order and the error-bit position against the CTLE
+       output (`tests/test_lane_behavioural.py`). The transistor lane's crossing margins are not
+       run yet.
+   * - R2
+     - Trim cannot force the selects as scheduled and cannot detect an offset out of range.
+     - blocking
+     - Four trim slots with the other phase parked at full scale, and a 50 % crossing check with
+       TRIM_RANGE and TRIM_STUCK causes.
+     - Not run yet: the logic is not built.
+   * - R3
+     - The error sampler's 8-bit DAC cannot reach dLev(1,1), and the trim shared its code.
+     - blocking
+     - A separate 6-bit trim DAC in every sampler and a 9-bit threshold DAC (about +-510 mV) in
+       the error samplers.
+     - Built in the error sampler. The `blocks` bench's reach figure is not run yet, because the
+       sampler's static deck does not yet converge.
+   * - R4
+     - vterm from the 1.2 V domain leaves the CTLE tails no headroom, and Vce limits were not
+       planned.
+     - blocking
+     - vterm from vcc at about vcc - 0.5 V, on in sleep. Every npn13G2 within 1.6 V of Vce.
+     - Block decks: vterm 1.85 to 2.02 V over the corners (`bias_dc`), CTLE tail margin 741 mV at
+       ss_cold and no safe-operating-area warning at ff_cold awake or asleep (`ctle_ac`).
+   * - R5
+     - The eye was read at the bench clock edge, not at the samplers' decision instant, and the
+       model comparison had unequal noise.
+     - major
+     - The bench places the 5 GHz phase from the front end's pulse response and the clock path
+       delay, and the lane reads the eye at the decision instant.
+     - The lane bench prints the latency, the best phase and the eye. The transistor lane is not
+       closed yet, and the model is not built.
+   * - R6
+     - Emitter followers cannot give the clock and select common modes of the headroom budget.
+     - major
+     - Clocks AC coupled through cap_cmim onto a replica bias in the clock buffer. The select level
+       shift is counted inside the DFE loop.
+     - `cml_clkbuf` deck: clock common mode 1.43 V and latch tail margin 312 mV at ss_cold. The
+       loop slack at ss_hot is not run yet.
+   * - R7
+     - The eye-height budget does not close with the planned cursors.
+     - major
+     - The boost code is chosen from the front end's pulse response so that the predicted
+       conditioned eye is largest.
+     - The `blocks` bench prints h0, h1, the other cursors and the predicted eye for every boost
+       code.
+   * - R8
+     - The loops update on idle input, during a margin scan and after a boost write.
+     - major
+     - A data-present detect gates every update, and a scan or boost write freezes both loops.
+     - Not run yet: the logic is not built.
+   * - R9
+     - Faults and the trim bench were missing from the CPU budget.
+     - minor
+     - Circuit faults aim at `blocks` rows.
+     - Not run yet: no fault and no trim bench exist.
+   * - S1
+     - The bit order of dout was undefined, and no bench passed the transistor lane's words to the
+       logic unpermuted.
+     - major
+     - The bit order is one table in `wasatch/slice.py` (dout and error bits by UI position), used
+       by the lane bench without any search over orders.
+     - The behavioural lane test. Replaying the transistor lane's words through the logic is not
+       built yet.
+   * - S2
+     - Offset trim can run on live data, pass its own check and store wrong codes.
+     - major
+     - Trim starts only after the data-present detect shows idle, and each slot is checked again.
+     - Not run yet: the logic is not built.
+   * - S3
+     - Sleep during trim or a margin scan keeps temporary codes that wake does not repair.
+     - major
+     - A sleep request aborts a scan and restores dLev, and marks the codes invalid when cold
+       training has not finished, so wake restarts cold bring-up.
+     - Not run yet: the logic is not built.

@@ -1,0 +1,58 @@
+"""Front-end pulse response tests"""
+
+import numpy as np
+import pytest
+
+from wasatch import frontend, measure
+
+UI = 100e-12
+
+
+def step_of(pulse_samples, t_edge=1e-9, points=100):
+    """A staircase step response whose pulse cursors are the given samples."""
+    t = np.arange(0, t_edge + (len(pulse_samples) + 45) * UI, UI / points)
+    levels = np.concatenate(([0.0], np.cumsum(pulse_samples)))
+    index = np.clip(np.floor((t - t_edge) / UI).astype(int) + 1, 0, len(levels) - 1)
+    return t, levels[index]
+
+
+def test_pulse_from_step_known_answer():
+    print("pulse from a step: a unit step gives a one-UI pulse")
+    t = np.linspace(0, 2e-9, 2001)
+    step = np.where(t >= 1e-9, 0.4, 0.0)
+    _, pulse = frontend.pulse_from_step(t, step)
+    assert pulse.max() == pytest.approx(0.4)
+    assert np.count_nonzero(pulse > 0.2) * (t[1] - t[0]) == pytest.approx(UI, rel=0.02)
+
+
+def test_cursors_and_eye_known_answer():
+    print("cursors from a staircase and the predicted eye")
+    samples = [0.05, 0.30, 0.10, -0.04, 0.02]
+    t, step = step_of(samples)
+    _, pulse = frontend.pulse_from_step(t, step)
+    peak, cursors = frontend.cursors(t, pulse, 1e-9)
+    assert cursors[0] == pytest.approx(0.30)
+    assert cursors[1] == pytest.approx(0.10)
+    assert cursors[-1] == pytest.approx(0.05)
+    assert cursors[2] == pytest.approx(-0.04)
+    # h0 less every cursor but h1, with the negative one counted by its size
+    assert frontend.predicted_eye(cursors) == pytest.approx(0.30 - 0.05 - 0.04 - 0.02)
+
+
+def test_predicted_eye_takes_magnitudes_in_both_orders():
+    print("a negative and a positive post-cursor close the eye alike")
+    for first, second in ((0.05, -0.02), (-0.02, 0.05)):
+        cursors = {-1: 0.0, 0: 0.3, 1: 0.1, 2: first, 3: second}
+        assert frontend.predicted_eye(cursors) == pytest.approx(0.23)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: frontend.pulse_from_step([0, 1], [0]),
+    lambda: frontend.cursors(np.linspace(0, 1e-9, 11), np.zeros(11), 2e-9),
+    lambda: frontend.cursors(np.linspace(0, 1e-9, 101), np.ones(101), 0.5e-9),
+    lambda: frontend.predicted_eye({2: 0.1}),
+])
+def test_garbled_input_fails(call):
+    print("garbled front-end input raises")
+    with pytest.raises(measure.MeasureError):
+        call()

@@ -1,0 +1,59 @@
+"""Slice ports, codes and bit order tests"""
+
+import pytest
+
+from wasatch import bench
+from wasatch import slice as rx
+
+
+def test_bit_order_is_a_permutation_with_known_places():
+    print("dout bit order")
+    places = [rx.dout_index(bit) for bit in range(32)]
+    assert sorted(places) == list(range(32))
+    assert rx.dout_index(0) == 1 and rx.dout_index(16) == 0
+    assert rx.dout_index(1) == 9 and rx.dout_index(4) == 3
+    assert rx.dout_index(31) == 30
+    for phase, place in rx.ERR_INDEX.items():
+        assert place % 2 == 1 - phase
+
+
+def test_word_to_bits_orders_in_time():
+    print("a word whose dout bits hold their own places comes back in time order")
+    word = [rx.dout_index(bit) % 2 for bit in range(32)]
+    assert rx.word_to_bits(word) == [place % 2 for place in range(32)]
+    with pytest.raises(ValueError):
+        rx.word_to_bits([0] * 31)
+    with pytest.raises(ValueError):
+        rx.dout_index(32)
+
+
+def test_sign_magnitude_codes():
+    print("sign-magnitude codes, LSB first, saturated")
+    assert rx.sign_magnitude(5, 8) == [1, 0, 1, 0, 0, 0, 0, 0]
+    assert rx.sign_magnitude(-5, 8) == [1, 0, 1, 0, 0, 0, 0, 1]
+    assert rx.sign_magnitude(300, 9) == [1] * 8 + [0]
+    assert rx.sign_magnitude(-300, 6) == [1] * 5 + [1]
+    assert rx.sign_magnitude(0, 6) == [0] * 6
+
+
+def test_ports_hold_every_code_once():
+    print("rx_slice ports")
+    ports = rx.ports()
+    assert len(ports) == len(set(ports))
+    assert len(rx.code_ports()) == 3 + 2 * (8 + 8 + 6 + 6 + 9 + 6)
+    text = rx.code_levels({"boost": 5, "ev": dict(thp=3, thm=-3, trp=0, trm=0, eth=100, etr=0),
+                           "od": dict(thp=3, thm=-3, trp=0, trm=0, eth=100, etr=0)})
+    assert "vboost0 boost0 0 {vdd}" in text and "vboost1 boost1 0 0" in text
+    assert "vev_thm7 ev_thm7 0 {vdd}" in text and "vev_thp7 ev_thp7 0 0" in text
+
+
+def test_codes_from_cursors_half_amplitudes():
+    print("alpha is half of the full-swing h1, dLev half of h0 + h1")
+    figures = {"boost": 3, "cursors": {-1: 0.04, 0: 0.56, 1: 0.04, 2: -0.02}}
+    codes, dlev = bench.codes_from_cursors(figures, lsb=2e-3)
+    assert codes["ev"]["thp"] == 10 and codes["od"]["thm"] == -10
+    assert codes["ev"]["eth"] == 150
+    assert dlev == pytest.approx(0.300)
+    figures["cursors"][1] = -0.04
+    codes, _ = bench.codes_from_cursors(figures, lsb=2e-3)
+    assert codes["ev"]["thp"] == -10
