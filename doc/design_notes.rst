@@ -29,6 +29,11 @@ CTLE supply over budget
    With 30 units the tails drew 6.2 mA at tt, because they sit at 1.14 V of Vds against 0.9 V in
    the reference device. 29 units give 6.00 mA.
 
+Pad route resistor
+   The route from pad to termination was first the kit's `Rparasitic`, which is an ideal resistor
+   and which the sign-off netlist check does not accept as a kit device. The route is now a wide
+   rsil resistor of about 0.6 ohm.
+
 Termination drift (open)
    rsil has a temperature coefficient near 3100 ppm/K on top of its sheet corners. The termination
    reads about 34 ohm per side at ff_cold and 59 ohm at ss_hot, and the return loss at 5 GHz falls

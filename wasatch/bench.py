@@ -31,11 +31,12 @@ def progress(text):
 class Runner:
     """Run folders under one bench folder, each with the corner's header and netlist."""
 
-    def __init__(self, folder, corner, header=None, netlist=None):
+    def __init__(self, folder, corner, header=None, netlist=None, levels=True):
         self.folder = pathlib.Path(folder)
         self.corner = corner
         self.header = header
         self.netlist = netlist
+        self.levels = levels
         self.soa = set()
         corner_table = spice.corners()[corner]
         self.vdd = float(os.environ.get("SIGNOFF_VDD", corner_table["vdd"]))
@@ -134,9 +135,12 @@ def lane_run(runner, codes, latency, clock_delay, words=9, probes=lane.PROBES, d
     while first_edge - 2 * lane.UI > 0.3e-9:
         first_edge -= 2 * lane.UI
     transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=t_data)
-    netlist = pathlib.Path(runner.netlist).read_text() if runner.netlist else spice.cell_netlist()
+    netlist = pathlib.Path(runner.netlist).read_text() if runner.netlist else spice.cell_netlist(spice.LEAVES)
+    if runner.levels:
+        netlist += "\n" + spice.cell_netlist(spice.LEVELS)
     start = lane.nodesets(netlist, runner.vcc)
-    text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, probes=probes, start=start)
+    text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, probes=probes, start=start,
+                     levels=runner.levels)
     folder, _, _ = runner.run("lane", text)
     waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]

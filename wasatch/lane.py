@@ -55,12 +55,13 @@ def slice_instance():
 
 
 def deck(title, transmitter, codes, first_edge, stop, probes=PROBES, step=1e-12, sleep="vsleep sleep 0 0",
-         start=""):
+         start="", levels=True):
     """A whole lane deck: transmitter, channel, bench clocks and sources, the slice."""
     vectors = " ".join(list(probes.values()) + [f"v(dout{i})" for i in range(rx.WORD_BITS)] + ["v(err0)", "v(err1)"])
     return f"""{title}
 .include header.spice
 .include cells.spice
+{".include levels.spice" if levels else ""}
 .include sg13g2_esd.lib
 .include backplane.sp
 

@@ -71,7 +71,11 @@ def spiceinit():
 
 
 def prepare(folder, header=None, netlist=None, corner="tt"):
-    """Lay out a run folder with its corner header, cells, channel and .spiceinit."""
+    """Lay out a run folder with its corner header, cells, channel and .spiceinit.
+
+    cells.spice holds the leaf blocks (the sign-off netlist where one is given)
+    and levels.spice the levels above them, which a lane deck includes.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if header:
@@ -81,7 +85,8 @@ def prepare(folder, header=None, netlist=None, corner="tt"):
     if netlist:
         shutil.copyfile(netlist, folder / "cells.spice")
     else:
-        (folder / "cells.spice").write_text(cell_netlist())
+        (folder / "cells.spice").write_text(cell_netlist(LEAVES))
+    (folder / "levels.spice").write_text(cell_netlist(LEVELS))
     (folder / ".spiceinit").write_text(spiceinit())
     shutil.copyfile(ROOT / "channel" / "backplane.sp", folder / "backplane.sp")
     return folder

@@ -111,57 +111,49 @@ xw_e_n e_n 0 cparasitic c=20f
 set noaskquit
 
 * code sets: thp thm eth, each with trims 0, +31 and -31
-compose set_thp values 7 0 127 -127
-compose set_thm values -7 0 -127 127
-compose set_eth values 149 0 255 -255
-compose set_trim values 0 31 -31
+compose set_thp values 7 0 127 (-127)
+compose set_thm values (-7) 0 (-127) 127
+compose set_eth values 149 0 255 (-255)
+compose set_trim values 0 31 (-31)
 let converged = 0
-let attempts = 0
 let margin_min = 10
 let vce_max = 0
+let plus_out = vector(12)
+let minus_out = vector(12)
+let error_out = vector(12)
+let pair_ma = 0
+let err_ma = 0
+let pair_vdd_ua = 0
+let err_vdd_ua = 0
+let cm_zero = 0
+let cm_full = 0
+let src_pair_v = 0
+let src_err_v = 0
 
-* run every operating point
-let i = 0
-while i < 4
-  let j = 0
-  while j < 3
-    let value = set_thp[i]
-    set value = "$&value"
+* run every operating point at zero input
+let row = 0
+while row < 4
+  let col = 0
+  while col < 3
+    let code_p = set_thp[row]
+    let code_m = set_thm[row]
+    let code_e = set_eth[row]
+    let code_t = set_trim[col]
+    let k = 3 * row + col
+    set value = "$&code_p"
     alterparam thp = $value
-    let value = set_thm[i]
-    set value = "$&value"
+    set value = "$&code_m"
     alterparam thm = $value
-    let value = set_eth[i]
-    set value = "$&value"
+    set value = "$&code_e"
     alterparam eth = $value
-    let value = set_trim[j]
-    set value = "$&value"
+    set value = "$&code_t"
     alterparam trp = $value
     alterparam trm = $value
     alterparam etr = $value
     reset
-    echo "op: thp thm eth" $&set_thp[$&i] $&set_thm[$&i] $&set_eth[$&i] "trims" $&set_trim[$&j]
+    echo "op: thp thm eth" $&code_p $&code_m $&code_e "trims" $&code_t
     op
-    let attempts = attempts + 1
-    if v(nbias) > 0.5
-      let converged = converged + 1
-    end
-
-    * record supply at code 0
-    if i = 1
-      if j = 0
-        let pair_ma = -1000 * i(vcc_pair)
-        let err_ma = -1000 * i(vcc_err)
-        let pair_vdd_ua = -1e6 * i(vdd_pair)
-        let err_vdd_ua = -1e6 * i(vdd_err)
-        let cm_zero = (v(xerr.amp_p) + v(xerr.amp_n)) / 2
-      end
-    end
-    if i = 2
-      if j = 0
-        let cm_full = (v(xerr.amp_p) + v(xerr.amp_n)) / 2
-      end
-    end
+    set point = $curplot
 
     * tail and DAC cell headroom, Vds less Vdsat
     let m = vector(16)
@@ -181,11 +173,7 @@ while i < 4
     let m[13] = v(xerr.th7_b_src) - @n.xerr.xm_th7_b_cell.nsg13_hv_nmos[vdss]
     let m[14] = v(xerr.tr0_a_src) - @n.xerr.xm_tr0_a_cell.nsg13_hv_nmos[vdss]
     let m[15] = v(xpair.dac_pgate) - @n.xpair.xm_dac_ref.nsg13_hv_nmos[vdss]
-    if vecmin(m) < margin_min
-      let margin_min = vecmin(m)
-    end
-    let src_pair = v(xpair.plus_th6_a_src)
-    let src_err = v(xerr.th7_a_src)
+    let margin = vecmin(m)
 
     * largest collector-emitter voltage
     let c = vector(6)
@@ -195,113 +183,119 @@ while i < 4
     let c[3] = v(vcc) - v(xpair.shift_p)
     let c[4] = v(xerr.amp_p) - v(xerr.emit_n)
     let c[5] = v(xerr.master_hold) - v(xerr.master_tail)
-    if vecmax(c) > vce_max
-      let vce_max = vecmax(c)
+    let vce = vecmax(c)
+    let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
+    let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
+    let error = v(xerr.amp_p) - v(xerr.amp_n)
+    let vcc_pair_ma = 1000 * i(vcc_pair)
+    let vcc_err_ma = 1000 * i(vcc_err)
+    let vdd_pair_ua = 1e6 * i(vdd_pair)
+    let vdd_err_ua = 1e6 * i(vdd_err)
+    let cm = (v(xerr.amp_p) + v(xerr.amp_n)) / 2
+    let src_pair = v(xpair.plus_th6_a_src)
+    let src_err = v(xerr.th7_a_src)
+    let alive = v(nbias)
+
+    * keep the results in the constants plot
+    setplot const
+    if {$point}.alive > 0.5
+      let converged = converged + 1
     end
-    let j = j + 1
+    let plus_out[k] = {$point}.plus
+    let minus_out[k] = {$point}.minus
+    let error_out[k] = {$point}.error
+    if {$point}.margin < margin_min
+      let margin_min = {$point}.margin
+    end
+    if {$point}.vce > vce_max
+      let vce_max = {$point}.vce
+    end
+    if k = 3
+      let pair_ma = {$point}.vcc_pair_ma
+      let err_ma = {$point}.vcc_err_ma
+      let pair_vdd_ua = {$point}.vdd_pair_ua
+      let err_vdd_ua = {$point}.vdd_err_ua
+      let cm_zero = {$point}.cm
+    end
+    if k = 6
+      let cm_full = {$point}.cm
+      let src_pair_v = {$point}.src_pair
+      let src_err_v = {$point}.src_err
+    end
+    let col = col + 1
   end
-  let i = i + 1
+  let row = row + 1
 end
 let op_converged = 0
-if converged = attempts
+if converged = 12
   let op_converged = 1
 end
 let tail_margin_mv = 1000 * margin_min
 let cm_shift_mv = 1000 * (cm_full - cm_zero)
 let vce_awake_v = vce_max
-print op_converged pair_ma err_ma pair_vdd_ua err_vdd_ua tail_margin_mv cm_shift_mv vce_awake_v
-print src_pair src_err
+print op_converged
+print pair_ma err_ma pair_vdd_ua err_vdd_ua
+print tail_margin_mv src_pair_v src_err_v cm_shift_mv vce_awake_v
 
-* thresholds from the preamp zero crossings
-echo "dc: thresholds at +64 and +255"
-alterparam thp=64
-alterparam thm=64
-alterparam eth=255
+* preamp gain at code 0, against the zero-input point
+echo "op: gain at code 0"
+alterparam thp=0
+alterparam thm=0
+alterparam eth=0
 alterparam trp=0
 alterparam trm=0
 alterparam etr=0
 reset
-dc vdif 0 0.6 0.005
+alter vdif dc=0.01
+op
+set point = $curplot
 let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
 let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
 let error = v(xerr.amp_p) - v(xerr.amp_n)
-meas dc plus_high when plus=0
-meas dc minus_high when minus=0
-meas dc error_high when error=0
+setplot const
+let plus_gain = ({$point}.plus - plus_out[3]) / 0.01
+let minus_gain = ({$point}.minus - minus_out[3]) / 0.01
+let error_gain = ({$point}.error - error_out[3]) / 0.01
+print plus_gain minus_gain error_gain
 
-echo "dc: thresholds at -64 and -255"
-alterparam thp=-64
-alterparam thm=-64
+* input-referred DAC steps from the zero-input outputs
+let th_lsb_mv = 1000 * (plus_out[9] - plus_out[6]) / plus_gain / 254
+let th_lsb_minus_mv = 1000 * (minus_out[6] - minus_out[9]) / minus_gain / 254
+let th_lsb_small_mv = 1000 * (minus_out[0] - plus_out[0]) / plus_gain / 14
+let th_lsb_err_mv = 1000 * (error_out[9] - error_out[6]) / error_gain / 510
+let trim_lsb_mv = 1000 * (plus_out[5] - plus_out[4]) / plus_gain / 62
+let trim_lsb_minus_mv = 1000 * (minus_out[5] - minus_out[4]) / minus_gain / 62
+let trim_lsb_err_mv = 1000 * (error_out[5] - error_out[4]) / error_gain / 62
+print th_lsb_mv th_lsb_minus_mv th_lsb_small_mv th_lsb_err_mv
+print trim_lsb_mv trim_lsb_minus_mv trim_lsb_err_mv
+
+* error threshold reach, interpolated between 0 and 500 mV input
+echo "op: error reach"
+alterparam eth=255
+reset
+alter vdif dc=0.5
+op
+set point = $curplot
+let error = v(xerr.amp_p) - v(xerr.amp_n)
+setplot const
+let error_high = 0.5 * error_out[6] / (error_out[6] - {$point}.error)
 alterparam eth=-255
 reset
-dc vdif 0 -0.6 -0.005
-let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
-let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
+alter vdif dc=-0.5
+op
+set point = $curplot
 let error = v(xerr.amp_p) - v(xerr.amp_n)
-meas dc plus_low when plus=0
-meas dc minus_low when minus=0
-meas dc error_low when error=0
-
-echo "dc: trims at +31, error threshold at +64"
-alterparam thp=0
-alterparam thm=0
-alterparam eth=64
-alterparam trp=31
-alterparam trm=31
-alterparam etr=31
-reset
-dc vdif -0.05 0.2 0.002
-let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
-let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
-let error = v(xerr.amp_p) - v(xerr.amp_n)
-meas dc plus_trim_high when plus=0
-meas dc minus_trim_high when minus=0
-meas dc error_mid_high when error=0
-
-echo "dc: trims at -31, error threshold at -64"
-alterparam eth=-64
-alterparam trp=-31
-alterparam trm=-31
-alterparam etr=-31
-reset
-dc vdif 0.05 -0.2 -0.002
-let plus = v(xpair.plus_amp_p) - v(xpair.plus_amp_n)
-let minus = v(xpair.minus_amp_p) - v(xpair.minus_amp_n)
-let error = v(xerr.amp_p) - v(xerr.amp_n)
-meas dc plus_trim_low when plus=0
-meas dc minus_trim_low when minus=0
-meas dc error_mid_low when error=0
-
-echo "dc: error trim at +31 and -31, threshold 0"
-alterparam eth=0
-alterparam etr=31
-reset
-dc vdif -0.05 0.1 0.002
-let error = v(xerr.amp_p) - v(xerr.amp_n)
-meas dc error_trim_high when error=0
-alterparam etr=-31
-reset
-dc vdif 0.05 -0.1 -0.002
-let error = v(xerr.amp_p) - v(xerr.amp_n)
-meas dc error_trim_low when error=0
-
-* figures
-let th_lsb_mv = 1000 * (plus_high - plus_low) / 128
-let th_lsb_minus_mv = 1000 * (minus_high - minus_low) / 128
-let th_lsb_err_mv = 1000 * (error_mid_high - error_mid_low) / 128
-let trim_lsb_mv = 1000 * (plus_trim_high - plus_trim_low) / 62
-let trim_lsb_minus_mv = 1000 * (minus_trim_high - minus_trim_low) / 62
-let trim_lsb_err_mv = 1000 * (error_trim_high - error_trim_low) / 62
+setplot const
+let error_low = -0.5 * error_out[9] / (error_out[9] - {$point}.error)
 let err_reach_mv = 1000 * error_high
 if -error_low < error_high
   let err_reach_mv = -1000 * error_low
 end
-let err_fullscale_lsb_mv = 1000 * (error_high - error_low) / 510
-print th_lsb_mv th_lsb_minus_mv th_lsb_err_mv trim_lsb_mv trim_lsb_minus_mv trim_lsb_err_mv
-print err_reach_mv err_fullscale_lsb_mv
+print error_high error_low err_reach_mv
 
 * cut the bias and check the largest Vce asleep
 echo "op: asleep"
+alter vdif dc=0
 alter ibias dc=0
 op
 let c = vector(8)
@@ -314,7 +308,7 @@ let c[5] = v(xpair.mux_plus) - v(xpair.mux_tail)
 let c[6] = v(xerr.amp_p) - v(xerr.emit_n)
 let c[7] = v(xerr.master_hold) - v(xerr.master_tail)
 let vce_asleep_v = vecmax(c)
-let sleep_ua = -1e6 * (i(vcc_pair) + i(vcc_err) + i(vdd_pair) + i(vdd_err))
+let sleep_ua = 1e6 * (i(vcc_pair) + i(vcc_err) + i(vdd_pair) + i(vdd_err))
 print vce_asleep_v sleep_ua
 .endc
 .end

@@ -1,211 +1,195 @@
-Speculative pair decisions, sensitivity and select delay
+Sampler decisions, clock-to-q and select delay
 .include header.spice
 .include cells.spice
-.option warn=1 rshunt=1e12 method=gear
+.option warn=1 method=gear
 .param ckcm={vcc-0.85}
-.param alpha_plus=0.128 alpha_minus=-0.128
 
 * supplies and bias stand-in
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-vcc_dut vcc vcc_dut 0
-vdd_dut vdd vdd_dut 0
+vcc_pair vcc vcc_pair 0
+vcc_err vcc vcc_err 0
+vdd_pair vdd vdd_pair 0
+vdd_err vdd vdd_err 0
 ibias vcc nbias 100u
-xm_bias nbias nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xm_bias nbias nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 
-* 5 GHz clock, rising crossings at 300 ps + k * 200 ps
+* 5 GHz clock, rising crossings at 300 ps + n * 200 ps
 vck_p ckp_src 0 pulse({ckcm-0.15} {ckcm+0.15} 290p 20p 20p 80p 200p)
 vck_n ckn_src 0 pulse({ckcm+0.15} {ckcm-0.15} 290p 20p 20p 80p 200p)
 rck_p ckp_src ck_p 50
 rck_n ckn_src ck_n 50
 
-* input from the CTLE, one level per sampling instant, 30 ps edges
-* Levels sit around the thresholds that the first short run finds, because the DAC gain is only known to about 15 %.
+* input, one level per 100 ps, 10 mV either side of +20, -20 and +300 mV
+* The window before each sample sits on the other side of the threshold, so the preamp must recover in one UI.
 vcm cm 0 {vcc-0.45}
-vdif dif 0 pwl(0 {alpha_plus+0.06} 385p {alpha_plus+0.06} 415p {alpha_plus-0.06} 585p {alpha_plus-0.06} 615p {alpha_plus+0.06} 785p {alpha_plus+0.06} 815p {alpha_plus-0.06} 985p {alpha_plus-0.06} 1015p {alpha_plus+0.01} 1185p {alpha_plus+0.01} 1215p {alpha_plus-0.01} 1385p {alpha_plus-0.01} 1415p {alpha_plus+0.01} 1585p {alpha_plus+0.01} 1615p {alpha_plus-0.01} 1785p {alpha_plus-0.01} 1815p {alpha_plus+0.01} 1985p {alpha_plus+0.01} 2015p {alpha_plus-0.01} 2185p {alpha_plus-0.01} 2215p {alpha_plus+0.004} 2385p {alpha_plus+0.004} 2415p {alpha_plus-0.004} 2585p {alpha_plus-0.004} 2615p {alpha_plus+0.004} 2785p {alpha_plus+0.004} 2815p {alpha_plus-0.004} 2985p {alpha_plus-0.004} 3015p {alpha_plus+0.004} 3185p {alpha_plus+0.004} 3215p {alpha_plus-0.004} 3385p {alpha_plus-0.004} 3415p {alpha_plus+0.002} 3585p {alpha_plus+0.002} 3615p {alpha_plus-0.002} 3785p {alpha_plus-0.002} 3815p {alpha_plus+0.002} 3985p {alpha_plus+0.002} 4015p {alpha_plus-0.002} 4185p {alpha_plus-0.002} 4215p {alpha_plus+0.002} 4385p {alpha_plus+0.002} 4415p {alpha_plus-0.002} 4585p {alpha_plus-0.002} 4615p {alpha_plus+0.001} 4785p {alpha_plus+0.001} 4815p {alpha_plus-0.001} 4985p {alpha_plus-0.001} 5015p {alpha_plus+0.001} 5185p {alpha_plus+0.001} 5215p {alpha_plus-0.001} 5385p {alpha_plus-0.001} 5415p {alpha_plus+0.001} 5585p {alpha_plus+0.001} 5615p {alpha_plus-0.001} 5785p {alpha_plus-0.001} 5815p {alpha_minus+0.01} 5985p {alpha_minus+0.01} 6015p {alpha_minus-0.01} 6185p {alpha_minus-0.01} 6215p {alpha_minus+0.01} 6385p {alpha_minus+0.01} 6415p {alpha_minus-0.01} 6585p {alpha_minus-0.01} 6615p {alpha_minus+0.01} 6785p {alpha_minus+0.01} 6815p {alpha_minus-0.01} 6985p {alpha_minus-0.01} 7015p 0 7185p 0 7215p 0 7385p 0 7415p 0 7585p 0 7615p 0 7785p 0 7815p 0 7985p 0 8015p 0 8185p 0 8215p 0 8385p 0 8415p 0)
-ep src_p cm dif 0 0.5
-en src_n cm dif 0 -0.5
-rs_p src_p in_p 200
-rs_n src_n in_n 200
+vdif dif 0 pwl(0 0.01 240p 0.01 260p 0.03 340p 0.03 360p 0.03 440p 0.03 460p 0.01 
++ 540p 0.01 560p 0.01 640p 0.01 660p 0.03 740p 0.03 760p 0.01 840p 0.01 860p 0.03 
++ 940p 0.03 960p 0.03 1040p 0.03 1060p 0.01 1140p 0.01 1160p 0.03 1240p 0.03 1260p 0.01 
++ 1340p 0.01 1360p 0.01 1440p 0.01 1460p 0.03 1540p 0.03 1560p 0.03 1640p 0.03 1660p 0.01 
++ 1740p 0.01 1760p 0.01 1840p 0.01 1860p 0.03 1940p 0.03 1960p 0.03 2040p 0.03 2060p 0.01 
++ 2140p 0.01 2160p -0.03 2240p -0.03 2260p -0.01 2340p -0.01 2360p -0.01 2440p -0.01 2460p -0.03 
++ 2540p -0.03 2560p -0.03 2640p -0.03 2660p -0.01 2740p -0.01 2760p -0.03 2840p -0.03 2860p -0.01 
++ 2940p -0.01 2960p -0.01 3040p -0.01 3060p -0.03 3140p -0.03 3160p -0.01 3240p -0.01 3260p -0.03 
++ 3340p -0.03 3360p -0.03 3440p -0.03 3460p -0.01 3540p -0.01 3560p -0.01 3640p -0.01 3660p -0.03 
++ 3740p -0.03 3760p -0.03 3840p -0.03 3860p -0.01 3940p -0.01 3960p -0.01 4040p -0.01 4060p -0.03 
++ 4140p -0.03 4160p 0.29 4240p 0.29 4260p 0.31 4340p 0.31 4360p 0.31 4440p 0.31 4460p 0.29 
++ 4540p 0.29 4560p 0.29 4640p 0.29 4660p 0.31 4740p 0.31 4760p 0.29 4840p 0.29 4860p 0.31 
++ 4940p 0.31 4960p 0.31 5040p 0.31 5060p 0.29 5140p 0.29 5160p 0.31 5240p 0.31 5260p 0.29 
++ 5340p 0.29 5360p 0.29 5440p 0.29 5460p 0.31 5540p 0.31 5560p 0.31 5640p 0.31 5660p 0.29 
++ 5740p 0.29 5760p 0.29 5840p 0.29 5860p 0.31 5940p 0.31 5960p 0.31 6040p 0.31 6060p 0.29 
++ 6140p 0.29 6160p 0 6240p 0 6260p 0 6340p 0 6360p 0 6440p 0 6460p 0 6540p 0 6560p 0 6640p 0 6660p 0 
++ 6740p 0 6760p 0 6840p 0 6860p 0 6940p 0 6960p 0 7040p 0 7060p 0 7140p 0 7160p 0 7240p 0 7260p 0)
+ein_p src_p cm dif 0 0.5
+ein_n src_n cm dif 0 -0.5
+rin_p src_p in_p 100
+rin_n src_n in_n 100
 xw_in_p in_p 0 cparasitic c=30f
 xw_in_n in_n 0 cparasitic c=30f
 
-* select from the other phase, 25 ps after each rising crossing
-vsel_p selp_src 0 pwl(0p {vcc-0.3+0.3*1} 5915p {vcc-0.3+0.3*1} 5935p {vcc-0.3+0.3*0} 7315p {vcc-0.3+0.3*0} 7335p {vcc-0.3+0.3*1} 7515p {vcc-0.3+0.3*1} 7535p {vcc-0.3+0.3*0} 7715p {vcc-0.3+0.3*0} 7735p {vcc-0.3+0.3*1} 7915p {vcc-0.3+0.3*1} 7935p {vcc-0.3+0.3*0} 8115p {vcc-0.3+0.3*0} 8135p {vcc-0.3+0.3*1} 8315p {vcc-0.3+0.3*1} 8335p {vcc-0.3+0.3*0} 8515p {vcc-0.3+0.3*0} 8535p {vcc-0.3+0.3*1})
-vsel_n seln_src 0 pwl(0p {vcc-0.3*1} 5915p {vcc-0.3*1} 5935p {vcc-0.3*0} 7315p {vcc-0.3*0} 7335p {vcc-0.3*1} 7515p {vcc-0.3*1} 7535p {vcc-0.3*0} 7715p {vcc-0.3*0} 7735p {vcc-0.3*1} 7915p {vcc-0.3*1} 7935p {vcc-0.3*0} 8115p {vcc-0.3*0} 8135p {vcc-0.3*1} 8315p {vcc-0.3*1} 8335p {vcc-0.3*0} 8515p {vcc-0.3*0} 8535p {vcc-0.3*1})
+* select high, then toggling one UI after each rising crossing
+vsel_p selp_src 0 pwl(0 {vcc} 6390p {vcc} 6410p {vcc-0.3} 6590p {vcc-0.3} 6610p {vcc} 6790p {vcc}
++ 6810p {vcc-0.3} 6990p {vcc-0.3} 7010p {vcc} 7190p {vcc} 7210p {vcc-0.3})
+vsel_n seln_src 0 pwl(0 {vcc-0.3} 6390p {vcc-0.3} 6410p {vcc} 6590p {vcc} 6610p {vcc-0.3} 6790p {vcc-0.3}
++ 6810p {vcc} 6990p {vcc} 7010p {vcc-0.3} 7190p {vcc-0.3} 7210p {vcc})
 rsel_p selp_src sel_p 250
 rsel_n seln_src sel_n 250
+xw_sel_p sel_p 0 cparasitic c=20f
+xw_sel_n sel_n 0 cparasitic c=20f
 
-* thresholds +64 and -64 codes, trims 0
+* thresholds +10, -10 and +150 codes, trims 0
 vhi hi 0 {vdd}
 vlo lo 0 0
+xpair in_p in_n ck_p ck_n sel_p sel_n d_p d_n lo hi lo hi lo lo lo lo
++ lo hi lo hi lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo
++ lo nbias vcc_pair vdd_pair 0 spec_pair
+xerr in_p in_n ck_p ck_n e_p e_n lo hi hi lo hi lo lo hi lo lo lo lo
++ lo lo lo nbias vcc_err vdd_err 0 err_sampler
 
-xspec in_p in_n ck_p ck_n sel_p sel_n d_p d_n
-+ lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo nbias vcc_dut vdd_dut 0 spec_pair
-
-* load: retimer input pair and wire
+* mux output load, retimer input pair
 xq_next_p next_n d_p next_tail 0 npn13G2 Nx=1
 xq_next_n next_p d_n next_tail 0 npn13G2 Nx=1
-xm_next next_tail nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-r_next_p vcc next_p 250
-r_next_n vcc next_n 250
+xm_next next_tail nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+xr_next_p vcc next_p 0 rppd w=2u l=1.65u
+xr_next_n vcc next_n 0 rppd w=2u l=1.65u
 xw_d_p d_p 0 cparasitic c=20f
 xw_d_n d_n 0 cparasitic c=20f
 
+* error output load, one latch pair
+xq_load_p load_n e_p load_tail 0 npn13G2 Nx=1
+xq_load_n load_p e_n load_tail 0 npn13G2 Nx=1
+xm_load load_tail nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+xr_load_p vcc load_p 0 rppd w=2u l=1.65u
+xr_load_n vcc load_n 0 rppd w=2u l=1.65u
+xw_e_p e_p 0 cparasitic c=20f
+xw_e_n e_n 0 cparasitic c=20f
 
 .control
 set noaskquit
-compose expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-compose first values 4 10 16 22 28 34
-compose last values 9 15 21 27 33 41
-compose overdrive values 10 4 2 1 10 0
+compose expect values 1 0 1 1 0 0 1 0 1 0
 
-* find both thresholds from the preamp outputs of the four settling bits
-echo "tran: locating the thresholds"
-tran 1p 1n
-let pd = v(xspec.plus_amp_p) - v(xspec.plus_amp_n)
-let md = v(xspec.minus_amp_p) - v(xspec.minus_amp_n)
-meas tran p_hi find pd at=700p
-meas tran p_lo find pd at=500p
-meas tran m_hi find md at=700p
-meas tran m_lo find md at=500p
-let alpha_plus_mv = 1000 * (0.128 + 0.06 - 0.12 * p_hi / (p_hi - p_lo))
-let alpha_minus_mv = 1000 * (0.128 + 0.06 - 0.12 * m_hi / (m_hi - m_lo))
-print alpha_plus_mv alpha_minus_mv
-let value = alpha_plus_mv / 1000
-set value = "$&value"
-alterparam alpha_plus = $value
-let value = alpha_minus_mv / 1000
-set value = "$&value"
-alterparam alpha_minus = $value
-reset
-
-echo "tran: 42 decisions"
-tran 1p 8.7n
-let dd = v(d_p) - v(d_n)
-let qd = v(xspec.plus_q_p) - v(xspec.plus_q_n)
+echo "tran: 36 clock periods"
+tran 1p 7.5n
 let ckd = v(ck_p) - v(ck_n)
+let plus_q = v(xpair.plus_q_p) - v(xpair.plus_q_n)
+let minus_q = v(xpair.minus_q_p) - v(xpair.minus_q_n)
+let error_q = v(e_p) - v(e_n)
+let dd = v(d_p) - v(d_n)
 let sd = v(sel_p) - v(sel_n)
 
-* check every decision
-let errors = 0 * vector(6)
-let j = 4
-while j < 42
-  let tq = 450p + j * 200p
-  meas tran dv find dd at=$&tq
-  let s = 0
-  while j > last[s]
-    let s = s + 1
+* check every decision 150 ps after its clock edge
+let errors = 0
+let n = 0
+while n < 30
+  let tq = 450p + n * 200p
+  let bit = expect[n % 10]
+  if n < 10
+    meas tran out find plus_q at=$&tq
+    meas tran out_d find dd at=$&tq
+    if (out_d > 0) ne (bit > 0)
+      let errors = errors + 1
+    end
   end
-  if (dv > 0) ne (expect[j] > 0)
-    let errors[s] = errors[s] + 1
+  if n >= 10
+    meas tran out find minus_q at=$&tq
   end
-  let j = j + 1
+  if n >= 20
+    meas tran out find error_q at=$&tq
+  end
+  if (out > 0) ne (bit > 0)
+    let errors = errors + 1
+  end
+  let n = n + 1
 end
-let errors_10mv = errors[0]
-let errors_4mv = errors[1]
-let errors_2mv = errors[2]
-let errors_1mv = errors[3]
-let errors_minus = errors[4]
-let errors_select = errors[5]
-let sensitivity_mv = 100
-if errors[0] = 0
-  let sensitivity_mv = 10
-  if errors[1] = 0
-    let sensitivity_mv = 4
-    if errors[2] = 0
-      let sensitivity_mv = 2
-      if errors[3] = 0
-        let sensitivity_mv = 1
+let sensitivity_ok = 0
+if errors = 0
+  let sensitivity_ok = 1
+end
+print errors sensitivity_ok
+
+* clock to q on every toggling decision
+let tcq = 0
+let tcd = 0
+let te = 0
+let n = 1
+while n < 30
+  if expect[n % 10] ne expect[(n - 1) % 10]
+    let tclk = 300p + n * 200p
+    let tstart = tclk - 10p
+    if n < 10
+      meas tran tout when plus_q=0 td=$&tstart cross=1
+      meas tran tdout when dd=0 td=$&tstart cross=1
+      if tout - tclk > tcq
+        let tcq = tout - tclk
+      end
+      if tdout - tclk > tcd
+        let tcd = tdout - tclk
+      end
+    end
+    if n >= 20
+      meas tran tout when error_q=0 td=$&tstart cross=1
+      if tout - tclk > te
+        let te = tout - tclk
       end
     end
   end
+  let n = n + 1
 end
-print errors_10mv errors_4mv errors_2mv errors_1mv errors_minus errors_select sensitivity_mv
+let clk_to_q_ps = 1e12 * tcq
+let clk_to_d_ps = 1e12 * tcd
+let clk_to_e_ps = 1e12 * te
 
-* clock to output on the 10 mV bits
-echo "tran: delays"
-let tcq_max = 0
-let tff_max = 0
-let j = 5
-while j < 10
-  let nclk = j + 1
-  let tstart = 280p + j * 200p
-  meas tran tclk when ckd=0 rise=$&nclk
-  meas tran tq when qd=0 td=$&tstart cross=1
-  meas tran td when dd=0 td=$&tstart cross=1
-  if (td - tclk) > tcq_max
-    let tcq_max = td - tclk
+* select to mux output
+let tsd = 0
+let n = 0
+while n < 5
+  let tstart = 6390p + n * 200p
+  meas tran tsel when sd=0 td=$&tstart cross=1
+  meas tran tdout when dd=0 td=$&tstart cross=1
+  if tdout - tsel > tsd
+    let tsd = tdout - tsel
   end
-  if (tq - tclk) > tff_max
-    let tff_max = tq - tclk
-  end
-  let j = j + 1
+  let n = n + 1
 end
-let clk_to_d_ps = 1e12 * tcq_max
-let clk_to_q_ps = 1e12 * tff_max
+let sel_to_d_ps = 1e12 * tsd
+print clk_to_q_ps clk_to_d_ps clk_to_e_ps sel_to_d_ps
 
-* select to output while both samplers hold
-let sel_max = 0
-let j = 35
-while j < 42
-  let tstart = 280p + j * 200p
-  meas tran ts when sd=0 td=$&tstart cross=1
-  meas tran td when dd=0 td=$&tstart cross=1
-  if (td - ts) > sel_max
-    let sel_max = td - ts
-  end
-  let j = j + 1
-end
-let sel_to_d_ps = 1e12 * sel_max
-let swing_mv = 1000 * (vecmax(v(d_p)) - vecmin(v(d_p)))
-let supply_ma = -1000 * mean(i(vcc_dut))
-let vdd_ma = -1000 * mean(i(vdd_dut))
-print clk_to_q_ps clk_to_d_ps sel_to_d_ps swing_mv supply_ma vdd_ma
-
-* tail headroom, Vds less Vdsat at the worst instant
-let margins = vector(9)
-let margins[0] = vecmin(v(xspec.plus_master_tail)) - @n.xspec.xm_plus_master_tail.nsg13_hv_nmos[vdss]
-let margins[1] = vecmin(v(xspec.plus_slave_tail)) - @n.xspec.xm_plus_slave_tail.nsg13_hv_nmos[vdss]
-let margins[2] = vecmin(v(xspec.minus_master_tail)) - @n.xspec.xm_minus_master_tail.nsg13_hv_nmos[vdss]
-let margins[3] = vecmin(v(xspec.minus_slave_tail)) - @n.xspec.xm_minus_slave_tail.nsg13_hv_nmos[vdss]
-let margins[4] = vecmin(v(xspec.mux_tail)) - @n.xspec.xm_mux_tail.nsg13_hv_nmos[vdss]
-let margins[5] = vecmin(v(xspec.plus_emit_p)) - @n.xspec.xm_plus_tail_p.nsg13_hv_nmos[vdss]
-let margins[6] = vecmin(v(xspec.minus_emit_n)) - @n.xspec.xm_minus_tail_n.nsg13_hv_nmos[vdss]
-let margins[7] = vecmin(v(xspec.plus_th_bus)) - @n.xspec.xm_plus_thp6_signal.nsg13_hv_nmos[vdss]
-let margins[8] = vecmin(v(xspec.shift_p)) - @n.xspec.xm_shift_p.nsg13_hv_nmos[vdss]
-let tail_margin_mv = 1000 * vecmin(margins)
-print margins tail_margin_mv
-
-* largest collector-emitter voltage awake
-let peaks = vector(8)
-let peaks[0] = vecmax(v(xspec.plus_amp_n) - v(xspec.plus_emit_p))
-let peaks[1] = vecmax(v(xspec.plus_master_track) - v(xspec.plus_master_tail))
-let peaks[2] = vecmax(v(xspec.plus_master_hold) - v(xspec.plus_master_tail))
-let peaks[3] = vecmax(v(vcc_dut) - v(xspec.plus_slave_track))
-let peaks[4] = vecmax(v(xspec.mux_plus) - v(xspec.mux_tail))
-let peaks[5] = vecmax(v(d_p) - v(xspec.mux_plus))
-let peaks[6] = vecmax(v(vcc_dut) - v(xspec.plus_th_bus))
-let peaks[7] = vecmax(v(vcc_dut) - v(xspec.plus_dump_bus))
-let vce_awake_v = vecmax(peaks)
-print vce_awake_v
-
-* cut the tails and check again
-echo "tran: asleep"
-alter ibias dc=0
-op
-let peaks = vector(8)
-let peaks[0] = v(xspec.plus_amp_n) - v(xspec.plus_emit_p)
-let peaks[1] = v(xspec.plus_master_track) - v(xspec.plus_master_tail)
-let peaks[2] = v(xspec.plus_master_hold) - v(xspec.plus_master_tail)
-let peaks[3] = v(vcc_dut) - v(xspec.plus_slave_track)
-let peaks[4] = v(xspec.mux_plus) - v(xspec.mux_tail)
-let peaks[5] = v(d_p) - v(xspec.mux_plus)
-let peaks[6] = v(vcc_dut) - v(xspec.plus_th_bus)
-let peaks[7] = v(vcc_dut) - v(xspec.plus_dump_bus)
-let vce_asleep_v = vecmax(peaks)
-let sleep_ua = -1e6 * i(vcc_dut)
-print v(nbias) vce_asleep_v sleep_ua
+* supply and dynamic headroom
+let pair_ma = 1000 * mean(i(vcc_pair))
+let err_ma = 1000 * mean(i(vcc_err))
+let m = vector(4)
+let m[0] = vecmin(v(xpair.plus_master_tail)) - @n.xpair.xm_plus_master_tail.nsg13_hv_nmos[vdss]
+let m[1] = vecmin(v(xpair.mux_tail)) - @n.xpair.xm_mux_tail.nsg13_hv_nmos[vdss]
+let m[2] = vecmin(v(xerr.slave_tail)) - @n.xerr.xm_slave_tail.nsg13_hv_nmos[vdss]
+let m[3] = vecmin(v(xpair.plus_emit_n)) - @n.xpair.xm_plus_tail_n.nsg13_hv_nmos[vdss]
+let tail_margin_mv = 1000 * vecmin(m)
+let c = vector(5)
+let c[0] = vecmax(v(xpair.plus_amp_n) - v(xpair.plus_emit_p))
+let c[1] = vecmax(v(xpair.plus_master_n) - v(xpair.plus_master_track))
+let c[2] = vecmax(v(xpair.plus_master_track) - v(xpair.plus_master_tail))
+let c[3] = vecmax(v(d_p) - v(xpair.mux_plus))
+let c[4] = vecmax(v(xerr.amp_p) - v(xerr.emit_n))
+let vce_awake_v = vecmax(c)
+print pair_ma err_ma tail_margin_mv vce_awake_v
 .endc
 .end
