@@ -259,14 +259,16 @@ def fit_report():
     )
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    output = pathlib.Path(argv[0]) if argv else OUTPUT
     for part in ROUTE:
         if is_trace(part):
             print(f"{part['name']}: {part['sections']} sections, T line {line_delay(part) * 1e12:.1f} ps")
     for name, value in fit_report().items():
         print(f"{name} = {value:.4g}")
-    OUTPUT.write_text(netlist())
-    print(f"wrote {OUTPUT}")
+    output.write_text(netlist())
+    print(f"wrote {output}")
     return 0
 
 

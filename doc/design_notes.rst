@@ -104,13 +104,31 @@ Floating DAC buses
 
 Sampler sensitivity (open)
    The first sampler did not resolve 10 mV of overdrive at 5 GHz, with a preamp gain of only 0.5
-   and unequal DAC loads on the two preamp outputs. The second cut copies the retimer's latches,
-   raises the preamp gain to 0.75 and balances the loads. Its sensitivity has not been measured.
+   and unequal DAC loads on the two preamp outputs. The later cuts copy the retimer's latches,
+   raise the preamp gain to 0.75 and balance the loads. Their sensitivity has not been measured.
+
+Sampler operating point (open)
+   Three DAC schemes were tried, and in each the operating point of a deck holding the samplers
+   needs gmin stepping and fails for some codes. Cells parked through a gate at vref with lv sign
+   switches under npn13G2v cascodes failed as soon as any code bit was 1. The present scheme, two
+   hv cells a bit under hv switch pairs driven by lv NAND gates, converges at tt for every code
+   set tried with trims of 0 or -31, and fails for three of four code sets with trims of +31. The
+   cause is not isolated. The suspects are the one-unit trim cells with their narrow switches and
+   the internal NAND nodes.
 
 Whole-lane operating point (open)
-   The operating point of the whole transistor lane does not converge. With the channel AC coupled
-   on the bench side the CTLE output is exactly balanced at DC, so every sampler and latch sits at
-   its metastable point, and gmin and source stepping both fail.
+   The operating point of the whole transistor lane does not converge. With the present samplers
+   at tt, dynamic gmin, true gmin and source stepping all fail, after about 10 minutes of CPU.
+   With the channel AC coupled on the bench side the CTLE output is exactly balanced at DC, so
+   every latch sits near its metastable point. A lane with flip-flop stand-ins for the samplers
+   converged once each stand-in was given a 10 mV input offset, which shows that the rest of the
+   slice has an operating point. Node sets that start every CML load pair at a logic 0 did not
+   help, and neither did rshunt. KLU with initial conditions from a sparse-solver operating point
+   stops with a singular matrix at the first time point, so the lane runs on the sparse solver.
+
+Lane run time
+   The transistor lane costs about 50 CPU seconds a nanosecond at tt with a 4 ps step limit, so a
+   lane of 40 ns takes about 35 minutes on one core.
 
 Channel
 -------

@@ -22,25 +22,30 @@ and the failures met during design are in `doc/design_notes.rst`.
 ## Status and results
 
 The transistor lane does not close yet. Every block of the data path exists as a transistor
-subcircuit in `circuits/`, but the operating point of the whole lane does not converge with the
-present samplers, and the c2c converter does not yet work at the cold corner. Every open row is
-listed, with its reason, in `signoff/pending`.
+subcircuit in `circuits/`, and the bench places the clock, derives the codes and reads the words,
+the eye, the error bits and the energy. But the operating point of the whole lane does not converge
+with the present samplers, so the lane bench stops before its transient. The c2c converter also has
+no operating point at ss_cold. Every open row and part is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
-| Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB (every corner) | channel model | `blocks` bench, `channel_ac` |
-| CTLE boost at 5 GHz, top code | at least 6 dB, extracted, slow corners | 10.8 dB ss_hot, 11.7 dB ss_cold | schematic | `ctle_ac` deck |
-| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd | bench transmitter | `tests/test_tx.py`, matched load |
-| PRBS-7 bit errors, transistor lane | 0 at every corner | not measured | | lane does not close |
-| Eye height, conditioned | at least 50 mVppd, extracted, slow corners | not measured | | no layout, lane does not close |
+| Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `signoff run`, bench `blocks` |
+| CTLE boost at 5 GHz, top code, loaded by six sampler inputs | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold (11.98 dB tt) | schematic | `signoff run`, bench `blocks` |
+| Predicted conditioned eye at the CTLE output, best boost code | (design margin for the 50 mVppd row) | 438 tt (code 6), 442 ss_hot (code 4), 398 ss_cold (code 4), 422 ff_cold (code 7) mVppd | schematic front end, pulse response | `signoff run`, bench `blocks` |
+| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd | bench transmitter | `tests/test_tx.py` |
+| PRBS-7 bit errors, transistor lane | 0 | not measured | | lane has no operating point |
+| Eye height, conditioned, slow corners | at least 50 mVppd, extracted | not measured | | lane has no operating point, no layout |
 | Residual latch offset after trim | at most 8 mV | not measured | | no trim bench |
-| Energy | at most 25 pJ/bit at tt | not measured | | lane does not close |
-| Cold training, warm wake | 40 us, 4 us | not measured | | no model or logic |
+| Energy at tt | at most 25 pJ/bit | not measured | | lane has no operating point |
+| Cold training, warm wake | at most 40 us, 4 us | not measured | | no model or logic |
 
-The table's schematic figures come from the block decks run at each corner during design
-(`python3 -m wasatch.deck benches/decks/NAME.sp --corner CORNER`). Figures printed by
-`signoff run` in CI supersede them. The boost row is judged on the extracted lane, which does not
-exist yet, so it stays open even though the schematic figure is above its limit.
+The boost row is met on the schematic. The specification judges it on the extracted lane, which
+waits for the layout. The predicted eye is h0 less the size of every cursor but h1, from the
+front end's pulse response (transmitter, channel, pads, termination, bias and CTLE as
+transistors), so it assumes a lossless DFE tap and ideal samplers.
+
+![Pulse response at the CTLE output for each boost code, tt, schematic](doc/plots/frontend_pulse_tt.png)
 
 ## Running it
 
@@ -72,6 +77,16 @@ runs every bench at every corner, as CI does. Each simulation runs in its own fo
 
 ## Bench times
 
-No CI run has recorded bench times yet. A transistor lane costs about 50 CPU seconds per
-nanosecond simulated at tt on this machine (a 0.3 ns run took 15.8 s), so the planned 40 ns lane
-run would take about 35 minutes.
+Times of each bench run in a `signoff run` of this configuration on 8 cores (commit 4e93f7b, in a
+fresh clone). The corners of a bench run side by side. The lane bench repeats the block runs,
+because benches share no results.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `blocks` | 208 s | 210 s | 1184 s | 224 s |
+| `lane` (blocks part, then a crash on the missing level netlist, since fixed) | 220 s | 223 s | 1217 s | 231 s |
+
+At ss_cold two of the front end's step runs (boost codes 1 and 5) take about 520 s each instead
+of about 20 s, after their operating point needed gmin stepping. A transistor lane costs about
+50 CPU seconds for each nanosecond simulated at tt, so the planned 40 ns lane will take about
+35 minutes once it has an operating point.
