@@ -88,6 +88,8 @@ iiref vcc iref 100u
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e}
 
 .control
+* bound the transient operating-point fallback, which otherwise runs 10 us of settling
+optran 1 1 1 10p 2n 0
 run
 linearize {vectors}
 set wr_singlescale
