@@ -1,18 +1,23 @@
 * CML to CMOS converter
 .subckt c2c in_p in_n out nbias vcc vdd vss drive=1
 
-* wake switch
+* wake level
 xrwake vcc wake_n vss rhigh w=0.5u l=34u                    $ 100 kohm pull-up, 25 uA awake
 xmwake wake_n nbias vss vss sg13_hv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u     $ 40 uA capacity, pulls wake_n low while nbias is up
-xmsw vsw wake_n vcc vcc sg13_hv_pmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.6u ps=20.6u        $ under 0.1 V drop at 0.5 mA
+xmwakep wake wake_n vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ static inverter, drives two switch gates
+xmwaken wake wake_n vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ half the pmos
 
 * emitter followers and transconductance resistors
-xqa vsw in_p emit_a vss npn13G2 Nx=1                         $ about 200 uA at tt
-xqb vsw in_n emit_b vss npn13G2 Nx=1                         $ matches xqa
-xrea emit_a diode_a vss rppd w=1u l=19u                      $ 5 kohm, drops about 1 V at 200 uA
-xreb emit_b diode_b vss rppd w=1u l=19u                      $ matches xrea
-xcea emit_a diode_a cap_cmim w=4u l=4u                       $ 24 fF speed-up across xrea
-xceb emit_b diode_b cap_cmim w=4u l=4u                       $ matches xcea
+* The followers' collectors sit at vcc and the sleep switches cut their emitter branches, so
+* no follower saturates while its input latch holds a level near vcc.
+xqa vcc in_p emit_a vss npn13G2 Nx=1                         $ about 200 uA at tt
+xqb vcc in_n emit_b vss npn13G2 Nx=1                         $ matches xqa
+xrea emit_a cut_a vss rppd w=1u l=19u                        $ 5 kohm, drops about 1 V at 200 uA
+xreb emit_b cut_b vss rppd w=1u l=19u                        $ matches xrea
+xcea emit_a cut_a cap_cmim w=4u l=4u                         $ 24 fF speed-up across xrea
+xceb emit_b cut_b cap_cmim w=4u l=4u                         $ matches xcea
+xmcuta cut_a wake diode_a vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ about 300 ohm at 2 V of gate drive, a few per cent of xrea
+xmcutb cut_b wake diode_b vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ matches xmcuta
 
 * current comparator
 xmda diode_a diode_a vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ Vgs about 0.55 V at 200 uA

@@ -1,13 +1,13 @@
 * TSPC 1:4 deserialiser
-.subckt deser4 d ck ck312 q0 q1 q2 q3 vdd vss
+.subckt deser4 d ck ckw q0 q1 q2 q3 vdd vss
 
 * clock buffers
 xmckan ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                  $ small input, about 3 fF on the clock tree
 xmckap ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ twice the nmos
 xmckbn clk ckb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u                     $ drives 16 clocked gates, about 25 fF
 xmckbp clk ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u                     $ twice the nmos
-xmcwan cwb ck312 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u               $ as the ck buffer
-xmcwap cwb ck312 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                   $ as the ck buffer
+xmcwan cwb ckw vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                  $ as the ck buffer
+xmcwap cwb ckw vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ as the ck buffer
 xmcwbn cw cwb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u                      $ as the ck buffer
 xmcwbp cw cwb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u                      $ as the ck buffer
 
@@ -60,7 +60,7 @@ xms3n5 c_s3 y_s3 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78
 xms3ip s3 qb_s3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                    $ sized as in the first stage
 xms3in s3 qb_s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                $ sized as in the first stage
 
-* output register on ck312
+* output register on ckw
 xmr0p1 a_r0 s0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                     $ input stage, X = not d while the clock is low
 xmr0p2 x_r0 cw a_r0 vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                    $ opens the input stage at the rising edge
 xmr0n1 x_r0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                 $ pulls X low, half the stacked pmos

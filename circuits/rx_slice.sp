@@ -65,31 +65,37 @@ xdemuxodb od_h1_p od_h1_n ck1_n ck1_p od_l1_p od_l1_n od_l3_p od_l3_n nbias vcc 
 xc2cclock ck1d_n ck1d_p ckcmos nbias vcc vdd vss c2c drive=8
 xwckcmos ckcmos vss cparasitic c=60f
 
+* word clock for the deserialiser output registers
+* Capture half a ckcmos cycle after a shift. The bench ck312 only selects the word,
+* because its edges race the shift register at the slow corners.
+xwordclk ckcmos ck312 wck vdd vss wordclk
+xwwck wck vss cparasitic c=60f
+
 * lanes to CMOS and 1:4 deserialisers
 xc2cev0 ev_l0_p ev_l0_n ev_c0 nbias vcc vdd vss c2c
-xdeserev0 ev_c0 ckcmos ck312 dout0 dout1 dout2 dout3 vdd vss deser4
+xdeserev0 ev_c0 ckcmos wck dout0 dout1 dout2 dout3 vdd vss deser4
 xc2cev1 ev_l1_p ev_l1_n ev_c1 nbias vcc vdd vss c2c
-xdeserev1 ev_c1 ckcmos ck312 dout4 dout5 dout6 dout7 vdd vss deser4
+xdeserev1 ev_c1 ckcmos wck dout4 dout5 dout6 dout7 vdd vss deser4
 xc2cev2 ev_l2_p ev_l2_n ev_c2 nbias vcc vdd vss c2c
-xdeserev2 ev_c2 ckcmos ck312 dout8 dout9 dout10 dout11 vdd vss deser4
+xdeserev2 ev_c2 ckcmos wck dout8 dout9 dout10 dout11 vdd vss deser4
 xc2cev3 ev_l3_p ev_l3_n ev_c3 nbias vcc vdd vss c2c
-xdeserev3 ev_c3 ckcmos ck312 dout12 dout13 dout14 dout15 vdd vss deser4
+xdeserev3 ev_c3 ckcmos wck dout12 dout13 dout14 dout15 vdd vss deser4
 xc2cod0 od_l0_p od_l0_n od_c0 nbias vcc vdd vss c2c
-xdeserod0 od_c0 ckcmos ck312 dout16 dout17 dout18 dout19 vdd vss deser4
+xdeserod0 od_c0 ckcmos wck dout16 dout17 dout18 dout19 vdd vss deser4
 xc2cod1 od_l1_p od_l1_n od_c1 nbias vcc vdd vss c2c
-xdeserod1 od_c1 ckcmos ck312 dout20 dout21 dout22 dout23 vdd vss deser4
+xdeserod1 od_c1 ckcmos wck dout20 dout21 dout22 dout23 vdd vss deser4
 xc2cod2 od_l2_p od_l2_n od_c2 nbias vcc vdd vss c2c
-xdeserod2 od_c2 ckcmos ck312 dout24 dout25 dout26 dout27 vdd vss deser4
+xdeserod2 od_c2 ckcmos wck dout24 dout25 dout26 dout27 vdd vss deser4
 xc2cod3 od_l3_p od_l3_n od_c3 nbias vcc vdd vss c2c
-xdeserod3 od_c3 ckcmos ck312 dout28 dout29 dout30 dout31 vdd vss deser4
+xdeserod3 od_c3 ckcmos wck dout28 dout29 dout30 dout31 vdd vss deser4
 
 * error bits: a flip-flop at 1.25 GHz on the rising edge, then the earliest deserialiser slot
 xsubevm ev_es_p ev_es_n ck1_n ck1_p ev_em_p ev_em_n nbias vcc vss subsample
 xsubevs ev_em_p ev_em_n ck1_p ck1_n ev_ef_p ev_ef_n nbias vcc vss subsample
 xc2ceev ev_ef_p ev_ef_n ev_ec nbias vcc vdd vss c2c
-xdesereev ev_ec ckcmos ck312 err0 ev_eq1 ev_eq2 ev_eq3 vdd vss deser4
+xdesereev ev_ec ckcmos wck err0 ev_eq1 ev_eq2 ev_eq3 vdd vss deser4
 xsubodm od_e_p od_e_n ck1_n ck1_p od_em_p od_em_n nbias vcc vss subsample
 xsubods od_em_p od_em_n ck1_p ck1_n od_ef_p od_ef_n nbias vcc vss subsample
 xc2ceod od_ef_p od_ef_n od_ec nbias vcc vdd vss c2c
-xdesereod od_ec ckcmos ck312 err1 od_eq1 od_eq2 od_eq3 vdd vss deser4
+xdesereod od_ec ckcmos wck err1 od_eq1 od_eq2 od_eq3 vdd vss deser4
 .ends rx_slice

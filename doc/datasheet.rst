@@ -63,12 +63,23 @@ launches its data on the edge opposite to the one that captures it.
    * - deser4 shift register
      - falling 1.25 GHz
      - falling 1.25 GHz
-   * - deser4 output register
-     - rising 312.5 MHz
-     - rising 312.5 MHz
+   * - wordclk enable (samples ck312)
+     - falling 1.25 GHz
+     - falling 1.25 GHz
+   * - deser4 output register (word clock)
+     - every fourth rising 1.25 GHz edge
+     - every fourth rising 1.25 GHz edge
    * - error bit flip-flop (two subsample latches)
      - rising 1.25 GHz
      - rising 1.25 GHz
+
+The deserialisers' output registers are not clocked by the bench ck312. The `wordclk` block
+samples ck312 on the falling shift clock and gives one word-clock pulse every fourth shift-clock
+cycle, rising half a shift period after a shift, so the capture stays at least 311 ps (39 % of the
+800 ps shift period) from every shift-register output change at every corner (`cmos_wordclk` deck,
+schematic, run by the `blocks` bench). The bench ck312 only selects which shift ends a word. dout
+changes 1.3 to 1.8 ns after each rising ck312 edge over the corners, so you read dout on the next
+rising ck312 edge, with at least 1.3 ns of margin on either side.
 
 Bit order
 ---------
@@ -119,7 +130,7 @@ Pins
      - bench clocks, AC coupled inside each clock buffer
    * - ck312
      - CMOS
-     - word clock
+     - word select: the word clock takes the first shift after each rising edge
    * - iref
      - about 0.9 V
      - 100 uA reference current into the pin
@@ -140,7 +151,7 @@ Pins
      - error sampler threshold dLev, sign-magnitude (bit 8 is the sign), about 2 mV a step
    * - dout[31:0], err0, err1
      - CMOS
-     - word and error bits, valid from each rising ck312 edge to the next
+     - word and error bits, read on each rising ck312 edge; they change 1.3 to 1.8 ns after it
 
 Block currents
 --------------
@@ -174,6 +185,9 @@ Currents are from each block's own deck at tt (schematic).
    * - deser4
      - 10
      - 0.17 mA from vdd
+   * - wordclk
+     - 1
+     - 0.23 mA from vdd
    * - bias
      - 1
      - 1.98 mA from vcc plus iref

@@ -82,13 +82,37 @@ vterm sinking current
 c2c output swing (open)
    The first converter divided its inputs into the vdd domain and switched only between 0.45 and
    0.89 V. A second converter with npn13G2 followers into a cross-coupled comparator reaches full
-   swing, with 157 ps of delay and 48.8 % duty at tt and 245 ps at ss_hot, but its operating point
-   does not converge at ss_cold and it leaves its output mid-rail in sleep.
+   swing. Its delay is 198 ps at tt in the `cmos_c2c` deck since the sleep switches moved into the
+   emitter branches (below), against 157 ps before. It still leaves its output at 0.27 V in sleep,
+   where the inverters behind it draw 144 uA from vdd.
 
-Deserialiser output register (open)
-   The shift register's clock-to-q is 230 to 280 ps at the slow corners, so the 312.5 MHz capture
-   loses the word when that clock arrives 200 ps early. The slice places the capture edge 400 ps
-   after the shift edge.
+c2c followers saturated in sleep
+   The sleep switch sat in the followers' collector line. With the switch open, each follower's
+   base sat at its latch's output near vcc while its collector floated low, so the follower ran
+   deep in saturation and the converter alone, started from zero with ramped supplies, stopped
+   with a time step too small at 4.2 ns. The followers' collectors now sit at vcc and an sg13_hv
+   switch in each emitter branch, driven by a wake level made from vcc, cuts the converter in
+   sleep. The same start then runs through 200 ns, and the converter draws 6 pA from vcc in
+   sleep.
+
+Deserialiser capture on the bench word clock
+   The output registers captured on the bench's 312.5 MHz clock, whose edges sit on the rising
+   1.25 GHz edges, while the shift registers shift on the falling 1.25 GHz edge after a clock
+   buffer and a c2c. The capture landed 120 to 220 ps after a shift, inside the shift register's
+   clock-to-q at the slow corners, and the word moved by 8 UI between corners. The output
+   registers are now clocked by the word clock of the `wordclk` block. It samples the bench
+   ck312 on the falling shift clock, delays the sample by one cycle and latches the enable while
+   the shift clock is high, so one pulse rises on every fourth falling shift-clock edge, half a
+   shift period after a shift. The bench ck312 only selects the word. The `cmos_wordclk` deck
+   gives a capture margin of at least 311 ps (39 % of 800 ps) at all four corners, with the worst
+   case at ss_cold, and dout changes 1.3 to 1.8 ns after each rising ck312 edge.
+
+Word clock first cuts
+   Sampling ck312 on the rising shift clock left 72 ps to the ck312 edge at tt, because the clock
+   buffer, the c2c and the slow ckcmos edges add about 330 ps. A NOR3 with two drivers put the
+   capture only 66 ps before the next shift. Gating the word clock with the flip-flop outputs
+   left a 0.18 V runt at ss_hot. The final cut samples on the falling edge, drives the word
+   clock from one NOR2 and holds the enable in a latch.
 
 Samplers
 --------
@@ -117,14 +141,44 @@ Sampler operating point (open)
    the internal NAND nodes.
 
 Whole-lane operating point (open)
-   The operating point of the whole transistor lane does not converge. With the present samplers
-   at tt, dynamic gmin, true gmin and source stepping all fail, after about 10 minutes of CPU.
-   With the channel AC coupled on the bench side the CTLE output is exactly balanced at DC, so
-   every latch sits near its metastable point. A lane with flip-flop stand-ins for the samplers
-   converged once each stand-in was given a 10 mV input offset, which shows that the rest of the
-   slice has an operating point. Node sets that start every CML load pair at a logic 0 did not
-   help, and neither did rshunt. KLU with initial conditions from a sparse-solver operating point
-   stops with a singular matrix at the first time point, so the lane runs on the sparse solver.
+   The operating point of the whole transistor lane does not converge. With the channel AC coupled
+   on the bench side the CTLE output is balanced at DC, and with AC-coupled clocks every latch
+   sits half in track and half in hold at its metastable point. Node sets on every CML load pair
+   did not help, and neither did rshunt.
+
+Lane supply net named after a parameter
+   The lane deck named its 1.2 V net `vdd`, and ngspice 45 drops such a net at an instance of
+   about 100 ports or more, so the slice's vdd read 0 A. The lane deck now joins the slice's
+   supply ports to `vcc_slice` and `vdd_slice`.
+
+Lane start (open)
+   No start of the whole lane has yet reached its first bit. Each of the following was run at tt.
+
+   - The operating point with every latch output held by `.ic` (without `uic`) did not converge
+     in 15 minutes of gmin stepping. The same hold fails on the front end with both phases, and
+     a single retimer, subsampling latch, demultiplexer or sampler deck on the bias block fails
+     its operating point even in sleep, while the clock buffer and the c2c converge.
+   - A `uic` start from the front end's operating point stops at its first time point, because
+     the samplers' preamp bases sit at the CTLE level while their emitters start at zero.
+     Initial conditions on gate-loaded nodes (nbias, the DAC bias lines) are lost within a
+     nanosecond, because the MOS model's internal gate nodes cannot take an initial condition
+     and start at zero.
+   - A start from zero with ramped supplies, clocks at rest and the line idle runs until the bias
+     line reaches about 0.77 V, where the CML tails come up and the latches turn bistable, and then
+     stops with a time step too small, mostly 75 to 130 ns into the run. This was seen with the
+     sparse solver and with KLU, with a maximum step of 0.2 to 5 ns, with Gear integration, with
+     trtol=1, with gmin of 1e-10 and 1e-9, with rshunt, with a 50 ns supply ramp, with a 2 mA kick
+     on the reference (which stops it at 5 ns), with 200 MHz clocks during the rest, with the line
+     carrying a slow square wave, with any one group of blocks taken out but the clock buffers, and
+     with the HBTs' self-heating switched off. With self-heating off, a clock buffer with one phase
+     reproduces it at 54 ns, and Gear, trtol=1 or xmu=0.4 cure that small deck but not the whole
+     lane. Every run with the HBTs' self-heating on also reports a NaN from the HBT model's
+     temperature limiter, and with self-heating off the subsampling latch's operating point
+     converges, so that message is not harmless.
+
+   The lane bench now starts the lane this way: the supplies ramp from zero, the transmitter side
+   of the channel starts at vterm from the front end's operating point, the clocks rest for
+   600 ns and the lane runs after that in the same transient. It stops where the runs above stop.
 
 Lane run time
    The transistor lane costs about 50 CPU seconds a nanosecond at tt with a 4 ps step limit, so a

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it and reported only faults they could show. A second review of the plan added three
-cases (S1 to S3). The table keeps each finding with its fix and the run or test that covers it.
-"Not run yet" means that no run covers the finding today.
+cases (S1 to S3). The first transistor lane was then reviewed by reading every netlist, bench and
+document and by short runs (D1 to D13), and the amended plan was reviewed again (P1 to P5). The
+table keeps each finding with its fix and the run or test that covers it. "Not run yet" means that
+no run covers the finding today.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +100,91 @@ cases (S1 to S3). The table keeps each finding with its fix and the run or test 
      - A sleep request aborts a scan and restores dLev, and marks the codes invalid when cold
        training has not finished, so wake restarts cold bring-up.
      - Not run yet: the logic is not built.
+   * - D1
+     - The whole lane has no DC operating point, so its transient never starts.
+     - blocking
+     - Planned: start with the slow nodes at their operating values and one state a latch. Built
+       instead: the lane powers up from zero in one transient, with the transmitter side of the
+       channel at vterm, rests 600 ns and then runs. The held operating point, `uic` starts from
+       block operating points and this power-up were each run and each fails, as the design
+       notes record under "Lane start".
+     - Open. The `lane` bench runs this start at every corner and fails, and `prbs_errors_tt`
+       stays in `signoff/pending`. The count of metastable latches at the first read is built
+       into the bench but has not printed yet.
+   * - D2
+     - Sampler decks converge only for some codes, through floating latch emitter nodes.
+     - blocking
+     - Planned with D3: new DAC leaf blocks and sampler starts as in D1.
+     - Not run yet. A subsampling latch, a demultiplexer and both samplers fail their operating
+       point on the bias block even in sleep (design notes).
+   * - D3
+     - The sign-magnitude DACs are 1,372 devices a slice and load the preamp outputs.
+     - major
+     - Planned: offset-binary `thdac` and `trimdac` leaf blocks behind sg13_hv cascodes.
+     - Not built yet.
+   * - D4
+     - Speculative sampler sensitivity is unmeasured and failed with 8.6 mV at ss_hot.
+     - major
+     - Planned: preamp gain of at least 1, the D3 capacitance removed, a warm-up pattern.
+     - Not run yet.
+   * - D5
+     - The CTLE and front-end decks load the CTLE 2.5 times too heavily.
+     - major
+     - Planned: load the CTLE with the real sampler inputs and wire.
+     - Not run yet. The decks still load it with 240 fF a side.
+   * - D6
+     - The 312.5 MHz capture sits on the deserialiser's shift edge.
+     - blocking
+     - The `wordclk` block derives the word clock from the shift clock, and the bench ck312 only
+       selects the word.
+     - `cmos_wordclk` deck in the `blocks` bench: capture margin at least 311 ps (39 %) at every
+       corner, 0 word errors. The lane's read margin and word latency are built into the bench but
+       have not printed yet.
+   * - D7
+     - Sampler clock pairs run at about 0.46 V of forward Vbc.
+     - major
+     - Planned: the sampler clock buffers take their replica at the preamp output level.
+     - Not built yet.
+   * - D8
+     - The c2c converters draw about 14 mW in sleep.
+     - major
+     - The followers' collectors sit at vcc and an sg13_hv switch in each emitter branch cuts them
+       in sleep.
+     - `cmos_c2c` deck at tt: 6 pA from vcc in sleep. The output still rests at 0.27 V in sleep,
+       where the next inverters draw 144 uA from vdd (open).
+   * - D9
+     - Slow clock buffers are sized like the 5 GHz ones, and the 5 GHz input is terminated twice.
+     - minor
+     - Planned: size the slow buffers for their loads and terminate each clock once.
+     - Not built yet.
+   * - D10
+     - The lane's eye measurement can mislabel bits, wrap the clock delay and skip the odd phase.
+     - blocking
+     - Each phase is read at its own slice clock edges, the first after each bench edge, and each
+       instant decides the bit whose centre is nearest. The clock is placed from the clock
+       buffer's own deck.
+     - `tests/test_measure.py`: delays of 0.3 and 1.3 UI read as they are, both edges, and eyes
+       read at even, odd and shifted instants. The transistor lane has not printed them yet.
+   * - D11
+     - Block and launch figures come from hand runs or decks with ideal stand-ins.
+     - major
+     - The `blocks` bench now runs the clock buffer and word clock decks, and the lane prints the
+       launch swing at the loaded channel input beside the 50 ohm figure.
+     - Partly: eight of the block decks are still run by no bench.
+   * - D12
+     - Repeated sweeps, a 1 ps step, stalls at ss_cold and no time-out per run.
+     - major
+     - Planned as in the plan's Simulation section.
+     - Not built yet. The lane bench still repeats the block runs.
+   * - D13
+     - The lane deck leaves the slice's vdd unconnected.
+     - blocking
+     - The lane deck joins the slice's supply ports to `vcc_slice` and `vdd_slice`, and the lane
+       fails when a supply draws less than its floor (40 mA from vcc, 2 mA from vdd).
+     - `tests/test_lane_deck.py` checks the instance's supply nets. The supply currents have not
+       printed yet.
+   * - P1 to P5
+     - Cascode gate headroom, preamp tails, DAC gain transfer, run time-outs and sleep after trim.
+     - blocking to major
+     - In the amended plan.
+     - Not built yet.

@@ -21,7 +21,7 @@ def run(folder, flip=None):
     netlist = folder / "behavioural.spice"
     netlist.write_text(CASE.read_text())
     runner = bench.Runner(folder, "tt", None, str(netlist), levels=False)
-    return bench.lane_run(runner, codes(), latency=4.35e-9, clock_delay=0.0, flip=flip)
+    return bench.lane_run(runner, codes(), latency=4.35e-9, clock_delay=0.0, flip=flip, settled=False)
 
 
 @pytest.fixture(scope="module")

@@ -89,6 +89,53 @@ def test_crossings_direction():
     assert measure.crossings(t, v, 0, -1) == pytest.approx([0.25, 0.75], abs=1e-3)
 
 
+def test_edge_delays_do_not_wrap_one_ui():
+    print("clock path delays on both sides of one UI read as they are")
+    bench = np.arange(10) * 2 * UI
+    for delay in (0.3 * UI, 1.3 * UI):
+        slice_edges = np.arange(-2, 12) * 2 * UI + delay
+        assert measure.edge_delays(bench, slice_edges) == pytest.approx(np.full(10, delay), abs=1e-15)
+    falling = np.arange(-2, 12) * 2 * UI + UI + 0.3 * UI
+    assert measure.edge_delays(bench, falling) == pytest.approx(np.full(10, 1.3 * UI), abs=1e-15)
+
+
+def windowed(bits, centre=0.6, half_width=0.25, height=0.1, points=200):
+    """Bit k is open at +/-height within half_width UI of (k + centre) UI and 0 elsewhere."""
+    bits = np.asarray(bits)
+    t = np.linspace(0, bits.size * UI, bits.size * points + 1)
+    index = np.minimum((t // UI).astype(int), bits.size - 1)
+    inside = np.abs((t % UI) - centre * UI) < half_width * UI
+    return t, np.where(inside, height * (2 * bits[index] - 1), 0.0)
+
+
+def test_decision_eye_numbers_each_bit_from_its_instant():
+    print("decision eye at each phase's own instants, even and odd, one UI apart")
+    bits = np.asarray(BITS)
+    t, v = windowed(bits)
+    even = (np.arange(1, bits.size - 1, 2) + 0.6) * UI
+    odd = (np.arange(2, bits.size - 1, 2) + 0.6) * UI
+    for instants in (even, odd, np.sort(np.concatenate((even, odd)))):
+        height, count = measure.decision_eye(t, v, bits, 0.6 * UI, UI, instants)
+        assert height == pytest.approx(0.2, abs=1e-9)
+        assert count == instants.size
+    height, _ = measure.decision_eye(t, v, bits, 0.6 * UI, UI, even + UI)
+    assert height == pytest.approx(0.2, abs=1e-9)
+    closed, _ = measure.decision_eye(t, v, bits, 0.6 * UI, UI, even - 0.45 * UI)
+    assert closed == pytest.approx(0.0, abs=1e-9)
+
+
+def test_decision_eye_takes_the_worse_condition_in_both_orders():
+    print("decision eye takes the smaller opening after a 0 and after a 1")
+    bits = np.asarray(BITS)
+    instants = (np.arange(1, bits.size - 1) + 0.5) * UI
+    for shrink_after in (0, 1):
+        previous = np.concatenate(([0], bits[:-1]))
+        t, v = nrz(bits, 0.1, 0.0)
+        v = v * np.repeat(np.where(previous == shrink_after, 0.5, 1.0), 20)
+        height, _ = measure.decision_eye(t, v, bits, 0.5 * UI, UI, instants)
+        assert height == pytest.approx(0.1, abs=1e-9)
+
+
 @pytest.mark.parametrize("call", [
     lambda: measure.conditioned_eye([], [], BITS, 0, UI),
     lambda: measure.conditioned_eye([0, 1e-9], [0, np.nan], BITS, 0, UI),
@@ -98,6 +145,10 @@ def test_crossings_direction():
     lambda: measure.average_power([0, 1], [1, 1], 1.0, 2, 3),
     lambda: measure.crossing_margin([], [1], 1),
     lambda: measure.sample([1, 0], [0, 1], [0.5]),
+    lambda: measure.edge_delays([], [1e-10]),
+    lambda: measure.edge_delays([5e-10], [1e-10, 2e-10]),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), [0, 2, 1], UI / 2, UI, [UI]),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, [1.5 * UI]),
 ])
 def test_garbled_input_fails(call):
     print("garbled input raises")

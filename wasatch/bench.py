@@ -15,6 +15,10 @@ from . import slice as rx
 DECKS = spice.ROOT / "benches" / "decks"
 SOA = re.compile(r"Instance:\s*(\S+).*has exceeded", re.I)
 
+# least current of each supply in a live lane: the CML blocks on vcc, the ten deserialisers on vdd
+SUPPLY_FLOOR_MA = {"vcc": 40.0, "vdd": 2.0}
+METASTABLE_MV = 100.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -45,11 +49,12 @@ class Runner:
     def prepare(self, name):
         return spice.prepare(self.folder / name, header=self.header, netlist=self.netlist, corner=self.corner)
 
-    def run(self, name, text):
-        folder = self.prepare(name)
+    def run(self, name, text, soa=True, prepare=True):
+        folder = self.prepare(name) if prepare else self.folder / name
         started = time.time()
         log = spice.run(text, folder, name=name)
-        self.soa.update(f"{name}:{instance}" for instance in SOA.findall(log))
+        if soa:
+            self.soa.update(f"{name}:{instance}" for instance in SOA.findall(log))
         progress(f"{name} took {time.time() - started:.1f} s")
         return folder, log, spice.measures(log)
 
@@ -82,6 +87,24 @@ def blocks(runner):
     figures["ctle_boost_db"] = values["boost_db_code7"]
     report("ctle_boost_db", figures["ctle_boost_db"], "dB, top code")
     report("ctle_tail_margin_mv", need(values, "vds_minus_vdsat_mv", "ctle_ac"), "Vds - Vdsat")
+
+    # clock buffer into its latch loads, whose delay places the bench clock
+    progress("5 GHz clock buffer")
+    _, _, values = runner.deck("cml_clkbuf")
+    figures["clock_delay"] = 1e-12 * need(values, "ck_delay_ps", "cml_clkbuf")
+    report("clock_buffer_delay_ps", 1e12 * figures["clock_delay"])
+
+    # word clock against the deserialiser's shifts
+    progress("word clock and deserialiser")
+    _, _, values = runner.deck("cmos_wordclk")
+    for name in ("missing_measures", "dead_supplies"):
+        if need(values, name, "cmos_wordclk") != 0:
+            raise BenchError(f"cmos_wordclk: {name} = {values[name]:g}")
+    report("word_capture_margin_pct", need(values, "capture_margin_pct", "cmos_wordclk"),
+           "of the 800 ps shift period, from the nearest shift-register change")
+    report("ck312_sampling_margin_ps", need(values, "ck312_margin_ps", "cmos_wordclk"))
+    report("dout_delay_max_ps", need(values, "dout_delay_max_ps", "cmos_wordclk"), "from the ck312 rising edge")
+    report("word_errors", need(values, "word_errors", "cmos_wordclk"), "words of the deck's pattern")
 
     # front end per boost code
     progress("front-end pulse response per boost code")
@@ -124,31 +147,69 @@ def correlation_latency(t, v, bits, t_data, low=2e-9, high=8e-9):
     return best[1]
 
 
-def lane_run(runner, codes, latency, clock_delay, words=9, probes=lane.PROBES, dlev_volts=None, flip=None):
-    """Transistor lane at one corner: PRBS-7 through channel and slice, words compared with the bits sent."""
+def lane_start(runner, codes):
+    """Initial conditions of the lane: the transmitter side of the channel at vterm.
+
+    Every other node starts at zero and settles in the lane run itself. The 100 nF
+    coupling capacitors of the transmitter would take tens of microseconds to charge,
+    so they start charged to vterm from the front end's operating point.
+    """
+    idle = tx.netlist([0, 1], out_p="tx_p", out_n="tx_n", idle=1.0)
+    folder, _, _ = runner.run("lane_op", lane.frontend_op_deck(f"Front-end operating point at {runner.corner}",
+                                                               idle, codes))
+    vterm = need(lane.read_op(folder / "op.txt"), "xslice.vterm", "lane_op")
+    report("vterm_op_v", vterm, "front-end operating point")
+    return f".ic v(tx_p)={vterm:.6g} v(tx_n)={vterm:.6g}\n"
+
+
+def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, flip=None, settled=True):
+    """Transistor lane at one corner: PRBS-7 through channel and slice, words compared with the bits sent.
+
+    A settled lane first powers up and rests for lane.REST, and every time below is
+    counted from the end of that rest.
+    """
+    rest = lane.REST if settled else 0.0
     t_data = 1e-9
     settle = t_data + latency + 7e-9
-    stop = settle + (words + 0.5) * lane.WORD
-    count = int((stop - t_data) / lane.UI) + 1
-    bits = prbs.generate(count, seed=0x5A)
     first_edge = t_data + latency - clock_delay
-    while first_edge - 2 * lane.UI > 0.3e-9:
+    while first_edge - 2 * lane.UI > 0.5e-9:
         first_edge -= 2 * lane.UI
-    transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=t_data)
-    netlist = pathlib.Path(runner.netlist).read_text() if runner.netlist else spice.cell_netlist(spice.LEAVES)
-    if runner.levels:
-        netlist += "\n" + spice.cell_netlist(spice.LEVELS)
-    start = lane.nodesets(netlist, runner.vcc)
-    text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, probes=probes, start=start,
-                     levels=runner.levels)
-    folder, _, _ = runner.run("lane", text)
-    waves = lane.read_waves(folder / "lane.txt", probes)
+
+    # stop just after the last word read
+    first_read = first_edge + np.ceil((settle - first_edge) / lane.WORD) * lane.WORD
+    stop = first_read + (words - 1) * lane.WORD + 2 * lane.UI
+    bits = prbs.generate(int((stop - t_data) / lane.UI) + 1, seed=0x5A)
+    transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=rest + t_data)
+
+    folder = runner.prepare("lane")
+    checks = ""
+    if settled:
+        start = lane_start(runner, codes)
+        netlist = (folder / "cells.spice").read_text()
+        checks = lane.latch_checks(netlist + "\n" + spice.cell_netlist(spice.LEVELS),
+                                   rest + first_read - lane.WORD, rest + first_read)
+        text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, rest + first_edge, rest + stop, runner.vdd,
+                         probes=probes, start=start, levels=runner.levels, rest=rest, checks=checks)
+    else:
+        text = lane.behavioural_deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, runner.vdd,
+                                     probes=probes, levels=runner.levels)
+    folder, _, values = runner.run("lane", text, prepare=False)
+    waves = lane.read_waves(folder / "lane.txt", probes, offset=rest)
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
 
+    # latches still undecided in the word before the first read
+    if settled:
+        swings = [value for name, value in values.items() if name.startswith("latch_swing_")]
+        if len(swings) != checks.count("meas tran"):
+            raise BenchError("the lane printed the swing of only some latches")
+        report("metastable_latches", sum(1e3 * swing < METASTABLE_MV for swing in swings),
+               f"of {len(swings)} CML latches, under {METASTABLE_MV:g} mV in the word before the first read")
+
     # bits compared
-    capture, word_list, errs = lane.words(waves, first_edge, runner.vdd, settle)
-    received = lane.received_stream(word_list)
+    capture, word_list, errs, margin = lane.words(waves, first_edge, runner.vdd, settle)
+    report("word_read_margin", margin, "share of a word from a ck312 read to a dout change")
+    received = lane.received_stream(word_list[:words])
     if flip is not None:
         received[flip] ^= 1
     offset, errors, compared = measure.align(received, bits)
@@ -156,6 +217,7 @@ def lane_run(runner, codes, latency, clock_delay, words=9, probes=lane.PROBES, d
     report("bits_compared", compared, "bits")
     report("bit_errors", errors, "bits")
     report("word_offset_bits", offset)
+    report("word_latency_ui", (capture[0] - t_data) / lane.UI - offset, "first bit sent to its word's read")
 
     # eye at the CTLE output
     measured = correlation_latency(t, v, bits, t_data)
@@ -200,50 +262,77 @@ def transmitter_swing(runner):
     report("tx_swing_mvppd", values["swing_mvppd"], "into 50 ohm per side")
 
 
+def phase_instants(t, waves, settle):
+    """Bench edges and decision instants of each phase, each read at its own clock edges.
+
+    The even samplers decide on the rising edge of ckev, the odd ones on the falling
+    edge of ckod, and each bench edge is paired with the first slice edge after it.
+    """
+    bench_clock = waves["ck5_p"] - waves["ck5_n"]
+    table = {}
+    for phase, direction, clock in (("even", +1, "ckev"), ("odd", -1, "ckod")):
+        bench_edges = measure.crossings(t, bench_clock, 0, direction)
+        bench_edges = bench_edges[bench_edges > settle]
+        slice_edges = measure.crossings(t, waves[f"{clock}_p"] - waves[f"{clock}_n"], 0, direction)
+        delays = measure.edge_delays(bench_edges, slice_edges)
+        bench_edges = bench_edges[:delays.size]
+        table[phase] = (bench_edges, bench_edges + delays, delays)
+    return table
+
+
 def lane_bench(runner, figures):
     codes, dlev = codes_from_cursors(figures)
-    clock_delay = 30e-12
+    clock_delay = figures["clock_delay"]
     probes = dict(lane.PROBES)
-    probes.update({"ckev_p": "v(xslice.ckev_p)", "ckev_n": "v(xslice.ckev_n)"})
+    for name in ("ckev_p", "ckev_n", "ckod_p", "ckod_n"):
+        probes[name] = f"v(xslice.{name})"
     result = lane_run(runner, codes, figures["latency"], clock_delay, probes=probes)
     waves = result["waves"]
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
-
-    # clock path delay, bench edge to the even samplers' clock pair
-    bench_edges = measure.crossings(t, waves["ck5_p"] - waves["ck5_n"], 0, +1)
-    slice_edges = measure.crossings(t, waves["ckev_p"] - waves["ckev_n"], 0, +1)
-    bench_edges = bench_edges[bench_edges > result["t_data"]]
-    delays = [float(np.min(np.abs(slice_edges - edge))) for edge in bench_edges[:20]]
-    path = float(np.median(delays))
-    report("clock_path_delay_ps", 1e12 * path)
-
-    # eye at the bench edge and at the decision instant
     bits = result["bits"]
-    first_bit = result["first"] + 1
-    count = result["last"] - first_bit - 1
-    centre = result["t_data"] + result["latency"] + first_bit * lane.UI
-    edge = bench_edges[np.argmin(np.abs(bench_edges - centre))]
-    decision_offset = {}
-    for name, offset in (("eye_bench_edge_mv", 0.0), ("eye_height_mv", path)):
-        # rising and falling edges alternate one UI apart, so the instants form one grid
-        start = edge + offset
-        decision_offset[name] = start - result["t_data"] - first_bit * lane.UI
-        height = measure.conditioned_eye(t, v, bits[first_bit:first_bit + count], start, lane.UI)
-        report(name, 1e3 * height, "conditioned, CTLE output")
+    centre = result["t_data"] + result["latency"]
+    report("clock_placement_ps", 1e12 * clock_delay, "clock buffer delay from its own deck")
+
+    # clock path delay and the eye at the bench edge and at the decision instant
+    table = phase_instants(t, waves, centre + 2 * lane.UI)
+    eyes = {"eye_bench_edge_mv": [], "eye_height_mv": []}
+    offsets = []
+    for phase, (bench_edges, instants, delays) in table.items():
+        report(f"clock_path_delay_{phase}_ps", 1e12 * float(np.median(delays)), "bench edge to the samplers' clock")
+        keep = instants < t[-1] - lane.UI
+        for name, times in (("eye_bench_edge_mv", bench_edges[keep]), ("eye_height_mv", instants[keep])):
+            height, count = measure.decision_eye(t, v, bits, centre, lane.UI, times)
+            eyes[name].append(height)
+            report(f"{name.replace('_mv', '')}_{phase}_mv", 1e3 * height, f"conditioned, {count} bits")
+        index = np.rint((instants[keep] - centre) / lane.UI)
+        offsets.append(instants[keep] - centre - index * lane.UI)
+    for name, heights in eyes.items():
+        report(name, 1e3 * min(heights), "conditioned, CTLE output, worse phase")
+    offset = float(np.median(np.concatenate(offsets)))
+    report("decision_offset_ps", 1e12 * offset, "decision instant less the eye centre")
 
     # error bits against the CTLE output
     mismatches, ambiguous, checked = lane.error_bit_check(
         waves, result["capture"], result["errs"], result["offset"], result["t_data"],
-        decision_offset["eye_height_mv"], dlev)
+        result["latency"] + offset, dlev)
     report("error_bit_mismatches", mismatches, f"of {checked} checked, {ambiguous} within 5 mV of dLev")
 
-    # energy over the data words
+    # supplies and energy over the data words
     start, stop = result["capture"][0], result["capture"][-1]
-    power = measure.average_power(t, -waves["ivcc"], runner.vcc, start, stop)
-    power += measure.average_power(t, -waves["ivdd"], runner.vdd, start, stop)
+    power = 0.0
+    for supply, volts in (("vcc", runner.vcc), ("vdd", runner.vdd)):
+        watts = measure.average_power(t, -waves[f"i{supply}"], volts, start, stop)
+        report(f"i{supply}_ma", 1e3 * watts / volts)
+        if 1e3 * watts / volts < SUPPLY_FLOOR_MA[supply]:
+            raise BenchError(f"{supply} draws {1e3 * watts / volts:.3g} mA, under {SUPPLY_FLOOR_MA[supply]} mA: a dead supply")
+        power += watts
     report("power_mw", 1e3 * power)
     report("energy_pj_per_bit", power / 10e9 * 1e12, "both supplies, every block and clock buffer")
+
+    # launch swing at the loaded channel input, then into the 50 ohm reference
+    loaded = tx.launched_swing_mvppd(t, waves["tx_p"] - waves["tx_n"], result["t_data"], bits=bits)
+    report("tx_swing_loaded_mvppd", loaded, "at the loaded channel input")
     transmitter_swing(runner)
 
 

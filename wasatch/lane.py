@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import measure
+from . import measure, tx
 from . import slice as rx
 
 UI = 100e-12
@@ -24,58 +24,78 @@ PROBES = {
 }
 
 
-def clock_source(name, period, start, differential=True, low=-CLOCK_SWING, high=CLOCK_SWING):
-    """Bench clock behind 50 ohm per side; its first rising edge is centred on start."""
-    width = period / 2 - EDGE
-    delay = start - EDGE / 2
+def clock_source(name, period, start, stop, differential=True, low=-CLOCK_SWING, high=CLOCK_SWING):
+    """Bench clock behind 50 ohm per side, rising at start + k*period.
+
+    A differential clock rests at its mid level until its first falling edge,
+    half a period before start, so the clock buffers' coupling capacitors keep
+    the charge that they had at rest. A clock whose first falling edge would
+    come before time zero rests at its low level.
+    """
+    rest = (low + high) / 2 if differential else low
+    edges = []
+    time = start - period / 2
+    while time < stop:
+        if time - EDGE / 2 > 0:
+            edges.append((time, high, low))
+        elif not edges:
+            rest = low
+        edges.append((time + period / 2, low, high))
+        time += period
     lines = []
-    sides = (("p", low, high), ("n", high, low)) if differential else (("", low, high),)
-    for side, first, second in sides:
+    for side, sign in (("p", 1), ("n", -1)) if differential else (("", 1),):
         node = f"{name}_{side}" if side else name
-        lines.append(f"v{node}src {node}src 0 PULSE({first} {second} {delay:.6e} {EDGE:.1e} {EDGE:.1e} "
-                     f"{width:.6e} {period:.6e})")
+        points = [(0.0, rest)]
+        for edge, before, after in edges:
+            points += [(edge - EDGE / 2, before), (edge + EDGE / 2, after)]
+        if differential and sign < 0:
+            points = [(time, -level) for time, level in points]
+        text = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+        lines.append(f"v{node}src {node}src 0 pwl({text})")
         lines.append(f"r{node}src {node}src {node} 50")
     return "\n".join(lines)
 
 
-def clocks(first_edge):
+def clocks(first_edge, stop, vdd):
     """The four aligned bench clocks; every slower edge sits on a rising 5 GHz edge."""
     return "\n".join([
-        clock_source("ck5", 2 * UI, first_edge),
-        clock_source("ck2g5", 4 * UI, first_edge),
-        clock_source("ck1g25", 8 * UI, first_edge),
-        clock_source("ck312", 32 * UI, first_edge, differential=False, low=0, high="{vdd}"),
+        clock_source("ck5", 2 * UI, first_edge, stop),
+        clock_source("ck2g5", 4 * UI, first_edge, stop),
+        clock_source("ck1g25", 8 * UI, first_edge, stop),
+        clock_source("ck312", 32 * UI, first_edge, stop, differential=False, low=0, high=vdd),
     ])
 
 
 def slice_instance():
-    ports = " ".join(rx.ports())
+    # The supply nets must not carry a parameter's name: ngspice drops such a net at an
+    # instance of about 100 ports or more, so vdd and vcc are joined as vdd_slice and vcc_slice.
+    nets = {"vss": "0", "vcc": "vcc_slice", "vdd": "vdd_slice"}
+    ports = " ".join(nets.get(port, port) for port in rx.ports())
     loads = "\n".join(f"cload{index} dout{index} 0 10f" for index in range(rx.WORD_BITS))
-    return f"xslice {ports.replace(' vss', ' 0')} rx_slice\n{loads}\ncloaderr0 err0 0 10f\ncloaderr1 err1 0 10f\n"
+    return f"xslice {ports} rx_slice\n{loads}\ncloaderr0 err0 0 10f\ncloaderr1 err1 0 10f\n"
 
 
-def deck(title, transmitter, codes, first_edge, stop, probes=PROBES, step=1e-12, sleep="vsleep sleep 0 0",
-         start="", levels=True):
-    """A whole lane deck: transmitter, channel, bench clocks and sources, the slice."""
-    vectors = " ".join(list(probes.values()) + [f"v(dout{i})" for i in range(rx.WORD_BITS)] + ["v(err0)", "v(err1)"])
-    return f"""{title}
-.include header.spice
+
+
+def body(transmitter, codes, clock_text, start="", levels=True, sleep="vsleep sleep 0 0",
+         channel="backplane.sp", supplies="vvcc vcc_slice 0 {vcc}\nvvdd vdd_slice 0 {vdd}"):
+    """Everything of a lane deck but its analysis: transmitter, channel, bench clocks and sources, the slice."""
+    return f""".include header.spice
 .include cells.spice
 {".include levels.spice" if levels else ""}
 .include sg13g2_esd.lib
-.include backplane.sp
+.include {channel}
 
 * supplies
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
+{supplies}
 
 * transmitter and channel
 {transmitter}
 xchannel tx_p tx_n pad_p pad_n backplane
 
 * bench clocks and reference
-{clocks(first_edge)}
-iiref vcc iref 100u
+{clock_text}
+iiref vcc_slice iref 100u
 {sleep}
 
 * codes
@@ -84,13 +104,44 @@ iiref vcc iref 100u
 {slice_instance()}
 * starting state
 {start}
+"""
+
+
+REST = 600e-9
+
+
+def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, start="", levels=True,
+         rest=REST, checks=""):
+    """A whole lane deck in one transient: the slice powers up and settles, then runs.
+
+    The CML supply ramps from zero and every node starts at zero but those given in
+    start. The clocks rest and the line idles until the first clock edge, so every bias
+    line settles first. Only the time after rest is kept, and the time step is left to
+    the truncation-error control, tightened by trtol, with Gear integration. Checks are
+    control lines run after the transient.
+    """
+    supplies = "vvcc vcc_slice 0 pwl(0 0 5n {vcc})\nvvdd vdd_slice 0 {vdd}"
+    return f"""{title}
+{body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies)}
+.options warn=1 maxwarns=100 method=gear trtol=1
+.tran {step:.3e} {stop:.6e} {rest - 1e-9:.6e} 2n uic
+{_readout(probes, checks)}"""
+
+
+def behavioural_deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, levels=True):
+    """A lane deck around a behavioural slice, started from its operating point."""
+    return f"""{title}
+{body(transmitter, codes, clocks(first_edge, stop, vdd), "", levels)}
 .options warn=1 maxwarns=100
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e}
+{_readout(probes, "")}"""
 
-.control
-* bound the transient operating-point fallback, which otherwise runs 10 us of settling
-optran 1 1 1 10p 2n 0
+
+def _readout(probes, checks):
+    vectors = " ".join(list(probes.values()) + [f"v(dout{i})" for i in range(rx.WORD_BITS)] + ["v(err0)", "v(err1)"])
+    return f""".control
 run
+{checks}
 linearize {vectors}
 set wr_singlescale
 set wr_vecnames
@@ -100,15 +151,74 @@ wrdata lane.txt {vectors}
 """
 
 
-def read_waves(path, probes=PROBES):
-    """Columns of a lane run by probe name, with time as 't'."""
+def frontend_op_deck(title, transmitter, codes):
+    """Operating point of the channel, pads, termination, bias, CTLE and clock buffers, as placed in the slice.
+
+    The instance names are those of rx_slice, so each node maps to the lane as xslice.NODE.
+    The latches are left out: with balanced clocks and input they have no useful DC point.
+    """
+    return f"""{title}
+.include header.spice
+.include cells.spice
+.include sg13g2_esd.lib
+.include backplane.sp
+
+vvcc vcc_slice 0 {{vcc}}
+vvdd vdd_slice 0 {{vdd}}
+{transmitter}
+xchannel tx_p tx_n pad_p pad_n backplane
+{clocks(1.0, 0.5, "{vdd}")}
+iiref vcc_slice iref 100u
+vsleep sleep 0 0
+{rx.code_levels(codes)}
+xslice pad_p pad_n ck5_p ck5_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n iref sleep boost0 boost1 boost2 vcc_slice vdd_slice 0 frontend
+.subckt frontend pad_p pad_n ck5_p ck5_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n iref sleep boost0 boost1 boost2 vcc vdd vss
+xpad pad_p pad_n in_p in_n vcc vss rx_pad
+xterm in_p in_n vterm vss rx_term
+xbias iref sleep nbias vterm vcc vdd vss bias
+xctle in_p in_n ctle_p ctle_n boost0 boost1 boost2 nbias vcc vdd vss ctle
+xck5ev ck5_p ck5_n ckev_p ckev_n ckevd_p ckevd_n nbias vcc vss clkbuf_cml
+xck5od ck5_p ck5_n ckod_p ckod_n ckodd_p ckodd_n nbias vcc vss clkbuf_cml
+xck2g5 ck2g5_p ck2g5_n ck2_p ck2_n ck2d_p ck2d_n nbias vcc vss clkbuf_cml
+xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml
+.ends frontend
+
+.options warn=1
+.op
+.control
+run
+print all > op.txt
+.endc
+.end
+"""
+
+
+def read_op(path):
+    """Node voltages of an operating point printed by `print all`, by lower-case name."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split("=")
+            if len(parts) != 2:
+                continue
+            try:
+                values[parts[0].strip().lower()] = float(parts[1])
+            except ValueError:
+                continue
+    if not values:
+        raise measure.MeasureError(f"{path}: no operating point")
+    return values
+
+
+def read_waves(path, probes=PROBES, offset=0.0):
+    """Columns of a lane run by probe name, with time as 't' counted from offset."""
     with open(path) as handle:
         header = handle.readline().split()
         data = np.loadtxt(handle)
     if data.ndim != 2 or data.shape[0] < 10:
         raise measure.MeasureError(f"{path}: too few points")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    waves = {"t": columns["time"]}
+    waves = {"t": columns["time"] - offset}
     for name, vector in probes.items():
         waves[name] = columns[vector.lower()]
     for index in range(rx.WORD_BITS):
@@ -119,9 +229,13 @@ def read_waves(path, probes=PROBES):
 
 
 def words(waves, first_edge, vdd, settle):
-    """Captured words in time order: dout sampled half a 312.5 MHz period after each edge."""
+    """Captured words in time order: dout read at each rising edge of the bench ck312.
+
+    Returns the read instants, the words in time order, the error bits and the
+    smaller distance from a read instant to a dout transition, as a share of a word.
+    """
     t = waves["t"]
-    times = np.arange(first_edge + WORD / 2, t[-1] - UI, WORD)
+    times = np.arange(first_edge, t[-1] - UI, WORD)
     times = times[times > settle]
     if times.size < 2:
         raise measure.MeasureError("fewer than two words captured")
@@ -130,23 +244,17 @@ def words(waves, first_edge, vdd, settle):
         raise measure.MeasureError("a dout level lies between the rails at its sampling time")
     bits = (levels > vdd / 2).astype(int)
     errs = np.array([measure.sample(t, waves[f"err{phase}"], times) > vdd / 2 for phase in (0, 1)]).astype(int)
-    return times, [rx.word_to_bits(list(bits[:, column])) for column in range(times.size)], errs
+    inside = (t > times[0] - WORD) & (t < times[-1] + WORD / 2)
+    transitions = [times[0] - WORD, times[-1] + WORD]
+    for name in [f"dout{index}" for index in range(rx.WORD_BITS)] + ["err0", "err1"]:
+        for direction in (+1, -1):
+            transitions += list(measure.crossings(t[inside], waves[name][inside], vdd / 2, direction))
+    margin = measure.crossing_margin(transitions, times, WORD)
+    return times, [rx.word_to_bits(list(bits[:, column])) for column in range(times.size)], errs, margin
 
 
 def received_stream(word_list):
     return np.concatenate([np.asarray(word) for word in word_list])
-
-
-def decision_times(first_edge, stop, clock_delay):
-    """Decision instants: rising 5 GHz edges for the even phase, falling ones for the odd."""
-    edges = np.arange(first_edge, stop, UI)
-    phase = (np.arange(edges.size) % 2).astype(int)
-    return edges + clock_delay, phase
-
-
-def bit_times(t_data, latency, count):
-    """Centre of each sent bit at the CTLE output."""
-    return t_data + latency + np.arange(count) * UI
 
 
 def error_bit_check(waves, capture_times, errs, offset, t_data, decision_offset, dlev, guard=0.005):
@@ -201,9 +309,10 @@ def _subcircuits(text):
 
 
 def load_nodes(netlist_text, top="rx_slice", prefix="xslice"):
-    """Hierarchical names of every CML load node (a resistor from vcc) under the top cell.
+    """Hierarchical names of every CML load pair (resistors from vcc) under the top cell.
 
-    Returns (p, n) pairs, a node ending _p with its partner ending _n.
+    Returns (p, n, block) triples, a node ending _p with its partner ending _n,
+    and the subcircuit that holds the resistors.
     """
     blocks = _subcircuits(netlist_text)
     pairs = []
@@ -223,18 +332,27 @@ def load_nodes(netlist_text, top="rx_slice", prefix="xslice"):
         for node in sorted(loads):
             if node.endswith("_p") and node[:-2] + "_n" in loads:
                 partner = node[:-2] + "_n"
-                pairs.append((mapping.get(node, f"{path}.{node}"), mapping.get(partner, f"{path}.{partner}")))
+                pairs.append((mapping.get(node, f"{path}.{node}"), mapping.get(partner, f"{path}.{partner}"), name))
 
     walk(top, prefix, {})
     return sorted(set(pairs))
 
 
-def nodesets(netlist_text, vcc, swing=0.3):
-    """Node sets that start every CML load pair at a logic 0, to break the latches' symmetry."""
+# blocks whose load pairs are linear and find their own level
+LINEAR = ("ctle", "clkbuf_cml")
+
+
+def latch_pairs(netlist_text):
+    """Load pairs of every CML latch, linear stages left out."""
+    return [(positive, negative, block) for positive, negative, block in load_nodes(netlist_text)
+            if block not in LINEAR and "amp_" not in positive.rsplit(".", 1)[-1]]
+
+
+def latch_checks(netlist_text, start, stop):
+    """Control lines that print the largest output swing of every CML latch over a window."""
     lines = []
-    for positive, negative in load_nodes(netlist_text):
-        # linear stages sit balanced, so they get no node set
-        if "ctle_" in positive or "_amp_" in positive:
-            continue
-        lines.append(f".nodeset v({positive})={vcc - swing:.3f} v({negative})={vcc:.3f}")
-    return "\n".join(lines) + "\n"
+    for index, (positive, negative, block) in enumerate(latch_pairs(netlist_text)):
+        lines.append(f"let latch_{index} = abs(v({positive}) - v({negative}))")
+        lines.append(f"meas tran latch_swing_{index} max latch_{index} from={start:.6e} to={stop:.6e}")
+    return "\n".join(lines)
+

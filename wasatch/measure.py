@@ -56,6 +56,11 @@ def conditioned_eye(t, v, bits, t_first, ui, phase=0.0):
     times = t_first + np.arange(bits.size) * ui + phase
     values = sample(t, v, times)
     previous, current, values = bits[:-1], bits[1:], values[1:]
+    return _worse_opening(values, previous, current)
+
+
+def _worse_opening(values, previous, current):
+    """Smaller eye opening of the samples after a previous 0 and after a previous 1."""
     openings = []
     for before in (0, 1):
         ones = values[(previous == before) & (current == 1)]
@@ -147,3 +152,40 @@ def crossing_margin(data_edges, capture_edges, window):
     if not np.isfinite(worst):
         raise MeasureError("no capture edge lies among the data edges")
     return min(worst, window / 2) / window
+
+
+def edge_delays(reference, edges):
+    """Delay from each reference edge to the first edge at or after it.
+
+    Reference edges after the last edge are dropped. The delay is never wrapped,
+    so a path of 130 ps reads 130 ps and not 30 ps less a UI.
+    """
+    reference = np.asarray(reference, dtype=float)
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if reference.ndim != 1 or edges.ndim != 1 or reference.size == 0 or edges.size == 0:
+        raise MeasureError("edge delays need reference edges and edges")
+    reference = reference[reference <= edges[-1]]
+    if reference.size == 0:
+        raise MeasureError("no reference edge has an edge after it")
+    return edges[np.searchsorted(edges, reference, side="left")] - reference
+
+
+def decision_eye(t, v, sent, t_first, ui, instants):
+    """Conditioned eye height read at given decision instants.
+
+    Each instant decides the sent bit whose centre lies nearest, bit k centred at
+    t_first + k*ui. The smaller opening over both previous bits is returned, in the
+    unit of v, with the count of instants read.
+    """
+    sent = np.asarray(sent, dtype=int)
+    instants = np.asarray(instants, dtype=float)
+    if sent.ndim != 1 or np.any((sent != 0) & (sent != 1)):
+        raise MeasureError("sent bits must be a 1-D sequence of 0 and 1")
+    if ui <= 0:
+        raise MeasureError("unit interval must be positive")
+    index = np.rint((instants - t_first) / ui).astype(int)
+    keep = (index >= 1) & (index < sent.size)
+    index, instants = index[keep], instants[keep]
+    values = sample(t, v, instants)
+    current, previous = sent[index], sent[index - 1]
+    return _worse_opening(values, previous, current), int(index.size)

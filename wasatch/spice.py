@@ -15,7 +15,7 @@ LIMITS = ROOT / "signoff" / "slice.limits.toml"
 # leaf blocks, then the levels above, in include order
 LEAVES = [
     "rx_pad", "rx_term", "ctle", "spec_pair", "err_sampler", "retimer", "relaunch",
-    "demux12", "subsample", "c2c", "deser4", "clkbuf_cml", "bias",
+    "demux12", "subsample", "c2c", "deser4", "wordclk", "clkbuf_cml", "bias",
 ]
 LEVELS = ["rx_phase", "rx_slice"]
 

@@ -44,14 +44,14 @@ def text():
     w("afallff d ckb nil nil q1 q1n ff")
     w(".ends bdemux12")
     w("")
-    w("* four-bit shift register on the rising clock, output register on ck312")
-    w(".subckt bdeser4 d ck ck312 q0 q1 q2 q3")
+    w("* four-bit shift register on the rising clock, output register on the word clock")
+    w(".subckt bdeser4 d ck ckw q0 q1 q2 q3")
     w("as3 d ck nil nil s3 s3n ff")
     w("as2 s3 ck nil nil s2 s2n ff")
     w("as1 s2 ck nil nil s1 s1n ff")
     w("as0 s1 ck nil nil s0 s0n ff")
     for bit in range(4):
-        w(f"ao{bit} s{bit} ck312 nil nil q{bit} q{bit}n ff")
+        w(f"ao{bit} s{bit} ckw nil nil q{bit} q{bit}n ff")
     w(".ends bdeser4")
     w("")
     w(f".subckt rx_slice {' '.join(rx.ports())}")
@@ -97,6 +97,11 @@ def text():
     w("arelaunchod od_q c5b nil nil od_stream od_streamn latch")
     w("arelaunchev ev_e c5b nil nil ev_elaunch ev_elaunchn latch")
     w("")
+    w("* word clock: one pulse every fourth shift, rising half a shift period after the shift")
+    w("awordcka c312 c1b nil nil worda wordan ff")
+    w("awordckb worda c1b nil nil wordb wordbn ff")
+    w("awordck [worda wordbn c1] wck and2")
+    w("")
     w("* demultiplexers and deserialisers")
     for index, phase in enumerate(rx.PHASES):
         stream = "ev_q" if phase == "ev" else "od_stream"
@@ -105,14 +110,14 @@ def text():
         w(f"x{phase}demuxb {phase}_h1 c1b {phase}_l1 {phase}_l3 bdemux12")
         for lane in range(4):
             outputs = " ".join(f"{phase}_o{lane}_{slot}" for slot in range(4))
-            w(f"x{phase}deser{lane} {phase}_l{lane} c1b c312 {outputs} bdeser4")
+            w(f"x{phase}deser{lane} {phase}_l{lane} c1b wck {outputs} bdeser4")
             for slot in range(4):
                 w(f"a{phase}out{lane}{slot} [{phase}_o{lane}_{slot}] [dout{16 * index + 4 * lane + slot}] tov")
     w("")
     w("* error bits: flip-flop at 1.25 GHz on the rising edge, then one deserialiser slot")
     for index, (phase, stream) in enumerate((("ev", "ev_elaunch"), ("od", "od_e"))):
         w(f"asub{phase} {stream} c1 nil nil {phase}_esub {phase}_esubn ff")
-        w(f"x{phase}edeser {phase}_esub c1b c312 {phase}_eq0 {phase}_eq1 {phase}_eq2 {phase}_eq3 bdeser4")
+        w(f"x{phase}edeser {phase}_esub c1b wck {phase}_eq0 {phase}_eq1 {phase}_eq2 {phase}_eq3 bdeser4")
         w(f"aerr{index} [{phase}_eq0] [err{index}] tov")
     w(".ends rx_slice")
     return "\n".join(lines) + "\n"

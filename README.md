@@ -22,10 +22,10 @@ and the failures met during design are in `doc/design_notes.rst`.
 ## Status and results
 
 The transistor lane does not close yet. Every block of the data path exists as a transistor
-subcircuit in `circuits/`, and the bench places the clock, derives the codes and reads the words,
-the eye, the error bits and the energy. But the operating point of the whole lane does not converge
-with the present samplers, so the lane bench stops before its transient. The c2c converter also has
-no operating point at ss_cold. Every open row and part is listed, with its reason, in
+subcircuit in `circuits/`, and the lane bench powers the whole slice up from zero in one
+transient, rests it for 600 ns and then sends PRBS-7. That transient stops with a time step too
+small when the CML tails come up, about 100 ns into the rest, so no bit has been read. The design
+notes record every start tried. Every open row and part is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
 | Figure | Limit | Value | From | Run |
@@ -33,11 +33,12 @@ no operating point at ss_cold. Every open row and part is listed, with its reaso
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `signoff run`, bench `blocks` |
 | CTLE boost at 5 GHz, top code, loaded by six sampler inputs | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold (11.98 dB tt) | schematic | `signoff run`, bench `blocks` |
 | Predicted conditioned eye at the CTLE output, best boost code | (design margin for the 50 mVppd row) | 438 tt (code 6), 442 ss_hot (code 4), 398 ss_cold (code 4), 422 ff_cold (code 7) mVppd | schematic front end, pulse response | `signoff run`, bench `blocks` |
+| Word capture margin in the deserialisers | at least 25 % of 800 ps | 39 % (311 ps) at ss_cold, 53 to 56 % elsewhere | schematic, `cmos_wordclk` deck | deck runs at each corner; `blocks` prints it |
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd | bench transmitter | `tests/test_tx.py` |
-| PRBS-7 bit errors, transistor lane | 0 | not measured | | lane has no operating point |
-| Eye height, conditioned, slow corners | at least 50 mVppd, extracted | not measured | | lane has no operating point, no layout |
+| PRBS-7 bit errors, transistor lane | 0 | not measured | | lane transient stops at power-up |
+| Eye height, conditioned, slow corners | at least 50 mVppd, extracted | not measured | | lane transient stops at power-up, no layout |
 | Residual latch offset after trim | at most 8 mV | not measured | | no trim bench |
-| Energy at tt | at most 25 pJ/bit | not measured | | lane has no operating point |
+| Energy at tt | at most 25 pJ/bit | not measured | | lane transient stops at power-up |
 | Cold training, warm wake | at most 40 us, 4 us | not measured | | no model or logic |
 
 The boost row is met on the schematic. The specification judges it on the extracted lane, which
@@ -86,7 +87,9 @@ because benches share no results.
 | `blocks` | 208 s | 210 s | 1184 s | 224 s |
 | `lane` (blocks part, then a crash on the missing level netlist, since fixed) | 220 s | 223 s | 1217 s | 231 s |
 
-At ss_cold two of the front end's step runs (boost codes 1 and 5) take about 520 s each instead
-of about 20 s, after their operating point needed gmin stepping. A transistor lane costs about
-50 CPU seconds for each nanosecond simulated at tt, so the planned 40 ns lane will take about
-35 minutes once it has an operating point.
+The `blocks` bench now also runs the clock buffer deck (19 s at tt) and the word clock deck
+(101 s at tt), in `signoff sim signoff/slice.toml blocks --corner tt` on this commit, so each
+corner takes about two minutes longer than above. At ss_cold two of the front end's step runs
+(boost codes 1 and 5) took about 520 s each instead of about 20 s, after their operating point
+needed gmin stepping. The lane's own transient now stops during its power-up after a few CPU
+minutes. A running transistor lane costs about 50 CPU seconds for each nanosecond simulated at tt.
