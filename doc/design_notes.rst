@@ -176,13 +176,25 @@ Lane start (open)
      temperature limiter, and with self-heating off the subsampling latch's operating point
      converges, so that message is not harmless.
 
-   The lane bench now starts the lane this way: the supplies ramp from zero, the transmitter side
-   of the channel starts at vterm from the front end's operating point, the clocks rest for
-   600 ns and the lane runs after that in the same transient. It stops where the runs above stop.
+   The one start that has passed the wake keeps the bench clocks running from the first
+   nanosecond. The CML supply ramps from zero in 5 ns, the transmitter side of the channel starts
+   at vterm from the front end's operating point, and the bench reference carries 2 mA from 5.5 to
+   9 ns before it settles at 100 uA, so the bias line is up within about 10 ns instead of the few
+   hundred nanoseconds that 100 uA takes through its gate load. The lane runs with Gear
+   integration and sends its first bit at 15 ns. The boosted reference is a bench waveform
+   outside the slice, and the slice's own wake time is not judged by this run. The DAC bias lines
+   are still settling when the first bit is read, so the thresholds are below their codes' values
+   by an amount this run does not measure.
 
 Lane run time
-   The transistor lane costs about 50 CPU seconds a nanosecond at tt with a 4 ps step limit, so a
-   lane of 40 ns takes about 35 minutes on one core.
+   The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,
+   so the 52 ns lane takes 35 to 50 minutes on one core.
+
+Front-end step runs stalling at ss_cold
+   Two of the eight step runs at ss_cold took about 14 minutes each with the trapezoidal rule.
+   With Gear integration the same run takes 24 s, and h0, h1 and the predicted eye move by less
+   than 0.1 mV. A 2 ps step limit was also tried and moved h1 by 2.4 mV, so the step limit stays
+   at 1 ps.
 
 Channel
 -------

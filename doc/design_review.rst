@@ -103,14 +103,13 @@ no run covers the finding today.
    * - D1
      - The whole lane has no DC operating point, so its transient never starts.
      - blocking
-     - Planned: start with the slow nodes at their operating values and one state a latch. Built
-       instead: the lane powers up from zero in one transient, with the transmitter side of the
-       channel at vterm, rests 600 ns and then runs. The held operating point, `uic` starts from
-       block operating points and this power-up were each run and each fails, as the design
-       notes record under "Lane start".
-     - Open. The `lane` bench runs this start at every corner and fails, and `prbs_errors_tt`
-       stays in `signoff/pending`. The count of metastable latches at the first read is built
-       into the bench but has not printed yet.
+     - Planned: start with the slow nodes at their operating values and one state a latch. That
+       start fails in this kit and simulator (design notes, "Lane start"). Built instead: the
+       lane powers up from zero in one transient with its clocks running, the transmitter side
+       of the channel at vterm and a 2 mA bench reference for 4 ns, and sends its first bit at
+       15 ns. No ideal element is added to the slice.
+     - The `lane` bench at every corner, which prints the count of CML latches whose outputs
+       stayed within 100 mV in the word before the first read.
    * - D2
      - Sampler decks converge only for some codes, through floating latch emitter nodes.
      - blocking

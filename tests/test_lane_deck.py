@@ -75,3 +75,17 @@ def test_operating_point_reader_fails_on_an_empty_file(tmp_path):
         lane.read_op(tmp_path / "op.txt")
     (tmp_path / "op.txt").write_text("xslice.vterm = 1.94\n")
     assert lane.read_op(tmp_path / "op.txt") == {"xslice.vterm": 1.94}
+
+
+def test_soa_warnings_after_the_power_up_ramp():
+    print("safe-operating-area warnings count from a given time, and always without one")
+    from wasatch import bench
+    log = "\n".join([
+        "Instance: q.xa.qnpn13g2 Model: xa:npn13g2_nx_vbic Time: 3.5e-09 |Vce|=1.67 has exceeded Vce_max=1.6",
+        "Instance: q.xb.qnpn13g2 Model: xb:npn13g2_nx_vbic Time: 2e-08 |Vce|=1.7 has exceeded Vce_max=1.6",
+        "Instance: q.xc.qnpn13g2 Model: xc:npn13g2_nx_vbic |Vbe|=1.7 has exceeded Vbe_max=1.6",
+        "a line about something else",
+    ])
+    assert bench.soa_instances(log, 1e-8) == {"q.xb.qnpn13g2", "q.xc.qnpn13g2"}
+    assert bench.soa_instances(log) == {"q.xa.qnpn13g2", "q.xb.qnpn13g2", "q.xc.qnpn13g2"}
+    assert bench.soa_instances("no warnings here", 0.0) == set()

@@ -13,11 +13,12 @@ from . import channel, frontend, lane, measure, prbs, spice, tx
 from . import slice as rx
 
 DECKS = spice.ROOT / "benches" / "decks"
-SOA = re.compile(r"Instance:\s*(\S+).*has exceeded", re.I)
+SOA = re.compile(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+(?:Time:\s*(\S+)\s+)?.*?has exceeded", re.I)
 
 # least current of each supply in a live lane: the CML blocks on vcc, the ten deserialisers on vdd
 SUPPLY_FLOOR_MA = {"vcc": 40.0, "vdd": 2.0}
 METASTABLE_MV = 100.0
+LANE_TIMEOUT = 75 * 60
 
 
 class BenchError(RuntimeError):
@@ -49,17 +50,26 @@ class Runner:
     def prepare(self, name):
         return spice.prepare(self.folder / name, header=self.header, netlist=self.netlist, corner=self.corner)
 
-    def run(self, name, text, soa=True, prepare=True):
+    def run(self, name, text, soa=True, prepare=True, timeout=3600, soa_after=0.0):
         folder = self.prepare(name) if prepare else self.folder / name
         started = time.time()
-        log = spice.run(text, folder, name=name)
+        log = spice.run(text, folder, name=name, timeout=timeout)
         if soa:
-            self.soa.update(f"{name}:{instance}" for instance in SOA.findall(log))
+            self.soa.update(f"{name}:{instance}" for instance in soa_instances(log, soa_after))
         progress(f"{name} took {time.time() - started:.1f} s")
         return folder, log, spice.measures(log)
 
     def deck(self, name):
         return self.run(name, (DECKS / f"{name}.sp").read_text())
+
+
+def soa_instances(log, after=0.0):
+    """Devices that a log reports past vce_max or vbe_max, at or after a time.
+
+    Warnings of a power-up ramp come before after and are left out; a warning
+    without a time (an operating point) always counts.
+    """
+    return {instance for instance, when in SOA.findall(log) if not when or float(when) >= after}
 
 
 def need(values, name, deck):
@@ -150,7 +160,7 @@ def correlation_latency(t, v, bits, t_data, low=2e-9, high=8e-9):
 def lane_start(runner, codes):
     """Initial conditions of the lane: the transmitter side of the channel at vterm.
 
-    Every other node starts at zero and settles in the lane run itself. The 100 nF
+    Every other node starts at zero and comes up in the lane run itself. The 100 nF
     coupling capacitors of the transmitter would take tens of microseconds to charge,
     so they start charged to vterm from the front end's operating point.
     """
@@ -165,11 +175,10 @@ def lane_start(runner, codes):
 def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, flip=None, settled=True):
     """Transistor lane at one corner: PRBS-7 through channel and slice, words compared with the bits sent.
 
-    A settled lane first powers up and rests for lane.REST, and every time below is
-    counted from the end of that rest.
+    A transistor lane powers up from zero with its clocks running and sends its first
+    bit at lane.REST; a behavioural one starts from its operating point and sends at 1 ns.
     """
-    rest = lane.REST if settled else 0.0
-    t_data = 1e-9
+    t_data = lane.REST if settled else 1e-9
     settle = t_data + latency + 7e-9
     first_edge = t_data + latency - clock_delay
     while first_edge - 2 * lane.UI > 0.5e-9:
@@ -179,22 +188,22 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
     first_read = first_edge + np.ceil((settle - first_edge) / lane.WORD) * lane.WORD
     stop = first_read + (words - 1) * lane.WORD + 2 * lane.UI
     bits = prbs.generate(int((stop - t_data) / lane.UI) + 1, seed=0x5A)
-    transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=rest + t_data)
+    transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=t_data)
 
     folder = runner.prepare("lane")
     checks = ""
     if settled:
         start = lane_start(runner, codes)
         netlist = (folder / "cells.spice").read_text()
-        checks = lane.latch_checks(netlist + "\n" + spice.cell_netlist(spice.LEVELS),
-                                   rest + first_read - lane.WORD, rest + first_read)
-        text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, rest + first_edge, rest + stop, runner.vdd,
-                         probes=probes, start=start, levels=runner.levels, rest=rest, checks=checks)
+        checks = lane.latch_checks(netlist + "\n" + spice.cell_netlist(spice.LEVELS), first_read - lane.WORD, first_read)
+        text = lane.deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, runner.vdd,
+                         probes=probes, start=start, levels=runner.levels, checks=checks)
     else:
         text = lane.behavioural_deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, runner.vdd,
                                      probes=probes, levels=runner.levels)
-    folder, _, values = runner.run("lane", text, prepare=False)
-    waves = lane.read_waves(folder / "lane.txt", probes, offset=rest)
+    # The lane must end inside the bench's own 90 minutes, after the block runs before it.
+    folder, _, values = runner.run("lane", text, prepare=False, timeout=LANE_TIMEOUT, soa_after=t_data)
+    waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
 

@@ -37,7 +37,8 @@ xctle in_p in_n out_p out_n boost0 boost1 boost2 nbias vcc vdd 0 ctle
 xload_p out_p 0 cparasitic c=240f
 xload_n out_n 0 cparasitic c=240f
 
-.options warn=1 maxwarns=100
+* Gear integration: with the trapezoidal rule two codes crawl for about 14 minutes at ss_cold
+.options warn=1 maxwarns=100 method=gear
 .tran 1p {STOP:.4e} 0 1p
 .control
 run

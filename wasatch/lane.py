@@ -66,6 +66,11 @@ def clocks(first_edge, stop, vdd):
     ])
 
 
+def resting_clocks():
+    """The bench clock sources, resting for the whole run."""
+    return clocks(1.0, 0.0, 0.0)
+
+
 def slice_instance():
     # The supply nets must not carry a parameter's name: ngspice drops such a net at an
     # instance of about 100 ports or more, so vdd and vcc are joined as vdd_slice and vcc_slice.
@@ -78,7 +83,8 @@ def slice_instance():
 
 
 def body(transmitter, codes, clock_text, start="", levels=True, sleep="vsleep sleep 0 0",
-         channel="backplane.sp", supplies="vvcc vcc_slice 0 {vcc}\nvvdd vdd_slice 0 {vdd}"):
+         channel="backplane.sp", supplies="vvcc vcc_slice 0 {vcc}\nvvdd vdd_slice 0 {vdd}",
+         reference="iiref vcc_slice iref 100u"):
     """Everything of a lane deck but its analysis: transmitter, channel, bench clocks and sources, the slice."""
     return f""".include header.spice
 .include cells.spice
@@ -95,7 +101,7 @@ xchannel tx_p tx_n pad_p pad_n backplane
 
 * bench clocks and reference
 {clock_text}
-iiref vcc_slice iref 100u
+{reference}
 {sleep}
 
 * codes
@@ -107,24 +113,29 @@ iiref vcc_slice iref 100u
 """
 
 
-REST = 600e-9
+# time from the start of a lane run to the first bit sent
+REST = 15e-9
+
+# bench reference: 2 mA while the CML supply has come up, then 100 uA
+KICKED_REFERENCE = "iiref vcc_slice iref pwl(0 0 5n 0 5.5n 2m 9n 2m 10n 100u)"
 
 
 def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, start="", levels=True,
-         rest=REST, checks=""):
-    """A whole lane deck in one transient: the slice powers up and settles, then runs.
+         checks=""):
+    """A whole lane deck that powers the slice up from zero and then runs it.
 
-    The CML supply ramps from zero and every node starts at zero but those given in
-    start. The clocks rest and the line idles until the first clock edge, so every bias
-    line settles first. Only the time after rest is kept, and the time step is left to
-    the truncation-error control, tightened by trtol, with Gear integration. Checks are
+    The CML supply ramps from zero in 5 ns with the bench clocks already running, and
+    every node starts at zero but those given in start. The bench reference then
+    carries 2 mA for 4 ns, which charges the bias line in nanoseconds instead of the
+    few hundred a 100 uA reference takes, so the data can start at REST. Checks are
     control lines run after the transient.
     """
     supplies = "vvcc vcc_slice 0 pwl(0 0 5n {vcc})\nvvdd vdd_slice 0 {vdd}"
     return f"""{title}
-{body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies)}
-.options warn=1 maxwarns=100 method=gear trtol=1
-.tran {step:.3e} {stop:.6e} {rest - 1e-9:.6e} 2n uic
+{body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies,
+      reference=KICKED_REFERENCE)}
+.options warn=1 maxwarns=100 method=gear
+.tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
 {_readout(probes, checks)}"""
 
 
@@ -167,7 +178,7 @@ vvcc vcc_slice 0 {{vcc}}
 vvdd vdd_slice 0 {{vdd}}
 {transmitter}
 xchannel tx_p tx_n pad_p pad_n backplane
-{clocks(1.0, 0.5, "{vdd}")}
+{resting_clocks()}
 iiref vcc_slice iref 100u
 vsleep sleep 0 0
 {rx.code_levels(codes)}
@@ -210,15 +221,15 @@ def read_op(path):
     return values
 
 
-def read_waves(path, probes=PROBES, offset=0.0):
-    """Columns of a lane run by probe name, with time as 't' counted from offset."""
+def read_waves(path, probes=PROBES):
+    """Columns of a lane run by probe name, with time as 't'."""
     with open(path) as handle:
         header = handle.readline().split()
         data = np.loadtxt(handle)
     if data.ndim != 2 or data.shape[0] < 10:
         raise measure.MeasureError(f"{path}: too few points")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    waves = {"t": columns["time"] - offset}
+    waves = {"t": columns["time"]}
     for name, vector in probes.items():
         waves[name] = columns[vector.lower()]
     for index in range(rx.WORD_BITS):

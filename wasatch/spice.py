@@ -100,10 +100,13 @@ def run(deck_text, folder, name="deck", timeout=3600):
     log = folder / f"{name}.log"
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(MODELS.parents[3]), OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-            env=env, timeout=timeout,
-        )
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                env=env, timeout=timeout,
+            )
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{deck}: no end after {timeout} s") from None
     text = log.read_text(errors="replace")
     bad = re.findall(r"^.*(?:Error|error:|failed|Fatal|not found|singular|Timestep too small).*$", text, re.M)
     bad = [line for line in bad if "warning" not in line.lower()]

@@ -21,12 +21,10 @@ and the failures met during design are in `doc/design_notes.rst`.
 
 ## Status and results
 
-The transistor lane does not close yet. Every block of the data path exists as a transistor
-subcircuit in `circuits/`, and the lane bench powers the whole slice up from zero in one
-transient, rests it for 600 ns and then sends PRBS-7. That transient stops with a time step too
-small when the CML tails come up, about 100 ns into the rest, so no bit has been read. The design
-notes record every start tried. Every open row and part is listed, with its reason, in
-`signoff/pending`, which CI prints.
+Every block of the data path exists as a transistor subcircuit in `circuits/`. The lane bench
+powers the whole slice up from zero in one transient with its clocks running and sends PRBS-7
+from 15 ns. Every open row and part is listed, with its reason, in `signoff/pending`, which CI
+prints, and the design notes record the starts of the lane that were tried.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
