@@ -151,8 +151,9 @@ Lane supply net named after a parameter
    about 100 ports or more, so the slice's vdd read 0 A. The lane deck now joins the slice's
    supply ports to `vcc_slice` and `vdd_slice`.
 
-Lane start (open)
-   No start of the whole lane has yet reached its first bit. Each of the following was run at tt.
+Lane start
+   Most starts of the whole lane that were tried never reached their first bit. Each of the
+   following was run at tt.
 
    - The operating point with every latch output held by `.ic` (without `uic`) did not converge
      in 15 minutes of gmin stepping. The same hold fails on the front end with both phases, and
@@ -176,8 +177,7 @@ Lane start (open)
      temperature limiter, and with self-heating off the subsampling latch's operating point
      converges, so that message is not harmless.
 
-   The one start that has passed the wake keeps the bench clocks running from the first
-   nanosecond. The CML supply ramps from zero in 5 ns, the transmitter side of the channel starts
+   The start that works keeps the bench clocks running from the first nanosecond. The CML supply ramps from zero in 5 ns, the transmitter side of the channel starts
    at vterm from the front end's operating point, and the bench reference carries 2 mA from 5.5 to
    9 ns before it settles at 100 uA, so the bias line is up within about 10 ns instead of the few
    hundred nanoseconds that 100 uA takes through its gate load. The lane runs with Gear

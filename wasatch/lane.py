@@ -127,14 +127,15 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
     The CML supply ramps from zero in 5 ns with the bench clocks already running, and
     every node starts at zero but those given in start. The bench reference then
     carries 2 mA for 4 ns, which charges the bias line in nanoseconds instead of the
-    few hundred a 100 uA reference takes, so the data can start at REST. Checks are
+    few hundred a 100 uA reference takes, so the data can start at REST. The warning
+    count is raised, because the supply ramp alone uses up ngspice's default. Checks are
     control lines run after the transient.
     """
     supplies = "vvcc vcc_slice 0 pwl(0 0 5n {vcc})\nvvdd vdd_slice 0 {vdd}"
     return f"""{title}
 {body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies,
       reference=KICKED_REFERENCE)}
-.options warn=1 maxwarns=100 method=gear
+.options warn=1 maxwarns=100000 method=gear
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
 {_readout(probes, checks)}"""
 
