@@ -183,8 +183,13 @@ Lane start
    hundred nanoseconds that 100 uA takes through its gate load. The lane runs with Gear
    integration and sends its first bit at 15 ns. The boosted reference is a bench waveform
    outside the slice, and the slice's own wake time is not judged by this run. The DAC bias lines
-   are still settling when the first bit is read, so the thresholds are below their codes' values
-   by an amount this run does not measure.
+   may still be settling when the first bit is read, which this run does not measure.
+
+   With this start the lane at tt carries 256 bits without error and every CML latch is decided
+   before the first read. At ss_hot 30 of the 54 CML latches and at ss_cold all of them still sit
+   within 100 mV of their balance point in the word before the first read (open). The cause is
+   not isolated yet. The bias line and the DAC bias lines, which may need longer than 15 ns at
+   the slow corners, are the first suspects.
 
 Lane run time
    The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,

@@ -108,8 +108,9 @@ no run covers the finding today.
        lane powers up from zero in one transient with its clocks running, the transmitter side
        of the channel at vterm and a 2 mA bench reference for 4 ns, and sends its first bit at
        15 ns. No ideal element is added to the slice.
-     - The `lane` bench at every corner, which prints the count of CML latches whose outputs
-       stayed within 100 mV in the word before the first read.
+     - The `lane` bench at every corner prints the count of CML latches whose outputs stayed
+       within 100 mV in the word before the first read: 0 of 54 at tt, 30 at ss_hot and all 54 at
+       ss_cold in the lane runs that the README names, so D1 is closed at tt only.
    * - D2
      - Sampler decks converge only for some codes, through floating latch emitter nodes.
      - blocking
@@ -137,8 +138,9 @@ no run covers the finding today.
      - The `wordclk` block derives the word clock from the shift clock, and the bench ck312 only
        selects the word.
      - `cmos_wordclk` deck in the `blocks` bench: capture margin at least 311 ps (39 %) at every
-       corner, 0 word errors. The lane's read margin and word latency are built into the bench but
-       have not printed yet.
+       corner, 0 word errors. The lane at tt reads dout 0.47 of a word from its nearest change and
+       carries 256 bits without error. The word latency across corners is not compared yet,
+       because no slow corner runs.
    * - D7
      - Sampler clock pairs run at about 0.46 V of forward Vbc.
      - major
@@ -163,7 +165,8 @@ no run covers the finding today.
        instant decides the bit whose centre is nearest. The clock is placed from the clock
        buffer's own deck.
      - `tests/test_measure.py`: delays of 0.3 and 1.3 UI read as they are, both edges, and eyes
-       read at even, odd and shifted instants. The transistor lane has not printed them yet.
+       read at even, odd and shifted instants. The lane at tt reads a clock path of 16.0 ps on
+       both phases and conditioned eyes of 413 (even) and 446 mVppd (odd) at the decision instant.
    * - D11
      - Block and launch figures come from hand runs or decks with ideal stand-ins.
      - major
@@ -180,8 +183,8 @@ no run covers the finding today.
      - blocking
      - The lane deck joins the slice's supply ports to `vcc_slice` and `vdd_slice`, and the lane
        fails when a supply draws less than its floor (40 mA from vcc, 2 mA from vdd).
-     - `tests/test_lane_deck.py` checks the instance's supply nets. The supply currents have not
-       printed yet.
+     - `tests/test_lane_deck.py` checks the instance's supply nets. The lane at tt draws 51.3 mA
+       from vcc and 5.0 mA from vdd.
    * - P1 to P5
      - Cascode gate headroom, preamp tails, DAC gain transfer, run time-outs and sleep after trim.
      - blocking to major

@@ -21,23 +21,41 @@ and the failures met during design are in `doc/design_notes.rst`.
 
 ## Status and results
 
-Every block of the data path exists as a transistor subcircuit in `circuits/`. The lane bench
-powers the whole slice up from zero in one transient with its clocks running and sends PRBS-7
-from 15 ns. Every open row and part is listed, with its reason, in `signoff/pending`, which CI
-prints, and the design notes record the starts of the lane that were tried.
+The transistor lane carries PRBS-7 through the channel error-free at the typical corner: 256 bits
+compared, no error, every CML latch decided before the first read. The lane bench powers the whole
+slice up from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. At the
+slow corners the lane does not work yet: at ss_hot 30 of the 54 CML latches and at ss_cold all
+of them still sit within 100 mV of their balance point in the word before the first read. Every
+open row and part is listed, with its reason, in `signoff/pending`, which CI prints, and the
+design notes record every start of the lane that was tried.
+
+The lane figures below come from the lane bench run at each corner outside `signoff` on commit
+90b5575, with each corner's boost code, cursors and clock buffer delay taken from the `blocks`
+bench of the `signoff run` of commit bb73d37 (the ss_cold front-end delay, whose run did not
+finish, is set to 4.30 ns). They are schematic figures.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
+| PRBS-7 bit errors, transistor lane, tt | 0 | 0 of 256 | schematic | lane bench, tt |
+| PRBS-7 bit errors, every corner | 0 | 0 tt, 128 of 256 ss_hot, no word read at ss_cold (dout between the rails) | schematic | lane bench, each corner |
+| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 413 tt, 385 ss_hot, not read at ss_cold | schematic | lane bench |
+| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.92 tt, 0.88 ss_hot | schematic | lane bench |
+| Energy at tt | at most 25 pJ/bit | 13.4 pJ/bit (134 mW) | schematic | lane bench, tt |
+| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | lane bench, tt and ss_hot |
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `signoff run`, bench `blocks` |
 | CTLE boost at 5 GHz, top code, loaded by six sampler inputs | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold (11.98 dB tt) | schematic | `signoff run`, bench `blocks` |
 | Predicted conditioned eye at the CTLE output, best boost code | (design margin for the 50 mVppd row) | 438 tt (code 6), 442 ss_hot (code 4), 398 ss_cold (code 4), 422 ff_cold (code 7) mVppd | schematic front end, pulse response | `signoff run`, bench `blocks` |
 | Word capture margin in the deserialisers | at least 25 % of 800 ps | 39 % (311 ps) at ss_cold, 53 to 56 % elsewhere | schematic, `cmos_wordclk` deck | deck runs at each corner; `blocks` prints it |
-| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd | bench transmitter | `tests/test_tx.py` |
-| PRBS-7 bit errors, transistor lane | 0 | not measured | | lane transient stops at power-up |
-| Eye height, conditioned, slow corners | at least 50 mVppd, extracted | not measured | | lane transient stops at power-up, no layout |
 | Residual latch offset after trim | at most 8 mV | not measured | | no trim bench |
-| Energy at tt | at most 25 pJ/bit | not measured | | lane transient stops at power-up |
 | Cold training, warm wake | at most 40 us, 4 us | not measured | | no model or logic |
+
+The samplers' DAC bias lines charge from 25 uA mirrors, which took about 500 ns from zero in a trial
+run of the samplers on the bias block that is not one of the benches, and the lane reads its words
+about 27 ns after power-up, so the DAC currents and the energy may still be below their final
+values. That was not measured in this run. 7 of the 16 error bits checked at tt disagree with the
+error decision recomputed from the CTLE output at the same instant, and the DAC bias lines are the
+first suspect. The eye height row is judged by the specification on the extracted lane, which waits
+for the layout.
 
 The boost row is met on the schematic. The specification judges it on the extracted lane, which
 waits for the layout. The predicted eye is h0 less the size of every cursor but h1, from the
@@ -45,6 +63,10 @@ front end's pulse response (transmitter, channel, pads, termination, bias and CT
 transistors), so it assumes a lossless DFE tap and ideal samplers.
 
 ![Pulse response at the CTLE output for each boost code, tt, schematic](doc/plots/frontend_pulse_tt.png)
+
+![Eye at the CTLE output, tt, schematic lane](doc/plots/eye_tt.png)
+
+The eye is drawn by `python3 -m wasatch.plots eye` from the tt lane run named above.
 
 ## Running it
 
