@@ -8,8 +8,9 @@ is npn13G2 CML on vcc (2.5 V). Bias, DACs, the CMOS deserialisers and the logic 
 within 5 % over a junction range of -40 to 125 C.
 
 This datasheet describes the transistor slice as it stands. On the schematic the transistor lane
-carries PRBS-7 error-free at the typical corner (256 bits compared) with a conditioned eye of
-413 mVppd at the CTLE output and 13.4 pJ/bit, but it does not work yet at the slow corners, where
+carries PRBS-7 error-free at tt and ff_cold (256 bits compared at each) with a conditioned eye
+of 413 mVppd at the CTLE output and 13.4 pJ/bit at tt, but it does not work yet at the slow
+corners, where
 many CML latches have not left their balance point when the first word is read. The README's
 table names the runs. The limits the slice is held to are those of the specification.
 

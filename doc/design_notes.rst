@@ -185,8 +185,8 @@ Lane start
    outside the slice, and the slice's own wake time is not judged by this run. The DAC bias lines
    may still be settling when the first bit is read, which this run does not measure.
 
-   With this start the lane at tt carries 256 bits without error and every CML latch is decided
-   before the first read. At ss_hot 30 of the 54 CML latches and at ss_cold all of them still sit
+   With this start the lane at tt and at ff_cold carries 256 bits without error and every CML
+   latch is decided before the first read. At ss_hot 30 of the 54 CML latches and at ss_cold all of them still sit
    within 100 mV of their balance point in the word before the first read (open). The cause is
    not isolated yet. The bias line and the DAC bias lines, which may need longer than 15 ns at
    the slow corners, are the first suspects.

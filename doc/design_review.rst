@@ -109,8 +109,9 @@ no run covers the finding today.
        of the channel at vterm and a 2 mA bench reference for 4 ns, and sends its first bit at
        15 ns. No ideal element is added to the slice.
      - The `lane` bench at every corner prints the count of CML latches whose outputs stayed
-       within 100 mV in the word before the first read: 0 of 54 at tt, 30 at ss_hot and all 54 at
-       ss_cold in the lane runs that the README names, so D1 is closed at tt only.
+       within 100 mV in the word before the first read: 0 of 54 at tt and ff_cold, 30 at ss_hot and
+       all 54 at ss_cold in the lane runs that the README names, so D1 is closed at tt and
+       ff_cold only.
    * - D2
      - Sampler decks converge only for some codes, through floating latch emitter nodes.
      - blocking
@@ -139,8 +140,8 @@ no run covers the finding today.
        selects the word.
      - `cmos_wordclk` deck in the `blocks` bench: capture margin at least 311 ps (39 %) at every
        corner, 0 word errors. The lane at tt reads dout 0.47 of a word from its nearest change and
-       carries 256 bits without error. The word latency across corners is not compared yet,
-       because no slow corner runs.
+       carries 256 bits without error. The word latency is 110.8 UI at both tt and ff_cold. The
+       slow corners do not run yet.
    * - D7
      - Sampler clock pairs run at about 0.46 V of forward Vbc.
      - major

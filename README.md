@@ -21,8 +21,8 @@ and the failures met during design are in `doc/design_notes.rst`.
 
 ## Status and results
 
-The transistor lane carries PRBS-7 through the channel error-free at the typical corner: 256 bits
-compared, no error, every CML latch decided before the first read. The lane bench powers the whole
+The transistor lane carries PRBS-7 through the channel error-free at tt and ff_cold: 256 bits
+compared at each, no error, every CML latch decided before the first read. The lane bench powers the whole
 slice up from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. At the
 slow corners the lane does not work yet: at ss_hot 30 of the 54 CML latches and at ss_cold all
 of them still sit within 100 mV of their balance point in the word before the first read. Every
@@ -37,11 +37,11 @@ finish, is set to 4.30 ns). They are schematic figures.
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
 | PRBS-7 bit errors, transistor lane, tt | 0 | 0 of 256 | schematic | lane bench, tt |
-| PRBS-7 bit errors, every corner | 0 | 0 tt, 128 of 256 ss_hot, no word read at ss_cold (dout between the rails) | schematic | lane bench, each corner |
-| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 413 tt, 385 ss_hot, not read at ss_cold | schematic | lane bench |
-| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.92 tt, 0.88 ss_hot | schematic | lane bench |
+| PRBS-7 bit errors, every corner | 0 | 0 tt, 0 ff_cold, 128 of 256 ss_hot, no word read at ss_cold (dout between the rails) | schematic | lane bench, each corner |
+| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 413 tt, 385 ss_hot, 457 ff_cold, not read at ss_cold | schematic | lane bench |
+| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.92 tt, 0.88 ss_hot, 0.94 ff_cold | schematic | lane bench |
 | Energy at tt | at most 25 pJ/bit | 13.4 pJ/bit (134 mW) | schematic | lane bench, tt |
-| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | lane bench, tt and ss_hot |
+| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | lane bench, tt, ss_hot and ff_cold |
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `signoff run`, bench `blocks` |
 | CTLE boost at 5 GHz, top code, loaded by six sampler inputs | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold (11.98 dB tt) | schematic | `signoff run`, bench `blocks` |
 | Predicted conditioned eye at the CTLE output, best boost code | (design margin for the 50 mVppd row) | 438 tt (code 6), 442 ss_hot (code 4), 398 ss_cold (code 4), 422 ff_cold (code 7) mVppd | schematic front end, pulse response | `signoff run`, bench `blocks` |
