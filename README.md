@@ -107,9 +107,8 @@ because benches share no results.
 | `blocks` | 208 s | 210 s | 1184 s | 224 s |
 | `lane` (blocks part, then a crash on the missing level netlist, since fixed) | 220 s | 223 s | 1217 s | 231 s |
 
-The `blocks` bench now also runs the clock buffer deck (19 s at tt) and the word clock deck
-(101 s at tt), in `signoff sim signoff/slice.toml blocks --corner tt` on this commit, so each
-corner takes about two minutes longer than above. At ss_cold two of the front end's step runs
-(boost codes 1 and 5) took about 520 s each instead of about 20 s, after their operating point
-needed gmin stepping. The lane's own transient now stops during its power-up after a few CPU
-minutes. A running transistor lane costs about 50 CPU seconds for each nanosecond simulated at tt.
+The `blocks` bench now also runs the clock buffer deck (19 s at tt) and the word clock deck (101 s
+at tt), in `signoff sim signoff/slice.toml blocks --corner tt` on commit bb73d37. The front end's
+step runs now use Gear integration, which ends the 14-minute runs at ss_cold (24 s each in a trial
+at ss_cold). The lane's own transient of 52 ns took 2671 s at tt and 3771 s at ff_cold in the
+lane runs named above, with four lanes and a CI run sharing the 8 cores.
