@@ -157,39 +157,40 @@ Lane start
 
    - The operating point with every latch output held by `.ic` (without `uic`) did not converge
      in 15 minutes of gmin stepping. The same hold fails on the front end with both phases, and
-     a single retimer, subsampling latch, demultiplexer or sampler deck on the bias block fails
-     its operating point even in sleep, while the clock buffer and the c2c converge.
+     a single subsampling latch, demultiplexer or sampler deck on the bias block fails its
+     operating point even in sleep, a retimer needs source stepping, and the clock buffer and
+     the c2c converge.
    - A `uic` start from the front end's operating point stops at its first time point, because
      the samplers' preamp bases sit at the CTLE level while their emitters start at zero.
      Initial conditions on gate-loaded nodes (nbias, the DAC bias lines) are lost within a
      nanosecond, because the MOS model's internal gate nodes cannot take an initial condition
      and start at zero.
    - A start from zero with ramped supplies, clocks at rest and the line idle runs until the bias
-     line reaches about 0.77 V, where the CML tails come up and the latches turn bistable, and then
-     stops with a time step too small, mostly 75 to 130 ns into the run. This was seen with the
-     sparse solver and with KLU, with a maximum step of 0.2 to 5 ns, with Gear integration, with
-     trtol=1, with gmin of 1e-10 and 1e-9, with rshunt, with a 50 ns supply ramp, with a 2 mA kick
-     on the reference (which stops it at 5 ns), with 200 MHz clocks during the rest, with the line
-     carrying a slow square wave, with any one group of blocks taken out but the clock buffers, and
-     with the HBTs' self-heating switched off. With self-heating off, a clock buffer with one phase
+     line reaches about 0.77 V, where the CML tails come up, and then stops with a time step too
+     small, mostly 75 to 130 ns into the run. This was seen with the sparse solver and with KLU,
+     with a maximum step of 0.2 to 5 ns, with Gear integration, with trtol=1, with gmin of 1e-10 and
+     1e-9, with rshunt, with a 50 ns supply ramp, with a 2 mA kick on the reference while the clocks
+     rest (which stops it at 5 ns), with 200 MHz clocks during the rest, with the line carrying a
+     slow square wave, with any one group of blocks taken out but the clock buffers, and with the
+     HBTs' self-heating switched off. With self-heating off, a clock buffer with one phase
      reproduces it at 54 ns, and Gear, trtol=1 or xmu=0.4 cure that small deck but not the whole
      lane. Every run with the HBTs' self-heating on also reports a NaN from the HBT model's
      temperature limiter, and with self-heating off the subsampling latch's operating point
      converges, so that message is not harmless.
 
-   The start that works keeps the bench clocks running from the first nanosecond. The CML supply ramps from zero in 5 ns, the transmitter side of the channel starts
-   at vterm from the front end's operating point, and the bench reference carries 2 mA from 5.5 to
-   9 ns before it settles at 100 uA, so the bias line is up within about 10 ns instead of the few
-   hundred nanoseconds that 100 uA takes through its gate load. The lane runs with Gear
-   integration and sends its first bit at 15 ns. The boosted reference is a bench waveform
-   outside the slice, and the slice's own wake time is not judged by this run. The DAC bias lines
-   may still be settling when the first bit is read, which this run does not measure.
+   The start that works keeps the bench clocks running from the first nanosecond. The CML supply
+   ramps from zero in 5 ns, the transmitter side of the channel starts at vterm from the front end's
+   operating point, and the bench reference carries 2 mA from 5.5 to 9 ns before it settles at 100
+   uA, which charges the bias line and its gate load twenty times faster than 100 uA does. The lane
+   runs with Gear integration and sends its first bit at 15 ns. The boosted reference is a bench
+   waveform outside the slice, and the slice's own wake time is not judged by this run. The DAC bias
+   lines may still be settling when the first bit is read, which this run does not measure.
 
-   With this start the lane at tt and at ff_cold carries 256 bits without error and every CML
-   latch is decided before the first read. At ss_hot 30 of the 54 CML latches and at ss_cold all of them still sit
-   within 100 mV of their balance point in the word before the first read (open). The cause is
-   not isolated yet. The bias line and the DAC bias lines, which may need longer than 15 ns at
-   the slow corners, are the first suspects.
+   With this start the lane at tt and at ff_cold carries 256 bits without error and every CML latch
+   is decided before the first read. At ss_hot 30 of the 54 CML latches and at ss_cold all of them
+   still sit within 100 mV of their balance point in the word before the first read (open). The
+   cause is not isolated yet. The bias line and the DAC bias lines, which may need longer than 15 ns
+   at the slow corners, are the first suspects.
 
 Lane run time
    The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,

@@ -126,8 +126,8 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
 
     The CML supply ramps from zero in 5 ns with the bench clocks already running, and
     every node starts at zero but those given in start. The bench reference then
-    carries 2 mA for 4 ns, which charges the bias line in nanoseconds instead of the
-    few hundred a 100 uA reference takes, so the data can start at REST. The warning
+    carries 2 mA for 4 ns, which charges the bias line twenty times faster than
+    100 uA does, so the data can start at REST. The warning
     count is raised, because the supply ramp alone uses up ngspice's default. Checks are
     control lines run after the transient.
     """
