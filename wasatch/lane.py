@@ -1,8 +1,10 @@
 """Lane deck and its readout"""
 
+import pathlib
+
 import numpy as np
 
-from . import measure, tx
+from . import measure, spice, tx
 from . import slice as rx
 
 UI = 100e-12
@@ -207,16 +209,7 @@ print all > op.txt
 
 def read_op(path):
     """Node voltages of an operating point printed by `print all`, by lower-case name."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            parts = line.split("=")
-            if len(parts) != 2:
-                continue
-            try:
-                values[parts[0].strip().lower()] = float(parts[1])
-            except ValueError:
-                continue
+    values = spice.measures(pathlib.Path(path).read_text())
     if not values:
         raise measure.MeasureError(f"{path}: no operating point")
     return values

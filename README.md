@@ -98,17 +98,17 @@ runs every bench at every corner, as CI does. Each simulation runs in its own fo
 
 ## Bench times
 
-Times of each bench run in a `signoff run` of this configuration on 8 cores (commit 4e93f7b, in a
-fresh clone). The corners of a bench run side by side. The lane bench repeats the block runs,
-because benches share no results.
+Times of each bench run in the `.ci/run` of commit 9d66244 in a fresh clone on 8 cores, whose
+spec check took 4490 s and whose whole run took about 77 minutes. The corners of a bench run side
+by side, and the lane bench repeats the block runs, because benches share no results.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` | 208 s | 210 s | 1184 s | 224 s |
-| `lane` (blocks part, then a crash on the missing level netlist, since fixed) | 220 s | 223 s | 1217 s | 231 s |
+| `blocks` | about 7 min | about 7 min | about 7 min | about 7 min |
+| `lane` (whole bench) | about 61 min | about 57 min | about 65 min | about 75 min |
+| `lane` transient alone | 3249 s | 2969 s | 3469 s | 4066 s |
 
-The `blocks` bench now also runs the clock buffer deck (19 s at tt) and the word clock deck (101 s
-at tt), in `signoff sim signoff/slice.toml blocks --corner tt` on commit bb73d37. The front end's
-step runs now use Gear integration, which ends the 14-minute runs at ss_cold (24 s each in a trial
-at ss_cold). The lane's own transient of 52 ns took 2671 s at tt and 3771 s at ff_cold in the
-lane runs named above, with four lanes and a CI run sharing the 8 cores.
+The block times are read from the start and end of each bench's log. With four lanes sharing the
+machine, the 52 ns lane ran at about 60 to 80 CPU seconds a nanosecond, against about 40 on a
+quiet machine. The `blocks` bench includes the clock buffer deck and the word clock deck, and the
+front end's step runs use Gear integration, which ended the 14-minute step runs at ss_cold.
