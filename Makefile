@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/slice.toml
 
-.PHONY: setup build channel test lane blocks signoff clean
+.PHONY: setup build channel test lane blocks crossed signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,10 @@ blocks: build
 
 lane: build
 	signoff sim $(CONFIG) lane --corner tt
+
+# every block's shortest deck at the crossed corners and tt, recorded in doc/crossed.rst
+crossed:
+	$(PYTHON) -m wasatch.crossed
 
 signoff: build
 	signoff run $(CONFIG)

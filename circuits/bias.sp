@@ -2,19 +2,29 @@
 .subckt bias iref sleep nbias vterm vcc vdd vss
 
 * master unit, always on
-xmref iref iref vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.45p as=2.9p pd=10.6u ps=21.2u     $ the unit device, 100 uA of iref
-xcref iref vss cap_cmim w=50u l=50u                                                            $ 3.75 pF, refills nbias by charge sharing at wake
+xmref iref iref vss vss sg13_hv_nmos w=20u l=1u ng=2 ad=2.9p as=5.8p pd=21.2u ps=42.4u         $ master, a unit's W/L at twice its length for the 1:10 copy
+xcref iref vss cap_cmim w=10u l=10u                                                            $ 0.15 pF, filters iref without slowing the start
 
 * sleep control
 xmsin awake sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.58u ps=1.58u      $ minimum inverter, static input
 xmsip awake sleep vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u        $ twice the nmos
 
-* nbias gate and clamp
-* The pmos of the gate carries nbias (about 1 V) when awake, because the
-* nmos has almost no overdrive at vdd = 1.14 V.
-xmgp nbias sleep iref vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.6u ps=20.6u          $ about 300 ohm, settles the 4 pF line in ns
-xmgn nbias awake iref vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u         $ helps near the top at ff_cold
-xmclamp nbias sleep vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u       $ pulls 4 pF to vss in under 100 ns
+* copy gate switch and clamp
+* The pmos of the gate carries the copy gate (about 1 V) when awake, because
+* the nmos has almost no overdrive at vdd = 1.14 V.
+xmgp ngate sleep iref vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.6u ps=20.6u          $ about 300 ohm into 0.3 pF of copy gate
+xmgn ngate awake iref vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u         $ helps near the top at ff_cold
+xmgclamp ngate sleep vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u     $ holds the copy off in sleep
+
+* nbias line driver
+* The line carries about 780 tail units (some 18 pF of gate). A unit diode at
+* 100 uA would settle it with a 25 ns time constant, so ten units at ten times
+* the current drive it instead and the line settles ten times faster.
+xmcopy pgate ngate vss vss sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=2.9p as=5.8p pd=21.2u ps=42.4u  $ 1 mA, ten masters
+xmpd pgate pgate vcc vcc sg13_hv_pmos w=400u l=2u ng=40 ad=58p as=58p pd=420u ps=420u        $ pmos diode, long so the two Vsd differ little in current
+xmpo nbias pgate vcc vcc sg13_hv_pmos w=400u l=2u ng=40 ad=58p as=58p pd=420u ps=420u        $ 1:1 into the line
+xmnd nbias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=10 ad=1.45p as=2.9p pd=10.6u ps=21.2u   $ ten-unit diode, sets nbias at the unit's Vgs
+xmclamp nbias sleep vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u       $ pulls the line to vss in sleep
 xcnbias nbias vss cap_cmim w=20u l=20u                                                         $ 0.6 pF local decoupling at the block
 
 * vterm reference, vcc - 0.5 V at tt

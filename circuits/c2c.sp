@@ -3,7 +3,7 @@
 
 * wake level
 xrwake vcc wake_n vss rhigh w=0.5u l=34u                    $ 100 kohm pull-up, 25 uA awake
-xmwake wake_n nbias vss vss sg13_hv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u     $ 40 uA capacity, pulls wake_n low while nbias is up
+xmwake wake_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.45p as=2.9p pd=10.6u ps=21.2u  $ one tail unit, 100 uA against the 25 uA pull-up
 xmwakep wake wake_n vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ static inverter, drives two switch gates
 xmwaken wake wake_n vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ half the pmos
 

@@ -7,12 +7,10 @@ is npn13G2 CML on vcc (2.5 V). Bias, DACs, the CMOS deserialisers and the logic 
 (1.2 V), with sg13_hv devices wherever a device meets a vcc node. Both supplies are specified
 within 5 % over a junction range of -40 to 125 C.
 
-This datasheet describes the transistor slice as it stands. On the schematic the transistor lane
-carries PRBS-7 error-free at tt and ff_cold (256 bits compared at each) with a conditioned eye
-of 413 mVppd at the CTLE output and 13.4 pJ/bit at tt, but it does not work yet at the slow
-corners, where
-many CML latches have not left their balance point when the first word is read. The README's
-table names the runs. The limits the slice is held to are those of the specification.
+This datasheet describes the slice as it stands. On the schematic the transistor lane carries
+PRBS-7 error-free at all four corners (256 bits compared at each), with the codes that the logic
+found on the real-number model of the same corner. The README's table names the runs. The limits
+the slice is held to are those of the specification.
 
 Operation
 ---------
@@ -31,6 +29,13 @@ its threshold and trim currents steered into its loads, followed by a CML master
 Each phase's stream is demultiplexed 1:2 at 2.5 GHz and again 1:2 at 1.25 GHz in CML, converted to
 CMOS and deserialised 1:4, which gives 16 bits a phase at 312.5 MHz. The error bit of each phase is
 taken once a word by a flip-flop at 1.25 GHz and one deserialiser slot.
+
+The bias block takes the 100 uA reference into a master device and copies it ten times, through an
+hv pmos mirror, into a ten-unit diode that drives nbias. nbias carries the gates of about 780 tail
+units (some 18 pF), and the tenfold drive settles it within 1 % in 23 to 29 ns after a wake over
+the corners, measured by the bias deck on the whole tail load. Each tail unit carries 7 to 15 %
+more than iref because its drain sits higher than the diode's. The c2c converters wake when nbias
+lets one tail unit overcome a 25 uA pull-up.
 
 Clocking
 --------
@@ -146,6 +151,8 @@ Pins
    * - ev\_/od\_ thp[7:0], thm[7:0]
      - CMOS
      - +alpha and -alpha thresholds, sign-magnitude (bit 7 is the sign), about 2 mV a step
+       (the logic holds signed codes and gives offset binary for the thdac and trimdac that will
+       replace these DACs; the benches convert its codes to sign-magnitude for the present ones)
    * - ev\_/od\_ trp[5:0], trm[5:0], etr[5:0]
      - CMOS
      - sampler trims, sign-magnitude (bit 5 is the sign), about 1 mV a step
@@ -193,7 +200,7 @@ Currents are from each block's own deck at tt (schematic).
      - 0.23 mA from vdd
    * - bias
      - 1
-     - 1.98 mA from vcc plus iref
+     - 4.0 mA from vcc plus iref, 2 mA of it in the nbias line driver
 
 Changes from the reference receiver
 -----------------------------------
@@ -215,3 +222,7 @@ that receiver as follows.
   edge.
 * A CTLE with a 3-bit boost code is placed ahead of the DFE, as in the CTLE plus DFE case studies of
   "Equalizer part, rev. 2" (translated from the Korean title, slides 32 to 35).
+
+.. include:: logic.rst
+
+.. include:: crossed.rst

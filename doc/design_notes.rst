@@ -180,17 +180,43 @@ Lane start
 
    The start that works keeps the bench clocks running from the first nanosecond. The CML supply
    ramps from zero in 5 ns, the transmitter side of the channel starts at vterm from the front end's
-   operating point, and the bench reference carries 2 mA from 5.5 to 9 ns before it settles at 100
-   uA, which charges the bias line and its gate load twenty times faster than 100 uA does. The lane
-   runs with Gear integration and sends its first bit at 15 ns. The boosted reference is a bench
-   waveform outside the slice, and the slice's own wake time is not judged by this run. The DAC bias
-   lines may still be settling when the first bit is read, which this run does not measure.
+   operating point, and the lane runs with Gear integration and sends its first bit at 15 ns. The
+   boosted bench reference is a bench waveform outside the slice, and the slice's own wake time is
+   judged on the bias deck, not by this run.
 
-   With this start the lane at tt and at ff_cold carries 256 bits without error and every CML latch
-   is decided before the first read. At ss_hot 30 of the 54 CML latches and at ss_cold all of them
-   still sit within 100 mV of their balance point in the word before the first read (open). The
-   cause is not isolated yet. The bias line and the DAC bias lines, which may need longer than 15 ns
-   at the slow corners, are the first suspects.
+Bias line too slow for the lane start
+   The first lane start carried PRBS-7 at tt and ff_cold but read a constant word at ss_hot and
+   words between the rails at ss_cold. Probing the ss_hot lane showed why. nbias was 0.75 V when
+   the first bit was sent and 0.79 V 9 ns later, against 0.96 V in the bias deck, so every tail ran
+   well below its current. The c2c converters' wake detector, an hv nmos of 0.4 tail units on nbias
+   against a 100 kohm pull-up, switched only at 22 ns, so the CMOS clock and every dout stood
+   still. At tt the lane drew 51 mA from vcc against about 85 mA summed from the block decks, which
+   points at the same under-biasing there (nbias was not probed at tt), so that lane's energy
+   figure was not the slice's.
+
+   The cause was the bias block. A unit diode at 100 uA drove the whole nbias line directly, about
+   780 tail units or 18 pF of gate, which is a 25 ns time constant, and the bias deck loaded nbias
+   with only 100 units, so its 35 to 54 ns wake time looked harmless. A 2 mA kick of the bench
+   reference from 5.5 to 9 ns brought the line to 0.65 V at ss_hot.
+
+   The fix puts a 1:10 copy between the reference and the line. A master at twice the unit length
+   mirrors 1 mA through an hv pmos pair into a ten-unit diode on nbias, which sets nbias at the
+   unit's Vgs with ten times the drive. The long master and pmos keep the copy within the tail
+   units' own channel-length error (a tail at 1.45 V reads 7 to 15 % over iref, against 6 to 11 %
+   before). It costs 2 mA from vcc. The wake detector is now one whole tail unit (100 uA against
+   25 uA of pull-up), and the bias deck loads nbias with all 780 units. Its wake settling time is
+   23 to 29 ns over the corners. The lane's bench reference now carries 300 uA from 3.5 to 8 ns,
+   which brings the line within 1 % of its operating point by 13 to 17 ns at all four corners in a
+   deck of the bias block on 780 units. Longer or larger kicks overshoot and settle later, because
+   the line then relaxes through the ten-unit diode.
+
+c2c wake stalling the lane at tt and ff_cold
+   With the tenfold bias driver the lane stopped with a time step too small at 13.6 ns at tt and
+   10.5 ns at ff_cold, each time in the follower of the odd error path's c2c (xc2ceod.xqb) as the
+   c2c woke. A smaller wake detector, or a 54 kohm or 540 kohm resistor slowing the wake edge, with
+   nothing else changed all stalled again at ff_cold between 11.0 and 12.2 ns. Tightening reltol
+   from 1e-3 to 1e-4, or halving the step limit to 2 ps, carried ff_cold past 17 ns. The lane now
+   runs at reltol = 1e-4 with its 4 ps step limit. The stall was not traced to a circuit cause.
 
 Lane run time
    The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,
@@ -201,6 +227,22 @@ Front-end step runs stalling at ss_cold
    With Gear integration the same run takes 24 s, and h0, h1 and the predicted eye move by less
    than 0.1 mV. A 2 ps step limit was also tried and moved h1 by 2.4 mV, so the step limit stays
    at 1 ps.
+
+Logic
+-----
+
+Loop levels not settled at training
+   The first loop schedule (step 8 on blocks of 8 words, then step 1 on 48 blocks) left dLev(1,1)
+   4 to 7 codes from its target when `trained` rose in five of the twelve testbench cases at tt.
+   The typical pulse leaves about 139 mV of residual ISI, so under PRBS-7 the (1,1) levels spread
+   over some 32 values, and about 8 matching error samples a block gave a noisy sign near the
+   target. The schedule now halves the step from 8 to 1 and takes each fine update over 32 words,
+   whose 128 error samples a phase cover every bit of the PRBS-7 period, with a dead zone of one
+   vote. The testbench also compared the levels with their means, while a sign-sign loop settles on
+   the median of its class, and it now takes the median from the pulse. At the ff_cold parameters
+   the (1,1) class has a gap between 142 and 153 codes where every threshold leaves half the
+   samples above it, so the loop rests anywhere in the gap (open: seven level checks fail there
+   when every case is run on that corner's file).
 
 Channel
 -------

@@ -34,7 +34,8 @@ no run covers the finding today.
      - blocking
      - Four trim slots with the other phase parked at full scale, and a 50 % crossing check with
        TRIM_RANGE and TRIM_STUCK causes.
-     - Not run yet: the logic is not built.
+     - The `logic` bench: cases `offsets`, `trim_range` and `trim_stuck`, and an assertion in every
+       case that no speculative search runs unless the other phase is parked.
    * - R3
      - The error sampler's 8-bit DAC cannot reach dLev(1,1), and the trim shared its code.
      - blocking
@@ -75,7 +76,8 @@ no run covers the finding today.
      - The loops update on idle input, during a margin scan and after a boost write.
      - major
      - A data-present detect gates every update, and a scan or boost write freezes both loops.
-     - Not run yet: the logic is not built.
+     - The `logic` bench: cases `wake` (far end idle for 1 us during the sleep) and `scan` (a
+       full-range scan while PRBS-7 runs, dLev restored, no PRBS error).
    * - R9
      - Faults and the trim bench were missing from the CPU budget.
      - minor
@@ -93,25 +95,27 @@ no run covers the finding today.
      - Offset trim can run on live data, pass its own check and store wrong codes.
      - major
      - Trim starts only after the data-present detect shows idle, and each slot is checked again.
-     - Not run yet: the logic is not built.
+     - The `logic` bench: case `reset_sending` (reset while the far end sends, then data starting
+       inside a trim slot, which is repeated).
    * - S3
      - Sleep during trim or a margin scan keeps temporary codes that wake does not repair.
      - major
      - A sleep request aborts a scan and restores dLev, and marks the codes invalid when cold
        training has not finished, so wake restarts cold bring-up.
-     - Not run yet: the logic is not built.
+     - The `logic` bench: cases `sleep_trim` and `sleep_scan`.
    * - D1
      - The whole lane has no DC operating point, so its transient never starts.
      - blocking
      - Planned: start with the slow nodes at their operating values and one state a latch. That
        start fails in this kit and simulator (design notes, "Lane start"). Built instead: the
        lane powers up from zero in one transient with its clocks running, the transmitter side
-       of the channel at vterm and a 2 mA bench reference for 4 ns, and sends its first bit at
-       15 ns. No ideal element is added to the slice.
+       of the channel at vterm and a 300 uA bench reference for 4.5 ns, and sends its first bit
+       at 15 ns. The bias block drives nbias through a tenfold copy, so the line settles before
+       the data (design notes, "Bias line too slow for the lane start"). No ideal element is added
+       to the slice.
      - The `lane` bench at every corner prints the count of CML latches whose outputs stayed
-       within 100 mV in the word before the first read: 0 of 54 at tt and ff_cold, 30 at ss_hot and
-       all 54 at ss_cold in the lane runs that the README names, so D1 is closed at tt and
-       ff_cold only.
+       within 100 mV in the word before the first read and the current of each supply. The README
+       names the runs.
    * - D2
      - Sampler decks converge only for some codes, through floating latch emitter nodes.
      - blocking
@@ -156,9 +160,12 @@ no run covers the finding today.
        where the next inverters draw 144 uA from vdd (open).
    * - D9
      - Slow clock buffers are sized like the 5 GHz ones, and the 5 GHz input is terminated twice.
+       The bias deck's nbias carried 100 tail units instead of the slice's 780.
      - minor
-     - Planned: size the slow buffers for their loads and terminate each clock once.
-     - Not built yet.
+     - Planned: size the slow buffers for their loads and terminate each clock once. Built: the
+       bias deck loads nbias with all 780 tail units.
+     - The bias deck, run by `blocks` at every corner (wake settling 23 to 29 ns). The clock
+       buffers are not resized yet.
    * - D10
      - The lane's eye measurement can mislabel bits, wrap the clock delay and skip the odd phase.
      - blocking
@@ -189,5 +196,8 @@ no run covers the finding today.
    * - P1 to P5
      - Cascode gate headroom, preamp tails, DAC gain transfer, run time-outs and sleep after trim.
      - blocking to major
-     - In the amended plan.
-     - Not built yet.
+     - In the amended plan. The model takes one volts-a-code for all six samplers (P3), which the
+       circuits do not yet give, and the logic clears only the loops' valid flag on a sleep after
+       trim (P5).
+     - P3: the `logic` bench's case `error_curve` (a compressing error-sampler curve, stated and not
+       measured). P5: case `sleep_sending`. P1, P2 and P4 are not built yet.

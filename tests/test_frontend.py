@@ -46,7 +46,22 @@ def test_predicted_eye_takes_magnitudes_in_both_orders():
         assert frontend.predicted_eye(cursors) == pytest.approx(0.23)
 
 
+def test_pulse_around_peak_keeps_cursors_and_sign():
+    print("pulse around its peak: cursors land on whole UI from the peak")
+    samples = [0.05, 0.30, 0.10, -0.04, 0.02]
+    t, step = step_of(samples)
+    _, pulse = frontend.pulse_from_step(t, step)
+    peak, cursors = frontend.cursors(t, pulse, 1e-9)
+    times, values = frontend.around_peak(t, pulse, peak)
+    assert times[0] == pytest.approx(-2 * UI) and times[1] - times[0] == pytest.approx(1e-12)
+    for index in (-1, 1, 2, 3):
+        at = int(np.argmin(np.abs(times - index * UI)))
+        assert values[at] == pytest.approx(cursors[index], abs=1e-9)
+    assert values[int(np.argmin(np.abs(times)))] == pytest.approx(0.30)
+
+
 @pytest.mark.parametrize("call", [
+    lambda: frontend.around_peak(np.linspace(0, 1e-9, 101), np.ones(101), 0.9e-9),
     lambda: frontend.pulse_from_step([0, 1], [0]),
     lambda: frontend.cursors(np.linspace(0, 1e-9, 11), np.zeros(11), 2e-9),
     lambda: frontend.cursors(np.linspace(0, 1e-9, 101), np.ones(101), 0.5e-9),

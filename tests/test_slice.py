@@ -47,13 +47,14 @@ def test_ports_hold_every_code_once():
     assert "vev_thm7 ev_thm7 0 {vdd}" in text and "vev_thp7 ev_thp7 0 0" in text
 
 
-def test_codes_from_cursors_half_amplitudes():
-    print("alpha is half of the full-swing h1, dLev half of h0 + h1")
-    figures = {"boost": 3, "cursors": {-1: 0.04, 0: 0.56, 1: 0.04, 2: -0.02}}
-    codes, dlev = bench.codes_from_cursors(figures, lsb=2e-3)
-    assert codes["ev"]["thp"] == 10 and codes["od"]["thm"] == -10
-    assert codes["ev"]["eth"] == 150
-    assert dlev == pytest.approx(0.300)
-    figures["cursors"][1] = -0.04
-    codes, _ = bench.codes_from_cursors(figures, lsb=2e-3)
-    assert codes["ev"]["thp"] == -10
+def test_logic_codes_pass_through_with_mean_dlev(capsys):
+    print("the lane takes the logic's codes as they are, dLev the mean of both error thresholds")
+    found = {"boost": 6, "ev": dict(thp=5, thm=-4, trp=1, trm=-2, eth=183, etr=0),
+             "od": dict(thp=6, thm=-5, trp=0, trm=3, eth=181, etr=-1)}
+    codes, dlev = bench.logic_codes({"trained": {"codes": found}}, lsb=2e-3)
+    assert codes is found
+    assert dlev == pytest.approx(0.364)
+    printed = capsys.readouterr().out
+    assert "code_od_trm = 3" in printed and "code_ev_thm = -4" in printed and "code_boost = 6" in printed
+    with pytest.raises(bench.BenchError):
+        bench.logic_codes({"trained": {"train_us": float("inf"), "codes": None}})

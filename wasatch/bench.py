@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from . import channel, frontend, lane, measure, prbs, spice, tx
+from . import channel, frontend, lane, logic, measure, model, prbs, spice, tx
 from . import slice as rx
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -116,13 +116,22 @@ def blocks(runner):
     report("dout_delay_max_ps", need(values, "dout_delay_max_ps", "cmos_wordclk"), "from the ck312 rising edge")
     report("word_errors", need(values, "word_errors", "cmos_wordclk"), "words of the deck's pattern")
 
+    # bias line on the slice's tail load, asleep then awake
+    progress("bias and wake")
+    _, _, values = runner.deck("bias_dc")
+    figures["wake_ns"] = need(values, "wake_settle_ns", "bias_dc")
+    report("wake_settle_ns", figures["wake_ns"], "nbias to 1 % on 780 tail units")
+    report("tail_error_pct", need(values, "tail_error_pct", "bias_dc"), "a tail unit's current against iref")
+    report("nbias_v", need(values, "nbias_v", "bias_dc"))
+
     # front end per boost code
     progress("front-end pulse response per boost code")
+    pulses = {}
     best = None
     for code in range(8):
         folder = runner.prepare(f"step{code}")
         started = time.time()
-        delay, cursors = frontend.run(folder, code)
+        delay, cursors, pulses[code] = frontend.run(folder, code)
         progress(f"step{code} took {time.time() - started:.1f} s")
         eye = frontend.predicted_eye(cursors)
         rest = sum(value for index, value in cursors.items() if index not in (0, 1))
@@ -133,7 +142,7 @@ def blocks(runner):
         if best is None or eye > best[1]:
             best = (code, eye, delay, cursors)
     code, eye, delay, cursors = best
-    figures.update(boost=code, cursors=cursors, latency=delay)
+    figures.update(boost=code, cursors=cursors, latency=delay, pulse=pulses[code])
     report("boost_code", code)
     report("predicted_eye_mv", 1e3 * eye)
     report("frontend_delay_ps", 1e12 * delay)
@@ -243,25 +252,74 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
 
 
 THRESHOLD_LSB = 2e-3
+TRIM_LSB = 1e-3
+
+# bit latency of the model from the far end to dout: the lane's word latency at tt (110.8 UI)
+MODEL_LATENCY_UI = 111
 
 
-def codes_from_cursors(figures, lsb=THRESHOLD_LSB):
-    """Codes at this corner from the front end's pulse response: trims 0, alpha = h1, dLev = h0 + h1.
+def model_figures(runner, figures):
+    """Link budget, cold training and warm wake on the model at this corner."""
+    progress("model at this corner")
+    params = write_model_params(runner, figures, runner.folder / "model.params")
+    budget = logic.load_budget()
+    result = budget.budget(*figures["pulse"], noise=1e-3, jitter=0.8e-12)
+    report("model_eye_width_ui", result["width_ui"], "estimate at 1e-12, 1 mV rms noise, 0.8 ps rms jitter")
+    report("model_eye_height_1e12_mv", 1e3 * result["height"], "estimate at 1e-12 at the eye centre")
+    trained = logic.train(params, runner.folder / "logic")
+    report("train_us", trained["train_us"], "model, cold bring-up to error-free PRBS-7")
+    report("wake_us", trained["wake_us"], "model, fast wake to error-free PRBS-7")
+    return params, trained
 
-    The cursors are full-swing pulse samples, so the half amplitudes are taken.
-    """
-    cursors = figures["cursors"]
-    alpha = cursors[1] / 2
-    dlev = (cursors[0] + cursors[1]) / 2
-    alpha_code = int(round(alpha / lsb))
-    dlev_code = int(round(dlev / lsb))
-    codes = {"boost": figures["boost"]}
+
+# words of the model's eye run after its wake: four PRBS-7 periods
+MODEL_EYE_WORDS = 16
+
+
+def model_eye(runner, figures, codes, transistor_eye):
+    """The model's conditioned eye at this corner, noise and jitter off, against the transistors'."""
+    folder = runner.folder / "model_eye"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = model.build(folder, "model_tb", model.MODEL_SOURCES + [model.TESTBENCH])
+    wake_words = int(np.ceil(figures["wake_ns"] / 3.2)) + 2
+    plusargs = {"params": figures["params"], "far_mode": 1, "boost": codes["boost"], "no_noise": None,
+                "no_jitter": None, "eyefile": folder / "model.eye", "skip": wake_words,
+                "cycles": wake_words + MODEL_EYE_WORDS}
     for phase in rx.PHASES:
-        codes[phase] = dict(thp=alpha_code, thm=-alpha_code, trp=0, trm=0, eth=dlev_code, etr=0)
-    report("alpha_code", alpha_code)
-    report("dlev_code", dlev_code)
-    report("dlev_mv", 1e3 * dlev_code * lsb)
-    return codes, dlev_code * lsb
+        for field in ("thp", "thm", "trp", "trm", "eth", "etr"):
+            plusargs[f"{phase}_{field}"] = codes[phase][field]
+    model.run(binary, plusargs, timeout_cycles=wake_words + MODEL_EYE_WORDS + 10, cwd=folder)
+    height = model.eye_from_file(folder / "model.eye")
+    report("model_eye_height_mv", 1e3 * height, "conditioned, CTLE output, noise and jitter off")
+    report("model_eye_error_pct", 100 * abs(height - transistor_eye) / transistor_eye,
+           "model eye height against the transistors'")
+
+
+def write_model_params(runner, figures, path):
+    """Model parameter file of this corner: the front end's pulse at the chosen boost code.
+
+    The DAC gains and sampler offsets are the design values, because the sampler
+    decks do not measure them yet; the wake time is the bias deck's.
+    """
+    model.write_params(path, runner.corner, {figures["boost"]: figures["pulse"]},
+                       g_th_mv=1e3 * THRESHOLD_LSB, g_trim_mv=1e3 * TRIM_LSB, offsets_mv=[0.0] * 6,
+                       latency_ui=MODEL_LATENCY_UI, wake_ns=figures["wake_ns"],
+                       generator=f"python3 -m wasatch.bench params --corner {runner.corner}")
+    return path
+
+
+def logic_codes(figures, lsb=THRESHOLD_LSB):
+    """Codes that the logic found on the model at this corner, and dLev in volts."""
+    codes = figures["trained"]["codes"]
+    if codes is None:
+        raise BenchError("the logic did not train on the model, so the lane has no codes")
+    report("code_boost", codes["boost"])
+    for phase in rx.PHASES:
+        for field, value in codes[phase].items():
+            report(f"code_{phase}_{field}", value)
+    dlev = lsb * np.mean([codes[phase]["eth"] for phase in rx.PHASES])
+    report("dlev_mv", 1e3 * dlev, "mean of the two error thresholds at the design gain")
+    return codes, dlev
 
 
 def transmitter_swing(runner):
@@ -290,7 +348,7 @@ def phase_instants(t, waves, settle):
 
 
 def lane_bench(runner, figures):
-    codes, dlev = codes_from_cursors(figures)
+    codes, dlev = logic_codes(figures)
     clock_delay = figures["clock_delay"]
     probes = dict(lane.PROBES)
     for name in ("ckev_p", "ckev_n", "ckod_p", "ckod_n"):
@@ -318,6 +376,7 @@ def lane_bench(runner, figures):
         offsets.append(instants[keep] - centre - index * lane.UI)
     for name, heights in eyes.items():
         report(name, 1e3 * min(heights), "conditioned, CTLE output, worse phase")
+    model_eye(runner, figures, codes, min(eyes["eye_height_mv"]))
     offset = float(np.median(np.concatenate(offsets)))
     report("decision_offset_ps", 1e12 * offset, "decision instant less the eye centre")
 
@@ -347,7 +406,8 @@ def lane_bench(runner, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("bench", choices=["blocks", "lane", "params"])
+    parser.add_argument("--out", help="parameter file that `params` writes")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
@@ -357,9 +417,14 @@ def main(argv=None):
     progress(f"bench {args.bench} at {args.corner} in {folder}")
     try:
         figures = blocks(runner)
+        if args.bench == "params":
+            write_model_params(runner, figures, pathlib.Path(args.out or folder / "model.params"))
+            return 0
+        figures["params"], figures["trained"] = model_figures(runner, figures)
         if args.bench == "lane":
             lane_bench(runner, figures)
-    except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError, OSError) as error:
+    except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError, model.ModelError,
+            logic.LogicError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     finally:

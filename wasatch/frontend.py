@@ -92,10 +92,22 @@ def predicted_eye(cursors_by_index):
     return cursors_by_index[0] - rest
 
 
+def around_peak(t, pulse, peak, ui=UI, before=2, after=POST, step=1e-12):
+    """Pulse response on a 1 ps grid from `before` UI ahead of its peak to `after` UI behind it."""
+    times = np.arange(-before * ui, after * ui + step / 2, step)
+    if peak + times[0] < t[0] or peak + times[-1] > t[-1]:
+        raise measure.MeasureError("pulse record too short around its peak")
+    return times, np.interp(peak + times, t, pulse)
+
+
 def run(folder, boost):
-    """Run the step deck for one boost code; return the cursors and the peak delay from the edge."""
+    """Run the step deck for one boost code.
+
+    Returns the peak delay from the edge, the cursors and the pulse response
+    around its peak (times from the peak, volts).
+    """
     spice.run(deck(boost), folder, name=f"step{boost}")
     t, step = read_step(folder / "step.txt")
     t, pulse = pulse_from_step(t, step)
     peak, values = cursors(t, pulse, step_start())
-    return peak - step_start(), values
+    return peak - step_start(), values, around_peak(t, pulse, peak)

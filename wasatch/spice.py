@@ -32,7 +32,11 @@ def corners():
 
 def corner_header(name):
     """Model header of one corner, as the sign-off command writes it."""
-    corner = corners()[name]
+    return model_header(name, corners()[name])
+
+
+def model_header(name, corner):
+    """Model header of a corner given as a table (process, res, cap, hbt, temp, vdd, params)."""
     process = corner["process"]
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")

@@ -16,8 +16,8 @@ rsleep sleep_src sleep 1k
 * block under test
 xbias iref sleep nbias vterm vcc vdd vss bias
 
-* nbias line: 99 tail units, one measured copy and the wire
-xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=99 ad=1.45p as=2.9p pd=10.6u ps=21.2u
+* nbias line: the slice's 780 tail units, one measured copy and the wire
+xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=779 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vtails tails 0 1.45
 xcopy copy nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vcopy copy 0 1.45

@@ -1,0 +1,202 @@
+"""Crossed corner runs without ngspice"""
+
+import json
+import signal
+import subprocess
+import sys
+
+import pytest
+
+from wasatch import crossed, spice
+
+# name: MOS, res/cap/hbt, junction, vdd, vcc
+EXPECTED = {
+    "ss_cold_high": ("ss", "wcs", -40, 1.26, 2.625),
+    "ff_hot_low": ("ff", "bcs", 125, 1.14, 2.375),
+    "ss_cold_fast_passives": ("ss", "bcs", -40, 1.14, 2.375),
+    "ff_hot_slow_passives": ("ff", "wcs", 125, 1.14, 2.375),
+    "ss_hot_fast_passives": ("ss", "bcs", 125, 1.14, 2.375),
+    "ff_cold_slow_passives": ("ff", "wcs", -40, 1.26, 2.625),
+}
+
+
+def header_fields(text):
+    """Sections, temperature and supplies of a model header."""
+    fields = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".lib"]:
+            fields[words[1].rsplit("/", 1)[-1]] = words[2]
+        elif words[:1] == [".temp"]:
+            fields["temp"] = float(words[1])
+        elif words[:1] == [".param"]:
+            key, value = words[1].split("=")
+            fields[key] = float(value)
+    return fields
+
+
+def expected_fields(process, models, temp, vdd, vcc):
+    return {
+        "cornerMOSlv.lib": f"mos_{process}", "cornerMOShv.lib": f"mos_{process}",
+        "cornerRES.lib": f"res_{models}", "cornerCAP.lib": f"cap_{models}", "cornerHBT.lib": f"hbt_{models}",
+        "cornerDIO.lib": f"dio_{process}", "temp": temp, "vdd": vdd, "vcc": vcc,
+    }
+
+
+def test_crossing_table():
+    print("the crossing table holds the six crossings and nothing else")
+    table = {}
+    for name, entry in crossed.CROSSINGS.items():
+        assert entry["res"] == entry["cap"] == entry["hbt"], name
+        table[name] = (entry["process"], entry["res"], entry["temp"], entry["vdd"], entry["params"]["vcc"])
+    assert table == EXPECTED
+    assert list(crossed.CROSSINGS) == list(EXPECTED)
+
+
+@pytest.mark.parametrize("name", list(EXPECTED))
+def test_crossing_header(name):
+    print(f"header of {name}: sections, junction and both supplies")
+    assert header_fields(crossed.header(name)) == expected_fields(*EXPECTED[name])
+
+
+def test_header_check_catches_swaps():
+    print("a header with vdd and vcc swapped, or ss and ff swapped, fails the comparison")
+    text = crossed.header("ss_cold_high")
+    good = expected_fields(*EXPECTED["ss_cold_high"])
+    assert header_fields(text) == good
+    swapped = text.replace("vdd=1.26", "vdd=@").replace("vcc=2.625", "vcc=1.26").replace("vdd=@", "vdd=2.625")
+    assert header_fields(swapped) != good
+    assert header_fields(text.replace("mos_ss", "mos_ff").replace("dio_ss", "dio_ff")) != good
+    assert header_fields(crossed.header("ff_cold_slow_passives")) != good
+
+
+def test_locked_headers_unchanged():
+    print("tt is the locked corner's own header, and ss_hot keeps its sections")
+    assert crossed.header("tt") == spice.corner_header("tt")
+    assert header_fields(spice.corner_header("ss_hot")) == expected_fields("ss", "wcs", 125, 1.14, 2.375)
+    assert header_fields(spice.corner_header("ff_cold")) == expected_fields("ff", "bcs", -40, 1.26, 2.625)
+    assert header_fields(spice.corner_header("tt")) == expected_fields("tt", "typ", 27, 1.2, 2.5)
+
+
+def test_printed_names_unroll_loops():
+    print("figures a deck prints or echoes, loops unrolled, probes left out")
+    ctle = crossed.printed((crossed.bench.DECKS / "ctle_ac.sp").read_text())
+    assert [f"boost_db_code{code}" in ctle for code in range(8)] == [True] * 8
+    assert "vds_minus_vdsat_mv" in ctle and "boost_db_code$code" not in ctle
+    frontend = crossed.printed((crossed.bench.DECKS / "frontend_ac.sp").read_text())
+    assert "frontend_boost_db_code7" in frontend and "frontend_boost_db_code3" not in frontend
+    clock = crossed.printed((crossed.bench.DECKS / "cml_clkbuf.sp").read_text())
+    assert "vce_asleep_v" in clock and not any("(" in name for name in clock)
+
+
+def full_log(deck, value=1.0):
+    text = (crossed.bench.DECKS / f"{deck}.sp").read_text()
+    names = crossed.printed(text) + [figure for figure, _ in crossed.DECKS[deck].figures]
+    names += [target.figure for target in crossed.DECKS[deck].targets]
+    names += [figure for figure, _ in crossed.DECKS[deck].flags]
+    values = {name: value for name in names}
+    values.update(crossed.DECKS[deck].flags)
+    return text, "\n".join(f"{name} = {number:g}" for name, number in values.items()) + "\n"
+
+
+@pytest.mark.parametrize("deck", list(crossed.DECKS))
+def test_complete_log_collects_and_a_short_one_fails(deck):
+    print(f"{deck}: every figure present collects, any one missing fails")
+    text, log = full_log(deck)
+    values = crossed.collect(deck, text, log)
+    assert all(values[figure] == 1.0 for figure, _ in crossed.DECKS[deck].figures)
+    for figure, _ in crossed.DECKS[deck].figures:
+        short = "\n".join(line for line in log.splitlines() if not line.startswith(f"{figure} ="))
+        with pytest.raises(crossed.CollectError, match=figure):
+            crossed.collect(deck, text, short)
+
+
+def test_collect_reads_values_and_signs():
+    print("values come back as printed, sign and scale kept")
+    text, log = full_log("bias_dc")
+    log += "sink_2ma_shift_mv = -2.35e+01\nsource_2ma_shift_mv = 4.70E+00\n"
+    values = crossed.collect("bias_dc", text, log)
+    assert values["sink_2ma_shift_mv"] == pytest.approx(-23.5, rel=1e-9)
+    assert values["source_2ma_shift_mv"] == pytest.approx(4.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", [
+    "boost_db_code7 = nan",
+    "boost_db_code7 = $&boost",
+    "boost_db_code7 = ",
+    "boost_db_code7 11.97",
+])
+def test_garbled_log_fails(garble):
+    print(f"a log whose top-code boost reads '{garble}' fails the collection")
+    text, log = full_log("ctle_ac")
+    garbled = "\n".join(garble if line.startswith("boost_db_code7 =") else line for line in log.splitlines())
+    with pytest.raises(crossed.CollectError, match="boost_db_code7"):
+        crossed.collect("ctle_ac", text, garbled)
+    with pytest.raises(crossed.CollectError):
+        crossed.collect("ctle_ac", text, "")
+
+
+def test_targets_judged_on_both_sides():
+    print("a figure above or below its target misses, one inside does not")
+    text, log = full_log("bias_dc", value=10.0)
+    values = crossed.collect("bias_dc", text, log)
+    assert crossed.judge("bias_dc", values) == ([], [])
+    for shift in (25.0, -25.0):
+        values["sink_2ma_shift_mv"] = shift
+        assert crossed.judge("bias_dc", values)[1] == [f"sink_2ma_shift_mv = {shift:g}, against -20 to 20 mV"]
+
+    text, log = full_log("ctle_ac", value=1.0)
+    values = crossed.collect("ctle_ac", text, log)
+    values.update(boost_db_code0=4.2, boost_db_code7=11.0, vds_minus_vdsat_mv=500.0)
+    assert crossed.judge("ctle_ac", values) == ([], [])
+    values["boost_db_code7"] = 5.5
+    assert crossed.judge("ctle_ac", values)[1] == ["boost_db_code7 = 5.5, against at least 6 dB"]
+    values["boost_db_code7"] = 12.5
+    assert crossed.judge("ctle_ac", values)[1] == ["boost_db_code7 = 12.5, against at most 12 dB"]
+    values.update(boost_db_code7=11.0, vce_n_v=1.7, vds_minus_vdsat_mv=-3.0)
+    assert crossed.judge("ctle_ac", values)[1] == ["vds_minus_vdsat_mv = -3, against at least 0 mV",
+                                                   "vce_n_v = 1.7, against at most 1.6 V"]
+
+
+def test_deck_flags_fail_the_run():
+    print("a sampler deck that did not converge, or a word clock deck with a missing measure, fails")
+    text, log = full_log("sampler_static")
+    values = crossed.collect("sampler_static", text, log)
+    assert crossed.judge("sampler_static", values)[0] == []
+    values["op_converged"] = 0.0
+    assert crossed.judge("sampler_static", values)[0] == ["op_converged = 0, not 1"]
+    text, log = full_log("cmos_wordclk", value=0.0)
+    values = crossed.collect("cmos_wordclk", text, log)
+    values["missing_measures"] = 2.0
+    assert crossed.judge("cmos_wordclk", values)[0] == ["missing_measures = 2, not 0"]
+
+
+def test_records_of_runs_that_did_not_finish(tmp_path, monkeypatch):
+    print("a run never started, a worker that left no record and a time-out are failures")
+    monkeypatch.setattr(crossed, "FOLDER", tmp_path)
+    assert crossed.record("tt", "ctle_ac")["failures"] == ["not run"]
+    folder = crossed.run_folder("tt", "ctle_ac")
+    folder.mkdir(parents=True)
+    assert crossed.record("tt", "ctle_ac")["failures"] == ["the worker ended without a record"]
+
+    text, log = full_log("ctle_ac")
+    (folder / "ctle_ac.sp").write_text(text)
+    (folder / "ctle_ac.log").write_text(log)
+    (folder / "run.json").write_text(json.dumps(dict(error="ngspice exit -24: ", cpu_s=600.2, timed_out=True)))
+    assert crossed.record("tt", "ctle_ac")["failures"] == [f"time-out after {crossed.CPU_LIMIT} s of CPU"]
+
+    (folder / "run.json").write_text(json.dumps(dict(error=None, cpu_s=1.0, timed_out=False)))
+    (folder / "ctle_ac.log").write_text(log.replace("\nvce_n_v = 1\n", "\nvce_n_v = -nan\n"))
+    assert crossed.record("tt", "ctle_ac")["failures"] == ["ctle_ac printed no vce_n_v"]
+
+    soa = "Instance: q.xctle.xq1.qnpn13g2 Model: xq1:npn13g2 |Vce|=1.7 has exceeded Vce_max=1.6\n"
+    (folder / "ctle_ac.log").write_text(soa + log)
+    result = crossed.record("tt", "ctle_ac")
+    assert result["failures"] == [] and result["soa"] == ["q.xctle.xq1.qnpn13g2"]
+
+
+def test_cpu_limit_stops_a_run():
+    print("a process past its CPU limit is stopped by the limit")
+    busy = "from wasatch import crossed; crossed.limit_cpu(1)\nwhile True: pass"
+    result = subprocess.run([sys.executable, "-c", busy], cwd=spice.ROOT)
+    assert result.returncode == -signal.SIGXCPU

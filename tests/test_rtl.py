@@ -1,0 +1,386 @@
+"""Slice logic tests"""
+
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from wasatch import prbs
+from wasatch import slice as rx
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+BENCHES = RTL / "tb"
+
+# Icarus notes every always_comb with a constant part-select; the sensitivity it falls back to is
+# the intended one.
+ICARUS_NOTE = "constant selects in always_"
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"missing tool: {tool}")
+
+
+def simulate(folder, top, sources, plusargs=()):
+    need("iverilog")
+    need("vvp")
+    image = folder / f"{top}.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, sources)],
+        capture_output=True, text=True)
+    notes = [line for line in compiled.stderr.splitlines() if ICARUS_NOTE not in line]
+    assert compiled.returncode == 0, "\n".join(notes)
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
+    return result
+
+
+def run_bench(folder, top, sources, plusargs=()):
+    result = simulate(folder, top, sources, plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"{top} done" in result.stdout
+    return result.stdout.splitlines()
+
+
+def test_make_lint_synth_reset(tmp_path):
+    for tool in ("make", "verilator", "yosys", "iverilog", "vvp"):
+        need(tool)
+    print("make -C rtl lint synth reset")
+    result = subprocess.run(["make", "-C", str(RTL), f"BUILD={tmp_path}", "lint", "synth", "reset"],
+                            capture_output=True, text=True)
+    print(result.stdout[-2000:])
+    assert result.returncode == 0, result.stdout[-4000:] + result.stderr[-4000:]
+    lines = result.stdout.splitlines()
+    assert lines.count("reset_unknown_outputs = 0") == 1
+    assert any(re.fullmatch(r"wasatch_logic cells: [1-9]\d*", line) for line in lines)
+    linted = {line.split()[1] for line in lines if line.startswith("lint ")}
+    assert linted == {path.stem for path in RTL.glob("*.sv")}
+
+
+# capture
+
+def frame_vector(pattern, error_bits):
+    """dout words and err bits of one 128-bit frame, placed by the slice's own table."""
+    value = 0
+    for word in range(4):
+        for bit in range(32):
+            if (pattern >> (32 * word + rx.dout_index(bit))) & 1:
+                value |= 1 << (32 * word + bit)
+        for phase in range(2):
+            if (error_bits >> (2 * word + phase)) & 1:
+                value |= 1 << (128 + 2 * word + phase)
+    return value
+
+
+def capture_frames():
+    rng = np.random.default_rng(20261219)
+    frames = [(1 << position, 0) for position in range(128)]
+    frames += [(0, 1 << position) for position in range(8)]
+    frames += [((1 << 128) - 1, 0xFF), ((1 << 128) - 1, 0x00)]
+    for _ in range(8):
+        pattern = int.from_bytes(rng.integers(0, 256, 16, dtype=np.uint8).tobytes(), "little")
+        frames.append((pattern, int(rng.integers(0, 256))))
+    return frames
+
+
+def test_capture_puts_every_bit_in_time_order(tmp_path):
+    frames = capture_frames()
+    print(f"capture: {len(frames)} frames, a walking one over 128 data and 8 error places")
+    vectors = tmp_path / "capture.hex"
+    vectors.write_text("".join(f"{frame_vector(*frame):034x}\n" for frame in frames))
+    lines = run_bench(tmp_path, "capture_tb", [RTL / "clock_divider.sv", RTL / "word_capture.sv",
+                                               BENCHES / "capture_tb.sv"],
+                      [f"+vectors={vectors}", f"+frames={len(frames)}"])
+    captured = [(int(errors, 16), int(bits, 16)) for _, errors, bits in
+                (line.split() for line in lines if line.startswith("captured "))]
+    expected = [(error_bits, pattern) for pattern, error_bits in frames]
+    first = captured.index(expected[0])
+    assert captured[first:first + len(expected)] == expected
+    print(f"every frame came back in time order, {first} words after reset")
+
+
+def test_capture_bench_without_vectors_fails(tmp_path):
+    print("capture bench with no vectors must fail")
+    result = simulate(tmp_path, "capture_tb", [RTL / "clock_divider.sv", RTL / "word_capture.sv",
+                                               BENCHES / "capture_tb.sv"])
+    assert result.returncode != 0
+    assert "capture_tb done" not in result.stdout
+
+
+# PRBS-7 checker
+
+ENABLE, CLEAR, RESET, INACTIVE = 1, 2, 4, 8
+
+
+def prbs_words(seed, count, start=0):
+    bits = prbs.generate(128 * (start + count), seed=seed)[128 * start:]
+    return [int("".join(str(bit) for bit in bits[128 * word:128 * word + 128][::-1]), 2)
+            for word in range(count)]
+
+
+class Stream:
+    def __init__(self):
+        self.vectors = []
+        self.marks = {}
+
+    def add(self, words, control=ENABLE):
+        first = len(self.vectors)
+        self.vectors += [(control, word) for word in words]
+        return range(first, len(self.vectors))
+
+    def reset(self):
+        self.add([0], RESET)
+
+    def text(self):
+        return "".join(f"{control:01x}{word:032x}\n" for control, word in self.vectors)
+
+
+def flip(word, positions):
+    for position in positions:
+        word ^= 1 << int(position)
+    return word
+
+
+@pytest.fixture(scope="module")
+def prbs_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("prbs")
+    stream = Stream()
+    rng = np.random.default_rng(7)
+    marks = stream.marks
+
+    # every seed
+    marks["seeds"] = []
+    for seed in range(1, 128):
+        stream.reset()
+        marks["seeds"].append(stream.add(prbs_words(seed, 4)))
+
+    # one planted error at several places in the word
+    marks["single"] = []
+    for position in (0, 6, 7, 64, 121, 127):
+        stream.reset()
+        words = prbs_words(0x45, 8)
+        stream.add(words[:3])
+        stream.add([words[3]], CLEAR | ENABLE)
+        stream.add([flip(words[4], [position])])
+        marks["single"].append(stream.add(words[5:]))
+
+    # inverted from the start, and after lock
+    stream.reset()
+    marks["inverted"] = stream.add([word ^ ((1 << 128) - 1) for word in prbs_words(0x7F, 40)])
+    stream.reset()
+    words = prbs_words(0x11, 10)
+    marks["before_inversion"] = stream.add(words[:4])
+    marks["after_inversion"] = stream.add([word ^ ((1 << 128) - 1) for word in words[4:]])
+
+    # errors in a word while disabled
+    stream.reset()
+    words = prbs_words(0x2B, 8)
+    stream.add(words[:3])
+    stream.add([flip(words[3], [5, 40, 90])], 0)
+    marks["gated"] = stream.add(words[4:])
+
+    # out of the checking states the lock drops
+    stream.reset()
+    words = prbs_words(0x33, 8)
+    marks["active"] = stream.add(words[:3])
+    marks["inactive"] = stream.add([words[3]], ENABLE | INACTIVE)
+    marks["relocked"] = stream.add(words[4:])
+
+    # an all-zero line
+    stream.reset()
+    marks["zero"] = stream.add([0] * 10)
+
+    # 32 errors a word keep lock and saturate the count, 33 lose lock
+    stream.reset()
+    words = prbs_words(0x5A, 2060)
+    stream.add(words[:3])
+    marks["saturate"] = stream.add(
+        [flip(word, rng.choice(128, 32, replace=False)) for word in words[3:2058]])
+    marks["loss"] = stream.add([flip(words[2058], rng.choice(128, 33, replace=False))])
+    marks["cleared"] = stream.add([words[2059]], CLEAR | ENABLE)
+
+    vectors = folder / "prbs.hex"
+    vectors.write_text(stream.text())
+    print(f"PRBS-7 checker: {len(stream.vectors)} words")
+    lines = run_bench(folder, "prbs_tb", [RTL / "prbs_checker.sv", BENCHES / "prbs_tb.sv"],
+                      [f"+vectors={vectors}", f"+words={len(stream.vectors)}"])
+    states = {}
+    for line in lines:
+        match = re.fullmatch(r"word (\d+) lock (\d) errors (\d+) clean (\d)", line)
+        if match:
+            index, lock, errors, clean = map(int, match.groups())
+            states[index] = (lock, errors, clean)
+    assert len(states) == len(stream.vectors)
+    return marks, states
+
+
+def test_prbs_locks_from_every_seed(prbs_run):
+    marks, states = prbs_run
+    print("lock within two words and no errors, all 127 seeds")
+    for span in marks["seeds"]:
+        assert states[span[1]][0] == 1
+        assert all(states[index][0] == 1 for index in span[1:])
+        assert states[span[-1]][1] == 0
+
+
+def test_prbs_counts_one_planted_error_once(prbs_run):
+    marks, states = prbs_run
+    print("one flipped bit counts exactly 1 and keeps lock")
+    for span in marks["single"]:
+        assert all(states[index][0] == 1 for index in span)
+        assert states[span[-1]][1] == 1
+
+
+def test_prbs_inverted_stream_is_unlocked(prbs_run):
+    marks, states = prbs_run
+    print("an inverted stream never locks, and inversion after lock drops it")
+    assert all(states[index][0] == 0 for index in marks["inverted"])
+    assert states[marks["before_inversion"][-1]][0] == 1
+    assert all(states[index][0] == 0 for index in marks["after_inversion"])
+
+
+def test_prbs_counts_only_while_enabled(prbs_run):
+    marks, states = prbs_run
+    print("errors in a disabled word are not counted")
+    assert all(states[index][0] == 1 and states[index][1] == 0 for index in marks["gated"])
+
+
+def test_prbs_drops_lock_when_inactive(prbs_run):
+    marks, states = prbs_run
+    print("lock drops while the checker is inactive and returns after")
+    assert states[marks["active"][-1]][0] == 1
+    assert states[marks["inactive"][0]][0] == 0
+    assert states[marks["relocked"][-1]][0] == 1
+
+
+def test_prbs_zero_line_does_not_lock(prbs_run):
+    marks, states = prbs_run
+    print("an all-zero line never locks")
+    assert all(states[index][0] == 0 for index in marks["zero"])
+
+
+def test_prbs_count_saturates_and_loss_of_lock(prbs_run):
+    marks, states = prbs_run
+    print("32 errors a word keep lock and saturate at 65535, 33 drop lock, clear empties")
+    assert all(states[index][0] == 1 for index in marks["saturate"])
+    assert states[marks["saturate"][0]][1] == 32
+    assert states[marks["saturate"][-1]][1] == 0xFFFF
+    assert states[marks["loss"][0]][0] == 0
+    assert states[marks["cleared"][0]][1] == 0
+
+
+# offset binary
+
+def test_offset_binary_pins(tmp_path):
+    print("offset binary at the DAC pins")
+    lines = run_bench(tmp_path, "offset_binary_tb", [RTL / "offset_binary.sv",
+                                                     BENCHES / "offset_binary_tb.sv"])
+    assert "width 7 code -1 pins 3f" in lines
+    assert "width 7 code -64 pins 00" in lines
+    assert "width 7 code 63 pins 7f" in lines
+    assert "width 7 code 0 pins 40" in lines
+    assert "offset_binary sweep mismatches = 0" in lines
+
+
+# level loops
+
+# Every error bit votes up on a (1,1) pair in mode 0. In mode 1 three of a phase's four pairs in a
+# word match, two voting up and one down, so a one-word block nets exactly one vote.
+LOOPS_BENCH = """
+module loops_tb;
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic              load = 1'b0;
+    logic              start_cold = 1'b0;
+    logic [7:0]        errors;
+    logic [7:0]        current_bits;
+    logic signed [8:0] even_dlev11, even_dlev01, odd_dlev11, odd_dlev01, even_eth, odd_eth;
+    logic signed [6:0] alpha;
+    logic              done, rail_failed;
+    logic [2:0]        rail_index;
+    int                mode = 0;
+    int                dead_zone = 1;
+    int                fine_block_words = 32;
+    int                cycle = 0;
+    int                started = 0;
+
+    level_loops dut (
+        .clk(clk), .rst_n(rst_n), .load(load), .start_cold(start_cold), .start_warm(1'b0),
+        .run(1'b1), .present(1'b1), .errors(errors), .current_bits(current_bits),
+        .previous_bits(8'hff), .latency(4'd4), .block_words(8'd8),
+        .fine_block_words(8'(fine_block_words)), .coarse_step(8'd8), .fine_step(8'd1),
+        .coarse_updates(8'd38), .gear_updates(8'd6), .fine_updates(8'd12), .warm_updates(8'd2),
+        .dead_zone(8'(dead_zone)), .rail_updates(8'd16), .start_level(9'sd64),
+        .boost_write(1'b0), .boost_settle(16'd0), .even_dlev11(even_dlev11),
+        .even_dlev01(even_dlev01), .odd_dlev11(odd_dlev11), .odd_dlev01(odd_dlev01),
+        .alpha(alpha), .even_eth(even_eth), .odd_eth(odd_eth), .done(done),
+        .rail_failed(rail_failed), .rail_index(rail_index));
+
+    always #5 clk = ~clk;
+
+    assign current_bits = mode == 0 ? 8'hff : 8'h3f;
+    assign errors = mode == 0 ? 8'hff : 8'h0f;
+
+    logic signed [8:0] shown = '0;
+    logic              shown_done = 1'b0;
+
+    always @(negedge clk) begin
+        cycle <= cycle + 1;
+        if (rst_n && (even_dlev11 != shown || done != shown_done))
+            $display("level %0d %0d %0d %0d", cycle - started, even_dlev11, odd_dlev11, done);
+        shown = even_dlev11;
+        shown_done = done;
+    end
+
+    initial begin
+        void'($value$plusargs("mode=%d", mode));
+        void'($value$plusargs("dead_zone=%d", dead_zone));
+        void'($value$plusargs("fine_block_words=%d", fine_block_words));
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        @(negedge clk) load = 1'b1;
+        @(negedge clk) load = 1'b0;
+        started = cycle + 1;
+        start_cold = 1'b1;
+        @(negedge clk) start_cold = 1'b0;
+        repeat (2000) @(negedge clk);
+        $display("loops_tb done");
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_loops(folder, *plusargs):
+    bench = folder / "loops_tb.sv"
+    bench.write_text(LOOPS_BENCH)
+    lines = run_bench(folder, "loops_tb", [RTL / "level_loops.sv", bench], plusargs)
+    rows = [tuple(int(field) for field in line.split()[1:]) for line in lines if line.startswith("level ")]
+    assert rows, "the loop bench printed no level"
+    return rows
+
+
+def test_loops_step_down_from_coarse_through_the_gears_to_fine(tmp_path):
+    print("every vote up: dLev(1,1) climbs 8 for 19 updates, 4 and 2 for 3 each, then 1, done after 1320 cycles")
+    rows = run_loops(tmp_path, "+mode=0")
+    levels = [64] + [even for _, even, _, _ in rows]
+    steps = [after - before for before, after in zip(levels, levels[1:]) if after != before]
+    done_at = next(cycle for cycle, _, _, done in rows if done)
+    print(f"  steps {steps[:32]}, done at cycle {done_at}")
+    assert steps[:31] == [8] * 19 + [4] * 3 + [2] * 3 + [1] * 6
+    assert 1320 <= done_at <= 1322
+    assert next(even for cycle, even, _, done in rows if done) == 240
+
+    print("the loops keep the fine step after done")
+    assert all(step == 1 for step in steps[31:]) and len(steps) > 31
+
+
+@pytest.mark.parametrize("dead_zone, moves", [(1, 0), (0, 6)])
+def test_dead_zone_holds_a_level_only_at_the_fine_step(tmp_path, dead_zone, moves):
+    print(f"one-word blocks netting one vote, dead zone {dead_zone}: {moves} fine moves up to done")
+    rows = run_loops(tmp_path, "+mode=1", f"+dead_zone={dead_zone}", "+fine_block_words=1")
+    done_level = next(even for _, even, _, done in rows if done)
+    assert done_level == 64 + 19 * 8 + 3 * 4 + 3 * 2 + moves

@@ -16,8 +16,15 @@ pad_p/n -> rx_pad -> rx_term -> ctle -+-> even phase: spec_pair(+a,-a) -> mux ->
 clkbuf_cml x4 (5, 5, 2.5, 1.25 GHz), bias (nbias, vterm, sleep)
 ```
 
-The datasheet is `doc/datasheet.rst`. The design review and its fixes are in `doc/design_review.rst`,
-and the failures met during design are in `doc/design_notes.rst`.
+The logic in `rtl/` trims every sampler with the far end idle, adapts dLev and alpha on the bit
+pairs (1,1) and (0,1), checks PRBS-7, and holds the codes, causes and margin-scan counts in its
+register block. It is synthesisable SystemVerilog at 78.125 MHz. A real-number model of the slice
+in `model/` closes the loops around it in Verilator, with the pulse response and wake time taken
+from the transistor runs of the same corner, and `model/budget.py` is the link budget.
+
+The datasheet is `doc/datasheet.rst`, with the logic in `doc/logic.rst` and the crossed corners in
+`doc/crossed.rst`. The design review and its fixes are in `doc/design_review.rst`, and the failures
+met during design are in `doc/design_notes.rst`.
 
 ## Status and results
 
@@ -83,16 +90,20 @@ The tests (the command CI runs):
     make test
 
 `make lane` runs the bench `lane` at the typical corner through `signoff sim`. `make signoff`
-runs every bench at every corner, as CI does. Each simulation runs in its own folder under
-`build/` with one ngspice thread.
+runs every bench at every corner, as CI does. `python3 -m wasatch.logic` runs the logic's
+testbench cases around the model and its reset test. `make crossed` runs every block deck at the
+crossed corners of `doc/crossed.rst` (about 75 minutes on two cores, outside CI). Each simulation
+runs in its own folder under `build/` with one ngspice thread.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the levels above (`rx_phase`, `rx_slice`) |
 | `channel/` | the backplane generator and the netlist it writes |
 | `benches/decks/` | plain ngspice block decks |
-| `wasatch/` | bench script, measurements, transmitter, PRBS, channel runs |
-| `tests/` | pytest tests; `tests/cases/` holds the behavioural slice used to test the lane bench |
+| `rtl/` | the logic, its Makefile (lint, synthesis check, reset test) and unit testbenches |
+| `model/` | the real-number slice model, the logic testbench around it, the typical parameter file and the link budget |
+| `wasatch/` | bench scripts, measurements, transmitter, PRBS, channel runs, model and logic runners |
+| `tests/` | pytest tests; `tests/cases/` holds the behavioural slice used to test the lane bench, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 
