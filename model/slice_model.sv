@@ -43,6 +43,7 @@ module slice_model (
     real wake_ns;
     real noise;
     real jitter_ps;
+    real eye_offset_ps;
     longint unsigned seed;
     bit found [0:PARAMETER_COUNT-1];
     string names [0:PARAMETER_COUNT-1] = '{
@@ -313,7 +314,7 @@ module slice_model (
             if (index - k < 0 || !is_data[slot(index - k)]) complete = 0;
             if (d != 0.0 && shaped) begin
                 v += d * pulse_at(code, k * UI_PS + jitter);
-                v_nominal += d * pulse_at(code, k * UI_PS);
+                v_nominal += d * pulse_at(code, k * UI_PS + eye_offset_ps);
             end
         end
 
@@ -386,10 +387,14 @@ module slice_model (
         eye_fd = 0;
         begin
             string eye_file;
+            // place the eye instant where another run decided, later than the pulse's peak by the offset
+            eye_offset_ps = 0.0;
+            void'($value$plusargs("eye_offset_ps=%f", eye_offset_ps));
             if ($value$plusargs("eyefile=%s", eye_file)) begin
                 eye_fd = $fopen(eye_file, "w");
                 assert (eye_fd != 0) else $fatal(1, "slice_model: cannot write %s", eye_file);
-                $fwrite(eye_fd, "# slice_model eye at the nominal instant: index bit previous v_volts\n");
+                $fwrite(eye_fd, "# slice_model eye %0.2f ps after the nominal instant: index bit previous v_volts\n",
+                        eye_offset_ps);
             end
         end
     end

@@ -157,6 +157,23 @@ def test_eye_file_of_a_long_tail_matches_the_prbs_eye(binary, tmp_path):
     assert worst < measured - 0.005
 
 
+@pytest.mark.parametrize("offset_ps", [12.0, -12.0])
+def test_eye_file_at_an_offset_instant(binary, tmp_path, offset_ps):
+    print(f"eye read {offset_ps:+.0f} ps from the nominal instant, against the budget at that offset")
+    tail = {index: 0.03 * 0.7 ** (index - 2) for index in range(2, 41)}
+    params = write_case("model_offset_eye.params", {-1: 0.02, 0: 0.25, 1: 0.08, **tail})
+    eye = tmp_path / "offset.eye"
+    run_words(binary, params, tmp_path, "offset", WAKE_WORDS + 40, far_mode=1, no_noise=None,
+              no_jitter=None, eyefile=eye, eye_offset_ps=offset_ps, **codes(20))
+    measured = model.eye_from_file(eye)
+    _, pulses = budget.read_params(params)
+    shifted = budget.prbs_eye(*pulses[7], offset=offset_ps * 1e-12)
+    centred = budget.prbs_eye(*pulses[7])
+    print(f"  model {measured * 1e3:.2f} mV, budget at the offset {shifted * 1e3:.2f} mV, at the centre {centred * 1e3:.2f} mV")
+    assert measured == pytest.approx(shifted, rel=0.01)
+    assert abs(shifted - centred) > 0.02 * centred
+
+
 def fifty_percent_point(trims, fractions):
     for (low, high), (above, below) in zip(zip(trims, trims[1:]), zip(fractions, fractions[1:])):
         if above >= 0.5 > below:

@@ -276,21 +276,26 @@ def model_figures(runner, figures):
 MODEL_EYE_WORDS = 16
 
 
-def model_eye(runner, figures, codes, transistor_eye):
-    """The model's conditioned eye at this corner, noise and jitter off, against the transistors'."""
+def model_eye(runner, figures, codes, transistor_eye, offset):
+    """The model's conditioned eye at this corner, noise and jitter off, against the transistors'.
+
+    The model's eye is read offset seconds after its pulse's peak, at the instant where
+    the transistor samplers decided.
+    """
     folder = runner.folder / "model_eye"
     folder.mkdir(parents=True, exist_ok=True)
     binary = model.build(folder, "model_tb", model.MODEL_SOURCES + [model.TESTBENCH])
     wake_words = int(np.ceil(figures["wake_ns"] / 3.2)) + 2
     plusargs = {"params": figures["params"], "far_mode": 1, "boost": codes["boost"], "no_noise": None,
-                "no_jitter": None, "eyefile": folder / "model.eye", "skip": wake_words,
+                "no_jitter": None, "eyefile": folder / "model.eye", "eye_offset_ps": f"{1e12 * offset:.3f}",
+                "skip": wake_words,
                 "cycles": wake_words + MODEL_EYE_WORDS}
     for phase in rx.PHASES:
         for field in ("thp", "thm", "trp", "trm", "eth", "etr"):
             plusargs[f"{phase}_{field}"] = codes[phase][field]
     model.run(binary, plusargs, timeout_cycles=wake_words + MODEL_EYE_WORDS + 10, cwd=folder)
     height = model.eye_from_file(folder / "model.eye")
-    report("model_eye_height_mv", 1e3 * height, "conditioned, CTLE output, noise and jitter off")
+    report("model_eye_height_mv", 1e3 * height, "conditioned, CTLE output, at the decision instant, noise and jitter off")
     report("model_eye_error_pct", 100 * abs(height - transistor_eye) / transistor_eye,
            "model eye height against the transistors'")
 
@@ -376,9 +381,9 @@ def lane_bench(runner, figures):
         offsets.append(instants[keep] - centre - index * lane.UI)
     for name, heights in eyes.items():
         report(name, 1e3 * min(heights), "conditioned, CTLE output, worse phase")
-    model_eye(runner, figures, codes, min(eyes["eye_height_mv"]))
     offset = float(np.median(np.concatenate(offsets)))
     report("decision_offset_ps", 1e12 * offset, "decision instant less the eye centre")
+    model_eye(runner, figures, codes, min(eyes["eye_height_mv"]), offset)
 
     # error bits against the CTLE output
     mismatches, ambiguous, checked = lane.error_bit_check(
