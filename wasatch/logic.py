@@ -227,7 +227,7 @@ def train(params_path, folder):
         print(f"case {name} on {params_path}", flush=True)
         values = run_case(executable, params_path, name, (figure,))
         result[figure] = values[figure]
-        print(f"  {figure} = {values[figure]:g}, {int(values['failures'])} failed checks", flush=True)
+        print(f"  {name}: {figure} {values[figure]:g}, {int(values['failures'])} failed checks", flush=True)
 
         # read the codes of a cold bring-up that trained
         if name == "cold":
