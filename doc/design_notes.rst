@@ -215,8 +215,10 @@ c2c wake stalling the lane at tt and ff_cold
    10.5 ns at ff_cold, each time in the follower of the odd error path's c2c (xc2ceod.xqb) as the
    c2c woke. A smaller wake detector, or a 54 kohm or 540 kohm resistor slowing the wake edge, with
    nothing else changed all stalled again at ff_cold between 11.0 and 12.2 ns. Tightening reltol
-   from 1e-3 to 1e-4, or halving the step limit to 2 ps, carried ff_cold past 17 ns. The lane now
-   runs at reltol = 1e-4 with its 4 ps step limit. The stall was not traced to a circuit cause.
+   from 1e-3 to 1e-4, or halving the step limit to 2 ps, carried ff_cold past 17 ns. A whole lane
+   at reltol = 1e-4 ran about 2.5 times slower (0.49 ns a minute at tt on a quiet machine), so the
+   lane now runs its first 16 ns at 1e-4, clears that stop and resumes at the default 1e-3 with its
+   4 ps step limit. The stall was not traced to a circuit cause.
 
 Lane run time
    The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,

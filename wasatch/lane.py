@@ -124,6 +124,15 @@ REST = 15e-9
 # instead of 30 ns.
 KICKED_REFERENCE = "iiref vcc_slice iref pwl(0 0 3n 0 3.5n 300u 8n 300u 8.5n 100u)"
 
+# The start runs at a tenfold tighter reltol, because at the default the c2c followers
+# stall as they wake at tt and ff_cold; the data runs at the default, about 2.5 times faster.
+TIGHT_UNTIL = 16e-9
+START = f"""stop when time > {TIGHT_UNTIL * 1e9:g}n
+run
+delete all
+option reltol=1e-3
+resume"""
+
 
 def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, start="", levels=True,
          checks=""):
@@ -139,10 +148,9 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
     return f"""{title}
 {body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies,
       reference=KICKED_REFERENCE)}
-* A tenfold tighter reltol: at the default the c2c followers stall at their wake at tt and ff_cold
 .options warn=1 maxwarns=100000 method=gear reltol=1e-4
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
-{_readout(probes, checks)}"""
+{_readout(probes, checks, START)}"""
 
 
 def behavioural_deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, levels=True):
@@ -154,10 +162,10 @@ def behavioural_deck(title, transmitter, codes, first_edge, stop, vdd, probes=PR
 {_readout(probes, "")}"""
 
 
-def _readout(probes, checks):
+def _readout(probes, checks, start="run"):
     vectors = " ".join(list(probes.values()) + [f"v(dout{i})" for i in range(rx.WORD_BITS)] + ["v(err0)", "v(err1)"])
     return f""".control
-run
+{start}
 {checks}
 linearize {vectors}
 set wr_singlescale
