@@ -8,9 +8,11 @@ is npn13G2 CML on vcc (2.5 V). Bias, DACs, the CMOS deserialisers and the logic 
 within 5 % over a junction range of -40 to 125 C.
 
 This datasheet describes the slice as it stands. On the schematic the transistor lane carries
-PRBS-7 error-free at all four corners (256 bits compared at each), with the codes that the logic
-found on the real-number model of the same corner. The README's table names the runs. The limits
-the slice is held to are those of the specification.
+PRBS-7 error-free at tt, ss_hot and ss_cold (256 bits compared at each), with the codes that the
+logic found on the real-number model of the same corner. At ff_cold the lane runs slower than at
+the other corners and did not finish within the bench's time limit in the run that the README
+names, so its time limit was raised. The README's table names the runs. The limits the slice is held to are those of the
+specification.
 
 Operation
 ---------

@@ -220,6 +220,14 @@ c2c wake stalling the lane at tt and ff_cold
    lane now runs its first 16 ns at 1e-4, clears that stop and resumes at the default 1e-3 with its
    4 ps step limit. The stall was not traced to a circuit cause.
 
+   With the tenfold driver the ff_cold lane runs at about 0.2 ns a minute from 16 to 20 ns, against
+   0.7 to 0.8 ns a minute at the other corners with four lanes sharing the machine, and at about
+   0.7 ns a minute after that. It reached 45 ns of its 52 in the 75 minutes that the bench then
+   allowed, so the lane's time-out is now 85 minutes and the bench's 100 (open: the cause of the
+   slow stretch is not known). Its steps there are 0.4 to 4 ps, and the 5 GHz clock buffers'
+   first-stage HBTs report a Vce just above the model's 1.6 V at most steps after the start. The
+   under-biased lane of the first start ran ff_cold in 68 minutes.
+
 Lane run time
    The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,
    so the 52 ns lane takes 35 to 50 minutes on one core.

@@ -28,52 +28,51 @@ met during design are in `doc/design_notes.rst`.
 
 ## Status and results
 
-The transistor lane carries PRBS-7 through the channel error-free at tt and ff_cold: 256 bits
-compared at each, no error, every CML latch decided before the first read. The lane bench powers the whole
-slice up from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. At the
-slow corners the lane does not work yet: at ss_hot 30 of the 54 CML latches and at ss_cold all
-of them still sit within 100 mV of their balance point in the word before the first read. Every
-open row and part is listed, with its reason, in `signoff/pending`, which CI prints, and the
-design notes record every start of the lane that was tried.
+The transistor lane carries PRBS-7 through the channel error-free at tt, ss_hot and ss_cold, with
+256 bits compared at each and every CML latch decided before the first read, using the codes that
+the logic found on the real-number model of the same corner. The lane bench powers the whole slice
+up from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. The bias block
+now drives its nbias line through a tenfold copy, which is what made the slow corners work (design
+notes, "Bias line too slow for the lane start"). At ff_cold the lane reached 45 of its 52 ns within the 75 minutes the bench then allowed, so its result is not known yet and the limit is now 85 minutes. The logic trains on the model in
+25.5 us and wakes in 1.9 us at every corner, and its testbench's twelve cases pass. Every open row
+and part is listed, with its reason, in `signoff/pending`, which CI prints.
 
-The lane figures below come from the lane bench run at each corner outside `signoff` on commit
-90b5575, with each corner's boost code, cursors and clock buffer delay taken from the `blocks`
-bench of the `signoff run` of commit bb73d37 (the ss_cold front-end delay, whose run did not
-finish, is set to 4.30 ns). They are schematic figures.
+The figures below come from the `.ci/run` of commit 33ddcab in a fresh clone (`signoff run`,
+benches `blocks`, `lane` and `logic`). Lane and block figures are schematic; training, wake and eye
+width are model figures.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
-| PRBS-7 bit errors, transistor lane, tt | 0 | 0 of 256 | schematic | lane bench, tt |
-| PRBS-7 bit errors, every corner | 0 | 0 tt, 0 ff_cold, 128 of 256 ss_hot, no word read at ss_cold (dout between the rails) | schematic | lane bench, each corner |
-| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 413 tt, 385 ss_hot, 457 ff_cold, not read at ss_cold | schematic | lane bench |
-| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.92 tt, 0.88 ss_hot, 0.94 ff_cold | schematic | lane bench |
-| Energy at tt | at most 25 pJ/bit | 13.4 pJ/bit (134 mW) | schematic | lane bench, tt |
-| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | lane bench, tt, ss_hot and ff_cold |
-| Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `signoff run`, bench `blocks` |
-| CTLE boost at 5 GHz, top code, loaded by six sampler inputs | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold (11.98 dB tt) | schematic | `signoff run`, bench `blocks` |
-| Predicted conditioned eye at the CTLE output, best boost code | (design margin for the 50 mVppd row) | 438 tt (code 6), 442 ss_hot (code 4), 398 ss_cold (code 4), 422 ff_cold (code 7) mVppd | schematic front end, pulse response | `signoff run`, bench `blocks` |
-| Word capture margin in the deserialisers | at least 25 % of 800 ps | 39 % (311 ps) at ss_cold, 53 to 56 % elsewhere | schematic, `cmos_wordclk` deck | deck runs at each corner; `blocks` prints it |
+| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt, ss_hot and ss_cold; ff_cold not finished (time-out) | schematic | `lane` |
+| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 524 tt, 524 ss_hot, 371 ss_cold | schematic | `lane` |
+| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.94 tt, 0.94 ss_hot, 0.90 ss_cold | schematic | `lane` |
+| Energy at tt | at most 25 pJ/bit | 22.9 pJ/bit (89.0 mA from vcc, 5.2 mA from vdd) | schematic | `lane`, tt |
+| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | `lane` |
+| Model eye against the transistors' at the decision instant | within 20 % | 18.2 % tt (429 against 524 mV), 16.3 % ss_hot, 10.4 % ss_cold | model and schematic | `lane` |
+| Cold training, reset to error-free PRBS-7 | at most 40 us | 25.5 us at every corner | model, real logic | `blocks` |
+| Warm wake to error-free PRBS-7 | at most 4 us | 1.9 us at every corner | model, real logic | `blocks` |
+| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.87 tt, 0.88 ss_hot, 0.89 ss_cold, 0.89 ff_cold (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
+| Logic testbench failures, reset unknowns | 0, 0 | 0 of twelve cases, 0 | RTL and model | `logic` |
+| Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `blocks` |
+| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold | schematic | `blocks` |
+| Bias wake settling on 780 tail units | (model wake time) | 25.8 tt, 29.3 ss_hot, 24.9 ss_cold, 23.3 ff_cold ns | schematic | `blocks` |
 | Residual latch offset after trim | at most 8 mV | not measured | | no trim bench |
-| Cold training, warm wake | at most 40 us, 4 us | not measured | | no model or logic |
 
-The samplers' DAC bias lines charge from 25 uA mirrors, which took about 500 ns from zero in a trial
-run of the samplers on the bias block that is not one of the benches, and the lane reads its words
-about 27 ns after power-up, so the DAC currents and the energy may still be below their final
-values. That was not measured in this run. 7 of the 16 error bits checked at tt disagree with the
-error decision recomputed from the CTLE output at the same instant, and the DAC bias lines are the
-first suspect. The eye height row is judged by the specification on the extracted lane, which waits
-for the layout.
-
-The boost row is met on the schematic. The specification judges it on the extracted lane, which
-waits for the layout. The predicted eye is h0 less the size of every cursor but h1, from the
-front end's pulse response (transmitter, channel, pads, termination, bias and CTLE as
-transistors), so it assumes a lossless DFE tap and ideal samplers.
+The eye height and boost rows are judged by the specification on the extracted lane, which waits
+for the layout, so the schematic figures above stand in. The model's pulse comes from the front
+end's step runs, whose CTLE drives a lumped 240 fF a side rather than the real sampler inputs, and
+the transistors' eye is the larger at tt and ss_hot. The model takes the design values of the DAC
+gains and zero sampler offsets, because the sampler decks do not measure them yet. Of the 16 error
+bits checked in each lane, 4 at tt and 7 at ss_hot disagree with the error decision recomputed from
+the CTLE output (open, listed under the samplers). A short run proves no low error rate: 256 bits
+were compared at each corner, and the eye width at 1e-12 is a model estimate with the noise and
+jitter stated.
 
 ![Pulse response at the CTLE output for each boost code, tt, schematic](doc/plots/frontend_pulse_tt.png)
 
 ![Eye at the CTLE output, tt, schematic lane](doc/plots/eye_tt.png)
 
-The eye is drawn by `python3 -m wasatch.plots eye` from the tt lane run named above.
+The eye is drawn by `python3 -m wasatch.plots eye` from the tt lane of the `.ci/run` of commit 33ddcab.
 
 ## Running it
 
@@ -109,17 +108,15 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench run in the `.ci/run` of commit 9d66244 in a fresh clone on 8 cores, whose
-spec check took 4490 s and whose whole run took about 77 minutes. The corners of a bench run side
-by side, and the lane bench repeats the block runs, because benches share no results.
+Times of each bench run in the `.ci/run` of commit 33ddcab in a fresh clone on 8 cores. The
+corners of a bench run side by side, and the lane bench repeats the block runs, because benches
+share no results. The lane transients ran with the four lanes sharing the machine.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` | about 7 min | about 7 min | about 7 min | about 7 min |
-| `lane` (whole bench) | about 61 min | about 57 min | about 65 min | about 75 min |
-| `lane` transient alone | 3249 s | 2969 s | 3469 s | 4066 s |
+| `blocks` | about 9 min | about 9 min | about 9 min | about 9 min |
+| `lane` transient | 3680 s | 3506 s | 4117 s | stopped at the 75-minute limit at 45 of 52 ns |
+| `logic` (once) | about 1 min | | | |
 
-The block times are read from the start and end of each bench's log. With four lanes sharing the
-machine, the 52 ns lane ran at about 60 to 80 CPU seconds a nanosecond, against about 40 on a
-quiet machine. The `blocks` bench includes the clock buffer deck and the word clock deck, and the
-front end's step runs use Gear integration, which ended the 14-minute step runs at ss_cold.
+The lane runs its first 16 ns at reltol 1e-4 and the rest at the default, because the tighter
+setting throughout made it about 2.5 times slower. `make crossed` is not part of CI.
