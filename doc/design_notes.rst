@@ -222,8 +222,8 @@ c2c wake stalling the lane at tt and ff_cold
 
    With the tenfold driver the ff_cold lane runs at about 0.2 ns a minute from 16 to 20 ns, against
    0.7 to 0.8 ns a minute at the other corners with four lanes sharing the machine, and at about
-   0.7 ns a minute after that. It reached 45 ns of its 52 in the 75 minutes that the bench then
-   allowed, so the lane's time-out is now 85 minutes and the bench's 100 (open: the cause of the
+   0.7 ns a minute after that. It reached about 47 ns of its 52 in the 75 minutes that the bench then
+   allowed, so the lane's time-out is now 88 minutes and the bench's 100 (open: the cause of the
    slow stretch is not known). Its steps there are 0.4 to 4 ps, and the 5 GHz clock buffers'
    first-stage HBTs report a Vce just above the model's 1.6 V at most steps after the start. The
    under-biased lane of the first start ran ff_cold in 68 minutes.

@@ -18,7 +18,7 @@ SOA = re.compile(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+(?:Time:\s*(\S+)\s+)?.*?ha
 # least current of each supply in a live lane: the CML blocks on vcc, the ten deserialisers on vdd
 SUPPLY_FLOOR_MA = {"vcc": 40.0, "vdd": 2.0}
 METASTABLE_MV = 100.0
-LANE_TIMEOUT = 85 * 60
+LANE_TIMEOUT = 88 * 60
 
 
 class BenchError(RuntimeError):

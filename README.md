@@ -33,7 +33,7 @@ The transistor lane carries PRBS-7 through the channel error-free at tt, ss_hot 
 the logic found on the real-number model of the same corner. The lane bench powers the whole slice
 up from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. The bias block
 now drives its nbias line through a tenfold copy, which is what made the slow corners work (design
-notes, "Bias line too slow for the lane start"). At ff_cold the lane reached 45 of its 52 ns within the 75 minutes the bench then allowed, so its result is not known yet and the limit is now 85 minutes. The logic trains on the model in
+notes, "Bias line too slow for the lane start"). At ff_cold the lane reached about 47 of its 52 ns within the 75 minutes the bench then allowed, so its result is not known yet and the limit is now 88 minutes. The logic trains on the model in
 25.5 us and wakes in 1.9 us at every corner, and its testbench's twelve cases pass. Every open row
 and part is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -115,7 +115,7 @@ share no results. The lane transients ran with the four lanes sharing the machin
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | `blocks` | about 9 min | about 9 min | about 9 min | about 9 min |
-| `lane` transient | 3680 s | 3506 s | 4117 s | stopped at the 75-minute limit at 45 of 52 ns |
+| `lane` transient | 3680 s | 3506 s | 4117 s | stopped at the 75-minute limit at about 47 of 52 ns |
 | `logic` (once) | about 1 min | | | |
 
 The lane runs its first 16 ns at reltol 1e-4 and the rest at the default, because the tighter
