@@ -12,7 +12,7 @@ xmsip awake sleep vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u p
 * copy gate switch and clamp
 * The pmos of the gate carries the copy gate (about 1 V) when awake, because
 * the nmos has almost no overdrive at vdd = 1.14 V.
-xmgp ngate sleep iref vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.6u ps=20.6u          $ about 300 ohm into 0.3 pF of copy gate
+xmgp ngate sleep iref vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.6u ps=20.6u          $ about 300 ohm into 0.5 pF of master and copy gates
 xmgn ngate awake iref vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u         $ helps near the top at ff_cold
 xmgclamp ngate sleep vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u     $ holds the copy off in sleep
 
