@@ -1,5 +1,5 @@
 * Bias and termination voltage
-.subckt bias iref sleep nbias vterm vcc vdd vss
+.subckt bias iref sleep nbias vterm vcas vcc vdd vss
 
 * master unit, always on
 xmref iref iref vss vss sg13_hv_nmos w=20u l=1u ng=2 ad=2.9p as=5.8p pd=21.2u ps=42.4u         $ master, a unit's W/L at twice its length for the 1:10 copy
@@ -26,6 +26,15 @@ xmpo nbias pgate vcc vcc sg13_hv_pmos w=400u l=2u ng=40 ad=58p as=58p pd=420u ps
 xmnd nbias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=10 ad=1.45p as=2.9p pd=10.6u ps=21.2u   $ ten-unit diode, sets nbias at the unit's Vgs
 xmclamp nbias sleep vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u       $ pulls the line to vss in sleep
 xcnbias nbias vss cap_cmim w=20u l=20u                                                         $ 0.6 pF local decoupling at the block
+
+* DAC cascode gate from vcc
+* A replica cascode at the samplers' full-scale density sits on 0.5 V of resistor, so
+* the DAC node under a full-code cascode stays near 0.5 V at every corner. A gate
+* taken from vdd would leave the DAC cells no headroom at ss_cold.
+xmpcas vcas pgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ad=5.8p as=5.8p pd=42u ps=42u           $ 100 uA, a tenth of the line driver's mirror
+xmcasrep vcas vcas vcasrep vss sg13_hv_nmos w=3u l=0.45u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ 33 uA/um, the cascodes' density at full scale
+xrcasrep vcasrep vss vss rppd w=1u l=19u                                                       $ 5 kohm, 0.5 V at 100 uA
+xccas vcas vss cap_cmim w=10u l=10u                                                            $ 0.15 pF against the cascode gates' kickback
 
 * vterm reference, vcc - 0.5 V at tt
 xrtop vcc vset vss rppd w=1u l=38u                                                             $ 10 kohm, 0.5 V at 50 uA

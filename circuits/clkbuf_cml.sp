@@ -1,9 +1,9 @@
 * CML clock buffer
 .subckt clkbuf_cml ck_in_p ck_in_n ck_p ck_n cd_p cd_n nbias vcc vss params: unit=44
 
-* input termination and coupling
-xrtp ck_in_p term vss rppd w=4u l=0.5u                  ; 50 ohm per side, differential termination
-xrtn ck_in_n term vss rppd w=4u l=0.5u                  ; 50 ohm per side, differential termination
+* input coupling
+* The input is not terminated here. The level that drives the buffer terminates each
+* clock input once, because one input can feed more than one buffer.
 xcip ck_in_p in_p cap_cmim w=18u l=18u                  ; 0.5 pF, 2.5 ns with the bias resistor
 xcin ck_in_n in_n cap_cmim w=18u l=18u                  ; 0.5 pF, 2.5 ns with the bias resistor
 xrip in_p in_bias vss rppd w=1u l=19u                   ; 5 kohm, keeps the coupling loss small

@@ -15,27 +15,27 @@ xm_tail_p emit_p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=29 ad=1.9p as=3.
 xm_tail_n emit_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=29 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; 2.9 mA of m, 3.0 mA at the tail's higher Vds
 
 * set the minimum boost
-xc_base emit_p emit_n cap_cmim w=10u l=10u  ; 150 fF, with the off switches sets the code 0 boost
+xc_base emit_p emit_n cap_cmim w=6.3u l=6.3u  ; 60 fF, with the off switches sets the code 0 boost
 
 * Each boost bit is a cap pair with its switch between the lower plates, which rhigh holds at vss.
 * The switch then sees the full vdd gate drive at every emitter level and needs no level shift.
 * switch boost bit 2
-xc_p2 emit_p bit2_p cap_cmim w=25u l=25u  ; 940 fF per side, 470 fF across
-xc_n2 emit_n bit2_n cap_cmim w=25u l=25u  ; 940 fF per side, 470 fF across
+xc_p2 emit_p bit2_p cap_cmim w=15.8u l=15.8u  ; 376 fF per side, 188 fF across
+xc_n2 emit_n bit2_n cap_cmim w=15.8u l=15.8u  ; 376 fF per side, 188 fF across
 xm_sw2 bit2_p gate2 bit2_n vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=23.2p as=23.2p pd=160.6u ps=160.6u  ; 8 ohm on, small beside re of the pair
 xr_bias2p bit2_p vss vss rhigh w=0.5u l=5u  ; 14 kohm, far above the switch
 xr_bias2n bit2_n vss vss rhigh w=0.5u l=5u  ; 14 kohm, far above the switch
 
 * switch boost bit 1
-xc_p1 emit_p bit1_p cap_cmim w=17.7u l=17.7u  ; 470 fF per side, 235 fF across
-xc_n1 emit_n bit1_n cap_cmim w=17.7u l=17.7u  ; 470 fF per side, 235 fF across
+xc_p1 emit_p bit1_p cap_cmim w=11.2u l=11.2u  ; 188 fF per side, 94 fF across
+xc_n1 emit_n bit1_n cap_cmim w=11.2u l=11.2u  ; 188 fF per side, 94 fF across
 xm_sw1 bit1_p gate1 bit1_n vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=11.6p as=11.6p pd=80.6u ps=80.6u  ; 16 ohm on, scaled with its cap
 xr_bias1p bit1_p vss vss rhigh w=0.5u l=5u  ; 14 kohm, far above the switch
 xr_bias1n bit1_n vss vss rhigh w=0.5u l=5u  ; 14 kohm, far above the switch
 
 * switch boost bit 0
-xc_p0 emit_p bit0_p cap_cmim w=12.5u l=12.5u  ; 235 fF per side, 118 fF across
-xc_n0 emit_n bit0_n cap_cmim w=12.5u l=12.5u  ; 235 fF per side, 118 fF across
+xc_p0 emit_p bit0_p cap_cmim w=7.9u l=7.9u  ; 94 fF per side, 47 fF across
+xc_n0 emit_n bit0_n cap_cmim w=7.9u l=7.9u  ; 94 fF per side, 47 fF across
 xm_sw0 bit0_p gate0 bit0_n vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=5.8p as=5.8p pd=40.6u ps=40.6u  ; 33 ohm on, scaled with its cap
 xr_bias0p bit0_p vss vss rhigh w=0.5u l=5u  ; 14 kohm, far above the switch
 xr_bias0n bit0_n vss vss rhigh w=0.5u l=5u  ; 14 kohm, far above the switch

@@ -20,6 +20,15 @@ Boost at code 0 too high
    The wider switches added junction capacitance and raised the boost at code 0 to 5.4 dB. The
    fixed capacitance was cut from 200 to 150 fF, which brings code 0 back to 4.2 dB.
 
+CTLE load and boost range
+   The CTLE decks and the step runs loaded the CTLE with 230 to 240 fF a side, while the slice
+   gives it 60 fF of wire and six preamp bases, 20 to 23 fF a side as the CTLE deck now measures
+   them through the real pad, termination and bias. Under the slice's load the boost read 7.2 to
+   15.0 dB at tt over the codes, the best code put h1 at -99 mV and h2 at -125 mV, and the PRBS-7
+   levels reached 304 threshold codes, past the error DAC's 255. Both decks now carry the measured
+   load, and the boost capacitors are cut to 0.4 of their former size. At tt the top code then
+   leaves h1 at -17 mV and the outer levels within the error DAC's reach.
+
 Switches at the emitter voltage
    The emitters sit near vterm - 0.9 V, so an nmos switch between them could not be turned on
    from vdd. Each boost bit is a pair of cap_cmim with the switch between their lower plates, and
@@ -54,6 +63,20 @@ Subcircuit parameter named m
 Clock buffer over budget
    The first cut (`unit=48`) drew 8.0 mA at tt because the tail at 1.4 V of Vds carries about 10 %
    more than the mirror. `unit=44` draws 7.5 mA.
+
+Clock inputs terminated twice
+   Each clkbuf_cml carried its own 50 ohm per side termination, and both 5 GHz buffers hang on
+   the ck5 pins, so the bench clock saw two terminations in parallel. The termination moved out
+   of the buffer into rx_slice, one rppd pair on each clock pin pair, and every deck that drives
+   a buffer on its own terminates its input once.
+
+Slow clock buffers sized like the 5 GHz ones
+   The 2.5 and 1.25 GHz buffers used unit=44 and drew 7.5 mA each against 2.5 mA. On their slice
+   loads in the `cml_clocks` deck a smaller buffer is slower, and at unit=10 (2.6 mA) the 2.5 GHz
+   buffer lagged the 5 GHz ones by 18 ps at ss_hot. The buffers are now unit=12 and unit=22, which
+   draw 2.9 and 4.4 mA at tt and leave 13.1 ps of skew at ss_hot, the worst corner. About 1.2 mA
+   of each buffer is its replica, input bias and divider, which do not scale with unit, so the
+   two stay over their 2.5 mA lines (open).
 
 Clock buffer first stage near the Vce limit
    With its input bias at vcc - 0.5 V the first stage reached a Vce bound of 1.53 V at ss_cold.
@@ -131,14 +154,32 @@ Sampler sensitivity (open)
    and unequal DAC loads on the two preamp outputs. The later cuts copy the retimer's latches,
    raise the preamp gain to 0.75 and balance the loads. Their sensitivity has not been measured.
 
-Sampler operating point (open)
+Sampler operating point
    Three DAC schemes were tried, and in each the operating point of a deck holding the samplers
-   needs gmin stepping and fails for some codes. Cells parked through a gate at vref with lv sign
-   switches under npn13G2v cascodes failed as soon as any code bit was 1. The present scheme, two
-   hv cells a bit under hv switch pairs driven by lv NAND gates, converges at tt for every code
-   set tried with trims of 0 or -31, and fails for three of four code sets with trims of +31. The
-   cause is not isolated. The suspects are the one-unit trim cells with their narrow switches and
-   the internal NAND nodes.
+   needed gmin stepping and failed for some codes. The last of them, two hv cells a bit under hv
+   switch pairs driven by lv NAND gates, converged at tt for every code set tried with trims of 0
+   or -31 and failed for three of four code sets with trims of +31. Those DACs are replaced (next
+   note), and the sampler deck now starts with `uic` and reads each threshold from a slow input
+   ramp, so it needs no operating point.
+
+Sign-magnitude DACs
+   Each threshold and trim bit was two hv current cells with NAND decode, about 18 devices a bit
+   and some 1,370 in the slice, and their switches put 143 to 271 um of hv width on each preamp
+   output. A profile of the lane at ff_cold spent about 70 % of its time in the MOS model, mostly
+   in these static gates. The DACs are now the leaf blocks thdac (nine bits, for the error
+   samplers), thdac7 (its seven low bits, for the speculative samplers) and trimdac (six bits):
+   offset binary, one lv cell and switch pair a bit with the bit's inverter, injected through an hv
+   cascode pair whose gate vcas the bias block makes from vcc. All six preamps now share one
+   design (500 uA a side, 1 kohm of degeneration), so a code is about 1.93 to 1.98 mV at every
+   sampler at tt, and only the load resistors differ. The slice has about 900 fewer devices.
+
+DAC bias line settling
+   With unit cells of w=1u l=2u on a 25 uA diode, the error DAC's bias line carries some 13 pF of
+   gate and had not settled 90 ns after the supply came up, so the error threshold read 15 % low
+   at code 50 and the lane ran its first words on unsettled thresholds. The cells are now w=0.5u
+   l=1u at the same W/L, on a 100 uA diode for the threshold DAC and 50 uA for the trim, which
+   charges the line about 16 times faster. In the same deck the error threshold at code 50 then
+   read 100.7 mV against 101 mV by design.
 
 Whole-lane operating point (open)
    The operating point of the whole transistor lane does not converge. With the channel AC coupled

@@ -89,8 +89,10 @@ no run covers the finding today.
      - major
      - The bit order is one table in `wasatch/slice.py` (dout and error bits by UI position), used
        by the lane bench without any search over orders.
-     - The behavioural lane test. Replaying the transistor lane's words through the logic is not
-       built yet.
+     - The behavioural lane test, and the `lane` bench at every corner, which replays the lane's
+       raw dout and error pins through the RTL word capture and PRBS-7 checker (`replay_bits`,
+       `replay_errors`, `replay_lock`). `tests/test_replay.py` shows that swapped pins, swapped
+       phases and reversed lanes fail to lock.
    * - S2
      - Offset trim can run on live data, pass its own check and store wrong codes.
      - major
@@ -119,14 +121,18 @@ no run covers the finding today.
    * - D2
      - Sampler decks converge only for some codes, through floating latch emitter nodes.
      - blocking
-     - Planned with D3: new DAC leaf blocks and sampler starts as in D1.
-     - Not run yet. A subsampling latch, a demultiplexer and both samplers fail their operating
-       point on the bias block even in sleep (design notes).
+     - The D3 DACs have no NAND nodes, and the sampler deck starts with `uic` and reads each
+       threshold from a slow input ramp, so it needs no operating point.
+     - `sampler_static` in `blocks` and `lane` at every corner. Its zero count of safe-operating-area
+       warnings is not printed apart from the bench's total.
    * - D3
      - The sign-magnitude DACs are 1,372 devices a slice and load the preamp outputs.
      - major
-     - Planned: offset-binary `thdac` and `trimdac` leaf blocks behind sg13_hv cascodes.
-     - Not built yet.
+     - Offset-binary leaf blocks `thdac` (nine bits), `thdac7` (its seven low bits) and `trimdac`
+       in sg13_lv, one cell and switch pair a bit, injected through sg13_hv cascode pairs. About
+       900 devices fewer, and the lane at tt costs 32 CPU s a simulated ns instead of about 70.
+     - `sampler_static` prints each sampler's volts a code and half-code offset at every corner
+       (1.93 to 1.98 mV at tt). The preamp gain at DC and 5 GHz and the reach are not printed.
    * - D4
      - Speculative sampler sensitivity is unmeasured and failed with 8.6 mV at ss_hot.
      - major
@@ -135,8 +141,12 @@ no run covers the finding today.
    * - D5
      - The CTLE and front-end decks load the CTLE 2.5 times too heavily.
      - major
-     - Planned: load the CTLE with the real sampler inputs and wire.
-     - Not run yet. The decks still load it with 240 fF a side.
+     - The CTLE deck drives the CTLE through the real pad, termination and bias into both phases'
+       samplers and 60 fF of wire, and measures the samplers' input capacitance (20 to 23 fF a
+       side). The step runs carry that load. The boost capacitors are cut to 0.4 of their size,
+       because the lighter load raised the boost by about 3 dB at every code (design notes).
+     - `ctle_ac` and the step runs in `blocks` and `lane`. The model's eye at tt is within 0.4 %
+       of the transistors' (18 % before).
    * - D6
      - The 312.5 MHz capture sits on the deserialiser's shift edge.
      - blocking

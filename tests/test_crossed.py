@@ -159,12 +159,7 @@ def test_targets_judged_on_both_sides():
 
 
 def test_deck_flags_fail_the_run():
-    print("a sampler deck that did not converge, or a word clock deck with a missing measure, fails")
-    text, log = full_log("sampler_static")
-    values = crossed.collect("sampler_static", text, log)
-    assert crossed.judge("sampler_static", values)[0] == []
-    values["op_converged"] = 0.0
-    assert crossed.judge("sampler_static", values)[0] == ["op_converged = 0, not 1"]
+    print("a word clock deck with a missing measure fails")
     text, log = full_log("cmos_wordclk", value=0.0)
     values = crossed.collect("cmos_wordclk", text, log)
     values["missing_measures"] = 2.0

@@ -91,14 +91,13 @@ def test_soa_warnings_after_the_power_up_ramp():
     assert bench.soa_instances("no warnings here", 0.0) == set()
 
 
-def test_lane_start_runs_tight_then_resumes_at_the_default():
-    print("the lane runs at reltol 1e-4 until 16 ns, clears that stop, then resumes at 1e-3 before its checks")
+def test_lane_runs_tight_with_klu_then_checks():
+    print("the lane runs with KLU at reltol 1e-4 throughout and checks after its run")
     text = lane.deck("Lane", "* no transmitter", {"boost": 0, "ev": dict(thp=0, thm=0, trp=0, trm=0, eth=0, etr=0),
                                                    "od": dict(thp=0, thm=0, trp=0, trm=0, eth=0, etr=0)},
                      1e-9, 40e-9, 1.2, checks="meas tran probe_check max v(ck312)")
-    assert re.search(r"^\.options .*reltol=1e-4", text, re.M)
+    assert re.search(r"^\.options klu .*reltol=1e-4", text, re.M)
     control = text[text.index(".control"):].splitlines()
-    order = [control.index(line) for line in
-             ("stop when time > 16n", "run", "delete all", "option reltol=1e-3", "resume",
-              "meas tran probe_check max v(ck312)")]
+    assert "resume" not in control and "stop when time > 16n" not in control
+    order = [control.index(line) for line in ("run", "meas tran probe_check max v(ck312)")]
     assert order == sorted(order)

@@ -27,24 +27,26 @@ def test_word_to_bits_orders_in_time():
         rx.dout_index(32)
 
 
-def test_sign_magnitude_codes():
-    print("sign-magnitude codes, LSB first, saturated")
-    assert rx.sign_magnitude(5, 8) == [1, 0, 1, 0, 0, 0, 0, 0]
-    assert rx.sign_magnitude(-5, 8) == [1, 0, 1, 0, 0, 0, 0, 1]
-    assert rx.sign_magnitude(300, 9) == [1] * 8 + [0]
-    assert rx.sign_magnitude(-300, 6) == [1] * 5 + [1]
-    assert rx.sign_magnitude(0, 6) == [0] * 6
+def test_offset_binary_codes():
+    print("offset-binary codes, LSB first, saturated")
+    assert rx.offset_binary(5, 7) == [1, 0, 1, 0, 0, 0, 1]
+    assert rx.offset_binary(-5, 7) == [1, 1, 0, 1, 1, 1, 0]
+    assert rx.offset_binary(0, 6) == [0] * 5 + [1]
+    assert rx.offset_binary(-1, 6) == [1] * 5 + [0]
+    assert rx.offset_binary(300, 9) == [1] * 9
+    assert rx.offset_binary(-300, 6) == [0] * 6
 
 
 def test_ports_hold_every_code_once():
     print("rx_slice ports")
     ports = rx.ports()
     assert len(ports) == len(set(ports))
-    assert len(rx.code_ports()) == 3 + 2 * (8 + 8 + 6 + 6 + 9 + 6)
+    assert len(rx.code_ports()) == 3 + 2 * (7 + 7 + 6 + 6 + 9 + 6)
     text = rx.code_levels({"boost": 5, "ev": dict(thp=3, thm=-3, trp=0, trm=0, eth=100, etr=0),
                            "od": dict(thp=3, thm=-3, trp=0, trm=0, eth=100, etr=0)})
     assert "vboost0 boost0 0 {vdd}" in text and "vboost1 boost1 0 0" in text
-    assert "vev_thm7 ev_thm7 0 {vdd}" in text and "vev_thp7 ev_thp7 0 0" in text
+    assert "vev_thm6 ev_thm6 0 0" in text and "vev_thp6 ev_thp6 0 {vdd}" in text
+    assert "vev_thm0 ev_thm0 0 {vdd}" in text and "vev_thm1 ev_thm1 0 0" in text
 
 
 def test_logic_codes_pass_through_with_mean_dlev(capsys):

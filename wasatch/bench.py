@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from . import channel, frontend, lane, logic, measure, model, prbs, spice, tx
+from . import channel, frontend, lane, logic, measure, model, prbs, replay, spice, tx
 from . import slice as rx
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -19,6 +19,16 @@ SOA = re.compile(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+(?:Time:\s*(\S+)\s+)?.*?ha
 SUPPLY_FLOOR_MA = {"vcc": 40.0, "vdd": 2.0}
 METASTABLE_MV = 100.0
 LANE_TIMEOUT = 88 * 60
+
+# lane CPU seconds per simulated ns at each corner, from the CI run of commit 33ddcab
+# (sign-magnitude DACs, sparse solver), so a lane at the present rate has room
+LANE_RATE = {"tt": 70.0, "ss_hot": 70.0, "ss_cold": 80.0, "ff_cold": 95.0}
+
+# polls of the watchdog (30 s each) without 0.05 ns of progress before a lane run is stopped
+LANE_STALL = 8
+
+# wire on the CTLE output in rx_slice, beside the samplers' own input capacitance
+WIRE_LOAD_FF = 60.0
 
 
 class BenchError(RuntimeError):
@@ -50,10 +60,10 @@ class Runner:
     def prepare(self, name):
         return spice.prepare(self.folder / name, header=self.header, netlist=self.netlist, corner=self.corner)
 
-    def run(self, name, text, soa=True, prepare=True, timeout=3600, soa_after=0.0):
+    def run(self, name, text, soa=True, prepare=True, timeout=3600, soa_after=0.0, **watch):
         folder = self.prepare(name) if prepare else self.folder / name
         started = time.time()
-        log = spice.run(text, folder, name=name, timeout=timeout)
+        log = spice.run(text, folder, name=name, timeout=timeout, **watch)
         if soa:
             self.soa.update(f"{name}:{instance}" for instance in soa_instances(log, soa_after))
         progress(f"{name} took {time.time() - started:.1f} s")
@@ -78,8 +88,11 @@ def need(values, name, deck):
     return values[name]
 
 
-def blocks(runner):
-    """Block figures at one corner; returns what the lane needs."""
+def blocks(runner, everything=True):
+    """Block figures at one corner; returns what the lane needs.
+
+    The lane bench leaves out the decks whose figures it does not use.
+    """
     figures = {}
 
     # channel
@@ -89,7 +102,7 @@ def blocks(runner):
     figures["channel_loss_db"] = channel.loss_db(frequency, s21)
     report("channel_loss_db", figures["channel_loss_db"], "dB at 5 GHz")
 
-    # CTLE alone
+    # CTLE on the front end and the samplers
     progress("CTLE AC per boost code")
     _, _, values = runner.deck("ctle_ac")
     for code in range(8):
@@ -97,6 +110,9 @@ def blocks(runner):
     figures["ctle_boost_db"] = values["boost_db_code7"]
     report("ctle_boost_db", figures["ctle_boost_db"], "dB, top code")
     report("ctle_tail_margin_mv", need(values, "vds_minus_vdsat_mv", "ctle_ac"), "Vds - Vdsat")
+    figures["sampler_load_ff"] = need(values, "sampler_load_ff", "ctle_ac")
+    report("sampler_load_ff", figures["sampler_load_ff"], "six sampler inputs at 5 GHz, a side")
+    load = WIRE_LOAD_FF + figures["sampler_load_ff"]
 
     # clock buffer into its latch loads, whose delay places the bench clock
     progress("5 GHz clock buffer")
@@ -104,17 +120,44 @@ def blocks(runner):
     figures["clock_delay"] = 1e-12 * need(values, "ck_delay_ps", "cml_clkbuf")
     report("clock_buffer_delay_ps", 1e12 * figures["clock_delay"])
 
+    # four clock buffers on their slice loads
+    if everything:
+        progress("clock buffers on their slice loads")
+        _, _, values = runner.deck("cml_clocks")
+        for buffer in ("ck5ev", "ck5od", "ck2g5", "ck1g25"):
+            report(f"{buffer}_supply_ma", need(values, f"{buffer}_supply_ma", "cml_clocks"))
+            report(f"{buffer}_delay_ps", need(values, f"{buffer}_delay_ps", "cml_clocks"),
+                   "bench pin crossing to output crossing")
+            report(f"{buffer}_swing_mvppd", need(values, f"{buffer}_swing_mvppd", "cml_clocks"), "at the clock pair bases")
+            report(f"{buffer}_rise_ps", need(values, f"{buffer}_rise_ps", "cml_clocks"), "20-80 %")
+        report("clock_skew_ps", need(values, "clock_skew_ps", "cml_clocks"), "largest less smallest delay, within 15")
+        report("clock_skew_margin_ps", need(values, "clock_skew_margin_ps", "cml_clocks"))
+
     # word clock against the deserialiser's shifts
-    progress("word clock and deserialiser")
-    _, _, values = runner.deck("cmos_wordclk")
-    for name in ("missing_measures", "dead_supplies"):
-        if need(values, name, "cmos_wordclk") != 0:
-            raise BenchError(f"cmos_wordclk: {name} = {values[name]:g}")
-    report("word_capture_margin_pct", need(values, "capture_margin_pct", "cmos_wordclk"),
-           "of the 800 ps shift period, from the nearest shift-register change")
-    report("ck312_sampling_margin_ps", need(values, "ck312_margin_ps", "cmos_wordclk"))
-    report("dout_delay_max_ps", need(values, "dout_delay_max_ps", "cmos_wordclk"), "from the ck312 rising edge")
-    report("word_errors", need(values, "word_errors", "cmos_wordclk"), "words of the deck's pattern")
+    if everything:
+        progress("word clock and deserialiser")
+        _, _, values = runner.deck("cmos_wordclk")
+        for name in ("missing_measures", "dead_supplies"):
+            if need(values, name, "cmos_wordclk") != 0:
+                raise BenchError(f"cmos_wordclk: {name} = {values[name]:g}")
+        report("word_capture_margin_pct", need(values, "capture_margin_pct", "cmos_wordclk"),
+               "of the 800 ps shift period, from the nearest shift-register change")
+        report("ck312_sampling_margin_ps", need(values, "ck312_margin_ps", "cmos_wordclk"))
+        report("dout_delay_max_ps", need(values, "dout_delay_max_ps", "cmos_wordclk"), "from the ck312 rising edge")
+        report("word_errors", need(values, "word_errors", "cmos_wordclk"), "words of the deck's pattern")
+
+    # sampler thresholds through their DACs, which the model takes
+    progress("sampler thresholds")
+    _, _, values = runner.deck("sampler_static")
+    for name in ("plus", "minus", "err"):
+        figures[f"{name}_mv_per_code"] = need(values, f"{name}_mv_per_code", "sampler_static")
+        figures[f"{name}_offset_mv"] = need(values, f"{name}_offset_mv", "sampler_static")
+        report(f"{name}_mv_per_code", figures[f"{name}_mv_per_code"], "threshold DAC")
+        report(f"{name}_offset_mv", figures[f"{name}_offset_mv"], "threshold at code 0, with the half codes of both DACs")
+    nodes = [need(values, f"dac_{name}", "sampler_static") for name in ("plus_p", "plus_n", "err_p", "err_n")]
+    report("dac_node_min_v", min(nodes), "DAC outputs at codes 50 and 150")
+    report("dac_node_max_v", max(nodes))
+    report("vcas_v", need(values, "vcas_v", "sampler_static"))
 
     # bias line on the slice's tail load, asleep then awake
     progress("bias and wake")
@@ -131,7 +174,7 @@ def blocks(runner):
     for code in range(8):
         folder = runner.prepare(f"step{code}")
         started = time.time()
-        delay, cursors, pulses[code] = frontend.run(folder, code)
+        delay, cursors, pulses[code] = frontend.run(folder, code, load)
         progress(f"step{code} took {time.time() - started:.1f} s")
         eye = frontend.predicted_eye(cursors)
         rest = sum(value for index, value in cursors.items() if index not in (0, 1))
@@ -210,8 +253,13 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
     else:
         text = lane.behavioural_deck(f"Lane at {runner.corner}", transmitter, codes, first_edge, stop, runner.vdd,
                                      probes=probes, levels=runner.levels)
-    # The lane must end inside the bench's own 90 minutes, after the block runs before it.
-    folder, _, values = runner.run("lane", text, prepare=False, timeout=LANE_TIMEOUT, soa_after=t_data)
+    # The lane must end inside the bench's own time, after the block runs before it.
+    timeout = LANE_TIMEOUT
+    if settled:
+        timeout = min(LANE_TIMEOUT, spice.timeout_from_rate(LANE_RATE[runner.corner], stop))
+    folder, _, values = runner.run("lane", text, prepare=False, timeout=timeout, soa_after=t_data,
+                                   stop_time=stop, stall=LANE_STALL if settled else None)
+    report("lane_cpu_s_per_ns", spice.run_info()["cpu_s_per_ns"], "CPU seconds a simulated ns")
     waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
@@ -252,7 +300,6 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
 
 
 THRESHOLD_LSB = 2e-3
-TRIM_LSB = 1e-3
 
 # bit latency of the model from the far end to dout: the lane's word latency at tt (110.8 UI)
 MODEL_LATENCY_UI = 111
@@ -303,11 +350,16 @@ def model_eye(runner, figures, codes, transistor_eye, offset):
 def write_model_params(runner, figures, path):
     """Model parameter file of this corner: the front end's pulse at the chosen boost code.
 
-    The DAC gains and sampler offsets are the design values, because the sampler
-    decks do not measure them yet; the wake time is the bias deck's.
+    One threshold gain serves all six samplers, the mean of the three that the sampler
+    deck measures on one phase, and the trim gain is half of it, as the trim DAC's unit
+    is. Each sampler's offset is its measured threshold at code 0 with the opposite sign,
+    because the model adds an offset to the signal. The wake time is the bias deck's and
+    the latency the lane's at tt.
     """
+    gain = float(np.mean([figures[f"{name}_mv_per_code"] for name in ("plus", "minus", "err")]))
+    offsets = [-figures[f"{name}_offset_mv"] for name in ("plus", "minus", "err")] * 2
     model.write_params(path, runner.corner, {figures["boost"]: figures["pulse"]},
-                       g_th_mv=1e3 * THRESHOLD_LSB, g_trim_mv=1e3 * TRIM_LSB, offsets_mv=[0.0] * 6,
+                       g_th_mv=gain, g_trim_mv=gain / 2, offsets_mv=offsets,
                        latency_ui=MODEL_LATENCY_UI, wake_ns=figures["wake_ns"],
                        generator=f"python3 -m wasatch.bench params --corner {runner.corner}")
     return path
@@ -323,7 +375,7 @@ def logic_codes(figures, lsb=THRESHOLD_LSB):
         for field, value in codes[phase].items():
             report(f"code_{phase}_{field}", value)
     dlev = lsb * np.mean([codes[phase]["eth"] for phase in rx.PHASES])
-    report("dlev_mv", 1e3 * dlev, "mean of the two error thresholds at the design gain")
+    report("dlev_mv", 1e3 * dlev, "mean of the two error thresholds at the gain given")
     return codes, dlev
 
 
@@ -353,7 +405,7 @@ def phase_instants(t, waves, settle):
 
 
 def lane_bench(runner, figures):
-    codes, dlev = logic_codes(figures)
+    codes, dlev = logic_codes(figures, lsb=1e-3 * figures["err_mv_per_code"])
     clock_delay = figures["clock_delay"]
     probes = dict(lane.PROBES)
     for name in ("ckev_p", "ckev_n", "ckod_p", "ckod_n"):
@@ -384,6 +436,13 @@ def lane_bench(runner, figures):
     offset = float(np.median(np.concatenate(offsets)))
     report("decision_offset_ps", 1e12 * offset, "decision instant less the eye centre")
     model_eye(runner, figures, codes, min(eyes["eye_height_mv"]), offset)
+
+    # lane words through the logic's own capture and PRBS-7 checker
+    replayed = replay.replay(result["waves"], result["capture"], runner.vdd, runner.folder / "replay")
+    report("replay_bits", replayed["bits"], "bits compared by the RTL checker after its lock on words 0 to 3")
+    report("replay_errors", replayed["errors"])
+    report("replay_lock", replayed["lock"])
+    report("replay_error_slips", replayed["error_slips"], "error bits captured unlike the err pins")
 
     # error bits against the CTLE output
     mismatches, ambiguous, checked = lane.error_bit_check(
@@ -421,7 +480,7 @@ def main(argv=None):
     runner = Runner(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
     progress(f"bench {args.bench} at {args.corner} in {folder}")
     try:
-        figures = blocks(runner)
+        figures = blocks(runner, everything=args.bench != "lane")
         if args.bench == "params":
             write_model_params(runner, figures, pathlib.Path(args.out or folder / "model.params"))
             return 0
@@ -429,7 +488,7 @@ def main(argv=None):
         if args.bench == "lane":
             lane_bench(runner, figures)
     except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError, model.ModelError,
-            logic.LogicError, OSError) as error:
+            logic.LogicError, replay.ReplayError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     finally:

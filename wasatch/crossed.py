@@ -126,18 +126,16 @@ DECKS = {
         ),
     ),
     "sampler_static": Deck(
-        blocks=("spec_pair", "err_sampler"),
+        blocks=("spec_pair", "err_sampler", "thdac", "thdac7", "trimdac"),
         figures=(
-            ("op_converged", "Converged"),
-            ("pair_ma", "Pair current (mA)"),
-            ("err_ma", "Error sampler current (mA)"),
-            ("plus_gain", "Preamp gain"),
-            ("th_lsb_mv", "Threshold step (mV)"),
-            ("tail_margin_mv", "Tail margin (mV)"),
-            ("vce_awake_v", "Vce awake (V)"),
+            ("plus_mv_per_code", "+alpha step (mV)"),
+            ("minus_mv_per_code", "-alpha step (mV)"),
+            ("err_mv_per_code", "Error step (mV)"),
+            ("err_offset_mv", "Error offset (mV)"),
+            ("vcas_v", "vcas (V)"),
+            ("dac_err_p", "Error DAC node (V)"),
         ),
-        targets=(*headroom("tail_margin_mv"), *at_most_vce("vce_awake_v", "vce_asleep_v")),
-        flags=(("op_converged", 1),),
+        targets=(Target("dac_err_p", 0.3, None, "V", OWN), Target("dac_plus_p", 0.3, None, "V", OWN)),
     ),
     "cml_retimer": Deck(
         blocks=("retimer",),
@@ -540,8 +538,8 @@ def write_doc(results, origin):
     lines += ["Decks and targets", "-----------------", "", paragraph(
         "The CTLE and the samplers each have a small-signal or static deck and a transient one, and the "
         "shorter is run. The channel has no device corners and is not run. A figure misses when it falls "
-        "outside its target below, at tt as at every crossing. The sampler deck's op_converged must read 1, "
-        "and the word clock deck's missing_measures and dead_supplies must read 0, or the run fails.")]
+        "outside its target below, at tt as at every crossing. The word clock deck's missing_measures and "
+        "dead_supplies must read 0, or the run fails.")]
     rows = []
     for deck_name, deck in DECKS.items():
         groups = {}

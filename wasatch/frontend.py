@@ -10,8 +10,11 @@ STOP = SETTLE + 10e-9
 POST = 40
 
 
-def deck(boost):
-    """Bench transmitter stepping from 0 to 1 after a long run of zeros, channel, pad, term, bias, CTLE."""
+def deck(boost, load_ff):
+    """Bench transmitter stepping from 0 to 1 after a long run of zeros, channel, pad, term, bias, CTLE.
+
+    The CTLE drives the slice's wire and the six samplers' input capacitance, load_ff a side.
+    """
     bits = [0] * int(SETTLE / UI) + [1] * int((STOP - SETTLE) / UI - 2)
     codes = "\n".join(f"vboost{bit} boost{bit} 0 {'{vdd}' if (boost >> bit) & 1 else '0'}" for bit in range(3))
     return f"""Front-end step response, boost code {boost}
@@ -30,16 +33,17 @@ vsleep sleep 0 0
 xchannel tx_p tx_n pad_p pad_n backplane
 xpad pad_p pad_n in_p in_n vcc 0 rx_pad
 xterm in_p in_n vterm 0 rx_term
-xbias iref sleep nbias vterm vcc vdd 0 bias
+xbias iref sleep nbias vterm vcas vcc vdd 0 bias
 xctle in_p in_n out_p out_n boost0 boost1 boost2 nbias vcc vdd 0 ctle
 
-* six sampler inputs and the wire between them
-xload_p out_p 0 cparasitic c=240f
-xload_n out_n 0 cparasitic c=240f
+* six sampler inputs, as measured on the CTLE deck, and the wire between them
+xload_p out_p 0 cparasitic c={load_ff:.1f}f
+xload_n out_n 0 cparasitic c={load_ff:.1f}f
 
-* Gear integration: with the trapezoidal rule two codes crawl for about 14 minutes at ss_cold
+* Gear integration: with the trapezoidal rule two codes crawl for about 14 minutes at ss_cold.
+* The stop sits off the 1 ps grid: a run ending on it failed its last step at ss_hot.
 .options warn=1 maxwarns=100 method=gear
-.tran 1p {STOP:.4e} 0 1p
+.tran 1p {STOP + 1.3e-12:.6e} 0 2p
 .control
 run
 linearize v(out_p) v(out_n)
@@ -100,13 +104,13 @@ def around_peak(t, pulse, peak, ui=UI, before=2, after=POST, step=1e-12):
     return times, np.interp(peak + times, t, pulse)
 
 
-def run(folder, boost):
+def run(folder, boost, load_ff):
     """Run the step deck for one boost code.
 
     Returns the peak delay from the edge, the cursors and the pulse response
     around its peak (times from the peak, volts).
     """
-    spice.run(deck(boost), folder, name=f"step{boost}")
+    spice.run(deck(boost, load_ff), folder, name=f"step{boost}")
     t, step = read_step(folder / "step.txt")
     t, pulse = pulse_from_step(t, step)
     peak, values = cursors(t, pulse, step_start())

@@ -124,16 +124,6 @@ REST = 15e-9
 # instead of 30 ns.
 KICKED_REFERENCE = "iiref vcc_slice iref pwl(0 0 3n 0 3.5n 300u 8n 300u 8.5n 100u)"
 
-# The start runs at a tenfold tighter reltol, because at the default the c2c followers
-# stall as they wake at tt and ff_cold; the data runs at the default, about 2.5 times faster.
-TIGHT_UNTIL = 16e-9
-START = f"""stop when time > {TIGHT_UNTIL * 1e9:g}n
-run
-delete all
-option reltol=1e-3
-resume"""
-
-
 def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, start="", levels=True,
          checks=""):
     """A whole lane deck that powers the slice up from zero and then runs it.
@@ -142,15 +132,19 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
     every node starts at zero but those given in start. The bench reference carries
     300 uA while the supply comes up, so the bias line has settled when the data
     starts at REST. The warning count is raised, because the supply ramp alone uses up
-    ngspice's default. Checks are control lines run after the transient.
+    ngspice's default. Checks are control lines run after the transient. The lane uses
+    KLU, which ran it about 10 % faster than the sparse solver; it needs no operating
+    point, where KLU can fail on the HBTs.
     """
     supplies = "vvcc vcc_slice 0 pwl(0 0 5n {vcc})\nvvdd vdd_slice 0 {vdd}"
     return f"""{title}
 {body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies,
       reference=KICKED_REFERENCE)}
-.options warn=1 maxwarns=100000 method=gear reltol=1e-4
+* A tenfold tighter reltol throughout: at the default the odd error path's c2c follower stalls
+* the run with a time step too small, at tt and ff_cold, at the wake or as its first bits arrive.
+.options klu warn=1 maxwarns=100000 method=gear reltol=1e-4
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
-{_readout(probes, checks, START)}"""
+{_readout(probes, checks)}"""
 
 
 def behavioural_deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1e-12, levels=True):
@@ -200,12 +194,18 @@ xslice pad_p pad_n ck5_p ck5_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n iref sleep boos
 .subckt frontend pad_p pad_n ck5_p ck5_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n iref sleep boost0 boost1 boost2 vcc vdd vss
 xpad pad_p pad_n in_p in_n vcc vss rx_pad
 xterm in_p in_n vterm vss rx_term
-xbias iref sleep nbias vterm vcc vdd vss bias
+xbias iref sleep nbias vterm vcas vcc vdd vss bias
 xctle in_p in_n ctle_p ctle_n boost0 boost1 boost2 nbias vcc vdd vss ctle
+xrck5_p ck5_p ck5_term vss rppd w=4u l=0.5u
+xrck5_n ck5_n ck5_term vss rppd w=4u l=0.5u
+xrck2g5_p ck2g5_p ck2g5_term vss rppd w=4u l=0.5u
+xrck2g5_n ck2g5_n ck2g5_term vss rppd w=4u l=0.5u
+xrck1g25_p ck1g25_p ck1g25_term vss rppd w=4u l=0.5u
+xrck1g25_n ck1g25_n ck1g25_term vss rppd w=4u l=0.5u
 xck5ev ck5_p ck5_n ckev_p ckev_n ckevd_p ckevd_n nbias vcc vss clkbuf_cml
 xck5od ck5_p ck5_n ckod_p ckod_n ckodd_p ckodd_n nbias vcc vss clkbuf_cml
-xck2g5 ck2g5_p ck2g5_n ck2_p ck2_n ck2d_p ck2d_n nbias vcc vss clkbuf_cml
-xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml
+xck2g5 ck2g5_p ck2g5_n ck2_p ck2_n ck2d_p ck2d_n nbias vcc vss clkbuf_cml unit=12
+xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml unit=22
 .ends frontend
 
 .options warn=1

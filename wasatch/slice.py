@@ -4,7 +4,7 @@ PHASES = ("ev", "od")
 WORD_BITS = 32
 
 # code fields of one phase: name, width
-CODE_FIELDS = (("thp", 8), ("thm", 8), ("trp", 6), ("trm", 6), ("eth", 9), ("etr", 6))
+CODE_FIELDS = (("thp", 7), ("thm", 7), ("trp", 6), ("trm", 6), ("eth", 9), ("etr", 6))
 
 
 def code_ports():
@@ -56,12 +56,11 @@ def word_to_bits(word):
     return ordered
 
 
-def sign_magnitude(value, width):
-    """Bits (LSB first) of a sign-magnitude code, saturated at its rails."""
-    limit = (1 << (width - 1)) - 1
-    magnitude = min(abs(int(value)), limit)
-    bits = [(magnitude >> index) & 1 for index in range(width - 1)]
-    return bits + [1 if value < 0 and magnitude else 0]
+def offset_binary(value, width):
+    """Bits (LSB first) of a signed code in offset binary, saturated at its rails."""
+    value = min(max(int(value), -(1 << (width - 1))), (1 << (width - 1)) - 1)
+    unsigned = value + (1 << (width - 1))
+    return [(unsigned >> index) & 1 for index in range(width)]
 
 
 def code_levels(codes, vdd_param="{vdd}"):
@@ -74,7 +73,7 @@ def code_levels(codes, vdd_param="{vdd}"):
     for phase in PHASES:
         for field, width in CODE_FIELDS:
             value = codes[phase][field]
-            for bit, level in enumerate(sign_magnitude(value, width)):
+            for bit, level in enumerate(offset_binary(value, width)):
                 node = f"{phase}_{field}{bit}"
                 lines.append(f"v{node} {node} 0 {vdd_param if level else '0'}")
     return "\n".join(lines) + "\n"

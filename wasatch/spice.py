@@ -1,10 +1,13 @@
 """ngspice runs in their own folders"""
 
+import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import threading
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -14,10 +17,20 @@ LIMITS = ROOT / "signoff" / "slice.limits.toml"
 
 # leaf blocks, then the levels above, in include order
 LEAVES = [
-    "rx_pad", "rx_term", "ctle", "spec_pair", "err_sampler", "retimer", "relaunch",
+    "rx_pad", "rx_term", "ctle", "spec_pair", "err_sampler", "thdac", "thdac7", "trimdac", "retimer", "relaunch",
     "demux12", "subsample", "c2c", "deser4", "wordclk", "clkbuf_cml", "bias",
 ]
 LEVELS = ["rx_phase", "rx_slice"]
+
+# watchdog on simulated time
+WATCH_POLL = 30.0
+STALL_ADVANCE = 0.05e-9
+TIMEOUT_FACTOR = 1.5
+
+REFERENCE = re.compile(r"Reference value\s*:[ \t]*([^\r\n]*)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+_record = threading.local()
 
 
 class SpiceError(RuntimeError):
@@ -96,27 +109,144 @@ def prepare(folder, header=None, netlist=None, corner="tt"):
     return folder
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
-    """Run one deck in batch mode and return its log; any error raises."""
+def run(deck_text, folder, name="deck", timeout=3600, stop_time=None, stall=None, poll=WATCH_POLL):
+    """Run one deck in batch mode and return its log; any error raises.
+
+    stop_time is the end of the deck's transient in seconds. With stall set, the run is
+    stopped once simulated time gains less than STALL_ADVANCE over stall polls of poll s.
+    """
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(MODELS.parents[3]), OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                env=env, timeout=timeout,
-            )
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{deck}: no end after {timeout} s") from None
+    code = follow(["ngspice", "-b", deck.name], log, label=deck, env=env, timeout=timeout,
+                  stop_time=stop_time, stall=stall, poll=poll)
     text = log.read_text(errors="replace")
     bad = re.findall(r"^.*(?:Error|error:|failed|Fatal|not found|singular|Timestep too small).*$", text, re.M)
     bad = [line for line in bad if "warning" not in line.lower()]
-    if result.returncode != 0 or bad:
-        raise SpiceError(f"{deck}: ngspice exit {result.returncode}: " + "; ".join(bad[:5]))
+    if code != 0 or bad:
+        raise SpiceError(f"{deck}: ngspice exit {code}: " + "; ".join(bad[:5]))
     return text
+
+
+class Progress:
+    """Simulated time read from the `Reference value` fragments of a log."""
+
+    def __init__(self):
+        self.last = None
+        self.highest = None
+        self.advance = 0.0
+        self.rest = ""
+
+    def feed(self, text, final=False):
+        text = self.rest + text
+        cut = len(text) if final else max(text.rfind("\r"), text.rfind("\n")) + 1
+        self.rest = text[cut:]
+        for match in REFERENCE.finditer(text[:cut]):
+            value = match.group(1).strip()
+            if not NUMBER.fullmatch(value) or float(value) < 0:
+                continue
+            value = float(value)
+
+            # count a fall as a new analysis that starts from zero
+            previous = self.last or 0.0
+            self.advance += value - previous if value >= previous else value
+            self.last = value
+            self.highest = max(value, self.highest or 0.0)
+
+
+def follow(command, log, label=None, env=None, timeout=None, stop_time=None, stall=None, poll=WATCH_POLL):
+    """Run a simulator command with its output to log, following its simulated time; return its exit code."""
+    log = pathlib.Path(log)
+    label = label or log
+    if stall is not None and not stall >= 1:
+        raise ValueError(f"stall must be a count of polls, not {stall!r}")
+    if stop_time is not None and not (math.isfinite(stop_time) and stop_time > 0):
+        raise ValueError(f"stop_time must be a positive time in seconds, not {stop_time!r}")
+    if not poll > 0:
+        raise ValueError(f"poll must be a positive interval in seconds, not {poll!r}")
+
+    progress = Progress()
+    history = [0.0]
+    reason = None
+    ended = "exit"
+    started = time.monotonic()
+    next_poll = started + poll
+    pause = 0.005
+    with open(log, "wb") as out, open(log, "rb") as reader:
+        child = subprocess.Popen(command, cwd=log.parent, stdout=out, stderr=subprocess.STDOUT, env=env)
+        try:
+            while True:
+                # reap with wait4, which gives this child's own CPU time
+                pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+                if pid:
+                    break
+                now = time.monotonic()
+                if timeout is not None and now - started >= timeout:
+                    reason, ended = f"no end after {timeout} s", "time-out"
+                elif now >= next_poll:
+                    next_poll = now + poll
+                    progress.feed(reader.read().decode("latin-1"))
+                    history.append(progress.advance)
+                    reason = stalled(progress, history, stop_time, stall, poll)
+                    ended = "stall" if reason else ended
+                if reason:
+                    child.kill()
+                    pid, status, usage = os.wait4(child.pid, 0)
+                    break
+                wake = min(next_poll, started + timeout) if timeout is not None else next_poll
+                time.sleep(max(0.0, min(pause, wake - now)))
+                pause = min(2 * pause, 0.25)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            if child.returncode is None:
+                child.kill()
+                child.wait()
+        progress.feed(reader.read().decode("latin-1"), final=True)
+
+    # record the run
+    cpu = usage.ru_utime + usage.ru_stime
+    finished = ended == "exit" and child.returncode == 0
+    simulated = stop_time if stop_time and finished else progress.highest
+    rate = cpu / (1e9 * simulated) if stop_time and simulated else None
+    _record.last = dict(label=str(label), ended=ended, cpu_s=cpu, wall_s=time.monotonic() - started,
+                        sim_time=progress.highest, stop_time=stop_time, cpu_s_per_ns=rate)
+    if reason:
+        raise SpiceError(f"{label}: {reason}")
+    return child.returncode
+
+
+def stalled(progress, history, stop_time, stall, poll):
+    """Reason to stop a run whose simulated time gained too little over its last stall polls, else None."""
+    if not stall or len(history) <= stall:
+        return None
+
+    # Leave the watch once the transient has come within STALL_ADVANCE of its end, because
+    # the control block after it prints no time (or a single 0 for an operating point).
+    if stop_time and progress.highest is not None and progress.highest >= stop_time - STALL_ADVANCE:
+        return None
+    if history[-1] - history[-1 - stall] >= STALL_ADVANCE:
+        return None
+    where = f"at {progress.last:.6g} s" if progress.last is not None else "before any time was printed"
+    return f"simulated time stalled {where}, less than {STALL_ADVANCE:g} s gained in {stall * poll:g} s"
+
+
+def run_info():
+    """Last run in this thread: label, ended, cpu_s, wall_s, highest sim_time, stop_time, cpu_s_per_ns."""
+    last = getattr(_record, "last", None)
+    if last is None:
+        raise SpiceError("no run recorded")
+    return dict(last)
+
+
+def timeout_from_rate(rate, stop_time):
+    """Time-out in seconds of a transient to stop_time (s) at a recorded rate in CPU s per simulated ns."""
+    if not (math.isfinite(rate) and rate > 0):
+        raise ValueError(f"rate must be positive CPU s per simulated ns, not {rate!r}")
+    if not (math.isfinite(stop_time) and stop_time > 0):
+        raise ValueError(f"stop_time must be a positive time in seconds, not {stop_time!r}")
+    return TIMEOUT_FACTOR * rate * 1e9 * stop_time
 
 
 def measures(log_text):

@@ -14,7 +14,7 @@ vsleep sleep_src 0 pwl(0 {vdd} 0.3u {vdd} 0.30002u 0)
 rsleep sleep_src sleep 1k
 
 * block under test
-xbias iref sleep nbias vterm vcc vdd vss bias
+xbias iref sleep nbias vterm vcas vcc vdd vss bias
 
 * nbias line: the slice's 780 tail units, one measured copy and the wire
 xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=779 ad=1.45p as=2.9p pd=10.6u ps=21.2u

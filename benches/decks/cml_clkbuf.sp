@@ -17,6 +17,10 @@ vinn inn_src 0 pwl(0 {incm} 200p {incm} 210p {incm-0.3} 290p {incm-0.3} 310p {in
 rinp inp_src ck_in_p 50
 rinn inn_src ck_in_n 50
 
+* pin termination, 50 ohm per side as rx_slice places it
+xrtp ck_in_p ck_term 0 rppd w=4u l=0.5u
+xrtn ck_in_n ck_term 0 rppd w=4u l=0.5u
+
 xdut ck_in_p ck_in_n ck_p ck_n cd_p cd_n nbias vcc_dut 0 clkbuf_cml unit=44
 
 * load: ten relaunch latch clock pairs, 150 fF of wire per side, and a data-level user of cd

@@ -12,7 +12,7 @@ vvdd_deser vdd_deser 0 {vdd}
 vvss vss 0 0
 iiref vcc_rail iref 100u
 vsleep sleep 0 0
-xbias iref sleep nbias vterm vcc_rail vdd_rail vss bias
+xbias iref sleep nbias vterm vcas vcc_rail vdd_rail vss bias
 
 * 1.25 GHz bench clock, rising crossings at 1 ns + k * 800 ps
 * Hold it low until then, so ckcmos sits at a rail in the operating point. The input
@@ -21,15 +21,19 @@ vck_p ck_src_p 0 pulse(-0.3 0.3 990p 20p 20p 380p 800p)
 vck_n ck_src_n 0 pulse(0.3 -0.3 990p 20p 20p 380p 800p)
 rck_p ck_src_p ck_in_p 50
 rck_n ck_src_n ck_in_n 50
+xrck_p ck_in_p ck_term vss rppd w=4u l=0.5u
+xrck_n ck_in_n ck_term vss rppd w=4u l=0.5u
 
 * bench ck312, rising with every fourth 1.25 GHz edge
 vck312 ck312_src 0 pulse(0 {vdd} 990p 20p 20p 1.58n 3.2n)
 rck312 ck312_src ck312 50
 
 * clock chain as in rx_slice
-xclkbuf ck_in_p ck_in_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc_rail vss clkbuf_cml
+xclkbuf ck_in_p ck_in_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc_rail vss clkbuf_cml unit=22
 xwck1_p ck1_p vss cparasitic c=60f
 xwck1_n ck1_n vss cparasitic c=60f
+xwck1d_p ck1d_p vss cparasitic c=20f
+xwck1d_n ck1d_n vss cparasitic c=20f
 xc2cclock ck1d_n ck1d_p ckcmos nbias vcc_rail vdd_rail vss c2c drive=8
 xwckcmos ckcmos vss cparasitic c=60f
 xword ckcmos ck312 wck vdd_word vss wordclk

@@ -1,47 +1,57 @@
-CTLE gain and boost over codes
+CTLE gain and boost over codes on the slice's front end and sampler inputs
 .include header.spice
 .include cells.spice
+.include levels.spice
+.include sg13g2_esd.lib
 .option warn=1
 .csparam vdd_level = {vdd}
 
 * apply supplies
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-vref vcc_ref 0 {vcc}
 
-* stand in for the bias block
-iref vcc_ref nbias 100u
-xm_ref nbias nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-
-* drive through 50 ohm into the termination
-vterm vterm 0 {vcc-0.5}
-vsrc_p src_p vterm dc 0 ac 0.5
-vsrc_n src_n vterm dc 0 ac -0.5
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-rterm_p in_p vterm 50
-rterm_n in_n vterm 50
+* drive through 50 ohm per side at the line's DC level
+vline line 0 {vcc-0.5}
+vsrc_p src_p line dc 0 ac 0.5
+vsrc_n src_n line dc 0 ac -0.5
+rsrc_p src_p pad_p 50
+rsrc_n src_n pad_n 50
 
 * set the boost code
 vb0 boost0 0 0
 vb1 boost1 0 0
 vb2 boost2 0 0
 
+* front end as in the slice
+iiref vcc iref 100u
+vsleep sleep 0 0
+xpad pad_p pad_n in_p in_n vcc 0 rx_pad
+xterm in_p in_n vterm 0 rx_term
+xbias iref sleep nbias vterm vcas vcc vdd 0 bias
 xctle in_p in_n out_p out_n boost0 boost1 boost2 nbias vcc vdd 0 ctle
+xwire_p out_p 0 cparasitic c=60f
+xwire_n out_n 0 cparasitic c=60f
 
-* load with six sampler inputs and wire
-xload_p out_p 0 cparasitic c=180f
-xload_n out_n 0 cparasitic c=180f
-xwire_p out_p 0 cparasitic c=50f
-xwire_n out_n 0 cparasitic c=50f
+* both phases' samplers on sense sources
+vsense_p out_p load_p 0
+vsense_n out_n load_n 0
+* bench clock at rest behind 50 ohm, and the pins' own termination as in rx_slice
+rck5_p ck5_p 0 50
+rck5_n ck5_n 0 50
+xrck5_p ck5_p ck5_term 0 rppd w=4u l=0.5u
+xrck5_n ck5_n ck5_term 0 rppd w=4u l=0.5u
+xck5ev ck5_p ck5_n ckev_p ckev_n ckevd_p ckevd_n nbias vcc 0 clkbuf_cml
+xck5od ck5_p ck5_n ckod_p ckod_n ckodd_p ckodd_n nbias vcc 0 clkbuf_cml
+xeven load_p load_n ckev_p ckev_n od_q_p od_q_n ev_q_p ev_q_n ev_e_p ev_e_n 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcas nbias vcc vdd 0 rx_phase
+xodd load_p load_n ckod_n ckod_p ev_q_p ev_q_n od_q_p od_q_n od_e_p od_e_n 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcas nbias vcc vdd 0 rx_phase
 
 .control
 * check the operating point
 op
 let out_cm = (v(out_p) + v(out_n)) / 2
 let out_drop = v(vcc) - out_cm
-let vcc_current = -i(vvcc) * 1000
-let vdd_current = -i(vvdd) * 1e6
 let emitter = v(xctle.emit_p)
 let vds_p = @n.xctle.xm_tail_p.nsg13_hv_nmos[vds]
 let vdsat_p = @n.xctle.xm_tail_p.nsg13_hv_nmos[vdss]
@@ -52,25 +62,27 @@ let vce_p = v(out_n) - v(xctle.emit_p)
 let vce_n = v(out_p) - v(xctle.emit_n)
 echo out_cm_v = $&out_cm
 echo out_cm_below_vcc_v = $&out_drop
-echo vcc_current_ma = $&vcc_current
-echo vdd_current_ua = $&vdd_current
 echo emitter_v = $&emitter
 echo vds_minus_vdsat_mv = $&margin
 echo vce_p_v = $&vce_p
 echo vce_n_v = $&vce_n
 
 * cut the tails as in sleep
-alter iref dc = 0
+alter vsleep dc = $&vdd_level
 op
 let sleep_bias = v(nbias)
 let sleep_vce_p = v(out_n) - v(xctle.emit_p)
 let sleep_vce_n = v(out_p) - v(xctle.emit_n)
-let sleep_current = -i(vvcc) * 1e6
 echo sleep_nbias_v = $&sleep_bias
 echo sleep_vce_p_v = $&sleep_vce_p
 echo sleep_vce_n_v = $&sleep_vce_n
-echo sleep_vcc_current_ua = $&sleep_current
-alter iref dc = 100u
+alter vsleep dc = 0
+
+* input capacitance of the six samplers, a side
+ac lin 1 5e9 5e9
+let load = (i(vsense_p) - i(vsense_n)) / (v(load_p) - v(load_n))
+let sampler_load = 1e15 * imag(load) / (2 * pi * 5e9)
+echo sampler_load_ff = $&sampler_load
 
 * sweep the boost code
 foreach code 0 1 2 3 4 5 6 7
@@ -83,13 +95,12 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb0 dc = $&level0
   alter vb1 dc = $&level1
   alter vb2 dc = $&level2
-  ac lin 1 10e6 10e6
-  let gain_low = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
-  set gain_dc_value = $&gain_low
-  ac lin 1 5e9 5e9
-  let gain_5g = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
-  let boost = gain_5g - $gain_dc_value
-  echo gain_dc_db_code$code = $gain_dc_value
+  ac lin 3 10e6 5e9
+  let gain = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+  let gain_low = gain[0]
+  let gain_5g = gain[2]
+  let boost = gain_5g - gain_low
+  echo gain_dc_db_code$code = $&gain_low
   echo gain_5g_db_code$code = $&gain_5g
   echo boost_db_code$code = $&boost
 end

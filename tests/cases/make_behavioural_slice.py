@@ -9,9 +9,9 @@ from wasatch import slice as rx  # noqa: E402
 
 
 def threshold(prefix, width, lsb="2m"):
-    sign = f"(1-2*u(v({prefix}{width - 1})-0.6))"
-    magnitude = "+".join(f"{1 << bit}*u(v({prefix}{bit})-0.6)" for bit in range(width - 1))
-    return f"{sign}*{lsb}*({magnitude})"
+    """Threshold of an offset-binary code, half a code above the signed value as in the DACs."""
+    weights = "+".join(f"{1 << bit}*u(v({prefix}{bit})-0.6)" for bit in range(width))
+    return f"{lsb}*(({weights})-{(1 << (width - 1)) - 0.5:g})"
 
 
 def text():
@@ -81,8 +81,8 @@ def text():
     for phase, clock, other_clock in (("ev", "c5", "c5b"), ("od", "c5b", "c5")):
         other = "od" if phase == "ev" else "ev"
         w(f"* {phase} phase thresholds, samplers, mux and retimer")
-        w(f"b{phase}thp {phase}_vthp 0 v={threshold(phase + '_thp', 8)}")
-        w(f"b{phase}thm {phase}_vthm 0 v={threshold(phase + '_thm', 8)}")
+        w(f"b{phase}thp {phase}_vthp 0 v={threshold(phase + '_thp', 7)}")
+        w(f"b{phase}thm {phase}_vthm 0 v={threshold(phase + '_thm', 7)}")
         w(f"b{phase}eth {phase}_veth 0 v={threshold(phase + '_eth', 9)}")
         w(f"x{phase}plus ctle_p ctle_n {phase}_vthp {clock} {phase}_dplus bsampler")
         w(f"x{phase}minus ctle_p ctle_n {phase}_vthm {clock} {phase}_dminus bsampler")

@@ -1,0 +1,170 @@
+"""Watchdog on simulated time"""
+
+import sys
+import threading
+import time
+
+import pytest
+
+from wasatch import spice
+
+# Each step of the fake simulator is a fragment (| for a carriage return), sleepN or burnN in seconds.
+CHILD = """
+import sys, time
+pace = float(sys.argv[1])
+for step in sys.argv[2:]:
+    if step.startswith("sleep"):
+        time.sleep(float(step[5:]))
+    elif step.startswith("burn"):
+        while time.process_time() < float(step[4:]):
+            pass
+    else:
+        sys.stdout.write(step.replace("|", "\\r"))
+        sys.stdout.flush()
+        time.sleep(pace)
+"""
+
+POLL = 0.1
+STALL = 5
+
+
+def fragment(value):
+    return f" Reference value :  {value:.5e}|"
+
+
+def fake(tmp_path, pace, steps, **watch):
+    watch.setdefault("timeout", 30)
+    command = [sys.executable, "-S", "-c", CHILD, str(pace), *steps]
+    return spice.follow(command, tmp_path / "fake.log", poll=POLL, **watch)
+
+
+def test_stall_is_caught_with_its_last_time(tmp_path):
+    print("a run that stops printing time is killed within its stall window")
+    steps = [fragment(1e-9) + fragment(2e-9), fragment(3e-9), "sleep20"]
+    started = time.monotonic()
+    with pytest.raises(spice.SpiceError, match=r"stalled at 3e-09 s"):
+        fake(tmp_path, 0.01, steps, stall=STALL)
+    assert time.monotonic() - started < 5
+    info = spice.run_info()
+    assert info["ended"] == "stall" and info["sim_time"] == 3e-9
+
+
+def test_steady_run_is_not_stopped(tmp_path):
+    print("a run that gains 0.1 ns every 20 ms ends on its own")
+    steps = [fragment(0.1e-9 * count) for count in range(1, 61)]
+    assert fake(tmp_path, 0.02, steps, stall=STALL, stop_time=6e-9) == 0
+    info = spice.run_info()
+    assert info["ended"] == "exit" and info["sim_time"] == pytest.approx(6e-9)
+
+
+def test_crawl_under_the_threshold_is_caught(tmp_path):
+    print("a run that gains 0.0025 ns every 50 ms crawls and is stopped")
+    steps = [fragment(0.0025e-9 * count) for count in range(1, 61)]
+    with pytest.raises(spice.SpiceError, match="stalled at"):
+        fake(tmp_path, 0.05, steps, stall=STALL)
+    assert spice.run_info()["sim_time"] < 0.2e-9
+
+
+def test_garbled_fragments_are_not_progress(tmp_path):
+    print("garbled fragments after a good one leave the time where it was")
+    garbled = [" Reference value :  2.0.0e-09|", " Reference value :  nan|", " Reference value :  -3e-09|",
+               " Reference value : |", " Reference valu :  4e-09|", " Reference value :  5e-09 ps|"]
+    steps = [fragment(1e-9)] + garbled * 5 + ["sleep20"]
+    with pytest.raises(spice.SpiceError, match=r"stalled at 1e-09 s"):
+        fake(tmp_path, 0.02, steps, stall=STALL)
+    assert spice.run_info()["sim_time"] == 1e-9
+
+
+def test_silent_start_is_caught(tmp_path):
+    print("a run that prints no time at all is stopped")
+    with pytest.raises(spice.SpiceError, match="before any time was printed"):
+        fake(tmp_path, 0.01, ["sleep20"], stall=STALL)
+
+
+def test_fragment_split_between_polls(tmp_path):
+    print("a fragment cut in two by a poll is read whole")
+    steps = [" Reference value :  1.2", "sleep0.3", "3456e-08|"]
+    assert fake(tmp_path, 0.01, steps) == 0
+    assert spice.run_info()["sim_time"] == 1.23456e-8
+
+
+def test_stall_threshold():
+    print("0.04 ns over the window is a stall and 0.06 ns is not, whichever comes first")
+    progress = spice.Progress()
+    progress.last = 1e-9
+    for gains, verdict in [((0.04e-9, 0.06e-9), (True, False)), ((0.06e-9, 0.04e-9), (False, True))]:
+        history = [0.0, 0.0, 0.0]
+        for gain, stops in zip(gains, verdict):
+            history += [history[-1] + gain / 2, history[-1] + gain]
+            assert bool(spice.stalled(progress, history, None, 2, 30.0)) == stops
+    assert "in 60 s" in spice.stalled(progress, [0.0, 0.0, 0.0], None, 2, 30.0)
+
+
+def test_new_analysis_counts_as_progress():
+    print("a fall in time starts a new analysis, in both orders")
+    progress = spice.Progress()
+    progress.feed(fragment(5e-9).replace("|", "\r") + fragment(1e-9).replace("|", "\r"))
+    assert progress.last == 1e-9 and progress.advance == pytest.approx(6e-9)
+    progress = spice.Progress()
+    progress.feed(fragment(1e-9).replace("|", "\r") + fragment(5e-9).replace("|", "\r"))
+    assert progress.last == 5e-9 and progress.advance == pytest.approx(5e-9)
+
+
+def test_quiet_end_of_transient_is_left_alone(tmp_path):
+    print("silence after the transient's end, or an operating point's 0, is the control block, not a stall")
+    steps = [fragment(9.98e-9), fragment(0.0), "sleep2"]
+    assert fake(tmp_path, 0.01, steps, stall=STALL, stop_time=10e-9) == 0
+    assert spice.run_info()["sim_time"] == 9.98e-9
+    with pytest.raises(spice.SpiceError, match=r"stalled at 0 s"):
+        fake(tmp_path, 0.01, steps, stall=STALL)
+
+
+def test_time_out_still_fails(tmp_path):
+    print("the time-out stops a run that never ends")
+    with pytest.raises(spice.SpiceError, match="no end after 0.5 s"):
+        fake(tmp_path, 0.01, ["sleep20"], timeout=0.5)
+    assert spice.run_info()["ended"] == "time-out"
+
+
+def test_cpu_rate_of_a_known_run(tmp_path):
+    print("a child that burns 0.6 CPU s over 2 ns records 0.3 CPU s per ns")
+    assert fake(tmp_path, 0.01, ["burn0.6", fragment(2e-9)], stop_time=2e-9) == 0
+    info = spice.run_info()
+    assert 0.58 <= info["cpu_s"] < 1.0
+    assert info["cpu_s_per_ns"] == pytest.approx(info["cpu_s"] / 2)
+    assert 0.29 <= info["cpu_s_per_ns"] < 0.5
+
+
+def test_timeout_from_rate():
+    print("40 CPU s per ns over 52 ns at 1.5 times is 3120 s")
+    assert spice.timeout_from_rate(40.0, 52e-9) == pytest.approx(3120.0)
+    assert spice.timeout_from_rate(80.0, 26e-9) == pytest.approx(3120.0)
+
+
+def test_bad_inputs_fail(tmp_path):
+    print("a missing or garbled rate, stop time, stall count or record raises")
+    for rate, stop in [(0.0, 52e-9), (-40.0, 52e-9), (float("nan"), 52e-9), (40.0, 0.0), (40.0, float("inf"))]:
+        with pytest.raises(ValueError):
+            spice.timeout_from_rate(rate, stop)
+    with pytest.raises(TypeError):
+        spice.timeout_from_rate(None, 52e-9)
+    with pytest.raises(ValueError):
+        fake(tmp_path, 0.01, [], stall=0)
+    with pytest.raises(ValueError):
+        fake(tmp_path, 0.01, [], stop_time=-1e-9)
+    with pytest.raises(FileNotFoundError):
+        spice.follow([sys.executable, "-c", "pass"], tmp_path / "missing" / "fake.log")
+
+    # read the record of a fresh thread
+    outcome = []
+
+    def read():
+        try:
+            outcome.append(spice.run_info())
+        except spice.SpiceError:
+            outcome.append("raised")
+
+    thread = threading.Thread(target=read)
+    thread.start()
+    thread.join()
+    assert outcome == ["raised"]
