@@ -28,6 +28,44 @@ phase's mux and the data sent on, so the loop closes within one UI. A third samp
 compares the input with dLev and gives the error bit. Each sampler is a degenerated preamp with
 its threshold and trim currents steered into its loads, followed by a CML master-slave flip-flop.
 
+All six preamps are one design on the threshold path: 500 uA a side and 1 kohm of degeneration,
+linear within 3 % to 400 mV, so a code is the same input-referred voltage in every sampler. Only
+their load resistors differ (390 ohm in the speculative samplers, 253 ohm in the error samplers),
+each for a 0.25 V drop with its DAC's standing current. The DACs are offset binary, one lv cell
+and switch pair a bit, and each sampler's DAC currents enter its preamp loads through an hv
+cascode pair whose gate vcas the bias block makes from vcc, so the DAC outputs sit near 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC
+     - Used for
+     - Bits
+     - Unit current
+     - Step at the sampler input
+     - Range
+   * - thdac
+     - error sampler threshold (dLev)
+     - 9
+     - 1.79 uA
+     - about 1.95 mV
+     - -256 to +255 codes
+   * - thdac7
+     - +alpha and -alpha thresholds
+     - 7
+     - 1.79 uA
+     - about 1.95 mV
+     - -64 to +63 codes
+   * - trimdac
+     - offset trim of every sampler
+     - 6
+     - 0.89 uA
+     - about 0.98 mV
+     - -32 to +31 codes
+
+Offset binary puts a threshold half a code above its signed value (the error and speculative
+samplers read 1.4 mV at code 0 with both DACs at code 0), which the trim takes up.
+
 Each phase's stream is demultiplexed 1:2 at 2.5 GHz and again 1:2 at 1.25 GHz in CML, converted to
 CMOS and deserialised 1:4, which gives 16 bits a phase at 312.5 MHz. The error bit of each phase is
 taken once a word by a flip-flop at 1.25 GHz and one deserialiser slot.
@@ -150,17 +188,15 @@ Pins
    * - boost[2:0]
      - CMOS
      - CTLE boost code
-   * - ev\_/od\_ thp[7:0], thm[7:0]
+   * - ev\_/od\_ thp[6:0], thm[6:0]
      - CMOS
-     - +alpha and -alpha thresholds, sign-magnitude (bit 7 is the sign), about 2 mV a step
-       (the logic holds signed codes and gives offset binary for the thdac and trimdac that will
-       replace these DACs; the benches convert its codes to sign-magnitude for the present ones)
+     - +alpha and -alpha thresholds, offset binary (the signed code with its top bit inverted)
    * - ev\_/od\_ trp[5:0], trm[5:0], etr[5:0]
      - CMOS
-     - sampler trims, sign-magnitude (bit 5 is the sign), about 1 mV a step
+     - sampler trims, offset binary
    * - ev\_/od\_ eth[8:0]
      - CMOS
-     - error sampler threshold dLev, sign-magnitude (bit 8 is the sign), about 2 mV a step
+     - error sampler threshold dLev, offset binary
    * - dout[31:0], err0, err1
      - CMOS
      - word and error bits, read on each rising ck312 edge; they change 1.3 to 1.8 ns after it

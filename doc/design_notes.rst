@@ -73,10 +73,12 @@ Clock inputs terminated twice
 Slow clock buffers sized like the 5 GHz ones
    The 2.5 and 1.25 GHz buffers used unit=44 and drew 7.5 mA each against 2.5 mA. On their slice
    loads in the `cml_clocks` deck a smaller buffer is slower, and at unit=10 (2.6 mA) the 2.5 GHz
-   buffer lagged the 5 GHz ones by 18 ps at ss_hot. The buffers are now unit=12 and unit=22, which
-   draw 2.9 and 4.4 mA at tt and leave 13.1 ps of skew at ss_hot, the worst corner. About 1.2 mA
-   of each buffer is its replica, input bias and divider, which do not scale with unit, so the
-   two stay over their 2.5 mA lines (open).
+   buffer lagged the 5 GHz ones by 18 ps at ss_hot. The 2.5 GHz buffer is now unit=12, which draws
+   2.9 mA at tt and leaves 13.1 ps of skew at ss_hot, the worst corner. The 1.25 GHz buffer was cut
+   to unit=22 as well, but its cd output also drives the CMOS clock's c2c, and behind unit 22 or
+   30 that c2c stopped toggling at ss_cold (the word clock deck counted 6 to 12 word errors), so it
+   keeps unit=44. About 1.2 mA of each buffer is its replica, input bias and divider, which do not
+   scale with unit (open).
 
 Clock buffer first stage near the Vce limit
    With its input bias at vcc - 0.5 V the first stage reached a Vce bound of 1.53 V at ss_cold.
@@ -276,8 +278,10 @@ Lane run time
 Front-end step runs stalling at ss_cold
    Two of the eight step runs at ss_cold took about 14 minutes each with the trapezoidal rule.
    With Gear integration the same run takes 24 s, and h0, h1 and the predicted eye move by less
-   than 0.1 mV. A 2 ps step limit was also tried and moved h1 by 2.4 mV, so the step limit stays
-   at 1 ps.
+   than 0.1 mV. The step runs now use a 2 ps step limit, which halves their time. At ss_cold, code
+   7, it moves h1 by 2.5 mV, h-1 by 1.6 mV and the predicted eye by 0.7 mV against a 1 ps limit.
+   With that limit a run that stopped exactly on the 1 ps grid failed its last step at ss_hot
+   (time step too small at the stop time), so the runs stop 1.3 ps past it.
 
 Logic
 -----

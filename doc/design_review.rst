@@ -172,10 +172,15 @@ no run covers the finding today.
      - Slow clock buffers are sized like the 5 GHz ones, and the 5 GHz input is terminated twice.
        The bias deck's nbias carried 100 tail units instead of the slice's 780.
      - minor
-     - Planned: size the slow buffers for their loads and terminate each clock once. Built: the
-       bias deck loads nbias with all 780 tail units.
-     - The bias deck, run by `blocks` at every corner (wake settling 23 to 29 ns). The clock
-       buffers are not resized yet.
+     - Each clock pin pair is terminated once in rx_slice, and the 2.5 GHz buffer is unit=12,
+       sized for skew on its load. The 1.25 GHz buffer keeps unit=44 for the CMOS clock's c2c at
+       ss_cold. The bias deck loads nbias with all 780
+       tail units, and the wire loads between the CML blocks and on the c2c inputs are in
+       rx_slice.
+     - `cml_clocks` in `blocks` holds all four buffers on their slice loads and prints each one's
+       current, delay, swing and rise and the skew against 15 ps. The 2.5 GHz buffer draws 2.9 mA
+       and the 1.25 GHz one 7.5 mA against 2.5 mA each (open). The bias deck gives the wake
+       settling (23 to 29 ns).
    * - D10
      - The lane's eye measurement can mislabel bits, wrap the clock delay and skip the odd phase.
      - blocking
@@ -194,8 +199,12 @@ no run covers the finding today.
    * - D12
      - Repeated sweeps, a 1 ps step, stalls at ss_cold and no time-out per run.
      - major
-     - Planned as in the plan's Simulation section.
-     - Not built yet. The lane bench still repeats the block runs.
+     - The lane bench leaves out the word clock and clock tree decks, whose figures it does not
+       use, and the step runs use a 2 ps step limit. Every lane run has a time-out from its recorded
+       CPU rate and a watchdog on simulated time (`wasatch/spice.py`), and prints its CPU seconds a
+       simulated ns.
+     - `tests/test_watchdog.py`, and the README's table of bench times. The lane still runs the
+       eight-code step sweep, about 100 s at tt.
    * - D13
      - The lane deck leaves the slice's vdd unconnected.
      - blocking
@@ -206,8 +215,12 @@ no run covers the finding today.
    * - P1 to P5
      - Cascode gate headroom, preamp tails, DAC gain transfer, run time-outs and sleep after trim.
      - blocking to major
-     - In the amended plan. The model takes one volts-a-code for all six samplers (P3), which the
-       circuits do not yet give, and the logic clears only the loops' valid flag on a sleep after
-       trim (P5).
-     - P3: the `logic` bench's case `error_curve` (a compressing error-sampler curve, stated and not
-       measured). P5: case `sleep_sending`. P1, P2 and P4 are not built yet.
+     - P1: the bias block makes vcas from vcc with a replica cascode at the samplers' full-scale
+       density. P2: every preamp runs 500 uA a side with 1 kohm of degeneration, linear within 3 %
+       to 400 mV, instead of the planned 0.8 mA. P3: all six preamps are one design and the
+       speculative DACs are the error DAC's seven low bits. P4: time-outs from recorded rates and
+       a watchdog. P5: separate valid flags for the trims and the loops.
+     - P1: `sampler_static` prints vcas and the DAC nodes at codes 50 and 150 at every corner,
+       asleep not. P2: not measured (no reach figure). P3: `sampler_static` prints each sampler's
+       volts a code, and the `logic` case `error_curve`. P4: `tests/test_watchdog.py`. P5: the
+       `logic` case `sleep_sending`.

@@ -113,7 +113,7 @@ DECKS = {
             ("boost_db_code0", "Boost, code 0 (dB)"),
             ("boost_db_code7", "Boost, code 7 (dB)"),
             ("gain_dc_db_code7", "DC gain, code 7 (dB)"),
-            ("vcc_current_ma", "vcc current (mA)"),
+            ("sampler_load_ff", "Sampler load (fF)"),
             ("vds_minus_vdsat_mv", "Tail Vds - Vdsat (mV)"),
             ("vce_p_v", "Vce (V)"),
         ),
