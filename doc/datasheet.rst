@@ -8,18 +8,19 @@ is npn13G2 CML on vcc (2.5 V). Bias, DACs, the CMOS deserialisers and the logic 
 within 5 % over a junction range of -40 to 125 C.
 
 This datasheet describes the slice as it stands. On the schematic the transistor lane carries
-PRBS-7 error-free at tt, ss_hot and ss_cold (256 bits compared at each), with the codes that the
-logic found on the real-number model of the same corner. At ff_cold the lane runs slower than at
-the other corners and did not finish within the bench's time limit in the run that the README
-names, so its time limit was raised. The README's table names the runs. The limits the slice is held to are those of the
-specification.
+PRBS-7 error-free at tt, ss_hot, ss_cold and ff_cold (256 bits compared at each), with the codes
+that the logic found on the real-number model of the same corner, and the lane's words pass the
+logic's own capture and PRBS-7 checker. The README's table names the runs. The limits the slice is
+held to are those of the specification.
 
 Operation
 ---------
 
 The input pads carry kit ESD diodes and terminate in rsil, 50 ohm per side, to vterm (about
 vcc - 0.5 V). A single emitter-degenerated npn13G2 stage with rppd loads and a switched cap_cmim
-array equalises the channel. Its boost code selects 4 to 12 dB of boost at 5 GHz.
+array equalises the channel. On the slice's own load (60 fF of wire and the six samplers' inputs,
+20 to 27 fF a side) its boost at 5 GHz is 4.0 to 5.1 dB at code 0 and 9.9 to 11.5 dB at code 7 over
+the corners (`ctle_ac` deck, schematic, in the `blocks` run that the README names).
 
 The equaliser output feeds two phases, clocked by the two edges of the 5 GHz clock. In each phase
 two speculative samplers decide against +alpha and -alpha, and a 2:1 mux picks one with the other
@@ -175,7 +176,8 @@ Pins
      - data input from the channel, 50 ohm per side
    * - ck5_p/n, ck2g5_p/n, ck1g25_p/n
      - any common mode, about 600 mVppd
-     - bench clocks, AC coupled inside each clock buffer
+     - bench clocks, terminated once in the slice (50 ohm per side) and AC coupled inside each
+       clock buffer
    * - ck312
      - CMOS
      - word select: the word clock takes the first shift after each rising edge
@@ -204,7 +206,7 @@ Pins
 Block currents
 --------------
 
-Currents are from each block's own deck at tt (schematic).
+Currents are from each block's own deck at tt (schematic). The clock buffers' come from the `cml_clocks` deck of the `blocks` run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +217,15 @@ Currents are from each block's own deck at tt (schematic).
    * - ctle
      - 1
      - 6.00 mA from vcc
-   * - clkbuf_cml (unit 44)
-     - 4
-     - 7.5 mA each from vcc
+   * - clkbuf_cml at 5 GHz (unit 44)
+     - 2
+     - 7.57 mA each from vcc, on their slice loads (`cml_clocks` deck)
+   * - clkbuf_cml at 2.5 GHz (unit 12)
+     - 1
+     - 2.92 mA from vcc, on its slice load
+   * - clkbuf_cml at 1.25 GHz (unit 44)
+     - 1
+     - 7.58 mA from vcc, on its slice load
    * - retimer
      - 2
      - 2.38 mA

@@ -260,20 +260,36 @@ c2c wake stalling the lane at tt and ff_cold
    nothing else changed all stalled again at ff_cold between 11.0 and 12.2 ns. Tightening reltol
    from 1e-3 to 1e-4, or halving the step limit to 2 ps, carried ff_cold past 17 ns. A whole lane
    at reltol = 1e-4 ran about 2.5 times slower (0.49 ns a minute at tt on a quiet machine), so the
-   lane now runs its first 16 ns at 1e-4, clears that stop and resumes at the default 1e-3 with its
-   4 ps step limit. The stall was not traced to a circuit cause.
+   lane then ran its first 16 ns at 1e-4 and resumed at the default 1e-3 with its 4 ps step limit.
+   The stall was not traced to a circuit cause (see "Lane stalls after the start").
 
-   With the tenfold driver the ff_cold lane runs at about 0.2 ns a minute from 16 to 20 ns, against
-   0.7 to 0.8 ns a minute at the other corners with four lanes sharing the machine, and at about
-   0.7 ns a minute after that. It reached about 47 ns of its 52 in the 75 minutes that the bench then
-   allowed, so the lane's time-out is now 88 minutes and the bench's 100 (open: the cause of the
-   slow stretch is not known). Its steps there are 0.4 to 4 ps, and the 5 GHz clock buffers'
-   first-stage HBTs report a Vce just above the model's 1.6 V at most steps after the start. The
-   under-biased lane of the first start ran ff_cold in 68 minutes.
+   With that start and the sign-magnitude DACs the ff_cold lane ran at about 0.2 ns a minute from
+   16 to 20 ns, against 0.7 to 0.8 ns a minute at the other corners with four lanes sharing the
+   machine. It reached about 47 ns of its 52 in the 75 minutes that the bench then allowed, so the
+   lane's time-out was raised to 88 minutes and the bench's to 100. Its steps there were 0.4 to 4
+   ps, and the 5 GHz clock buffers' first-stage HBTs reported a Vce just above the model's 1.6 V
+   at most steps after the start.
+
+Lane stalls after the start
+   With the new DACs and KLU the lane ran its data at the default reltol after a tight start, and
+   stalled three times with a time step too small in the same follower (xc2ceod.xqb): at 28.4 ns
+   at tt with KLU, at 30.3 ns at tt with the sparse solver and at 16.8 ns at ff_cold with KLU,
+   while the same decks at ss_hot and ss_cold and a second tt deck ran through. A deck of the two
+   subsampling latches of the odd error path alone, with the c2c and then with it removed, also
+   stopped with a time step too small at ff_cold once its clocks stood still, and still did with
+   the self-heating of every HBT switched off, so that message is not the cause. In that deck every
+   stall fell on a corner of a bench source, and the trapezoidal rule, Gear of order 2 and the
+   sparse solver all stalled too, while a 2 ps step limit at the default reltol ran its 60 ns
+   through. The lane now runs at reltol 1e-4 throughout, which carried the deck that had stalled at
+   tt past its stall and every lane of the README's run, at about twice the CPU time of the default.
+   A lane at the default reltol with a 2 ps step limit ran past 45 ns at tt and 37 ns at ff_cold
+   without a stall in a trial outside CI, about 1.4 times faster. The cause is not found (open).
 
 Lane run time
-   The transistor lane costs about 40 to 55 CPU seconds a nanosecond at tt with a 4 ps step limit,
-   so the 52 ns lane takes 35 to 50 minutes on one core.
+   With the sign-magnitude DACs and the sparse solver the transistor lane cost about 70 CPU seconds
+   a nanosecond at tt. A profile at ff_cold put about 70 % of the time in the MOS model. With the
+   new DACs and KLU it cost 32 CPU seconds a nanosecond at tt at the default reltol, and about 55
+   at reltol 1e-4 with the machine fully loaded.
 
 Front-end step runs stalling at ss_cold
    Two of the eight step runs at ss_cold took about 14 minutes each with the trapezoidal rule.

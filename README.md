@@ -28,51 +28,60 @@ met during design are in `doc/design_notes.rst`.
 
 ## Status and results
 
-The transistor lane carries PRBS-7 through the channel error-free at tt, ss_hot and ss_cold, with
-256 bits compared at each and every CML latch decided before the first read, using the codes that
-the logic found on the real-number model of the same corner. The lane bench powers the whole slice
-up from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. The bias block
-now drives its nbias line through a tenfold copy, which is what made the slow corners work (design
-notes, "Bias line too slow for the lane start"). At ff_cold the lane reached about 47 of its 52 ns within the 75 minutes the bench then allowed, so its result is not known yet and the limit is now 88 minutes. The logic trains on the model in
-25.5 us and wakes in 1.9 us at every corner, and its testbench's twelve cases pass. Every open row
-and part is listed, with its reason, in `signoff/pending`, which CI prints.
+The transistor lane carries PRBS-7 through the channel error-free at all four corners, with 256
+bits compared at each and every CML latch decided before the first read, using the codes that the
+logic found on the real-number model of the same corner. The lane bench powers the whole slice up
+from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. The lane's raw
+dout and error pins are then replayed through the logic's own word capture and PRBS-7 checker,
+which locks and counts no error in the 128 bits it compares at every corner. The threshold and
+trim DACs are now offset-binary current-steering blocks behind cascodes (`thdac`, `thdac7`,
+`trimdac`), which took about 900 devices out of the slice, and the CTLE decks and step runs carry
+the samplers' real input load, which brought the model's eye within 1 % of the transistors'. The
+logic trains on the model in 25.5 us and wakes in 1.9 us at every corner, and its testbench's
+twelve cases pass. Every open row and part is listed, with its reason, in `signoff/pending`, which
+CI prints.
 
-The figures below come from the `.ci/run` of commit 33ddcab in a fresh clone (`signoff run`,
+The figures below come from the `.ci/run` of commit dde9738 in a fresh clone (`signoff run`,
 benches `blocks`, `lane` and `logic`). Lane and block figures are schematic; training, wake and eye
-width are model figures.
+width are model figures. That run left the specification open only on the pending rows, and ended
+in SIGNOFF FAIL on its planted CTLE fault: the fault then was a degeneration resistor a tenth of its
+length, under which the CTLE deck lost its operating point at ss_cold, so the boost row gave no
+value instead of failing. That fault is replaced by one that inverts the boost switch drivers.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
-| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt, ss_hot and ss_cold; ff_cold not finished (time-out) | schematic | `lane` |
-| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 524 tt, 524 ss_hot, 371 ss_cold | schematic | `lane` |
-| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.94 tt, 0.94 ss_hot, 0.90 ss_cold | schematic | `lane` |
-| Energy at tt | at most 25 pJ/bit | 22.9 pJ/bit (89.0 mA from vcc, 5.2 mA from vdd) | schematic | `lane`, tt |
+| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt; 0 of 256 at ss_hot; 0 of 256 at ss_cold; 0 of 256 at ff_cold | schematic | `lane` |
+| Lane words through the RTL capture and checker | | lock and 0 errors in 128 bits at every corner | schematic and RTL | `lane` |
+| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 504 tt, 599 ss_hot, 517 ss_cold, 389 ff_cold mVppd | schematic | `lane` |
+| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.96 tt, 0.98 ss_hot, 0.98 ss_cold, 0.96 ff_cold UI | schematic | `lane` |
+| Energy at tt | at most 25 pJ/bit | 22.8 pJ/bit (88.5 mA from vcc, 5.6 mA from vdd) | schematic | `lane`, tt |
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the decision instant | within 20 % | 18.2 % tt (429 against 524 mV), 16.3 % ss_hot, 10.4 % ss_cold | model and schematic | `lane` |
+| Model eye against the transistors' at the decision instant | within 20 % | 0.09 % tt, 0.42 % ss_hot, 0.02 % ss_cold, 0.08 % ff_cold | model and schematic | `lane` |
 | Cold training, reset to error-free PRBS-7 | at most 40 us | 25.5 us at every corner | model, real logic | `blocks` |
 | Warm wake to error-free PRBS-7 | at most 4 us | 1.9 us at every corner | model, real logic | `blocks` |
-| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.87 tt, 0.88 ss_hot, 0.89 ss_cold, 0.89 ff_cold (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
+| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.92 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
 | Logic testbench failures, reset unknowns | 0, 0 | 0 of twelve cases, 0 | RTL and model | `logic` |
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `blocks` |
-| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 10.79 dB ss_hot, 11.70 dB ss_cold | schematic | `blocks` |
-| Bias wake settling on 780 tail units | (model wake time) | 25.8 tt, 29.3 ss_hot, 24.9 ss_cold, 23.3 ff_cold ns | schematic | `blocks` |
+| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 11.23 dB ss_hot, 11.48 dB ss_cold | schematic | `blocks` |
+| Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers, 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` |
+| Clock buffer skew on the slice loads | within 15 ps | 9.9 tt, 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `blocks` |
+| Bias wake settling on 780 tail units | (model wake time) | 26.0 tt, 29.6 ss_hot, 25.2 ss_cold, 23.5 ff_cold ns | schematic | `blocks` |
 | Residual latch offset after trim | at most 8 mV | not measured | | no trim bench |
 
 The eye height and boost rows are judged by the specification on the extracted lane, which waits
-for the layout, so the schematic figures above stand in. The model's pulse comes from the front
-end's step runs, whose CTLE drives a lumped 240 fF a side rather than the real sampler inputs, and
-the transistors' eye is the larger at tt and ss_hot. The model takes the design values of the DAC
-gains and zero sampler offsets, because the sampler decks do not measure them yet. Of the 16 error
-bits checked in each lane, 4 at tt and 7 at ss_hot disagree with the error decision recomputed from
-the CTLE output (open, listed under the samplers). A short run proves no low error rate: 256 bits
-were compared at each corner, and the eye width at 1e-12 is a model estimate with the noise and
+for the layout, so the schematic figures above stand in. The model takes one threshold gain for
+all six samplers, the mean of the three that the sampler deck measures, and the measured half-code
+offsets. Of the 14 to 16 error bits checked in each lane, 1 tt, 1 ss_hot, 1 ss_cold, 4 ff_cold disagree with the error decision recomputed
+from the CTLE output (open, listed under the samplers). A short run proves no low error rate: 256
+bits were compared at each corner, and the eye width at 1e-12 is a model estimate with the noise and
 jitter stated.
 
 ![Pulse response at the CTLE output for each boost code, tt, schematic](doc/plots/frontend_pulse_tt.png)
 
 ![Eye at the CTLE output, tt, schematic lane](doc/plots/eye_tt.png)
 
-The eye is drawn by `python3 -m wasatch.plots eye` from the tt lane of the `.ci/run` of commit 33ddcab.
+The pulse responses and the eye are drawn by `python3 -m wasatch.plots` from the tt `blocks` and
+`lane` runs of the `.ci/run` of commit dde9738.
 
 ## Running it
 
@@ -91,7 +100,7 @@ The tests (the command CI runs):
 `make lane` runs the bench `lane` at the typical corner through `signoff sim`. `make signoff`
 runs every bench at every corner, as CI does. `python3 -m wasatch.logic` runs the logic's
 testbench cases around the model and its reset test. `make crossed` runs every block deck at the
-crossed corners of `doc/crossed.rst` (about 75 minutes on two cores, outside CI). Each simulation
+crossed corners of `doc/crossed.rst` (about an hour on two cores, outside CI). Each simulation
 runs in its own folder under `build/` with one ngspice thread.
 
 | Folder | Contents |
@@ -108,15 +117,17 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench run in the `.ci/run` of commit 33ddcab in a fresh clone on 8 cores. The
-corners of a bench run side by side, and the lane bench repeats the block runs, because benches
-share no results. The lane transients ran with the four lanes sharing the machine.
+Times of each bench run in the `.ci/run` of commit dde9738 in a fresh clone on 8 cores, which took
+about 100 minutes in all (the spec check 4841 s and the faults 981 s). The corners of a bench run side by side, and the lane
+bench repeats the block runs that it needs, because benches share no results.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` | about 9 min | about 9 min | about 9 min | about 9 min |
-| `lane` transient | 3680 s | 3506 s | 4117 s | stopped at the 75-minute limit at about 47 of 52 ns |
+| `blocks` | 12 min of decks | 15 min of decks | 14 min of decks | 16 min of decks |
+| `lane` transient | 58 min (61 CPU s/ns) | 55 min (59 CPU s/ns) | 65 min (70 CPU s/ns) | 67 min (73 CPU s/ns) |
 | `logic` (once) | about 1 min | | | |
 
-The lane runs its first 16 ns at reltol 1e-4 and the rest at the default, because the tighter
-setting throughout made it about 2.5 times slower. `make crossed` is not part of CI.
+The lane runs with KLU at reltol 1e-4 throughout, because at the default the odd error path's c2c
+follower stalls the run with a time step too small at random instants (design notes). That costs
+about twice the CPU time of a run at the default (32 CPU s/ns at tt in a trial outside CI). A 2 ps step
+limit at the default reltol is the next candidate (design notes). `make crossed` is not part of CI.
