@@ -282,8 +282,9 @@ Lane stalls after the start
    sparse solver all stalled too, while a 2 ps step limit at the default reltol ran its 60 ns
    through. The lane now runs at reltol 1e-4 throughout, which carried the deck that had stalled at
    tt past its stall and every lane of the README's run, at about twice the CPU time of the default.
-   A lane at the default reltol with a 2 ps step limit ran past 45 ns at tt and 37 ns at ff_cold
-   without a stall in a trial outside CI, about 1.4 times faster. The cause is not found (open).
+   A lane at the default reltol with a 2 ps step limit, run outside CI beside the README's run,
+   carried PRBS-7 error-free at tt (256 bits) at 57 CPU s a ns against 61 at reltol 1e-4, and
+   passed 46 ns at ff_cold without a stall, so it saves little. The cause is not found (open).
 
 Lane run time
    With the sign-magnitude DACs and the sparse solver the transistor lane cost about 70 CPU seconds

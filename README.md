@@ -118,8 +118,9 @@ runs in its own folder under `build/` with one ngspice thread.
 ## Bench times
 
 Times of each bench run in the `.ci/run` of commit dde9738 in a fresh clone on 8 cores, which took
-about 100 minutes in all (the spec check 4841 s and the faults 981 s). The corners of a bench run side by side, and the lane
-bench repeats the block runs that it needs, because benches share no results.
+about 100 minutes in all (the spec check 4841 s and the faults 981 s), over the plan's 60 and 90.
+The corners of a bench run side by side, and the lane bench repeats the block runs that it needs,
+because benches share no results.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -129,5 +130,6 @@ bench repeats the block runs that it needs, because benches share no results.
 
 The lane runs with KLU at reltol 1e-4 throughout, because at the default the odd error path's c2c
 follower stalls the run with a time step too small at random instants (design notes). That costs
-about twice the CPU time of a run at the default (32 CPU s/ns at tt in a trial outside CI). A 2 ps step
-limit at the default reltol is the next candidate (design notes). `make crossed` is not part of CI.
+about twice the CPU time of a run at the default (32 CPU s/ns at tt in a trial outside CI on a
+less loaded machine). A 2 ps step limit at the default reltol also ran through, at about the same
+rate (design notes). `make crossed` is not part of CI.
