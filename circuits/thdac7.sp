@@ -6,7 +6,7 @@
 .subckt thdac7_bit out_p out_n bit cbias vdd vss params: units=1 wsw=0.3
 xminv_p bit_n bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; static, minimum size
 xminv_n bit_n bit vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u ; static, minimum size
-xmsw_p out_p bit tail vss sg13_lv_nmos w={wsw*1u} l=0.13u ad={wsw*0.29p} as={wsw*0.29p} pd={2*wsw*1u+0.58u} ps={2*wsw*1u+0.58u} ; 0.1 V drop at the bit's current
+xmsw_p out_p bit tail vss sg13_lv_nmos w={wsw*1u} l=0.13u ad={wsw*0.29p} as={wsw*0.29p} pd={2*wsw*1u+0.58u} ps={2*wsw*1u+0.58u} ; about 100 uA/um at the bit's full current, 0.3u at the least
 xmsw_n out_n bit_n tail vss sg13_lv_nmos w={wsw*1u} l=0.13u ad={wsw*0.29p} as={wsw*0.29p} pd={2*wsw*1u+0.58u} ps={2*wsw*1u+0.58u} ; matches its pair
 xmcell tail cbias vss vss sg13_lv_nmos w=0.5u l=1u m={units} ad=0.145p as=0.145p pd=1.58u ps=1.58u ; unit of the diode on cbias, small so the bias line settles in ns
 .ends thdac7_bit
