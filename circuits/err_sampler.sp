@@ -24,11 +24,21 @@ xw_amp_n amp_n vss cparasitic c=6f
 xm_cas_p amp_p vcas inj_p vss sg13_hv_nmos w=8u l=0.45u ng=2 m=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u ; 30 uA/um at full scale, as the vcas replica
 xm_cas_n amp_n vcas inj_n vss sg13_hv_nmos w=8u l=0.45u ng=2 m=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u ; matches its pair
 
+* limiting gain stage: the latch's memory of its last decision, about 5 mV at its input,
+* is divided by this gain as well as the preamp's before it reaches the sampler's input
+xq_gain_in_p gain_n amp_p gain_emit vss npn13G2 Nx=1 ; 500 uA, undegenerated, gain 5.8
+xq_gain_in_n gain_p amp_n gain_emit vss npn13G2 Nx=1 ; matches its pair
+xm_gain_tail gain_emit nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, limits at 300 mV
+xr_gain_load_p vcc gain_p vss rppd w=1u l=2.17u ; 600 ohm, 300 mV at the data level the clock replica assumes
+xr_gain_load_n vcc gain_n vss rppd w=1u l=2.17u ; matches its pair
+xw_gain_p gain_p vss cparasitic c=4f
+xw_gain_n gain_n vss cparasitic c=4f
+
 * master latch, transparent while ck is low
 xr_master_load_p vcc master_p vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xr_master_load_n vcc master_n vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
-xq_master_in_p master_n amp_p master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xq_master_in_n master_p amp_n master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+xq_master_in_p master_n gain_p master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+xq_master_in_n master_p gain_n master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_master_hold_p master_n master_p master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_master_hold_n master_p master_n master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_master_ck_track master_track ck_n master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT

@@ -25,11 +25,21 @@ xw_plus_amp_n plus_amp_n vss cparasitic c=6f
 xm_plus_cas_p plus_amp_p vcas inj_plus_p vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 28 uA/um at full scale, as the vcas replica
 xm_plus_cas_n plus_amp_n vcas inj_plus_n vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; matches its pair
 
+* +alpha limiting gain stage: the latch's memory of its last decision, about 5 mV at its input,
+* is divided by this gain as well as the preamp's before it reaches the sampler's input
+xq_plus_gain_in_p plus_gain_n plus_amp_p plus_gain_emit vss npn13G2 Nx=1 ; 500 uA, undegenerated, gain 5.8
+xq_plus_gain_in_n plus_gain_p plus_amp_n plus_gain_emit vss npn13G2 Nx=1 ; matches its pair
+xm_plus_gain_tail plus_gain_emit nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, limits at 300 mV
+xr_plus_gain_load_p vcc plus_gain_p vss rppd w=1u l=2.17u ; 600 ohm, 300 mV at the data level the clock replica assumes
+xr_plus_gain_load_n vcc plus_gain_n vss rppd w=1u l=2.17u ; matches its pair
+xw_plus_gain_p plus_gain_p vss cparasitic c=4f
+xw_plus_gain_n plus_gain_n vss cparasitic c=4f
+
 * +alpha master latch, transparent while ck is low
 xr_plus_master_load_p vcc plus_master_p vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xr_plus_master_load_n vcc plus_master_n vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
-xq_plus_master_in_p plus_master_n plus_amp_p plus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xq_plus_master_in_n plus_master_p plus_amp_n plus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+xq_plus_master_in_p plus_master_n plus_gain_p plus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+xq_plus_master_in_n plus_master_p plus_gain_n plus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_master_hold_p plus_master_n plus_master_p plus_master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_master_hold_n plus_master_p plus_master_n plus_master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_master_ck_track plus_master_track ck_n plus_master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
@@ -66,11 +76,21 @@ xw_minus_amp_n minus_amp_n vss cparasitic c=6f
 xm_minus_cas_p minus_amp_p vcas inj_minus_p vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 28 uA/um at full scale, as the vcas replica
 xm_minus_cas_n minus_amp_n vcas inj_minus_n vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; matches its pair
 
+* -alpha limiting gain stage: the latch's memory of its last decision, about 5 mV at its input,
+* is divided by this gain as well as the preamp's before it reaches the sampler's input
+xq_minus_gain_in_p minus_gain_n minus_amp_p minus_gain_emit vss npn13G2 Nx=1 ; 500 uA, undegenerated, gain 5.8
+xq_minus_gain_in_n minus_gain_p minus_amp_n minus_gain_emit vss npn13G2 Nx=1 ; matches its pair
+xm_minus_gain_tail minus_gain_emit nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, limits at 300 mV
+xr_minus_gain_load_p vcc minus_gain_p vss rppd w=1u l=2.17u ; 600 ohm, 300 mV at the data level the clock replica assumes
+xr_minus_gain_load_n vcc minus_gain_n vss rppd w=1u l=2.17u ; matches its pair
+xw_minus_gain_p minus_gain_p vss cparasitic c=4f
+xw_minus_gain_n minus_gain_n vss cparasitic c=4f
+
 * -alpha master latch, transparent while ck is low
 xr_minus_master_load_p vcc minus_master_p vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xr_minus_master_load_n vcc minus_master_n vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
-xq_minus_master_in_p minus_master_n minus_amp_p minus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xq_minus_master_in_n minus_master_p minus_amp_n minus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+xq_minus_master_in_p minus_master_n minus_gain_p minus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+xq_minus_master_in_n minus_master_p minus_gain_n minus_master_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_master_hold_p minus_master_n minus_master_p minus_master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_master_hold_n minus_master_p minus_master_n minus_master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_master_ck_track minus_master_track ck_n minus_master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT

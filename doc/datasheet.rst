@@ -27,7 +27,8 @@ two speculative samplers decide against +alpha and -alpha, and a 2:1 mux picks o
 phase's decision, retimed on the other edge. The retimed decision is both the select of the other
 phase's mux and the data sent on, so the loop closes within one UI. A third sampler in each phase
 compares the input with dLev and gives the error bit. Each sampler is a degenerated preamp with
-its threshold and trim currents steered into its loads, followed by a CML master-slave flip-flop.
+its threshold and trim currents steered into its loads, a limiting gain stage, and a CML
+master-slave flip-flop.
 
 All six preamps are one design on the threshold path: 500 uA a side and 1 kohm of degeneration,
 linear within 3 % to 400 mV, so a code is the same input-referred voltage in every sampler. Only
@@ -35,6 +36,13 @@ their load resistors differ (390 ohm in the speculative samplers, 253 ohm in the
 each for a 0.25 V drop with its DAC's standing current. The DACs are offset binary, one lv cell
 and switch pair a bit, and each sampler's DAC currents enter its preamp loads through an hv
 cascode pair whose gate vcas the bias block makes from vcc, so the DAC outputs sit near 0.6 V.
+
+After the threshold is taken at the preamp's loads, an undegenerated pair at 500 uA into 600 ohm
+(gain 5.8, limiting at 300 mV) drives the master latch. The flip-flop remembers its last decision
+by about 5 mV at its own input, and behind the preamp alone (gain 0.71 in the speculative samplers,
+0.46 in the error samplers) that memory was 7 to 11 mV at the sampler's input; behind the gain
+stage it is 2.4 to 2.6 mV at tt (`sampler_memory` deck). The stage also puts the master's data
+input at the ordinary CML level that the clock buffers' replica assumes.
 
 .. list-table::
    :header-rows: 1

@@ -151,10 +151,33 @@ Floating DAC buses
    At code 0 or full scale the steering emitter buses were held only by junction leakage, so every
    DC point needed gmin stepping. Small keeper cells hold every cascode on at every code.
 
-Sampler sensitivity (open)
+Sampler sensitivity
    The first sampler did not resolve 10 mV of overdrive at 5 GHz, with a preamp gain of only 0.5
    and unequal DAC loads on the two preamp outputs. The later cuts copy the retimer's latches,
-   raise the preamp gain to 0.75 and balance the loads. Their sensitivity has not been measured.
+   raise the preamp gain to 0.71 and balance the loads. See the next note for what the trim
+   search then found.
+
+Sampler memory
+   The first trim bench ran the logic's four-slot search on both phases at tt and left every check
+   failing and residual offsets of 9 to 20 mV. Its trace showed decisions that held their last
+   value: with the trim stepped by one code on either side of a sampler's threshold the output did
+   not turn. A deck of one phase's samplers at 5 GHz on a slow input ramp, up and then down (the
+   deck now in `blocks` as `sampler_memory`), put the + sampler's switching points at +8.8 and
+   -8.0 mV, and the error sampler did not turn within +-12 mV. The master latch's output at the end
+   of its track phase still held about 4.7 mV of its last decision, and its regeneration favoured
+   that decision by about 5 mV more, which the preamps' gains of 0.71 and 0.46 refer to the input
+   as 7 to 11 mV. Single changes, each run once in that deck at tt: the HBTs' self-heating
+   switched off (+-6.4 mV), half the master load at twice its current (+11.2 and -8.4 mV), the
+   clock 0.25 V lower (+9.2 and -8.4 mV), a larger clock swing (no switching in +-12 mV), a 50 uA
+   bleed on the track and hold emitters (+6.0 and -5.6 mV), a slave at half current (+7.2 and -6.8
+   mV), a hold pair of Nx=2 (+-6.4 mV) and a master swing of 200 mV (no switching). The fix is a
+   limiting gain stage between each preamp and its master latch: an undegenerated pair at 500 uA
+   into 600 ohm (gain 5.8, 300 mV swing), after the DAC injection, so the threshold stays in the
+   linear preamp. It puts the master's data input at the ordinary CML level that the clock
+   buffer's replica assumes. In the same deck the + and - samplers then switch at +-2.4 mV and the
+   error sampler at +5.2 and 0.0 mV (memory 2.6 mV about its centre). The six stages cost 3 mA
+   from vcc. Three mismatch samples of the trim bench at tt then left 3.7 to 5.9 mV of residual
+   offset. Each was run once outside CI.
 
 Sampler operating point
    Three DAC schemes were tried, and in each the operating point of a deck holding the samplers
@@ -163,6 +186,18 @@ Sampler operating point
    or -31 and failed for three of four code sets with trims of +31. Those DACs are replaced (next
    note), and the sampler deck now starts with `uic` and reads each threshold from a slow input
    ramp, so it needs no operating point.
+
+Trim bench: the static residual is not the sampler's
+   The trim bench first read each sampler's residual offset with the clock held, both master
+   latches tracking, as the input at which the master output crossed zero on a slow ramp. In
+   mismatch sample 7 at tt that read +7.2 mV for the even error sampler, whose flip-flop, clocked at
+   5 GHz on the same trims and a ramp up and down, turned at +6.0 and +0.4 mV (centre +3.2 mV), and
+   -0.9 mV for the odd error sampler, which turned at -1.5 and -8.5 mV (centre -5.0 mV). The
+   nominal samplers at ss_cold differ too: the static threshold of the + sampler is +1.2 mV and its
+   clocked centre 0.0 mV, and the error sampler's +1.3 and +3.0 mV. So the decision at the clock
+   edge carries an offset that the tracking latch does not show; its source in the mismatch model
+   was not traced. The bench now reads each sampler's switching points clocked, at the edge where
+   its flip-flop turns on a ramp of 0.8 mV a decision, and takes their mean as the residual.
 
 Sign-magnitude DACs
    Each threshold and trim bit was two hv current cells with NAND decode, about 18 devices a bit

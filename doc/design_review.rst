@@ -35,7 +35,10 @@ no run covers the finding today.
      - Four trim slots with the other phase parked at full scale, and a 50 % crossing check with
        TRIM_RANGE and TRIM_STUCK causes.
      - The `logic` bench: cases `offsets`, `trim_range` and `trim_stuck`, and an assertion in every
-       case that no speculative search runs unless the other phase is parked.
+       case that no speculative search runs unless the other phase is parked. The `trim` bench
+       runs the same four slots on the schematic samplers of both phases with mismatch (20 samples
+       at tt) and prints the residual offsets; in its noise-free runs some 50 % checks fail,
+       because the samplers' memory is wider than the check's window (open, listed).
    * - R3
      - The error sampler's 8-bit DAC cannot reach dLev(1,1), and the trim shared its code.
      - blocking
@@ -136,8 +139,14 @@ no run covers the finding today.
    * - D4
      - Speculative sampler sensitivity is unmeasured and failed with 8.6 mV at ss_hot.
      - major
-     - Planned: preamp gain of at least 1, the D3 capacitance removed, a warm-up pattern.
-     - Not run yet.
+     - Each sampler's memory of its last decision dominated: about 5 mV at the master latch's
+       input, 7 to 11 mV at the sampler's input behind preamp gains of 0.71 and 0.46. A limiting
+       gain stage (gain 5.8) now sits between each preamp and its master latch, after the DAC
+       injection (design notes, "Sampler memory").
+     - The `sampler_memory` deck in `blocks` at every corner ramps the input slowly up and down at
+       5 GHz and prints each sampler's two switching points and half their distance, the
+       overdrive past its centre after a run of the opposite decision (2.4 to 2.6 mV at tt outside
+       CI). The warm-up-pattern deck with the window around the static threshold is not built.
    * - D5
      - The CTLE and front-end decks load the CTLE 2.5 times too heavily.
      - major
@@ -159,8 +168,10 @@ no run covers the finding today.
    * - D7
      - Sampler clock pairs run at about 0.46 V of forward Vbc.
      - major
-     - Planned: the sampler clock buffers take their replica at the preamp output level.
-     - Not built yet.
+     - Built instead: the limiting gain stage of D4 moves each master latch's data input from the
+       preamp level to the ordinary CML level (vcc to vcc - 0.3 V) that the clock buffers' replica
+       already assumes, so the clock pairs sit as in the retimers.
+     - Not measured: no deck prints the clock pairs' forward Vbc.
    * - D8
      - The c2c converters draw about 14 mW in sleep.
      - major

@@ -159,6 +159,20 @@ def blocks(runner, everything=True):
     report("dac_node_max_v", max(nodes))
     report("vcas_v", need(values, "vcas_v", "sampler_static"))
 
+    # each sampler's memory of its last decision, clocked at 5 GHz on a slow ramp up and down
+    if everything:
+        progress("sampler memory")
+        _, _, values = runner.deck("sampler_memory")
+        worst = 0.0
+        for name in ("plus", "minus", "err"):
+            for turn in ("up", "down"):
+                report(f"{name}_switch_{turn}_mv", need(values, f"{name}_{turn}_mv", "sampler_memory"),
+                       f"input at which the decisions turn on the way {turn}")
+            memory = need(values, f"{name}_memory_mv", "sampler_memory")
+            report(f"{name}_memory_mv", memory, "half the distance between the two switching points")
+            worst = max(worst, memory)
+        report("sampler_memory_mv", worst, "overdrive past the centre after a run of the opposite decision, worst of three")
+
     # bias line on the slice's tail load, asleep then awake
     progress("bias and wake")
     _, _, values = runner.deck("bias_dc")
