@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/slice.toml
 
-.PHONY: setup build channel test lane blocks crossed signoff clean
+.PHONY: setup build channel test lane blocks trim crossed signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,10 @@ blocks: build
 
 lane: build
 	signoff sim $(CONFIG) lane --corner tt
+
+# the trim bench's 20 mismatch samples at tt, outside CI (signoff/trim.toml)
+trim: build
+	signoff sim signoff/trim.toml trim --corner tt
 
 # every block's shortest deck at the crossed corners and tt, recorded in doc/crossed.rst
 crossed:

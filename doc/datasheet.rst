@@ -41,8 +41,9 @@ After the threshold is taken at the preamp's loads, an undegenerated pair at 500
 (gain 5.8, limiting at 300 mV) drives the master latch. The flip-flop remembers its last decision
 by about 5 mV at its own input, and behind the preamp alone (gain 0.71 in the speculative samplers,
 0.46 in the error samplers) that memory was 7 to 11 mV at the sampler's input; behind the gain
-stage it is 2.4 to 2.6 mV at tt (`sampler_memory` deck). The stage also puts the master's data
-input at the ordinary CML level that the clock buffers' replica assumes.
+stage it is 2.0 to 4.0 mV over the corners, the most at ss_hot (`sampler_memory` deck, nominal;
+the README names the runs). The stage also puts the master's data input at the ordinary CML
+level that the clock buffers' replica assumes.
 
 .. list-table::
    :header-rows: 1

@@ -199,6 +199,37 @@ Trim bench: the static residual is not the sampler's
    was not traced. The bench now reads each sampler's switching points clocked, at the edge where
    its flip-flop turns on a ramp of 0.8 mV a decision, and takes their mean as the residual.
 
+Trim bench stalls (open)
+   At the default reltol the trim deck's supply ramp stopped at about 12 ns with a time step too
+   small, each time just after the HBT model's "temperature limiting function received NaN"
+   message, so the deck runs at reltol 1e-4 (as the lane). Under the sparse solver three of 16
+   mismatch samples then stopped with a time step too small in the odd phase's retimer (xq12)
+   between 54 and 73 ns. Two of them (samples 6 and 8) ran through under KLU outside CI, and the
+   deck was moved to KLU. In the `.ci/run` of commit cf146f6 (KLU, clock from 30 ns, 50 ps step
+   limit) sample 8 still stopped with a time step too small in the same retimer at 63 ns, and
+   samples 3 and 5 gave no answer within the bench's 900 s guard on their first command, the
+   40 ns up to the search. The lane, which runs through, uses KLU at reltol 1e-4 with a 4 ps step
+   limit; the trim deck has not been tried with that limit to its end.
+
+Decks that stopped in the first CI run with the gain stage
+   In the `.ci/run` of commit cf146f6 the `blocks` bench stopped at two corners. At tt the
+   `cml_clocks` deck, whose stand-in samplers had been moved to the gain stage's output level (vcc
+   and vcc - 0.3 V), failed its operating point at the first time point in the 5 GHz buffer's
+   first stage; with the stand-ins back at vcc - 0.15 and vcc - 0.35 V the same deck ran through
+   at tt, so the levels went back. At ss_hot the new `sampler_memory` deck stopped with a time
+   step too small at 12.5 ns, during the bias start and before its clock; under KLU, and with a
+   4 ps step limit, it ran through, and it now uses KLU. Each was run alone at the failing corner
+   on that commit's netlist, and under KLU the memory deck also at tt, ss_cold and ff_cold.
+
+Trim search against the later centre (open)
+   In mismatch sample 7 the even error sampler's search read a one at trim codes 24 and 28, while
+   at the end of the run, 50 ns later, the same sampler's clocked centre was +8.8 mV at code 29,
+   about +3.8 and +7.8 mV at those codes. Holding the code for four steps of 0.6 ns gave ones at
+   code 24 and at code 28 ones for two steps, then zeros. The preamp output settles within 0.25 ns
+   of a trim step, so the DAC is not the cause. Either the sampler's memory after a run of ones
+   reaches well beyond the 2.4 mV that the ramp reads, or its offset drifts by some 4 mV over the
+   run; neither is traced. That sample sets the bench's worst residual.
+
 Sign-magnitude DACs
    Each threshold and trim bit was two hv current cells with NAND decode, about 18 devices a bit
    and some 1,370 in the slice, and their switches put 143 to 271 um of hv width on each preamp

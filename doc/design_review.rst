@@ -37,8 +37,9 @@ no run covers the finding today.
      - The `logic` bench: cases `offsets`, `trim_range` and `trim_stuck`, and an assertion in every
        case that no speculative search runs unless the other phase is parked. The `trim` bench
        runs the same four slots on the schematic samplers of both phases with mismatch (20 samples
-       at tt) and prints the residual offsets; in its noise-free runs some 50 % checks fail,
-       because the samplers' memory is wider than the check's window (open, listed).
+       at tt, outside CI since five of them stopped in the simulator) and prints the residual
+       offsets; in its noise-free runs some 50 % checks fail, because the samplers' memory is wider
+       than the check's window (open, listed).
    * - R3
      - The error sampler's 8-bit DAC cannot reach dLev(1,1), and the trim shared its code.
      - blocking
@@ -145,8 +146,9 @@ no run covers the finding today.
        injection (design notes, "Sampler memory").
      - The `sampler_memory` deck in `blocks` at every corner ramps the input slowly up and down at
        5 GHz and prints each sampler's two switching points and half their distance, the
-       overdrive past its centre after a run of the opposite decision (2.4 to 2.6 mV at tt outside
-       CI). The warm-up-pattern deck with the window around the static threshold is not built.
+       overdrive past its centre after a run of the opposite decision (2.0 to 4.0 mV over the
+       corners, nominal). The warm-up-pattern deck with the window around the static threshold is
+       not built.
    * - D5
      - The CTLE and front-end decks load the CTLE 2.5 times too heavily.
      - major
@@ -215,7 +217,8 @@ no run covers the finding today.
        CPU rate and a watchdog on simulated time (`wasatch/spice.py`), and prints its CPU seconds a
        simulated ns.
      - `tests/test_watchdog.py`, and the README's table of bench times. The lane still runs the
-       eight-code step sweep, about 100 s at tt.
+       eight-code step sweep, about 100 s at tt. The `trim` bench drives ngspice in pipe mode and
+       guards each command with a fixed 900 s time-out, not one from a recorded rate.
    * - D13
      - The lane deck leaves the slice's vdd unconnected.
      - blocking

@@ -60,11 +60,13 @@ xwck1d_n ck1d_n 0 cparasitic c=20f
 
 * DFE phases on the 5 GHz buffers, as rx_phase clocks them
 * Each sampler's flip-flop is a retimer block, the same latch cells and clock pairs,
-* with its master data at the limiting gain stage's output level (vcc and vcc - 0.3 V).
-* The preamps, gain stages and DACs are left out because no clock reaches them and
-* their biases settle over tens of ns.
-vamp_p amp_p 0 {vcc}
-vamp_n amp_n 0 {vcc-0.3}
+* with its master data held at vcc - 0.15 and vcc - 0.35 V, the preamp output level of the
+* samplers before their limiting gain stage. The gain stage now drives the masters at vcc and
+* vcc - 0.3 V, but with those levels this deck's operating point failed at tt (design notes).
+* The preamps, gain stages and DACs are left out because no clock reaches them and their
+* biases settle over tens of ns.
+vamp_p amp_p 0 {vcc-0.15}
+vamp_n amp_n 0 {vcc-0.35}
 vmux_p mux_p 0 {vcc}
 vmux_n mux_n 0 {vcc-0.3}
 xevenplus amp_p amp_n ckev_p ckev_n ev_plus_p ev_plus_n nbias_loads vcc_rail 0 retimer

@@ -1,8 +1,9 @@
 Sampler memory: the overdrive each sampler needs after a run of the opposite decision
 .include header.spice
 .include cells.spice
-.option warn=1 method=gear reltol=1e-4
-* reltol 1e-4 as in the trim search deck, whose supply ramp failed at the default
+.option warn=1 method=gear reltol=1e-4 klu
+* reltol 1e-4 as in the trim search deck, whose supply ramp failed at the default; KLU because
+* under the sparse solver this deck stopped with a time step too small at 12.5 ns at ss_hot
 .param thp=0 thm=0 trp=0 trm=0 eth=0 etr=0
 .func bit(code, k, width) {vdd*(floor((code+2**(width-1))/2**k) - 2*floor((code+2**(width-1))/2**(k+1)))}
 

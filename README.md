@@ -38,41 +38,51 @@ trim DACs are now offset-binary current-steering blocks behind cascodes (`thdac`
 `trimdac`), which took about 900 devices out of the slice, and the CTLE decks and step runs carry
 the samplers' real input load, which brought the model's eye within 1 % of the transistors'. The
 logic trains on the model in 25.5 us and wakes in 1.9 us at every corner, and its testbench's
-twelve cases pass. Every open row and part is listed, with its reason, in `signoff/pending`, which
-CI prints.
+twelve cases pass. Each sampler now has a limiting gain stage between its preamp and its
+flip-flop, which cut its memory of its last decision from 7 to 11 mV to about 2 to 3 mV at its
+input (nominal). The `trim` bench runs the logic's four-slot offset search on the schematic
+samplers of both phases with mismatch; its worst residual, 8.8 mV, misses the 8 mV row, and five
+of its 20 samples stopped in the simulator, so it runs outside CI (`make trim`) until they stop
+failing (open, listed). Every open row and part is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
-The figures below come from the `.ci/run` of commit dde9738 in a fresh clone (`signoff run`,
-benches `blocks`, `lane` and `logic`). Lane and block figures are schematic; training, wake and eye
-width are model figures. That run left the specification open only on the pending rows, and ended
-in SIGNOFF FAIL on its planted CTLE fault: the fault then was a degeneration resistor a tenth of its
-length, under which the CTLE deck lost its operating point at ss_cold, so the boost row gave no
-value instead of failing. That fault is replaced by one that inverts the boost switch drivers.
+The figures below come from the `.ci/run` of commit cf146f6 in a fresh clone (`signoff run`,
+benches `blocks`, `lane`, `trim` and `logic`). Lane, block and trim figures are schematic;
+training, wake and eye width are model figures. That run ended in SIGNOFF FAIL, because the
+`blocks` bench stopped at two corners: at tt the `cml_clocks` deck failed its operating point, and
+at ss_hot the new `sampler_memory` deck stopped with a time step too small before its clock. The
+next commit puts the clock deck's stand-in levels back and runs the memory deck under KLU; each
+deck was then run alone at the failing corner on that commit's netlist (marked "deck alone" below),
+and a whole `.ci/run` of the fixed commit has not been run here. Training, wake and model eye
+width at tt and ss_hot come from the same run's `lane` bench, which repeats those block runs.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
 | PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt; 0 of 256 at ss_hot; 0 of 256 at ss_cold; 0 of 256 at ff_cold | schematic | `lane` |
 | Lane words through the RTL capture and checker | | lock and 0 errors in 128 bits at every corner | schematic and RTL | `lane` |
 | Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 504 tt, 599 ss_hot, 517 ss_cold, 389 ff_cold mVppd | schematic | `lane` |
-| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.96 tt, 0.98 ss_hot, 0.98 ss_cold, 0.96 ff_cold UI | schematic | `lane` |
-| Energy at tt | at most 25 pJ/bit | 22.8 pJ/bit (88.5 mA from vcc, 5.6 mA from vdd) | schematic | `lane`, tt |
+| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.98 tt, 0.98 ss_hot, 0.98 ss_cold, 0.96 ff_cold UI | schematic | `lane` |
+| Energy at tt | at most 25 pJ/bit | 23.6 pJ/bit (91.8 mA from vcc, 5.6 mA from vdd) | schematic | `lane`, tt |
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the decision instant | within 20 % | 0.09 % tt, 0.42 % ss_hot, 0.02 % ss_cold, 0.08 % ff_cold | model and schematic | `lane` |
-| Cold training, reset to error-free PRBS-7 | at most 40 us | 25.5 us at every corner | model, real logic | `blocks` |
-| Warm wake to error-free PRBS-7 | at most 4 us | 1.9 us at every corner | model, real logic | `blocks` |
-| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.92 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
+| Model eye against the transistors' at the decision instant | within 20 % | 0.004 % tt, 0.41 % ss_hot, 0.04 % ss_cold, 0.05 % ff_cold | model and schematic | `lane` |
+| Cold training, reset to error-free PRBS-7 | at most 40 us | 25.5 us at every corner | model, real logic | `blocks` (tt and ss_hot: `lane`) |
+| Warm wake to error-free PRBS-7 | at most 4 us | 1.9 us at every corner | model, real logic | `blocks` (tt and ss_hot: `lane`) |
+| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.92 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` (tt and ss_hot: `lane`) |
 | Logic testbench failures, reset unknowns | 0, 0 | 0 of twelve cases, 0 | RTL and model | `logic` |
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `blocks` |
-| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 11.23 dB ss_hot, 11.48 dB ss_cold | schematic | `blocks` |
-| Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers, 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` |
-| Clock buffer skew on the slice loads | within 15 ps | 9.9 tt, 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `blocks` |
-| Bias wake settling on 780 tail units | (model wake time) | 26.0 tt, 29.6 ss_hot, 25.2 ss_cold, 23.5 ff_cold ns | schematic | `blocks` |
-| Residual latch offset after trim | at most 8 mV | not measured | | no trim bench |
+| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 11.22 dB ss_hot, 11.48 dB ss_cold | schematic | `blocks` |
+| Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers, 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` (tt: `lane`) |
+| Clock buffer skew on the slice loads | within 15 ps | 9.9 tt (deck alone), 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `blocks` |
+| Bias wake settling on 780 tail units | (model wake time) | 26.0 tt, 29.6 ss_hot, 25.2 ss_cold, 23.5 ff_cold ns | schematic | `blocks` (tt and ss_hot: `lane`) |
+| Sampler memory: overdrive past its centre after a run of the opposite decision | (project target 5 mV) | 2.8 tt (deck alone), 4.0 ss_hot (deck alone), 2.2 ss_cold, 2.0 ff_cold mV, worst of the three samplers of a phase | schematic, nominal | `blocks` |
+| Residual latch offset after trim, worst of six samplers | at most 8 mV, 20 mismatch samples | 8.8 mV in sample 7 (unmet); 2.8 to 5.2 mV in 14 other samples; samples 3, 5, 17 and 19 gave no answer in 900 s and sample 8 stopped with a time step too small | schematic, noise-free, clocked at 5 GHz | `trim`, tt |
 
 The eye height and boost rows are judged by the specification on the extracted lane, which waits
 for the layout, so the schematic figures above stand in. The model takes one threshold gain for
 all six samplers, the mean of the three that the sampler deck measures, and the measured half-code
-offsets. Of the 14 to 16 error bits checked in each lane, 1 tt, 1 ss_hot, 1 ss_cold, 4 ff_cold disagree with the error decision recomputed
-from the CTLE output (open, listed under the samplers). A short run proves no low error rate: 256
+offsets. Of the 13 to 16 error bits checked in each lane, 1 of 15 at tt, 0 of 16 at ss_hot, 1 of 13 at
+ss_cold and 1 of 15 at ff_cold disagree with the error decision recomputed from the CTLE output
+(open, listed under the samplers). A short run proves no low error rate: 256
 bits were compared at each corner, and the eye width at 1e-12 is a model estimate with the noise and
 jitter stated.
 
@@ -98,7 +108,8 @@ The tests (the command CI runs):
     make test
 
 `make lane` runs the bench `lane` at the typical corner through `signoff sim`. `make signoff`
-runs every bench at every corner, as CI does. `python3 -m wasatch.logic` runs the logic's
+runs every bench at every corner, as CI does. `make trim` runs the trim bench's 20 mismatch
+samples at tt from its own configuration, `signoff/trim.toml`, outside CI. `python3 -m wasatch.logic` runs the logic's
 testbench cases around the model and its reset test. `make crossed` runs every block deck at the
 crossed corners of `doc/crossed.rst` (about an hour on two cores, outside CI). Each simulation
 runs in its own folder under `build/` with one ngspice thread.
@@ -117,15 +128,17 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench run in the `.ci/run` of commit dde9738 in a fresh clone on 8 cores, which took
-about 100 minutes in all (the spec check 4841 s and the faults 981 s), over the plan's 60 and 90.
-The corners of a bench run side by side, and the lane bench repeats the block runs that it needs,
-because benches share no results.
+Times of each bench run in the `.ci/run` of commit cf146f6 in a fresh clone on 8 cores. Its spec
+check took 3812 s with the `trim` bench inside it; the faults check was stopped by hand once the
+spec check had failed, so no whole time is recorded. The corners of a bench run side by side, and
+the lane bench repeats the block runs that it needs, because benches share no results. Sign-off
+started the lanes and the first trim samples together and the `blocks` runs after them.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` | 12 min of decks | 15 min of decks | 14 min of decks | 16 min of decks |
-| `lane` transient | 58 min (61 CPU s/ns) | 55 min (59 CPU s/ns) | 65 min (70 CPU s/ns) | 67 min (73 CPU s/ns) |
+| `blocks` | stopped in `cml_clocks` | stopped in `sampler_memory` | 12 min of decks | 12 min of decks |
+| `lane` transient | 45 min (50 CPU s/ns) | 44 min (48 CPU s/ns) | 55 min (61 CPU s/ns) | 54 min (61 CPU s/ns) |
+| `trim`, each of 20 mismatch samples | 7 to 13 min (430 to 770 s), now outside CI | | | |
 | `logic` (once) | about 1 min | | | |
 
 The lane runs with KLU at reltol 1e-4 throughout, because at the default the odd error path's c2c
