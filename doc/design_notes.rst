@@ -209,7 +209,9 @@ Trim bench stalls (open)
    limit) sample 8 still stopped with a time step too small in the same retimer at 63 ns, and
    samples 3 and 5 gave no answer within the bench's 900 s guard on their first command, the
    40 ns up to the search. The lane, which runs through, uses KLU at reltol 1e-4 with a 4 ps step
-   limit; the trim deck has not been tried with that limit to its end.
+   limit. With that limit, eight samples sharing the machine, seven reached the search within
+   about 12 minutes and sample 3 had not; that run was stopped there. The bench now runs outside
+   CI (`make trim`) until its runs stop failing.
 
 Decks that stopped in the first CI run with the gain stage
    In the `.ci/run` of commit cf146f6 the `blocks` bench stopped at two corners. At tt the
