@@ -51,9 +51,10 @@ benches `blocks`, `lane`, `trim` and `logic`). Lane, block and trim figures are 
 training, wake and eye width are model figures. That run ended in SIGNOFF FAIL, because the
 `blocks` bench stopped at two corners: at tt the `cml_clocks` deck failed its operating point, and
 at ss_hot the new `sampler_memory` deck stopped with a time step too small before its clock. The
-next commit puts the clock deck's stand-in levels back and runs the memory deck under KLU; each
-deck was then run alone at the failing corner on that commit's netlist (marked "deck alone" below),
-and a whole `.ci/run` of the fixed commit has not been run here. Training, wake and model eye
+next commit puts the clock deck's stand-in levels back and runs the memory deck under KLU. On
+that commit (29fe865) the `blocks` bench then ran through at tt and ss_hot by `signoff sim`,
+outside CI (marked "29fe865" below), and its rows there were met; a whole `.ci/run` of the fixed
+commit has not been run here. Training, wake and model eye
 width at tt and ss_hot come from the same run's `lane` bench, which repeats those block runs.
 
 | Figure | Limit | Value | From | Run |
@@ -72,9 +73,9 @@ width at tt and ss_hot come from the same run's `lane` bench, which repeats thos
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `blocks` |
 | CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 11.22 dB ss_hot, 11.48 dB ss_cold | schematic | `blocks` |
 | Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers, 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` (tt: `lane`) |
-| Clock buffer skew on the slice loads | within 15 ps | 9.9 tt (deck alone), 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `blocks` |
+| Clock buffer skew on the slice loads | within 15 ps | 9.9 tt (29fe865), 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `blocks` |
 | Bias wake settling on 780 tail units | (model wake time) | 26.0 tt, 29.6 ss_hot, 25.2 ss_cold, 23.5 ff_cold ns | schematic | `blocks` (tt and ss_hot: `lane`) |
-| Sampler memory: overdrive past its centre after a run of the opposite decision | (project target 5 mV) | 2.8 tt (deck alone), 4.0 ss_hot (deck alone), 2.2 ss_cold, 2.0 ff_cold mV, worst of the three samplers of a phase | schematic, nominal | `blocks` |
+| Sampler memory: overdrive past its centre after a run of the opposite decision | (project target 5 mV) | 2.8 tt (29fe865), 4.0 ss_hot (29fe865), 2.2 ss_cold, 2.0 ff_cold mV, worst of the three samplers of a phase | schematic, nominal | `blocks` |
 | Residual latch offset after trim, worst of six samplers | at most 8 mV, 20 mismatch samples | 8.8 mV in sample 7 (unmet); 2.8 to 5.2 mV in 14 other samples; samples 3, 5, 17 and 19 gave no answer in 900 s and sample 8 stopped with a time step too small | schematic, noise-free, clocked at 5 GHz | `trim`, tt |
 
 The eye height and boost rows are judged by the specification on the extracted lane, which waits
