@@ -64,12 +64,16 @@ def offset_binary(value, width):
 
 
 def code_levels(codes, vdd_param="{vdd}"):
-    """Bench sources for every code pin, from a dict of per-phase field values."""
+    """Bench sources for every code pin, from a dict of per-phase field values.
+
+    The boost pins are left out when codes has no "boost" (a deck without the CTLE).
+    """
     lines = []
-    boost = codes["boost"]
-    for bit in range(3):
-        level = vdd_param if (boost >> bit) & 1 else "0"
-        lines.append(f"vboost{bit} boost{bit} 0 {level}")
+    if "boost" in codes:
+        boost = codes["boost"]
+        for bit in range(3):
+            level = vdd_param if (boost >> bit) & 1 else "0"
+            lines.append(f"vboost{bit} boost{bit} 0 {level}")
     for phase in PHASES:
         for field, width in CODE_FIELDS:
             value = codes[phase][field]

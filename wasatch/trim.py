@@ -30,6 +30,7 @@ import time
 
 from . import spice
 from . import slice as rx
+from .bench import report
 
 DECK = spice.ROOT / "benches" / "decks" / "trim_search.sp"
 
@@ -189,7 +190,6 @@ class Pipe:
                 out.append(line)
 
     def close(self):
-        cpu = None
         if self.child.poll() is None:
             try:
                 self.child.stdin.write(b"quit\n")
@@ -202,7 +202,6 @@ class Pipe:
         except subprocess.TimeoutExpired:
             self.kill()
         self.log.close()
-        return cpu
 
     def kill(self):
         if self.child.poll() is None:
@@ -235,17 +234,6 @@ def slot_codes(phase, sampler, trims):
     return codes
 
 
-def code_sources(codes, vdd):
-    """Source lines of every code pin, offset binary."""
-    lines = []
-    for phase in rx.PHASES:
-        for field, width in rx.CODE_FIELDS:
-            for bit, level in enumerate(rx.offset_binary(codes[phase][field], width)):
-                node = f"{phase}_{field}{bit}"
-                lines.append(f"v{node} {node} 0 {vdd if level else 0}")
-    return lines
-
-
 def alterations(old, new, vdd):
     """alter commands for the code pins that change between two code sets."""
     lines = []
@@ -272,7 +260,7 @@ class Bench:
         self.undecided = 0
         self.trims = {phase: {"plus": 0, "minus": 0, "error": 0} for phase in rx.PHASES}
         self.codes = slot_codes("ev", "plus", self.trims)
-        (self.folder / "codes.spice").write_text("\n".join(code_sources(self.codes, vdd)) + "\n")
+        (self.folder / "codes.spice").write_text(rx.code_levels(self.codes, vdd_param=vdd))
         self.pipe = pipe(self.folder, DECK.name, env=env)
         self.steps = 0
         self.trace = open(self.folder / "trim_trace.txt", "w")
@@ -360,7 +348,6 @@ class Bench:
             out = self.pipe.send(lines)
             check(out, f"offset ramp {turn}")
             lines = []
-        lines = []
         for phase in rx.PHASES:
             for name, node in OUTPUT_NODE.items():
                 path = node.format(phase=INSTANCE[phase] if node.startswith("x") else phase)
@@ -401,10 +388,6 @@ def deck_param(text, name):
 
 def same(value, expected):
     return value is not None and math.isclose(value, expected, rel_tol=1e-9)
-
-
-def report(name, value, unit=""):
-    print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""), flush=True)
 
 
 def run(folder, corner, header=None, netlist=None):
