@@ -37,6 +37,15 @@ def test_cursors_and_eye_known_answer():
     assert cursors[2] == pytest.approx(-0.04)
     # h0 less every cursor but h1, with the negative one counted by its size
     assert frontend.predicted_eye(cursors) == pytest.approx(0.30 - 0.05 - 0.04 - 0.02)
+    assert frontend.predicted_eye_without_dfe(cursors) == pytest.approx(0.30 - 0.10 - 0.05 - 0.04 - 0.02)
+
+
+def test_eye_without_dfe_takes_h1_by_its_size_in_both_signs():
+    print("eye without the DFE: h1 of either sign closes it by its size")
+    for h1 in (0.12, -0.12):
+        cursors = {-1: 0.01, 0: 0.30, 1: h1, 2: -0.02}
+        assert frontend.predicted_eye_without_dfe(cursors) == pytest.approx(0.30 - 0.12 - 0.03)
+        assert frontend.predicted_eye(cursors) - frontend.predicted_eye_without_dfe(cursors) == pytest.approx(0.12)
 
 
 def test_predicted_eye_takes_magnitudes_in_both_orders():
@@ -66,6 +75,7 @@ def test_pulse_around_peak_keeps_cursors_and_sign():
     lambda: frontend.cursors(np.linspace(0, 1e-9, 11), np.zeros(11), 2e-9),
     lambda: frontend.cursors(np.linspace(0, 1e-9, 101), np.ones(101), 0.5e-9),
     lambda: frontend.predicted_eye({2: 0.1}),
+    lambda: frontend.predicted_eye_without_dfe({0: 0.3}),
 ])
 def test_garbled_input_fails(call):
     print("garbled front-end input raises")

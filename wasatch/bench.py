@@ -1,6 +1,7 @@
 """Command benches blocks and lane"""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -88,10 +89,11 @@ def need(values, name, deck):
     return values[name]
 
 
-def blocks(runner, everything=True):
-    """Block figures at one corner; returns what the lane needs.
+def blocks(runner, for_lane=False):
+    """Block figures at one corner that a row or the model reads; returns what the lane needs.
 
-    The lane bench leaves out the decks whose figures it does not use.
+    The lane adds the clock buffer delay that places its bench clock and the samplers'
+    memory that bounds its error-bit check.
     """
     figures = {}
 
@@ -115,36 +117,11 @@ def blocks(runner, everything=True):
     load = WIRE_LOAD_FF + figures["sampler_load_ff"]
 
     # clock buffer into its latch loads, whose delay places the bench clock
-    progress("5 GHz clock buffer")
-    _, _, values = runner.deck("cml_clkbuf")
-    figures["clock_delay"] = 1e-12 * need(values, "ck_delay_ps", "cml_clkbuf")
-    report("clock_buffer_delay_ps", 1e12 * figures["clock_delay"])
-
-    # four clock buffers on their slice loads
-    if everything:
-        progress("clock buffers on their slice loads")
-        _, _, values = runner.deck("cml_clocks")
-        for buffer in ("ck5ev", "ck5od", "ck2g5", "ck1g25"):
-            report(f"{buffer}_supply_ma", need(values, f"{buffer}_supply_ma", "cml_clocks"))
-            report(f"{buffer}_delay_ps", need(values, f"{buffer}_delay_ps", "cml_clocks"),
-                   "bench pin crossing to output crossing")
-            report(f"{buffer}_swing_mvppd", need(values, f"{buffer}_swing_mvppd", "cml_clocks"), "at the clock pair bases")
-            report(f"{buffer}_rise_ps", need(values, f"{buffer}_rise_ps", "cml_clocks"), "20-80 %")
-        report("clock_skew_ps", need(values, "clock_skew_ps", "cml_clocks"), "largest less smallest delay, within 15")
-        report("clock_skew_margin_ps", need(values, "clock_skew_margin_ps", "cml_clocks"))
-
-    # word clock against the deserialiser's shifts
-    if everything:
-        progress("word clock and deserialiser")
-        _, _, values = runner.deck("cmos_wordclk")
-        for name in ("missing_measures", "dead_supplies"):
-            if need(values, name, "cmos_wordclk") != 0:
-                raise BenchError(f"cmos_wordclk: {name} = {values[name]:g}")
-        report("word_capture_margin_pct", need(values, "capture_margin_pct", "cmos_wordclk"),
-               "of the 800 ps shift period, from the nearest shift-register change")
-        report("ck312_sampling_margin_ps", need(values, "ck312_margin_ps", "cmos_wordclk"))
-        report("dout_delay_max_ps", need(values, "dout_delay_max_ps", "cmos_wordclk"), "from the ck312 rising edge")
-        report("word_errors", need(values, "word_errors", "cmos_wordclk"), "words of the deck's pattern")
+    if for_lane:
+        progress("5 GHz clock buffer")
+        _, _, values = runner.deck("cml_clkbuf")
+        figures["clock_delay"] = 1e-12 * need(values, "ck_delay_ps", "cml_clkbuf")
+        report("clock_buffer_delay_ps", 1e12 * figures["clock_delay"])
 
     # sampler thresholds through their DACs, which the model takes
     progress("sampler thresholds")
@@ -159,19 +136,9 @@ def blocks(runner, everything=True):
     report("dac_node_max_v", max(nodes))
     report("vcas_v", need(values, "vcas_v", "sampler_static"))
 
-    # each sampler's memory of its last decision, clocked at 5 GHz on a slow ramp up and down
-    if everything:
-        progress("sampler memory")
-        _, _, values = runner.deck("sampler_memory")
-        worst = 0.0
-        for name in ("plus", "minus", "err"):
-            for turn in ("up", "down"):
-                report(f"{name}_switch_{turn}_mv", need(values, f"{name}_{turn}_mv", "sampler_memory"),
-                       f"input at which the decisions turn on the way {turn}")
-            memory = need(values, f"{name}_memory_mv", "sampler_memory")
-            report(f"{name}_memory_mv", memory, "half the distance between the two switching points")
-            worst = max(worst, memory)
-        report("sampler_memory_mv", worst, "overdrive past the centre after a run of the opposite decision, worst of three")
+    # The memory deck takes minutes and only the lane's error-bit check reads it, so it runs beside the lane.
+    if for_lane:
+        figures["memory"] = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(sampler_memory, runner)
 
     # bias line on the slice's tail load, asleep then awake
     progress("bias and wake")
@@ -195,7 +162,9 @@ def blocks(runner, everything=True):
         report(f"h0_mv_code{code}", 1e3 * cursors[0])
         report(f"h1_mv_code{code}", 1e3 * cursors[1])
         report(f"other_cursors_mv_code{code}", 1e3 * rest)
-        report(f"predicted_eye_mv_code{code}", 1e3 * eye)
+        report(f"predicted_eye_mv_code{code}", 1e3 * eye, "with the DFE")
+        report(f"predicted_eye_nodfe_mv_code{code}", 1e3 * frontend.predicted_eye_without_dfe(cursors),
+               "h1 left as interference")
         if best is None or eye > best[1]:
             best = (code, eye, delay, cursors)
     code, eye, delay, cursors = best
@@ -204,6 +173,50 @@ def blocks(runner, everything=True):
     report("predicted_eye_mv", 1e3 * eye)
     report("frontend_delay_ps", 1e12 * delay)
     return figures
+
+
+def sampler_memory(runner):
+    """Each sampler's memory of its last decision, clocked at 5 GHz on a slow ramp up and down."""
+    progress("sampler memory")
+    _, _, values = runner.deck("sampler_memory")
+    figures = {}
+    for name in ("plus", "minus", "err"):
+        for turn in ("up", "down"):
+            report(f"{name}_switch_{turn}_mv", need(values, f"{name}_{turn}_mv", "sampler_memory"),
+                   f"input at which the decisions turn on the way {turn}")
+        figures[f"{name}_memory_mv"] = need(values, f"{name}_memory_mv", "sampler_memory")
+        report(f"{name}_memory_mv", figures[f"{name}_memory_mv"], "half the distance between the two switching points")
+    report("sampler_memory_mv", max(figures.values()),
+           "overdrive past the centre after a run of the opposite decision, worst of three")
+    return figures
+
+
+def block_checks(runner):
+    """Block decks that no locked row or the model reads: the clock tree and the word clock."""
+
+    # four clock buffers on their slice loads
+    progress("clock buffers on their slice loads")
+    _, _, values = runner.deck("cml_clocks")
+    for buffer in ("ck5ev", "ck5od", "ck2g5", "ck1g25"):
+        report(f"{buffer}_supply_ma", need(values, f"{buffer}_supply_ma", "cml_clocks"))
+        report(f"{buffer}_delay_ps", need(values, f"{buffer}_delay_ps", "cml_clocks"),
+               "bench pin crossing to output crossing")
+        report(f"{buffer}_swing_mvppd", need(values, f"{buffer}_swing_mvppd", "cml_clocks"), "at the clock pair bases")
+        report(f"{buffer}_rise_ps", need(values, f"{buffer}_rise_ps", "cml_clocks"), "20-80 %")
+    report("clock_skew_ps", need(values, "clock_skew_ps", "cml_clocks"), "largest less smallest delay, within 15")
+    report("clock_skew_margin_ps", need(values, "clock_skew_margin_ps", "cml_clocks"))
+
+    # word clock against the deserialiser's shifts
+    progress("word clock and deserialiser")
+    _, _, values = runner.deck("cmos_wordclk")
+    for name in ("missing_measures", "dead_supplies"):
+        if need(values, name, "cmos_wordclk") != 0:
+            raise BenchError(f"cmos_wordclk: {name} = {values[name]:g}")
+    report("word_capture_margin_pct", need(values, "capture_margin_pct", "cmos_wordclk"),
+           "of the 800 ps shift period, from the nearest shift-register change")
+    report("ck312_sampling_margin_ps", need(values, "ck312_margin_ps", "cmos_wordclk"))
+    report("dout_delay_max_ps", need(values, "dout_delay_max_ps", "cmos_wordclk"), "from the ck312 rising edge")
+    report("word_errors", need(values, "word_errors", "cmos_wordclk"), "words of the deck's pattern")
 
 
 def correlation_latency(t, v, bits, t_data, low=2e-9, high=8e-9):
@@ -484,7 +497,7 @@ def lane_bench(runner, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["blocks", "lane", "params"])
+    parser.add_argument("bench", choices=["blocks", "lane", "params", "checks"])
     parser.add_argument("--out", help="parameter file that `params` writes")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -494,7 +507,10 @@ def main(argv=None):
     runner = Runner(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
     progress(f"bench {args.bench} at {args.corner} in {folder}")
     try:
-        figures = blocks(runner, everything=args.bench != "lane")
+        if args.bench == "checks":
+            block_checks(runner)
+            return 0
+        figures = blocks(runner, for_lane=args.bench == "lane")
         if args.bench == "params":
             write_model_params(runner, figures, pathlib.Path(args.out or folder / "model.params"))
             return 0

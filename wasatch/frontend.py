@@ -96,6 +96,11 @@ def predicted_eye(cursors_by_index):
     return cursors_by_index[0] - rest
 
 
+def predicted_eye_without_dfe(cursors_by_index):
+    """The same eye with h1 left to the samplers as interference, as a slice without a DFE sees it."""
+    return predicted_eye(cursors_by_index) - abs(cursors_by_index[1])
+
+
 def around_peak(t, pulse, peak, ui=UI, before=2, after=POST, step=1e-12):
     """Pulse response on a 1 ps grid from `before` UI ahead of its peak to `after` UI behind it."""
     times = np.arange(-before * ui, after * ui + step / 2, step)
