@@ -1,43 +1,33 @@
-// Margin scan
+// Margin scan point
 
 module margin_scan (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              request,
     input  logic              start,
     input  logic              cancel,
     input  logic              phase,
-    input  logic signed [8:0] low,
-    input  logic signed [8:0] high,
-    input  logic [7:0]        step,
-    input  logic [15:0]       level_words,
+    input  logic signed [8:0] point_level,
+    input  logic [15:0]       point_words,
     input  logic [3:0]        latency,
     input  logic              present,
     input  logic [7:0]        errors,
     input  logic [7:0]        current_bits,
-    input  logic [5:0]        read_index,
     output logic              busy,
     output logic              scan_phase,
     output logic signed [8:0] level,
     output logic              done,
     output logic              aborted,
-    output logic [6:0]        levels,
-    output logic [15:0]       read_ones,
-    output logic [15:0]       read_count
+    output logic [15:0]       ones,
+    output logic [15:0]       count
 );
-    logic [31:0]       results [0:63];
-    logic [5:0]        entry;
-    logic [3:0]        settle;
-    logic [15:0]       words;
-    logic [15:0]       ones;
-    logic [15:0]       count;
-    logic [2:0]        word_ones;
-    logic [2:0]        word_count;
-    logic [16:0]       ones_sum;
-    logic [16:0]       count_sum;
-    logic [15:0]       ones_next;
-    logic [15:0]       count_next;
-    logic signed [9:0] next_level;
-    logic              last_word;
+    logic [3:0]  settle;
+    logic [15:0] words;
+    logic [2:0]  word_ones;
+    logic [2:0]  word_count;
+    logic [16:0] ones_sum;
+    logic [16:0] count_sum;
+    logic        last_word;
 
     // count the error ones among the bits decided 1
     always_comb begin
@@ -54,16 +44,13 @@ module margin_scan (
             word_ones  = '0;
             word_count = '0;
         end
-        ones_sum   = {1'b0, ones} + {14'd0, word_ones};
-        count_sum  = {1'b0, count} + {14'd0, word_count};
-        ones_next  = ones_sum[16] ? 16'hffff : ones_sum[15:0];
-        count_next = count_sum[16] ? 16'hffff : count_sum[15:0];
-        next_level = {level[8], level} + {2'b00, step};
+        ones_sum  = {1'b0, ones} + {14'd0, word_ones};
+        count_sum = {1'b0, count} + {14'd0, word_count};
     end
 
-    assign last_word = words + 16'd1 >= level_words;
+    assign last_word = words + 16'd1 >= point_words;
 
-    // step the level, a settling wait and a count at each
+    // hold the level, wait for it to reach the samplers, then count
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy       <= 1'b0;
@@ -71,8 +58,6 @@ module margin_scan (
             level      <= '0;
             done       <= 1'b0;
             aborted    <= 1'b0;
-            levels     <= '0;
-            entry      <= '0;
             settle     <= '0;
             words      <= '0;
             ones       <= '0;
@@ -80,52 +65,35 @@ module margin_scan (
         end else if (start && !busy) begin
             busy       <= 1'b1;
             scan_phase <= phase;
-            level      <= low;
+            level      <= point_level;
             done       <= 1'b0;
             aborted    <= 1'b0;
-            levels     <= '0;
-            entry      <= '0;
             settle     <= '0;
             words      <= '0;
             ones       <= '0;
             count      <= '0;
+        end else if (request && !busy) begin
+            // The sequencer refused the point, so clear the last result to keep software from
+            // reading it as this one.
+            done    <= 1'b0;
+            aborted <= 1'b0;
+            ones    <= '0;
+            count   <= '0;
         end else if (busy && cancel) begin
             busy    <= 1'b0;
             aborted <= 1'b1;
         end else if (busy) begin
             if (settle < latency) begin
                 settle <= settle + 4'd1;
-            end else if (!last_word) begin
-                words <= words + 16'd1;
-                ones  <= ones_next;
-                count <= count_next;
             end else begin
-                levels <= {1'b0, entry} + 7'd1;
-                settle <= '0;
-                words  <= '0;
-                ones   <= '0;
-                count  <= '0;
-                if (next_level > 10'(high) || step == 8'd0 || entry == 6'd63) begin
+                words <= words + 16'd1;
+                ones  <= ones_sum[16] ? 16'hffff : ones_sum[15:0];
+                count <= count_sum[16] ? 16'hffff : count_sum[15:0];
+                if (last_word) begin
                     busy <= 1'b0;
                     done <= 1'b1;
-                end else begin
-                    level <= next_level[8:0];
-                    entry <= entry + 6'd1;
                 end
             end
         end
     end
-
-    // store one result a level
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int index = 0; index < 64; index++)
-                results[index] <= '0;
-        end else if (busy && !cancel && settle >= latency && last_word) begin
-            results[entry] <= {ones_next, count_next};
-        end
-    end
-
-    assign read_ones  = results[read_index][31:16];
-    assign read_count = results[read_index][15:0];
 endmodule

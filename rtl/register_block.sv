@@ -44,11 +44,8 @@ module register_block (
     output logic [15:0]       adapt_timeout,
     output logic [15:0]       prbs_timeout,
     output logic              scan_phase,
-    output logic signed [8:0] scan_low,
-    output logic signed [8:0] scan_high,
-    output logic [7:0]        scan_step,
+    output logic signed [8:0] scan_level,
     output logic [15:0]       scan_words,
-    output logic [5:0]        scan_read_index,
 
     // status
     input  logic              trained,
@@ -67,7 +64,6 @@ module register_block (
     input  logic [15:0]       prbs_errors,
     input  logic [1:0]        trim_slot,
     input  logic [7:0]        trim_repeats,
-    input  logic [6:0]        scan_levels,
     input  logic [15:0]       scan_ones,
     input  logic [15:0]       scan_count,
 
@@ -90,9 +86,20 @@ module register_block (
     input  logic signed [8:0] odd_dlev01,
     input  logic signed [6:0] alpha
 );
-    logic control_write;
+    logic              control_write;
+    logic signed [8:0] written_level;
 
     assign control_write = reg_write && reg_addr == 8'h00;
+
+    // saturate a scan level at the error threshold's rails
+    always_comb begin
+        if ($signed(reg_wdata) > 16'sd255)
+            written_level = 9'sd255;
+        else if ($signed(reg_wdata) < -16'sd255)
+            written_level = -9'sd255;
+        else
+            written_level = reg_wdata[8:0];
+    end
 
     // control bits and boost
     always_ff @(posedge clk or negedge rst_n) begin
@@ -159,9 +166,7 @@ module register_block (
             adapt_timeout    <= 16'd4096;
             prbs_timeout     <= 16'd1024;
             scan_phase       <= 1'b0;
-            scan_low         <= 9'sd0;
-            scan_high        <= 9'sd255;
-            scan_step        <= 8'd4;
+            scan_level       <= 9'sd0;
             scan_words       <= 16'd64;
         end else if (reg_write) begin
             case (reg_addr)
@@ -191,83 +196,77 @@ module register_block (
                 8'h47: fine_block_words <= reg_wdata[7:0];
                 8'h48: dead_zone <= reg_wdata[7:0];
                 8'h50: scan_phase <= reg_wdata[0];
-                8'h51: scan_low <= reg_wdata[8:0];
-                8'h52: scan_high <= reg_wdata[8:0];
-                8'h53: scan_step <= reg_wdata[7:0];
-                8'h54: scan_words <= reg_wdata;
+                8'h51: scan_level <= written_level;
+                8'h52: scan_words <= reg_wdata;
                 default: ;
             endcase
         end
     end
 
-    assign scan_read_index = reg_addr[6:1];
-
     // read any address, signed fields sign-extended
     always_comb begin
         reg_rdata = '0;
-        if (reg_addr[7]) begin
-            reg_rdata = reg_addr[0] ? scan_count : scan_ones;
-        end else begin
-            case (reg_addr)
-                8'h00: reg_rdata = {15'd0, manual};
-                8'h01: reg_rdata = {5'd0, manual, scan_aborted, scan_done, scan_busy, sleep,
-                                    data_present, prbs_lock, loop_valid, trim_valid, failed,
-                                    trained};
-                8'h02: reg_rdata = {12'd0, state};
-                8'h03: reg_rdata = {4'd0, fail_index, 4'd0, cause};
-                8'h04: reg_rdata = prbs_errors;
-                8'h05: reg_rdata = {trim_repeats, 6'd0, trim_slot};
-                8'h08: reg_rdata = {13'd0, boost};
-                8'h10: reg_rdata = 16'(even_thp);
-                8'h11: reg_rdata = 16'(even_thm);
-                8'h12: reg_rdata = 16'(even_trp);
-                8'h13: reg_rdata = 16'(even_trm);
-                8'h14: reg_rdata = 16'(even_eth);
-                8'h15: reg_rdata = 16'(even_etr);
-                8'h18: reg_rdata = 16'(odd_thp);
-                8'h19: reg_rdata = 16'(odd_thm);
-                8'h1a: reg_rdata = 16'(odd_trp);
-                8'h1b: reg_rdata = 16'(odd_trm);
-                8'h1c: reg_rdata = 16'(odd_eth);
-                8'h1d: reg_rdata = 16'(odd_etr);
-                8'h20: reg_rdata = 16'(even_dlev11);
-                8'h21: reg_rdata = 16'(even_dlev01);
-                8'h22: reg_rdata = 16'(odd_dlev11);
-                8'h23: reg_rdata = 16'(odd_dlev01);
-                8'h24: reg_rdata = 16'(alpha);
-                8'h30: reg_rdata = 16'(det);
-                8'h31: reg_rdata = {8'd0, detect_count};
-                8'h32: reg_rdata = {8'd0, detect_window};
-                8'h33: reg_rdata = {12'd0, latency};
-                8'h34: reg_rdata = {8'd0, data_step_words};
-                8'h35: reg_rdata = {8'd0, error_step_words};
-                8'h36: reg_rdata = {8'd0, slot_repeats};
-                8'h37: reg_rdata = {8'd0, block_words};
-                8'h38: reg_rdata = {8'd0, coarse_step};
-                8'h39: reg_rdata = {8'd0, fine_step};
-                8'h3a: reg_rdata = {8'd0, coarse_updates};
-                8'h3b: reg_rdata = {8'd0, fine_updates};
-                8'h3c: reg_rdata = {8'd0, warm_updates};
-                8'h3d: reg_rdata = {8'd0, rail_updates};
-                8'h3e: reg_rdata = 16'(start_level);
-                8'h3f: reg_rdata = {8'd0, prbs_words};
-                8'h40: reg_rdata = settle_cycles;
-                8'h41: reg_rdata = boost_settle;
-                8'h42: reg_rdata = idle_timeout;
-                8'h43: reg_rdata = data_timeout;
-                8'h44: reg_rdata = adapt_timeout;
-                8'h45: reg_rdata = prbs_timeout;
-                8'h46: reg_rdata = {8'd0, gear_updates};
-                8'h47: reg_rdata = {8'd0, fine_block_words};
-                8'h48: reg_rdata = {8'd0, dead_zone};
-                8'h50: reg_rdata = {15'd0, scan_phase};
-                8'h51: reg_rdata = 16'(scan_low);
-                8'h52: reg_rdata = 16'(scan_high);
-                8'h53: reg_rdata = {8'd0, scan_step};
-                8'h54: reg_rdata = scan_words;
-                8'h55: reg_rdata = {9'd0, scan_levels};
-                default: reg_rdata = '0;
-            endcase
-        end
+        case (reg_addr)
+            8'h00: reg_rdata = {15'd0, manual};
+            // A point requested in the cycle before shows as busy, so a read right after the
+            // start never sees the last point's done.
+            8'h01: reg_rdata = {5'd0, manual, scan_aborted && !scan_request,
+                                scan_done && !scan_request, scan_busy || scan_request, sleep,
+                                data_present, prbs_lock, loop_valid, trim_valid, failed,
+                                trained};
+            8'h02: reg_rdata = {12'd0, state};
+            8'h03: reg_rdata = {4'd0, fail_index, 4'd0, cause};
+            8'h04: reg_rdata = prbs_errors;
+            8'h05: reg_rdata = {trim_repeats, 6'd0, trim_slot};
+            8'h08: reg_rdata = {13'd0, boost};
+            8'h10: reg_rdata = 16'(even_thp);
+            8'h11: reg_rdata = 16'(even_thm);
+            8'h12: reg_rdata = 16'(even_trp);
+            8'h13: reg_rdata = 16'(even_trm);
+            8'h14: reg_rdata = 16'(even_eth);
+            8'h15: reg_rdata = 16'(even_etr);
+            8'h18: reg_rdata = 16'(odd_thp);
+            8'h19: reg_rdata = 16'(odd_thm);
+            8'h1a: reg_rdata = 16'(odd_trp);
+            8'h1b: reg_rdata = 16'(odd_trm);
+            8'h1c: reg_rdata = 16'(odd_eth);
+            8'h1d: reg_rdata = 16'(odd_etr);
+            8'h20: reg_rdata = 16'(even_dlev11);
+            8'h21: reg_rdata = 16'(even_dlev01);
+            8'h22: reg_rdata = 16'(odd_dlev11);
+            8'h23: reg_rdata = 16'(odd_dlev01);
+            8'h24: reg_rdata = 16'(alpha);
+            8'h30: reg_rdata = 16'(det);
+            8'h31: reg_rdata = {8'd0, detect_count};
+            8'h32: reg_rdata = {8'd0, detect_window};
+            8'h33: reg_rdata = {12'd0, latency};
+            8'h34: reg_rdata = {8'd0, data_step_words};
+            8'h35: reg_rdata = {8'd0, error_step_words};
+            8'h36: reg_rdata = {8'd0, slot_repeats};
+            8'h37: reg_rdata = {8'd0, block_words};
+            8'h38: reg_rdata = {8'd0, coarse_step};
+            8'h39: reg_rdata = {8'd0, fine_step};
+            8'h3a: reg_rdata = {8'd0, coarse_updates};
+            8'h3b: reg_rdata = {8'd0, fine_updates};
+            8'h3c: reg_rdata = {8'd0, warm_updates};
+            8'h3d: reg_rdata = {8'd0, rail_updates};
+            8'h3e: reg_rdata = 16'(start_level);
+            8'h3f: reg_rdata = {8'd0, prbs_words};
+            8'h40: reg_rdata = settle_cycles;
+            8'h41: reg_rdata = boost_settle;
+            8'h42: reg_rdata = idle_timeout;
+            8'h43: reg_rdata = data_timeout;
+            8'h44: reg_rdata = adapt_timeout;
+            8'h45: reg_rdata = prbs_timeout;
+            8'h46: reg_rdata = {8'd0, gear_updates};
+            8'h47: reg_rdata = {8'd0, fine_block_words};
+            8'h48: reg_rdata = {8'd0, dead_zone};
+            8'h50: reg_rdata = {15'd0, scan_phase};
+            8'h51: reg_rdata = 16'(scan_level);
+            8'h52: reg_rdata = scan_words;
+            8'h53: reg_rdata = scan_ones;
+            8'h54: reg_rdata = scan_count;
+            default: reg_rdata = '0;
+        endcase
     end
 endmodule

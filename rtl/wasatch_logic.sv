@@ -74,11 +74,8 @@ module wasatch_logic (
     logic [15:0]       adapt_timeout;
     logic [15:0]       prbs_timeout;
     logic              scan_phase_setting;
-    logic signed [8:0] scan_low;
-    logic signed [8:0] scan_high;
-    logic [7:0]        scan_step;
+    logic signed [8:0] scan_level_setting;
     logic [15:0]       scan_words;
-    logic [5:0]        scan_read_index;
 
     logic [3:0]        state;
     logic [1:0]        code_mode;
@@ -134,7 +131,6 @@ module wasatch_logic (
     logic signed [8:0] scan_level;
     logic              scan_done;
     logic              scan_aborted;
-    logic [6:0]        scan_levels;
     logic [15:0]       scan_ones;
     logic [15:0]       scan_count;
 
@@ -244,11 +240,8 @@ module wasatch_logic (
         .adapt_timeout   (adapt_timeout),
         .prbs_timeout    (prbs_timeout),
         .scan_phase      (scan_phase_setting),
-        .scan_low        (scan_low),
-        .scan_high       (scan_high),
-        .scan_step       (scan_step),
+        .scan_level      (scan_level_setting),
         .scan_words      (scan_words),
-        .scan_read_index (scan_read_index),
         .trained         (trained),
         .failed          (failed),
         .trim_valid      (trim_valid),
@@ -265,7 +258,6 @@ module wasatch_logic (
         .prbs_errors     (prbs_errors),
         .trim_slot       (trim_slot),
         .trim_repeats    (trim_repeats),
-        .scan_levels     (scan_levels),
         .scan_ones       (scan_ones),
         .scan_count      (scan_count),
         .even_thp        (even_thp),
@@ -436,26 +428,23 @@ module wasatch_logic (
     margin_scan scan (
         .clk         (clk78),
         .rst_n       (rst78_n),
+        .request     (scan_request),
         .start       (scan_start),
         .cancel      (scan_abort),
         .phase       (scan_phase_setting),
-        .low         (scan_low),
-        .high        (scan_high),
-        .step        (scan_step),
-        .level_words (scan_words),
+        .point_level (scan_level_setting),
+        .point_words (scan_words),
         .latency     (latency),
         .present     (data_present),
         .errors      (errors),
         .current_bits(current_bits),
-        .read_index  (scan_read_index),
         .busy        (scan_busy),
         .scan_phase  (scan_phase),
         .level       (scan_level),
         .done        (scan_done),
         .aborted     (scan_aborted),
-        .levels      (scan_levels),
-        .read_ones   (scan_ones),
-        .read_count  (scan_count)
+        .ones        (scan_ones),
+        .count       (scan_count)
     );
 
     code_bank codes (

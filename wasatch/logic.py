@@ -27,7 +27,7 @@ CODE_NAMES = ("thp", "thm", "trp", "trm", "eth", "etr")
 CASES = (
     ("cold", ("train_us",)),
     ("wake", ("wake_us",)),
-    ("scan", ("scan_levels",)),
+    ("scan", ("scan_points",)),
     ("offsets", ("trim_error_max",)),
     ("trim_range", ("cause", "index")),
     ("trim_stuck", ("noise_cause", "noise_index", "constant_cause", "constant_index")),
@@ -39,7 +39,7 @@ CASES = (
     ("error_curve", ("dlev11_expected",)),
 )
 
-# a whole case runs well under this many clk312 cycles (40 us a cold bring-up, 56 us a full scan)
+# a whole case runs well under this many clk312 cycles (40 us a cold bring-up, 62 us a 64-point scan)
 CASE_CYCLES = 100000
 
 

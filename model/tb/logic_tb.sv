@@ -8,6 +8,9 @@ module logic_tb;
     localparam int RESET_WORDS = 4;
     localparam int UNSHAPED_WORDS = 64;
     localparam int FULL_SCALE = 255;
+    localparam int SCAN_POINTS = 64;
+    localparam int SCAN_STEP = 8;
+    localparam int POINT_POLLS = 1000;
 
     // sequencer states and causes
     localparam int WAIT_IDLE = 2;
@@ -32,11 +35,9 @@ module logic_tb;
     localparam logic [7:0] OD_DLEV01 = 8'h23;
     localparam logic [7:0] ALPHA = 8'h24;
     localparam logic [7:0] SCAN_PHASE = 8'h50;
-    localparam logic [7:0] SCAN_LOW = 8'h51;
-    localparam logic [7:0] SCAN_HIGH = 8'h52;
-    localparam logic [7:0] SCAN_STEP = 8'h53;
-    localparam logic [7:0] SCAN_LEVELS = 8'h55;
-    localparam logic [7:0] SCAN_RESULTS = 8'h80;
+    localparam logic [7:0] SCAN_LEVEL = 8'h51;
+    localparam logic [7:0] SCAN_ONES = 8'h53;
+    localparam logic [7:0] SCAN_COUNT = 8'h54;
     localparam logic [7:0] TRIM_REGISTER [0:5] = '{8'h12, 8'h13, 8'h15, 8'h1A, 8'h1B, 8'h1D};
     localparam logic [7:0] CODE_REGISTER [0:11] = '{8'h10, 8'h11, 8'h12, 8'h13, 8'h14, 8'h15,
                                                      8'h18, 8'h19, 8'h1A, 8'h1B, 8'h1C, 8'h1D};
@@ -93,8 +94,17 @@ module logic_tb;
     int    eth_after_scan [0:1];
     int    levels_after_scan [0:4];
     int    levels_at_scan [0:4];
+    int    levels_at_first_point [0:4];
     int    levels_at_sleep [0:4];
     bit    scan_left = 1'b0;
+    int    point_phase = 0;
+    int    point_level = 0;
+    int    points_entered = 0;
+    int    points_left = 0;
+    int    restore_misses = 0;
+    int    level_misses = 0;
+    int    other_misses = 0;
+    bit    trained_lost = 1'b0;
     int    most_repeats [0:3];
     bit    watch_states = 1'b0;
     bit    saw_wait_idle = 1'b0;
@@ -412,16 +422,19 @@ module logic_tb;
         eth_previous[0] = even_eth;
         eth_previous[1] = odd_eth;
 
-        // levels as a scan starts, codes on the first word after it
+        // levels as each point starts, codes on the first word after it
         if (!in_scan && int'(dut.state) == SCAN) begin
             levels_at_scan[0] = int'(dut.even_dlev11);
             levels_at_scan[1] = int'(dut.even_dlev01);
             levels_at_scan[2] = int'(dut.odd_dlev11);
             levels_at_scan[3] = int'(dut.odd_dlev01);
             levels_at_scan[4] = int'(dut.alpha);
+            if (points_entered == 0) levels_at_first_point = levels_at_scan;
+            points_entered++;
         end
         if (in_scan && int'(dut.state) != SCAN) begin
             scan_left = 1'b1;
+            points_left++;
             eth_after_scan[0] = even_eth;
             eth_after_scan[1] = odd_eth;
             levels_after_scan[0] = int'(dut.even_dlev11);
@@ -429,8 +442,16 @@ module logic_tb;
             levels_after_scan[2] = int'(dut.odd_dlev11);
             levels_after_scan[3] = int'(dut.odd_dlev01);
             levels_after_scan[4] = int'(dut.alpha);
+            if (eth_after_scan[point_phase] != levels_at_scan[2 * point_phase]) restore_misses++;
         end
         in_scan = int'(dut.state) == SCAN;
+
+        // the point's level on the scanned phase and dLev(1,1) on the other, on every counted word
+        if (in_scan && dut.scan_busy && dut.scan.settle >= dut.latency) begin
+            if ((point_phase == 0 ? even_eth : odd_eth) != point_level) level_misses++;
+            if ((point_phase == 0 ? odd_eth : even_eth) != levels_at_scan[2 - 2 * point_phase]) other_misses++;
+        end
+        if (in_scan && !trained) trained_lost = 1'b1;
 
         if (int'(dut.state) == TRIM) begin
             if (first_trim_cycle < 0) first_trim_cycle = cycle;
@@ -589,14 +610,28 @@ module logic_tb;
                         found_index, expected_cause, expected_index));
     endtask
 
-    // full-range scan of one phase, started from LOCKED
-    task automatic start_scan(input int phase);
-        write_register(SCAN_PHASE, phase);
-        write_register(SCAN_LOW, -FULL_SCALE);
-        write_register(SCAN_HIGH, FULL_SCALE);
-        write_register(SCAN_STEP, 8);
+    // start one scan point as software does, from LOCKED
+    task automatic start_point(input int level);
+        point_level = level;
+        write_register(SCAN_LEVEL, level);
         write_register(CONTROL, 8);
     endtask
+
+    // poll STATUS until the point is no longer busy, then read its counts
+    task automatic finish_point(output bit ended, output int ones, output int count, output int status);
+        status = 0;
+        for (int poll = 0; poll < POINT_POLLS; poll++) begin
+            read_register(STATUS, status);
+            if (!status[7]) break;
+        end
+        ended = !status[7] && status[8] && !status[9];
+        read_register(SCAN_ONES, ones);
+        read_register(SCAN_COUNT, count);
+    endtask
+
+    function automatic int scan_level(input int point);
+        return -FULL_SCALE + SCAN_STEP * point;
+    endfunction
 
     // cases
     // Print every trained code for a bench that sets the slice by hand. The running loops move the
@@ -664,52 +699,55 @@ module logic_tb;
         int at;
         int before_errors;
         int after_errors;
-        int status;
-        int count;
-        int ones;
-        int entries;
+        int ones [0:SCAN_POINTS - 1];
+        int count [0:SCAN_POINTS - 1];
+        int points;
         int low_limit;
         int high_limit;
         bit ended;
-        bit dropped;
+        int status;
         bit empty;
         bit low_ok;
         bit high_ok;
-        int low_levels;
-        int high_levels;
+        int low_points;
+        int high_points;
         real lowest;
         real highest;
         real fraction;
         bit falling;
         bring_up(at);
         if (at < 0) begin
-            figure("scan_levels", 0);
+            figure("scan_points", 0);
             return;
         end
         wait_words(words_of(1.0));
         read_register(PRBS_ERRORS, before_errors);
 
-        // scan the even threshold over its whole range
-        start_scan(0);
-        ended = 1'b0;
-        dropped = 1'b0;
-        for (int poll = 0; poll < 8000 && !ended; poll++) begin
-            read_register(STATUS, status);
-            if (!trained) dropped = 1'b1;
-            ended = !status[7] && status[8];
+        // scan the even threshold over its whole range, one point at a time
+        point_phase = 0;
+        write_register(SCAN_PHASE, point_phase);
+        points = 0;
+        for (int point = 0; point < SCAN_POINTS; point++) begin
+            start_point(scan_level(point));
+            finish_point(ended, ones[point], count[point], status);
+            if (ended) points++;
         end
-        check(ended, "scan ended with scan_done");
-        check(!dropped, "trained held through the scan");
         wait_words(8);
-        check(scan_left && eth_after_scan[0] == levels_at_scan[0],
-              $sformatf("even threshold back at dLev(1,1) %0d on the first word after the scan (%0d)",
-                        levels_at_scan[0], eth_after_scan[0]));
-        check(levels_after_scan[0] == levels_at_scan[0] && levels_after_scan[1] == levels_at_scan[1]
-              && levels_after_scan[2] == levels_at_scan[2] && levels_after_scan[3] == levels_at_scan[3]
-              && levels_after_scan[4] == levels_at_scan[4],
-              $sformatf("dLev and alpha at the end of the scan exactly as at its start (%0d %0d %0d %0d %0d)",
-                        levels_at_scan[0], levels_at_scan[1], levels_at_scan[2], levels_at_scan[3],
-                        levels_at_scan[4]));
+        check(points == SCAN_POINTS, $sformatf("%0d of %0d points ended with scan_done", points, SCAN_POINTS));
+        check(points_entered == SCAN_POINTS && points_left == SCAN_POINTS,
+              $sformatf("the sequencer entered and left SCAN once a point (%0d, %0d)", points_entered, points_left));
+        check(!trained_lost, "trained held through the scan");
+        check(level_misses == 0 && other_misses == 0,
+              $sformatf("even threshold at the point's level and odd at its dLev(1,1) on every counted word (%0d, %0d words off)",
+                        level_misses, other_misses));
+        check(scan_left && restore_misses == 0,
+              $sformatf("even threshold back at dLev(1,1) on the first word after every point (%0d points off)",
+                        restore_misses));
+        check(levels_after_scan == levels_at_first_point,
+              $sformatf("dLev and alpha after the last point exactly as at the first (%0d %0d %0d %0d %0d, then %0d %0d %0d %0d %0d)",
+                        levels_at_first_point[0], levels_at_first_point[1], levels_at_first_point[2],
+                        levels_at_first_point[3], levels_at_first_point[4], levels_after_scan[0],
+                        levels_after_scan[1], levels_after_scan[2], levels_after_scan[3], levels_after_scan[4]));
         read_register(PRBS_ERRORS, after_errors);
         check(after_errors == before_errors,
               $sformatf("no PRBS error counted during the scan (%0d, then %0d)", before_errors, after_errors));
@@ -718,43 +756,39 @@ module logic_tb;
         one_levels(lowest, highest);
         low_limit = int'($floor(level_code(lowest))) - 1;
         high_limit = int'($ceil(level_code(highest))) + 1;
-        read_register(SCAN_LEVELS, entries);
-        check(entries == 64, $sformatf("scan stored %0d levels of 64", entries));
         empty = 1'b0;
         low_ok = 1'b1;
         high_ok = 1'b1;
         falling = 1'b1;
-        low_levels = 0;
-        high_levels = 0;
+        low_points = 0;
+        high_points = 0;
         fraction = 1.0;
-        for (int entry = 0; entry < entries && entry < 64; entry++) begin
-            automatic int level = -FULL_SCALE + 8 * entry;
-            read_register(SCAN_RESULTS + 8'(2 * entry), ones);
-            read_register(SCAN_RESULTS + 8'(2 * entry + 1), count);
-            if (count == 0) empty = 1'b1;
-            if (count > 0) begin
-                if (real'(ones) / count > fraction + 0.1) falling = 1'b0;
-                fraction = real'(ones) / count;
+        for (int point = 0; point < SCAN_POINTS; point++) begin
+            automatic int level = scan_level(point);
+            if (count[point] == 0) empty = 1'b1;
+            if (count[point] > 0) begin
+                if (real'(ones[point]) / count[point] > fraction + 0.1) falling = 1'b0;
+                fraction = real'(ones[point]) / count[point];
             end
             if (level < low_limit) begin
-                low_levels++;
-                if (50 * ones < 49 * count) low_ok = 1'b0;
+                low_points++;
+                if (ones[point] != count[point]) low_ok = 1'b0;
             end
             if (level > high_limit) begin
-                high_levels++;
-                if (ones != 0) high_ok = 1'b0;
+                high_points++;
+                if (ones[point] != 0) high_ok = 1'b0;
             end
-            $display("  level %4d: %5d of %5d", level, ones, count);
+            $display("  level %4d: %5d of %5d", level, ones[point], count[point]);
         end
-        check(!empty, "every level counted bits decided 1");
-        check(falling, "fraction of ones never rises by more than 0.1 from one level to the next");
-        check(low_ok && low_levels > 0,
-              $sformatf("nearly all ones at the %0d levels below %0d, under dLev(0,1) %0d", low_levels, low_limit,
-                        levels_at_scan[1]));
-        check(high_ok && high_levels > 0,
-              $sformatf("no ones at the %0d levels above %0d, over dLev(1,1) %0d", high_levels, high_limit,
-                        levels_at_scan[0]));
-        figure("scan_levels", entries);
+        check(!empty, "every point counted bits decided 1");
+        check(falling, "fraction of ones never rises by more than 0.1 from one point to the next");
+        check(low_ok && low_points > 0,
+              $sformatf("no 1 bit under the level at the %0d points below %0d, under dLev(0,1) %0d", low_points,
+                        low_limit, levels_at_first_point[1]));
+        check(high_ok && high_points > 0,
+              $sformatf("every 1 bit under the level at the %0d points above %0d, over dLev(1,1) %0d", high_points,
+                        high_limit, levels_at_first_point[0]));
+        figure("scan_points", points);
     endtask
 
     task automatic run_offsets();
@@ -986,6 +1020,9 @@ module logic_tb;
         int at;
         int fall;
         int status;
+        int ones;
+        int count;
+        bit ended;
         bit seen;
         bring_up(at);
         if (at < 0) begin
@@ -994,25 +1031,38 @@ module logic_tb;
         end
         wait_words(words_of(1.0));
 
-        // sleep 10 us into a scan of the odd threshold
-        start_scan(1);
+        // scan the odd threshold and sleep in the middle of its eleventh point
+        point_phase = 1;
+        write_register(SCAN_PHASE, point_phase);
+        for (int point = 0; point < 10; point++) begin
+            start_point(scan_level(point));
+            finish_point(ended, ones, count, status);
+            if (!ended) break;
+        end
+        check(ended && points_left == 10, $sformatf("ten points ended with scan_done (%0d)", points_left));
+        start_point(scan_level(10));
         wait_state(SCAN, 200, seen);
-        check(seen, "scan started");
-        wait_words(words_of(10.0));
-        check(int'(dut.state) == SCAN, "scan still running at the sleep request");
+        check(seen, "eleventh point started");
+        wait_words(4 * 32);
+        check(int'(dut.state) == SCAN && dut.scan_busy, "point still counting at the sleep request");
         sleep_req = 1'b1;
         wait_sleep(1'b1, 64, seen);
         wait_words(1);
         check(seen && sleep_rise_cycle >= 0, "sleep asserted after the request");
-        check(!scan_busy_at_sleep, "scan stopped before sleep was asserted");
+        check(!scan_busy_at_sleep, "point stopped before sleep was asserted");
         check(eth_before_sleep[1] == levels_at_scan[2] && eth_at_sleep[1] == levels_at_scan[2],
               $sformatf("odd threshold at dLev(1,1) %0d on the word before sleep and at it (%0d, %0d)",
                         levels_at_scan[2], eth_before_sleep[1], eth_at_sleep[1]));
-        check(levels_at_sleep[0] == levels_at_scan[0] && levels_at_sleep[1] == levels_at_scan[1]
-              && levels_at_sleep[2] == levels_at_scan[2] && levels_at_sleep[3] == levels_at_scan[3]
-              && levels_at_sleep[4] == levels_at_scan[4], "dLev and alpha at the sleep exactly as at the scan start");
-        read_register(STATUS, status);
-        check(status[9] && !status[7], "scan_aborted set and scan_busy clear");
+        check(levels_at_sleep == levels_at_first_point,
+              "dLev and alpha at the sleep exactly as at the first point");
+        finish_point(ended, ones, count, status);
+        check(status[9] && !status[8] && !status[7], "scan_aborted set, scan_done and scan_busy clear");
+
+        // a point requested while asleep is refused and clears the last result
+        start_point(scan_level(11));
+        finish_point(ended, ones, count, status);
+        check(!status[7] && !status[8] && !status[9] && ones == 0 && count == 0,
+              $sformatf("point refused while asleep: status %04h, counts %0d of %0d", status, ones, count));
         wait_words(words_of(1.0));
         sleep_req = 1'b0;
         fall = cycle;
@@ -1021,6 +1071,12 @@ module logic_tb;
         time_figure("wake_us", at < 0 ? -1 : at - fall);
         check_levels_kept(levels_at_sleep, 2, "at the sleep");
         if (at >= 0) check_prbs_clean(2.0);
+
+        // the scan runs again after the wake
+        start_point(scan_level(11));
+        finish_point(ended, ones, count, status);
+        check(ended && count > 0 && ones == count,
+              $sformatf("a point at %0d after the wake ends with scan_done, %0d of %0d", scan_level(11), ones, count));
     endtask
 
     task automatic run_error_curve();
