@@ -275,3 +275,15 @@ def test_train_gives_both_times_and_the_codes(binary, tmp_path, monkeypatch):
         assert codes[side]["thp"] == -codes[side]["thm"] > 0
         assert all(abs(codes[side][name]) <= 31 for name in ("trp", "trm", "etr"))
         assert 0 < codes[side]["eth"] <= 255
+
+
+@pytest.mark.parametrize("name, figure, value", [("scan", "scan_points", 64), ("sleep_scan", "wake_us", None)])
+def test_scan_cases_end_to_end(binary, name, figure, value):
+    print(f"{name} on a clean pulse at boost code 5, points driven one at a time through the registers")
+    values = logic.run_case(binary, write_params(), name, (figure,))
+    print(f"  {values}")
+    assert values["failures"] == 0 and values["checks"] >= 15
+    if value is not None:
+        assert values[figure] == value
+    else:
+        assert 1.5 < values[figure] < 4.0

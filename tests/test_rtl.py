@@ -384,3 +384,296 @@ def test_dead_zone_holds_a_level_only_at_the_fine_step(tmp_path, dead_zone, move
     rows = run_loops(tmp_path, "+mode=1", f"+dead_zone={dead_zone}", "+fine_block_words=1")
     done_level = next(even for _, even, _, done in rows if done)
     assert done_level == 64 + 19 * 8 + 3 * 4 + 3 * 2 + moves
+
+
+# margin scan
+
+# Each point starts at cycle 0 of its own count. Words 0 to 4 (the start word and LATENCY = 4
+# settling words) and every word after the dwell carry all ones, so a count that takes one of them
+# is too high. The counted pattern gives even 2 ones of 4 bits decided 1 a word and odd 1 of 1.
+SCAN_BENCH = """
+module scan_tb;
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic              request = 1'b0;
+    logic              start = 1'b0;
+    logic              cancel = 1'b0;
+    logic              phase = 1'b0;
+    logic signed [8:0] point_level = '0;
+    logic [15:0]       point_words = 16'd10;
+    logic              present;
+    logic [7:0]        errors;
+    logic [7:0]        current_bits;
+    logic              busy, scan_phase, done, aborted;
+    logic signed [8:0] level;
+    logic [15:0]       ones, count;
+    int                since = 0;
+    int                absent_first = -1;
+    int                absent_last = -1;
+    int                busy_words = 0;
+
+    margin_scan dut (
+        .clk(clk), .rst_n(rst_n), .request(request), .start(start), .cancel(cancel), .phase(phase),
+        .point_level(point_level), .point_words(point_words), .latency(4'd4), .present(present),
+        .errors(errors), .current_bits(current_bits), .busy(busy), .scan_phase(scan_phase),
+        .level(level), .done(done), .aborted(aborted), .ones(ones), .count(count));
+
+    always #5 clk = ~clk;
+
+    wire counted = since >= 5 && since < 5 + (point_words == 16'd0 ? 1 : int'(point_words));
+    assign current_bits = counted ? 8'h57 : 8'hff;
+    assign errors = counted ? 8'h13 : 8'hff;
+    assign present = !(since >= absent_first && since <= absent_last);
+
+    always @(posedge clk) begin
+        since <= start ? 1 : since + 1;
+        if (busy) busy_words <= busy_words + 1;
+    end
+
+    task automatic pulse_start(input bit with_request);
+        @(negedge clk);
+        start = 1'b1;
+        request = with_request;
+        @(negedge clk);
+        start = 1'b0;
+        request = 1'b0;
+    endtask
+
+    task automatic show(input string name);
+        $display("result %s busy %0d done %0d aborted %0d phase %0d level %0d ones %0d count %0d busy_words %0d",
+                 name, busy, done, aborted, scan_phase, level, ones, count, busy_words);
+    endtask
+
+    task automatic point(input string name, input bit odd, input int words);
+        phase = odd;
+        point_words = 16'(words);
+        busy_words = 0;
+        pulse_start(1'b1);
+        wait (!busy);
+        @(negedge clk);
+        show(name);
+    endtask
+
+    initial begin
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        show("reset");
+
+        point_level = -9'sd200;
+        point("even", 1'b0, 10);
+        point_level = 9'sd77;
+        point("odd", 1'b1, 10);
+        point("one_word", 1'b0, 0);
+
+        // absent for counted words 3 to 5
+        absent_first = 8;
+        absent_last = 10;
+        point("absent", 1'b0, 10);
+        absent_first = -1;
+        absent_last = -1;
+
+        // the level and phase stay as started while the settings move
+        phase = 1'b0;
+        point_words = 16'd10;
+        point_level = 9'sd33;
+        busy_words = 0;
+        pulse_start(1'b1);
+        repeat (3) @(negedge clk);
+        point_level = -9'sd99;
+        phase = 1'b1;
+        show("moved_busy");
+        repeat (3) @(negedge clk);
+        request = 1'b1;
+        @(negedge clk);
+        request = 1'b0;
+        wait (!busy);
+        @(negedge clk);
+        show("moved");
+
+        // a request the sequencer refuses clears the last result
+        request = 1'b1;
+        @(negedge clk);
+        request = 1'b0;
+        @(negedge clk);
+        show("refused");
+
+        // cancel during the count
+        phase = 1'b0;
+        busy_words = 0;
+        pulse_start(1'b1);
+        repeat (7) @(negedge clk);
+        cancel = 1'b1;
+        @(negedge clk);
+        cancel = 1'b0;
+        @(negedge clk);
+        show("cancelled");
+
+        // 20000 words of all ones overflow both counts
+        phase = 1'b0;
+        point_words = 16'd20000;
+        busy_words = 0;
+        pulse_start(1'b1);
+        force current_bits = 8'hff;
+        force errors = 8'hff;
+        wait (!busy);
+        @(negedge clk);
+        show("saturated");
+        $display("scan_tb done");
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def scan_points(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("scan")
+    bench = folder / "scan_tb.sv"
+    bench.write_text(SCAN_BENCH)
+    lines = run_bench(folder, "scan_tb", [RTL / "margin_scan.sv", bench])
+    points = {}
+    for line in lines:
+        if line.startswith("result "):
+            fields = line.split()
+            points[fields[1]] = {name: int(value) for name, value in zip(fields[2::2], fields[3::2])}
+    assert points, "the scan bench printed no result"
+    return points
+
+
+def test_scan_point_counts_each_phase_after_the_settling_words(scan_points):
+    print("10 counted words after 4 settling words: even 20 of 40, odd 10 of 10, busy for 14 words")
+    even, odd = scan_points["even"], scan_points["odd"]
+    print(f"  even {even}\n  odd {odd}")
+    assert (even["ones"], even["count"]) == (20, 40)
+    assert (odd["ones"], odd["count"]) == (10, 10)
+    for point, level, phase in ((even, -200, 0), (odd, 77, 1)):
+        assert point["done"] == 1 and point["busy"] == 0 and point["aborted"] == 0
+        assert point["level"] == level and point["phase"] == phase
+        assert point["busy_words"] == 14
+
+
+def test_scan_point_of_zero_words_counts_one(scan_points):
+    print("SCAN_WORDS 0 counts one word: 2 of 4")
+    point = scan_points["one_word"]
+    assert (point["ones"], point["count"], point["done"]) == (2, 4, 1)
+
+
+def test_scan_point_counts_only_while_data_is_present(scan_points):
+    print("data absent for 3 of the 10 counted words: 14 of 28")
+    point = scan_points["absent"]
+    assert (point["ones"], point["count"], point["done"]) == (14, 28, 1)
+
+
+def test_scan_point_holds_its_level_and_phase_and_ignores_a_request_while_busy(scan_points):
+    print("level and phase written during a point, and a request during it, leave the point as started")
+    assert scan_points["moved_busy"]["busy"] == 1
+    point = scan_points["moved"]
+    assert point["level"] == 33 and point["phase"] == 0
+    assert (point["ones"], point["count"], point["done"]) == (20, 40, 1)
+
+
+def test_refused_request_clears_the_last_result(scan_points):
+    print("a request that starts no point clears done and both counts")
+    point = scan_points["refused"]
+    assert point == {**point, "busy": 0, "done": 0, "aborted": 0, "ones": 0, "count": 0}
+
+
+def test_cancelled_point_is_aborted_and_not_done(scan_points):
+    point = scan_points["cancelled"]
+    print(f"cancel during the count: {point}")
+    assert (point["busy"], point["done"], point["aborted"]) == (0, 0, 1)
+
+
+def test_scan_counts_saturate(scan_points):
+    print("80000 ones in 20000 words read 65535 and do not wrap")
+    point = scan_points["saturated"]
+    assert (point["ones"], point["count"], point["done"]) == (0xFFFF, 0xFFFF, 1)
+
+
+def test_reset_leaves_no_point(scan_points):
+    point = scan_points["reset"]
+    assert (point["busy"], point["done"], point["aborted"], point["ones"], point["count"]) == (0, 0, 0, 0, 0)
+
+
+# Writes go in between clk78 rising edges, and every read is taken just before the next one.
+SCAN_REGISTER_BENCH = """
+`timescale 1ns / 1ps
+module scan_registers_tb;
+    logic        clk312 = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [31:0] dout = '0;
+    logic [1:0]  err = '0;
+    logic        sleep_req = 1'b0;
+    logic [7:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_write = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        clk78, sleep, trained, failed, trim_valid, loop_valid, prbs_lock, data_present;
+    logic [2:0]  boost;
+    logic [6:0]  ev_thp_ob, ev_thm_ob, od_thp_ob, od_thm_ob;
+    logic [5:0]  ev_trp_ob, ev_trm_ob, ev_etr_ob, od_trp_ob, od_trm_ob, od_etr_ob;
+    logic [8:0]  ev_eth_ob, od_eth_ob;
+    logic [3:0]  cause;
+    logic [15:0] values [0:5] = '{16'd100, -16'sd100, 16'd255, 16'd300, -16'sd256, -16'sd300};
+
+    wasatch_logic dut (.*);
+
+    always #1.6 clk312 = ~clk312;
+
+    task automatic write_register(input logic [7:0] address, input logic [15:0] value);
+        @(negedge clk78);
+        reg_addr = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge clk78);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic show(input string name, input logic [7:0] address);
+        reg_addr = address;
+        #1;
+        $display("read %s %0d", name, reg_rdata);
+    endtask
+
+    initial begin
+        repeat (8) @(posedge clk312);
+        rst_n = 1'b1;
+        repeat (40) @(posedge clk312);
+        foreach (values[index]) begin
+            write_register(8'h51, values[index]);
+            show($sformatf("level_%0d", index), 8'h51);
+        end
+        write_register(8'h52, 16'd1234);
+        show("words", 8'h52);
+
+        // start a point outside LOCKED
+        write_register(8'h00, 16'h0008);
+        show("status_after_start", 8'h01);
+        @(negedge clk78);
+        show("status_later", 8'h01);
+        show("ones", 8'h53);
+        show("count", 8'h54);
+        show("state", 8'h02);
+        show("upper", 8'h81);
+        $display("scan_registers_tb done");
+        $finish;
+    end
+
+endmodule
+"""
+
+
+def test_scan_registers_saturate_the_level_and_show_a_start_at_once(tmp_path):
+    print("SCAN_LEVEL saturates at +-255; a start outside LOCKED shows busy for one read and is then refused")
+    bench = tmp_path / "scan_registers_tb.sv"
+    bench.write_text(SCAN_REGISTER_BENCH)
+    lines = run_bench(tmp_path, "scan_registers_tb", [*sorted(RTL.glob("*.sv")), bench])
+    reads = {fields[1]: int(fields[2]) for fields in (line.split() for line in lines) if fields[0] == "read"}
+    print(f"  {reads}")
+    signed = {name: value - 65536 if value >= 32768 else value for name, value in reads.items()}
+    assert [signed[f"level_{index}"] for index in range(6)] == [100, -100, 255, 255, -255, -255]
+    assert reads["words"] == 1234
+    assert reads["state"] != 7
+    assert (reads["status_after_start"] >> 7) & 7 == 1
+    assert (reads["status_later"] >> 7) & 7 == 0
+    assert reads["ones"] == 0 and reads["count"] == 0 and reads["upper"] == 0
