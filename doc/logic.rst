@@ -295,23 +295,40 @@ because every loop update needs data present.
 Margin scan
 ~~~~~~~~~~~
 
-The margin scan steps one phase's error threshold over a range while the data path keeps
-receiving, and counts at each level how many of the bits decided 1 were also above the level. To
-run one:
+The margin scan sets one phase's error threshold to a level while the data path keeps receiving,
+and counts how many of the phase's bits decided 1 were also above that level. The logic measures
+one level, called a point, at a time in a single pair of counters, and software steps the level
+from point to point. The fraction of ones falls from 1 to 0 as the level crosses the 1 bits, so
+the points trace the upper half of the eye at the error sampler.
+
+A point starts only from LOCKED. The sequencer then enters SCAN and freezes both loops, the
+scanned phase's error threshold moves to SCAN_LEVEL and the other phase's stays at its dLev(1,1).
+The logic skips LATENCY words while the new threshold reaches the slice's output, then counts
+SCAN_WORDS words, four error bits of the phase a word, only while data is present. When the count
+is done, both thresholds return to dLev(1,1), scan_done is set and the sequencer returns to
+LOCKED, where the loops run again. SCAN_PHASE and SCAN_LEVEL are taken when the point starts, so a
+write during a point acts on the next one. At the defaults a point takes 68 cycles (0.87 µs).
+
+To run a scan:
 
 1. Wait for `trained` (state LOCKED).
-2. Write SCAN_PHASE, SCAN_LOW, SCAN_HIGH, SCAN_STEP and SCAN_WORDS.
-3. Write 1 to CONTROL bit 3. The write is ignored in any state but LOCKED.
-4. Poll STATUS until scan_busy falls and scan_done is set.
-5. Read SCAN_LEVELS, then for each level i below it read 0x80 + 2i (error ones) and 0x81 + 2i
-   (bits decided 1).
+2. Write SCAN_PHASE and SCAN_WORDS.
+3. Write the point's level to SCAN_LEVEL, and write 1 to CONTROL bit 3.
+4. Poll STATUS until scan_busy is clear.
+5. If scan_done is set, read SCAN_ONES (bits decided 1 above the level) and SCAN_COUNT (bits
+   decided 1). Go back to step 3 for the next level.
 
-Level i is SCAN_LOW + i × SCAN_STEP, and the scan stops after the last level not above SCAN_HIGH
-or after 64 levels. Each level skips LATENCY words and counts SCAN_WORDS words, four error bits a
-word, only while data is present. The ratio of the two counts is the fraction of the phase's 1 bits
-above that level, so its fall from 1 to 0 traces the upper half of the eye at the sampler. Both
-loops are frozen during the scan, and the thresholds return to dLev(1,1) afterwards. A sleep
-request aborts the scan and sets scan_aborted.
+STATUS shows scan_busy from the first read after the write to CONTROL, and the last point's
+scan_done is hidden from then on. A point requested in any state but LOCKED is refused, and it
+clears scan_done, scan_aborted and both counts, so STATUS then shows scan_busy, scan_done and
+scan_aborted all clear. A sleep request, a restart or manual mode during a point aborts it: the
+thresholds return to dLev(1,1), scan_aborted is set and scan_done stays clear. Both counts saturate
+at 65535, which at four bits a word a long SCAN_WORDS can reach.
+
+The loops stay frozen while a point runs and restart their block when it ends, so the levels
+move between points only when software waits longer than a loop block (LATENCY +
+FINE_BLOCK_WORDS cycles, 36 at the defaults) before it starts the next point. A scan whose points
+follow each other more closely leaves dLev and alpha exactly as they were.
 
 Boost writes
 ~~~~~~~~~~~~
@@ -399,7 +416,7 @@ straight from the coarse to the fine step.
      - rw
      - 0
      - bit 0 manual. Writing 1 to bit 1 restarts cold bring-up, to bit 2 clears the PRBS count, to
-       bit 3 starts a margin scan.
+       bit 3 starts a margin-scan point.
    * - 0x01
      - STATUS
      - r
@@ -582,35 +599,25 @@ straight from the coarse to the fine step.
      - 0
      - 0 even, 1 odd
    * - 0x51
-     - SCAN_LOW
+     - SCAN_LEVEL
      - rw
      - 0
-     - first level, signed
+     - level of the next point, signed, saturating at ±255
    * - 0x52
-     - SCAN_HIGH
-     - rw
-     - 255
-     - last level, signed
-   * - 0x53
-     - SCAN_STEP
-     - rw
-     - 4
-     - level step, codes (0 scans SCAN_LOW only)
-   * - 0x54
      - SCAN_WORDS
      - rw
      - 64
-     - words counted at each level
-   * - 0x55
-     - SCAN_LEVELS
+     - words counted at a point
+   * - 0x53
+     - SCAN_ONES
      - r
      - 0
-     - levels stored by the last scan
-   * - 0x80 to 0xFF
-     - SCAN_RESULTS
+     - bits decided 1 above the level at the last point, saturating
+   * - 0x54
+     - SCAN_COUNT
      - r
      - 0
-     - level i at 0x80 + 2i (error ones) and 0x81 + 2i (bits decided 1), saturating
+     - bits decided 1 at the last point, saturating
 
 The time-outs must be longer than the schedules they guard. At the defaults ADAPT takes 1320
 cycles and PRBS_CHECK about 20, so raising the block lengths or the update counts can call for a
