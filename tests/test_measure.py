@@ -115,25 +115,159 @@ def test_decision_eye_numbers_each_bit_from_its_instant():
     even = (np.arange(1, bits.size - 1, 2) + 0.6) * UI
     odd = (np.arange(2, bits.size - 1, 2) + 0.6) * UI
     for instants in (even, odd, np.sort(np.concatenate((even, odd)))):
-        height, count = measure.decision_eye(t, v, bits, 0.6 * UI, UI, instants)
+        height, width, margins, count = measure.decision_eye(t, v, bits, 0.6 * UI, UI, instants, (0, 0))
         assert height == pytest.approx(0.2, abs=1e-9)
+        assert width == pytest.approx(0.5, abs=1e-9)
         assert count == instants.size
-    height, _ = measure.decision_eye(t, v, bits, 0.6 * UI, UI, even + UI)
+    height, _, _, _ = measure.decision_eye(t, v, bits, 0.6 * UI, UI, even + UI, (0, 0))
     assert height == pytest.approx(0.2, abs=1e-9)
-    closed, _ = measure.decision_eye(t, v, bits, 0.6 * UI, UI, even - 0.45 * UI)
-    assert closed == pytest.approx(0.0, abs=1e-9)
+    closed, width, _, _ = measure.decision_eye(t, v, bits, 0.6 * UI, UI, even - 0.45 * UI, (0, 0))
+    assert closed == pytest.approx(0.0, abs=1e-9) and width == 0.0
 
 
-def test_decision_eye_takes_the_worse_condition_in_both_orders():
-    print("decision eye takes the smaller opening after a 0 and after a 1")
+def ramp(bits, h0, h1, points=200):
+    """Bit k holds h0*(2b-1)*tri + h1*(2b_prev-1), tri falling from 1 at the bit centre to 0 at its edges."""
+    bits = np.asarray(bits)
+    symbols = 2 * bits - 1
+    previous = np.concatenate(([0], symbols[:-1]))
+    t = np.linspace(0, bits.size * UI, bits.size * points + 1)
+    index = np.minimum((t // UI).astype(int), bits.size - 1)
+    triangle = 1 - np.abs((t % UI) / UI - 0.5) / 0.5
+    return t, h0 * symbols[index] * triangle + h1 * previous[index]
+
+
+RAMP_INSTANTS = (np.arange(1, len(BITS) - 1) + 0.5) * UI
+
+
+def test_fixed_thresholds_read_the_eye_a_free_threshold_misses():
+    print("h1 of 40 mV under h0 of 100 mV: at thresholds of zero the eye is 120 mV, free it reads 200 mV")
+    t, v = ramp(BITS, 0.1, 0.04)
+    free = measure.conditioned_eye(t, v, BITS, UI / 2, UI)
+    height, width, margins, _ = measure.decision_eye(t, v, BITS, UI / 2, UI, RAMP_INSTANTS, (0, 0))
+    assert free == pytest.approx(0.2, abs=1e-9)
+    assert height == pytest.approx(0.12, abs=1e-9)
+    assert margins == pytest.approx({0: 0.06, 1: 0.06}, abs=1e-9)
+    # margins stay positive while 0.1*tri > 0.04, for shifts under 0.3 UI
+    assert width == pytest.approx(29 / 50, abs=1e-9)
+    height, width, _, _ = measure.decision_eye(t, v, BITS, UI / 2, UI, RAMP_INSTANTS, (-0.04, 0.04))
+    assert height == pytest.approx(0.2, abs=1e-9)
+    assert width == pytest.approx(49 / 50, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [(0.02, 0.01), (0.01, 0.02)])
+def test_decision_eye_takes_the_worse_class_in_both_orders(errors):
+    print(f"thresholds off by {errors} V after a 0 and after a 1: height and width of the worse class")
+    t, v = ramp(BITS, 0.1, 0.04)
+    thresholds = (-0.04 + errors[0], 0.04 - errors[1])
+    height, width, margins, _ = measure.decision_eye(t, v, BITS, UI / 2, UI, RAMP_INSTANTS, thresholds)
+    assert margins == pytest.approx({0: 0.1 - errors[0], 1: 0.1 - errors[1]}, abs=1e-9)
+    assert height == pytest.approx(0.16, abs=1e-9)
+    # 0.1*tri must pass 0.02, so shifts under 0.4 UI
+    assert width == pytest.approx(39 / 50, abs=1e-9)
+
+
+def test_decision_eye_width_is_contiguous_with_the_instant():
+    print("a second opening away from the decision instant is not counted")
     bits = np.asarray(BITS)
-    instants = (np.arange(1, bits.size - 1) + 0.5) * UI
-    for shrink_after in (0, 1):
-        previous = np.concatenate(([0], bits[:-1]))
-        t, v = nrz(bits, 0.1, 0.0)
-        v = v * np.repeat(np.where(previous == shrink_after, 0.5, 1.0), 20)
-        height, _ = measure.decision_eye(t, v, bits, 0.5 * UI, UI, instants)
-        assert height == pytest.approx(0.1, abs=1e-9)
+    t, v = windowed(bits, centre=0.6, half_width=0.105)
+    _, early = windowed(bits, centre=0.2, half_width=0.05)
+    instants = (np.arange(1, bits.size - 1) + 0.6) * UI
+    height, width, _, _ = measure.decision_eye(t, v + early, bits, 0.6 * UI, UI, instants, (0, 0))
+    assert height == pytest.approx(0.2, abs=1e-9)
+    # shifts of -5 to +5 steps of 0.02 UI, and not the opening 0.4 UI early
+    assert width == pytest.approx(11 / 50, abs=1e-9)
+
+
+def test_swapped_threshold_sign_closes_the_eye():
+    print("+alpha and -alpha swapped under h1 of 60 mV: the eye closes, at the right sign it is open")
+    t, v = ramp(BITS, 0.1, 0.06)
+    right, _, _, _ = measure.decision_eye(t, v, BITS, UI / 2, UI, RAMP_INSTANTS, (-0.06, 0.06))
+    swapped, width, margins, _ = measure.decision_eye(t, v, BITS, UI / 2, UI, RAMP_INSTANTS, (0.06, -0.06))
+    assert right == pytest.approx(0.2, abs=1e-9)
+    assert swapped == pytest.approx(-0.04, abs=1e-9)
+    assert width == 0.0 and margins == pytest.approx({0: -0.02, 1: -0.02}, abs=1e-9)
+
+
+FIGURES = {"plus_mv_per_code": 2.0, "minus_mv_per_code": 2.5, "plus_offset_mv": 1.0, "minus_offset_mv": -3.0,
+           "err_mv_per_code": 1.5, "err_offset_mv": -2.0, "err_memory_mv": 0.5}
+
+
+def phase_codes(**changes):
+    codes = {"boost": 7}
+    for phase, sign in (("ev", 1), ("od", -1)):
+        codes[phase] = dict(thp=8 * sign, thm=-8 * sign, trp=4, trm=-2, eth=150 + 10 * sign, etr=6)
+        codes[phase].update(changes.get(phase, {}))
+    return codes
+
+
+def test_sampler_thresholds_from_codes_and_measured_dacs():
+    print("thresholds: code times volts a code, trim at half a code, plus offset, each phase its own codes")
+    table = measure.sampler_thresholds(FIGURES, phase_codes())
+    # ev: minus 2.5*(-8 - 1) - 3, plus 2*(8 + 2) + 1; od: minus 2.5*(8 - 1) - 3, plus 2*(-8 + 2) + 1
+    assert table["ev"] == pytest.approx((-0.0255, 0.021), abs=1e-12)
+    assert table["od"] == pytest.approx((0.0145, -0.011), abs=1e-12)
+    levels = measure.error_thresholds(FIGURES, phase_codes())
+    # ev 1.5*(160 + 3) - 2, od 1.5*(140 + 3) - 2; tolerance 2 + 0.5 + 1.5
+    assert levels["ev"] == pytest.approx((0.2425, 0.004), abs=1e-12)
+    assert levels["od"] == pytest.approx((0.2125, 0.004), abs=1e-12)
+
+
+@pytest.mark.parametrize("missing", ["plus_mv_per_code", "minus_offset_mv", "err_memory_mv"])
+def test_thresholds_without_a_block_figure_fail(missing):
+    print(f"thresholds without {missing} must raise")
+    figures = {name: value for name, value in FIGURES.items() if name != missing}
+    with pytest.raises(measure.MeasureError, match=missing):
+        measure.sampler_thresholds(figures, phase_codes())
+        measure.error_thresholds(figures, phase_codes())
+
+
+def test_thresholds_without_a_code_fail():
+    print("codes without od thm must raise")
+    codes = phase_codes()
+    del codes["od"]["thm"]
+    with pytest.raises(measure.MeasureError, match="od thm"):
+        measure.sampler_thresholds(FIGURES, codes)
+
+
+def test_latch_faults_catch_a_stuck_a_weak_and_an_undecided_latch():
+    print("latches: stuck high, stuck low, weak on one side and undecided first fail, a healthy one passes")
+    healthy = {"ev_q": (0.35, -0.34, 0.30)}
+    assert measure.latch_faults(healthy, 0.1) == []
+    cases = {"stuck high": ((0.35, 0.2, 0.35), "never changes sign"),
+             "stuck low": ((-0.2, -0.35, 0.35), "never changes sign"),
+             "weak high": ((0.05, -0.35, 0.35), "swings only"),
+             "weak low": ((0.35, -0.05, 0.35), "swings only"),
+             "undecided": ((0.35, -0.35, 0.04), "undecided")}
+    for name, (extremes, reason) in cases.items():
+        for order in (0, 1):
+            table = {"ev_q": healthy["ev_q"], name: extremes} if order else {name: extremes, "ev_q": healthy["ev_q"]}
+            faults = measure.latch_faults(table, 0.1)
+            assert len(faults) == 1 and name in faults[0] and reason in faults[0], (name, faults)
+    with pytest.raises(measure.MeasureError):
+        measure.latch_faults({}, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.latch_faults({"ev_q": (np.nan, -0.3, 0.3)}, 0.1)
+
+
+def test_replay_faults():
+    print("replay: a clean lock passes; no lock, errors, fewer bits or moved error bits fail")
+    clean = {"lock": 1, "bits": 128, "errors": 0, "error_slips": 0, "words": 8}
+    assert measure.replay_faults(clean, 128) == []
+    for change, reason in ((dict(lock=0), "did not lock"), (dict(errors=1), "counted 1 errors"),
+                           (dict(bits=0), "compared 0 of 128"), (dict(error_slips=2), "moved 2")):
+        faults = measure.replay_faults({**clean, **change}, 128)
+        assert len(faults) == 1 and reason in faults[0]
+    with pytest.raises(measure.MeasureError, match="lock"):
+        measure.replay_faults({"bits": 128, "errors": 0, "error_slips": 0}, 128)
+
+
+def test_stuck_rows():
+    print("rows that never change are found, whichever row it is")
+    assert measure.stuck_rows([[0, 1, 0], [1, 1, 1]]) == [1]
+    assert measure.stuck_rows([[0, 0, 0], [1, 0, 1]]) == [0]
+    assert measure.stuck_rows([[0, 1], [1, 0]]) == []
+    with pytest.raises(measure.MeasureError):
+        measure.stuck_rows([0, 1, 1])
 
 
 @pytest.mark.parametrize("call", [
@@ -147,8 +281,12 @@ def test_decision_eye_takes_the_worse_condition_in_both_orders():
     lambda: measure.sample([1, 0], [0, 1], [0.5]),
     lambda: measure.edge_delays([], [1e-10]),
     lambda: measure.edge_delays([5e-10], [1e-10, 2e-10]),
-    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), [0, 2, 1], UI / 2, UI, [UI]),
-    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, [1.5 * UI]),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), [0, 2, 1], UI / 2, UI, [UI], (0, 0)),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, [1.5 * UI], (0, 0)),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, RAMP_INSTANTS, (0.0,)),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, RAMP_INSTANTS, (0.0, np.nan)),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, RAMP_INSTANTS + 20 * UI, (0, 0)),
+    lambda: measure.decision_eye(*nrz(BITS, 0.1, 0), BITS, UI / 2, UI, RAMP_INSTANTS, (0, 0), steps=5),
 ])
 def test_garbled_input_fails(call):
     print("garbled input raises")

@@ -170,13 +170,8 @@ def edge_delays(reference, edges):
     return edges[np.searchsorted(edges, reference, side="left")] - reference
 
 
-def decision_eye(t, v, sent, t_first, ui, instants):
-    """Conditioned eye height read at given decision instants.
-
-    Each instant decides the sent bit whose centre lies nearest, bit k centred at
-    t_first + k*ui. The smaller opening over both previous bits is returned, in the
-    unit of v, with the count of instants read.
-    """
+def _decision_bits(sent, t_first, ui, instants):
+    """Sent bit decided at each instant, its previous bit and the instants kept."""
     sent = np.asarray(sent, dtype=int)
     instants = np.asarray(instants, dtype=float)
     if sent.ndim != 1 or np.any((sent != 0) & (sent != 1)):
@@ -185,7 +180,170 @@ def decision_eye(t, v, sent, t_first, ui, instants):
         raise MeasureError("unit interval must be positive")
     index = np.rint((instants - t_first) / ui).astype(int)
     keep = (index >= 1) & (index < sent.size)
-    index, instants = index[keep], instants[keep]
-    values = sample(t, v, instants)
-    current, previous = sent[index], sent[index - 1]
-    return _worse_opening(values, previous, current), int(index.size)
+    return sent[index[keep]], sent[index[keep] - 1], instants[keep]
+
+
+def _thresholds(thresholds):
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (2,) or not np.all(np.isfinite(thresholds)):
+        raise MeasureError("thresholds must be two finite values, after a previous 0 and after a previous 1")
+    return thresholds
+
+
+def class_margins(values, previous, current, thresholds):
+    """Margin of each conditioned class at its own threshold, by previous bit.
+
+    The class after a previous b is judged at thresholds[b]: its margin is the
+    smaller of its lowest one less the threshold and the threshold less its
+    highest zero. A negative margin is a wrong decision.
+    """
+    thresholds = _thresholds(thresholds)
+    margins = {}
+    for before in (0, 1):
+        ones = values[(previous == before) & (current == 1)]
+        zeros = values[(previous == before) & (current == 0)]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasureError(f"no pair of both values after a previous {before}")
+        margins[before] = float(min(ones.min() - thresholds[before], thresholds[before] - zeros.max()))
+    return margins
+
+
+def decision_margins(t, v, sent, t_first, ui, instants, thresholds, shift=0.0):
+    """Class margins at the samplers' thresholds, read shift after the decision instants.
+
+    Each instant decides the sent bit whose centre lies nearest, bit k centred at
+    t_first + k*ui, whatever the shift. Returns the margins by previous bit and
+    the count of instants read.
+    """
+    current, previous, instants = _decision_bits(sent, t_first, ui, instants)
+    values = sample(t, v, instants + shift)
+    return class_margins(values, previous, current, thresholds), int(instants.size)
+
+
+def decision_eye(t, v, sent, t_first, ui, instants, thresholds, steps=50):
+    """Eye of one phase at its samplers' thresholds: height at the instants and width about them.
+
+    The height is twice the smaller margin of the two classes at the instants. The
+    width is the span of shifts from -ui/2 to ui/2, contiguous with the instants
+    themselves, where both margins stay positive, as a share of ui. Returns the
+    height, the width, the margins at the instants and the count of instants read.
+    """
+    if steps < 4 or steps % 2:
+        raise MeasureError("an eye scan needs an even count of four steps or more")
+    margins, count = decision_margins(t, v, sent, t_first, ui, instants, thresholds)
+    height = 2 * min(margins.values())
+    if height <= 0:
+        return height, 0.0, margins, count
+
+    # widen from the instants both ways, up to -ui/2 and to one step short of ui/2
+    span = 1
+    for direction, last in ((+1, steps // 2 - 1), (-1, steps // 2)):
+        for step in range(1, last + 1):
+            shifted, _ = decision_margins(t, v, sent, t_first, ui, instants, thresholds, direction * step * ui / steps)
+            if min(shifted.values()) <= 0:
+                break
+            span += 1
+    return height, span / steps, margins, count
+
+
+def _figure(figures, name, deck):
+    if name not in figures:
+        raise MeasureError(f"the block figures hold no {name}, which the {deck} deck gives")
+    value = float(figures[name])
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def _code(codes, phase, field):
+    try:
+        return int(codes[phase][field])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the codes hold no {phase} {field}") from None
+
+
+def sampler_thresholds(figures, codes, phases=("ev", "od")):
+    """Threshold in volts of each phase's two data samplers, from their codes and the measured DACs.
+
+    Returns by phase the pair (after a previous 0, after a previous 1), that is the
+    -alpha sampler's threshold and then the +alpha sampler's. A threshold is the code
+    times the measured volts a code plus the sampler's offset at code 0. The trim code
+    counts half a threshold code, as the model takes it, because sampler_static
+    measures the threshold DAC alone.
+    """
+    gains = {side: _figure(figures, f"{side}_mv_per_code", "sampler_static") for side in ("plus", "minus")}
+    offsets = {side: _figure(figures, f"{side}_offset_mv", "sampler_static") for side in ("plus", "minus")}
+    table = {}
+    for phase in phases:
+        plus = gains["plus"] * (_code(codes, phase, "thp") + _code(codes, phase, "trp") / 2) + offsets["plus"]
+        minus = gains["minus"] * (_code(codes, phase, "thm") + _code(codes, phase, "trm") / 2) + offsets["minus"]
+        table[phase] = (1e-3 * minus, 1e-3 * plus)
+    return table
+
+
+def error_thresholds(figures, codes, phases=("ev", "od")):
+    """dLev of each phase's error sampler in volts, and the distance from it within which a bit is not judged.
+
+    dLev is the phase's own code times the measured volts a code plus the offset,
+    the trim at half a code as above. The tolerance is the sampler's offset, its
+    memory and one code, because the offset is measured with the clock held and
+    the memory moves the threshold with the last decision.
+    """
+    gain = _figure(figures, "err_mv_per_code", "sampler_static")
+    offset = _figure(figures, "err_offset_mv", "sampler_static")
+    memory = _figure(figures, "err_memory_mv", "sampler_memory")
+    tolerance = 1e-3 * (abs(offset) + abs(memory) + abs(gain))
+    return {phase: (1e-3 * (gain * (_code(codes, phase, "eth") + _code(codes, phase, "etr") / 2) + offset), tolerance)
+            for phase in phases}
+
+
+def stuck_rows(levels):
+    """Indices of the rows of a 2-D array of levels that never change."""
+    levels = np.asarray(levels)
+    if levels.ndim != 2 or levels.shape[1] < 2:
+        raise MeasureError("levels need two rows of at least two values")
+    return [row for row in range(levels.shape[0]) if np.all(levels[row] == levels[row, 0])]
+
+
+def latch_faults(extremes, bound):
+    """Reasons that fail the latches, from each latch's extremes of differential output.
+
+    extremes maps a latch to (most positive, most negative) over the data window
+    and the largest magnitude in the word before the first read. Every latch must
+    pass the bound in both signs over the window, and in the first word.
+    """
+    if not extremes:
+        raise MeasureError("no latch extremes to judge")
+    faults = []
+    for name, (high, low, decided) in extremes.items():
+        if not all(np.isfinite([high, low, decided])):
+            raise MeasureError(f"latch {name} has an extreme that is not finite")
+        if high <= 0 or low >= 0:
+            faults.append(f"latch {name} never changes sign over the data words "
+                          f"({1e3 * low:.3g} to {1e3 * high:.3g} mV)")
+        elif min(high, -low) < bound:
+            faults.append(f"latch {name} swings only {1e3 * low:.3g} to {1e3 * high:.3g} mV over the data words, "
+                          f"under the {1e3 * bound:.3g} mV metastable bound")
+        if decided < bound:
+            faults.append(f"latch {name} is undecided in the word before the first read "
+                          f"({1e3 * decided:.3g} mV at most)")
+    return faults
+
+
+def replay_faults(figures, expected_bits):
+    """Reasons that fail the RTL replay of the lane's words."""
+    missing = [name for name in ("lock", "bits", "errors", "error_slips") if name not in figures]
+    if missing:
+        raise MeasureError(f"the replay gave no {', '.join(missing)}")
+    if expected_bits <= 0:
+        raise MeasureError("the replay must compare some bits")
+    faults = []
+    if figures["lock"] != 1:
+        faults.append("the RTL replay did not lock on the lane's words")
+    if figures["bits"] < expected_bits:
+        faults.append(f"the RTL replay compared {figures['bits']} of {expected_bits} bits")
+    if figures["errors"]:
+        faults.append(f"the RTL replay counted {figures['errors']} errors")
+    if figures["error_slips"]:
+        faults.append(f"the RTL capture moved {figures['error_slips']} error bits from the err pins")
+    return faults

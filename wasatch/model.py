@@ -224,9 +224,50 @@ def eye_openings(path):
     return openings
 
 
-def eye_from_file(path):
-    """Conditioned eye height in volts: the smallest of the four openings."""
-    return min(eye_openings(path).values())
+def even_phase(index, latency_ui):
+    """True where the model decides sent bit index on the even phase: index + latency_ui odd, as in its decide task."""
+    if int(latency_ui) != latency_ui:
+        raise ModelError(f"latency_ui must be a whole number of UI, got {latency_ui}")
+    return (np.asarray(index) + int(latency_ui)) % 2 == 1
+
+
+def eye_margins(path, thresholds, latency_ui):
+    """Margin in volts of each phase's two conditioned classes at their samplers' thresholds.
+
+    thresholds maps ev and od to (after a previous 0, after a previous 1) in volts.
+    A class's margin is the smaller of its lowest one less its threshold and its
+    threshold less its highest zero.
+    """
+    index, bit, previous, v = read_eye(path)
+    even = even_phase(index, latency_ui)
+    margins = {}
+    for phase, on_phase in (("ev", even), ("od", ~even)):
+        if phase not in thresholds or len(thresholds[phase]) != 2:
+            raise ModelError(f"no pair of thresholds for the {phase} phase")
+        for before in (0, 1):
+            threshold = float(thresholds[phase][before])
+            if not np.isfinite(threshold):
+                raise ModelError(f"the {phase} threshold after a {before} is not finite")
+            chosen = on_phase & (previous == before)
+            ones = v[chosen & (bit == 1)]
+            zeros = v[chosen & (bit == 0)]
+            if ones.size == 0 or zeros.size == 0:
+                raise ModelError(f"{path}: no ones and zeros after a {before} on the {phase} phase")
+            margins[(phase, before)] = float(min(ones.min() - threshold, threshold - zeros.max()))
+    return margins
+
+
+def eye_from_file(path, thresholds=None, latency_ui=None):
+    """Conditioned eye height in volts.
+
+    Without thresholds it is the smallest of the four openings. With them it is
+    twice the smallest margin of eye_margins, the definition of the lane's eye.
+    """
+    if thresholds is None:
+        return min(eye_openings(path).values())
+    if latency_ui is None:
+        raise ModelError("an eye at the samplers' thresholds needs the model's latency")
+    return 2 * min(eye_margins(path, thresholds, latency_ui).values())
 
 
 def read_words(path):
