@@ -273,32 +273,55 @@ def received_stream(word_list):
     return np.concatenate([np.asarray(word) for word in word_list])
 
 
-def error_bit_check(waves, capture_times, errs, offset, t_data, decision_offset, dlev, guard=0.005):
+def error_bit_check(waves, errs, offset, t_data, decision_offsets, thresholds):
     """Sub-sampled error bits against the error decision recomputed from the CTLE output.
 
     Error bit of phase p in word w belongs to the received bit 32*w + ERR_INDEX[p],
     that is sent bit offset + 32*w + ERR_INDEX[p], read at its decision instant
-    t_data + bit*UI + decision_offset. Bits within guard of dLev are counted apart,
-    because any real sampler may resolve them either way.
+    t_data + bit*UI + decision_offsets[p]. thresholds[p] holds the phase's dLev and
+    the tolerance within which a level is not judged, because a real sampler may
+    resolve it either way. Returns by phase the mismatches, the bits left unjudged
+    and the bits checked.
     """
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
-    mismatches = ambiguous = checked = 0
-    for word in range(errs.shape[1]):
-        for phase in (0, 1):
+    errs = np.asarray(errs)
+    if errs.ndim != 2 or errs.shape[0] != 2 or errs.shape[1] < 1:
+        raise measure.MeasureError("error bits need two rows, one a phase")
+    counts = {}
+    for phase in (0, 1):
+        if phase not in thresholds or phase not in decision_offsets:
+            raise measure.MeasureError(f"no dLev or decision instant for error phase {phase}")
+        dlev, tolerance = thresholds[phase]
+        mismatches = ambiguous = checked = 0
+        for word in range(errs.shape[1]):
             bit = offset + rx.WORD_BITS * word + rx.ERR_INDEX[phase]
-            instant = t_data + bit * UI + decision_offset
+            instant = t_data + bit * UI + decision_offsets[phase]
             if instant > t[-1]:
                 continue
             level = float(measure.sample(t, v, [instant])[0])
-            if abs(level - dlev) < guard:
+            if abs(level - dlev) < tolerance:
                 ambiguous += 1
                 continue
             checked += 1
             mismatches += int((level > dlev) != bool(errs[phase, word]))
-    if checked == 0:
+        counts[phase] = (mismatches, ambiguous, checked)
+    if not any(checked for _, _, checked in counts.values()):
         raise measure.MeasureError("no error bit could be checked")
-    return mismatches, ambiguous, checked
+    return counts
+
+
+def error_path_faults(errs, counts):
+    """Reasons that fail the error path: an err pin that never toggles, or error bits unlike the CTLE output."""
+    faults = [f"err{phase} never toggles over the {np.asarray(errs).shape[1]} words compared"
+              for phase in measure.stuck_rows(errs)]
+    for phase, (mismatches, ambiguous, checked) in sorted(counts.items()):
+        if checked == 0:
+            faults.append(f"no err{phase} bit lies outside the tolerance about dLev, so none was checked")
+        elif mismatches:
+            faults.append(f"err{phase} disagrees with the CTLE output on {mismatches} of {checked} bits "
+                          "outside the tolerance about dLev")
+    return faults
 
 
 def _subcircuits(text):
@@ -359,16 +382,78 @@ LINEAR = ("ctle", "clkbuf_cml")
 
 
 def latch_pairs(netlist_text):
-    """Load pairs of every CML latch, linear stages left out."""
+    """Load pairs of every CML latch, linear stages left out.
+
+    The limiting gain stage ahead of each master latch is left out too. The error
+    sampler's stage is driven positive only by as much as a one passes dLev, which
+    can be a few millivolts, so it need not reach the metastable bound, and the
+    master latch behind it is checked.
+    """
     return [(positive, negative, block) for positive, negative, block in load_nodes(netlist_text)
-            if block not in LINEAR and "amp_" not in positive.rsplit(".", 1)[-1]]
+            if block not in LINEAR and not any(stage in positive.rsplit(".", 1)[-1] for stage in ("amp_", "gain_"))]
+
+
+LATCH_FILE = "latches.txt"
+EXTREMES = ("high", "low", "decided")
+
+
+def latch_name(positive):
+    """Name of a latch from its positive node, without the slice's instance."""
+    return positive.split(".", 1)[-1][:-2].replace(".", "_")
 
 
 def latch_checks(netlist_text, start, stop):
-    """Control lines that print the largest output swing of every CML latch over a window."""
+    """Control lines that check every CML latch over the data words.
+
+    Each latch's largest output swing from start to stop is measured. Its most
+    positive and most negative differential output from start to the end of the
+    run, and its largest magnitude from start to stop, go to LATCH_FILE. They are
+    reduced with vector masks rather than measures, so a window without points
+    shows as a point count of zero instead of a measure that kept an old value.
+    """
+    pairs = latch_pairs(netlist_text)
     lines = []
-    for index, (positive, negative, block) in enumerate(latch_pairs(netlist_text)):
+    for index, (positive, negative, block) in enumerate(pairs):
         lines.append(f"let latch_{index} = abs(v({positive}) - v({negative}))")
         lines.append(f"meas tran latch_swing_{index} max latch_{index} from={start:.6e} to={stop:.6e}")
+
+    # extremes over the data words, and the word before the first read
+    lines.append(f"let latch_data = time ge {start:.6e}")
+    lines.append(f"let latch_first = latch_data * (time le {stop:.6e})")
+    lines.append("let latch_data_points = mean(latch_data) * length(latch_data)")
+    lines.append("let latch_first_points = mean(latch_first) * length(latch_first)")
+    lines.append(f"let latch_count = {len(pairs)}")
+    names = ["latch_count", "latch_data_points", "latch_first_points"]
+    for positive, negative, block in pairs:
+        name = latch_name(positive)
+        lines.append(f"let latch_difference = v({positive}) - v({negative})")
+        lines.append(f"let latch_high_{name} = vecmax(latch_difference * latch_data - 10 * (1 - latch_data))")
+        lines.append(f"let latch_low_{name} = vecmin(latch_difference * latch_data + 10 * (1 - latch_data))")
+        lines.append(f"let latch_decided_{name} = vecmax(abs(latch_difference) * latch_first)")
+        names += [f"latch_{extreme}_{name}" for extreme in EXTREMES]
+    lines.append(f"print {' '.join(names)} > {LATCH_FILE}")
     return "\n".join(lines)
 
+
+def read_latch_extremes(path):
+    """Each latch's extremes from LATCH_FILE, by latch name: most positive, most negative, first word."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} not found, so the latches were not checked")
+    values = spice.measures(path.read_text())
+    for name in ("latch_count", "latch_data_points", "latch_first_points"):
+        if name not in values:
+            raise measure.MeasureError(f"{path} holds no {name}")
+    for name in ("latch_data_points", "latch_first_points"):
+        if values[name] < 2:
+            raise measure.MeasureError(f"{path}: {name} is {values[name]:g}, so a latch window holds no data")
+    latches = sorted({name[len("latch_high_"):] for name in values if name.startswith("latch_high_")})
+    extremes = {}
+    for latch in latches:
+        missing = [extreme for extreme in EXTREMES if f"latch_{extreme}_{latch}" not in values]
+        if missing:
+            raise measure.MeasureError(f"{path} holds no {', '.join(missing)} extreme of latch {latch}")
+        extremes[latch] = tuple(values[f"latch_{extreme}_{latch}"] for extreme in EXTREMES)
+    if not latches or len(latches) != values["latch_count"]:
+        raise measure.MeasureError(f"{path} holds {len(latches)} latches of {values['latch_count']:g}")
+    return extremes
