@@ -2,26 +2,35 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
-from wasatch import bench, lane
+from wasatch import bench, lane, measure
 from wasatch import slice as rx
 
 CASE = pathlib.Path(__file__).parent / "cases" / "rx_slice_behavioural.sp"
 
+# the behavioural DACs: 2 mV a code and half a code above the signed value, no memory
+FIGURES = {f"{name}_{figure}": value for name in ("plus", "minus", "err")
+           for figure, value in (("mv_per_code", 2.0), ("offset_mv", 1.0))}
+FIGURES["err_memory_mv"] = 0.0
 
-def codes():
+
+def codes(eth=(100, 100)):
     table = {"boost": 0}
-    for phase in rx.PHASES:
-        table[phase] = dict(thp=10, thm=-10, trp=0, trm=0, eth=100, etr=0)
+    for phase, level in zip(rx.PHASES, eth):
+        table[phase] = dict(thp=10, thm=-10, trp=0, trm=0, eth=level, etr=0)
     return table
 
 
-def run(folder, flip=None):
+def run(folder, flip=None, table=None):
     netlist = folder / "behavioural.spice"
     netlist.write_text(CASE.read_text())
     runner = bench.Runner(folder, "tt", None, str(netlist), levels=False)
-    return bench.lane_run(runner, codes(), latency=4.35e-9, clock_delay=0.0, flip=flip, settled=False)
+    # Place the bench edges at the eye's widest point, 4 ps before the correlation's centre. Nearer the
+    # eye's edge a picosecond of the behavioural samplers' digital delay moves the level by more than
+    # the error check's tolerance of 3 mV.
+    return bench.lane_run(runner, table or codes(), latency=4.37e-9, clock_delay=0.0, flip=flip, settled=False)
 
 
 @pytest.fixture(scope="module")
@@ -40,12 +49,185 @@ def test_planted_flip_is_counted(tmp_path):
     assert run(tmp_path, flip=[17])["errors"] == 1
 
 
+def decision_offsets(result):
+    """Each phase's decision instant less its bit's centre: the behavioural samplers decide on the bench edges."""
+    waves = result["waves"]
+    clock = waves["ck5_p"] - waves["ck5_n"]
+    centre = result["t_data"] + result["latency"]
+    table = {}
+    for phase, direction in ((0, +1), (1, -1)):
+        edges = measure.crossings(waves["t"], clock, 0, direction)
+        edges = edges[(edges > centre) & (edges < waves["t"][-1] - lane.UI)]
+        table[phase] = edges, float(np.median(edges - centre - np.rint((edges - centre) / lane.UI) * lane.UI))
+    return table
+
+
+def error_check(result, errs, table=None):
+    levels = measure.error_thresholds(FIGURES, table or codes())
+    thresholds = {index: levels[phase] for index, phase in enumerate(rx.PHASES)}
+    instants = {phase: result["latency"] + offset for phase, (_, offset) in decision_offsets(result).items()}
+    counts = lane.error_bit_check(result["waves"], errs, result["offset"], result["t_data"], instants, thresholds)
+    return counts, lane.error_path_faults(errs, counts)
+
+
 def test_error_bits_sit_where_the_table_says(clean, monkeypatch):
     print("error bits against the CTLE output at their table position")
-    arguments = (clean["waves"], clean["capture"], clean["errs"], clean["offset"], clean["t_data"], clean["latency"], 0.2)
-    mismatches, _, checked = lane.error_bit_check(*arguments)
-    assert mismatches == 0 and checked >= 8
+    counts, faults = error_check(clean, clean["errs"])
+    assert faults == [] and sum(checked for _, _, checked in counts.values()) >= 8
     monkeypatch.setitem(rx.ERR_INDEX, 0, rx.ERR_INDEX[0] + 2)
     monkeypatch.setitem(rx.ERR_INDEX, 1, rx.ERR_INDEX[1] + 2)
-    mismatches, _, checked = lane.error_bit_check(*arguments)
-    assert mismatches > 0
+    counts, faults = error_check(clean, clean["errs"])
+    assert sum(mismatches for mismatches, _, _ in counts.values()) > 0 and faults
+
+
+def test_stuck_and_inverted_err_pins_fail(clean):
+    print("behavioural lane: err0 stuck low, err1 stuck high and err0 inverted each fail")
+    for phase, change, reason in ((0, lambda row: row * 0, "err0 never toggles"),
+                                  (1, lambda row: row * 0 + 1, "err1 never toggles"),
+                                  (0, lambda row: 1 - row, "err0 disagrees")):
+        errs = clean["errs"].copy()
+        errs[phase] = change(errs[phase])
+        _, faults = error_check(clean, errs)
+        print(f"  {faults}")
+        assert any(reason in fault for fault in faults)
+
+
+def test_each_phase_error_bit_at_its_own_dlev(tmp_path):
+    print("behavioural lane with dLev 201 mV on the even phase and 281 mV on the odd one")
+    table = codes(eth=(100, 140))
+    result = run(tmp_path, table=table)
+    assert result["errors"] == 0
+    counts, faults = error_check(result, result["errs"], table)
+    print(f"  own dLev: {counts}")
+    assert faults == []
+    for wrong in ((120, 120), (140, 100)):
+        counts, faults = error_check(result, result["errs"], codes(eth=wrong))
+        print(f"  dLev codes {wrong}: {counts}")
+        assert any("disagrees" in fault for fault in faults)
+
+
+def test_eye_at_the_samplers_thresholds(clean):
+    print("behavioural eye of each phase at its samplers' thresholds, read at the bench edges where they decide")
+    waves = clean["waves"]
+    v = waves["ctle_p"] - waves["ctle_n"]
+    centre = clean["t_data"] + clean["latency"]
+    thresholds = measure.sampler_thresholds(FIGURES, codes())
+    assert thresholds["ev"] == pytest.approx((-0.019, 0.021), abs=1e-12)
+    for phase, (edges, _) in decision_offsets(clean).items():
+        name = rx.PHASES[phase]
+        height, width, margins, count = measure.decision_eye(waves["t"], v, clean["bits"], centre, lane.UI,
+                                                             edges, thresholds[name])
+        swapped, _, _, _ = measure.decision_eye(waves["t"], v, clean["bits"], centre, lane.UI, edges,
+                                                thresholds[name][::-1])
+        print(f"  {name}: {1e3 * height:.1f} mV, {width:.2f} UI, margins {margins}, "
+              f"signs swapped {1e3 * swapped:.1f} mV")
+        assert count >= 100 and 0.2 < height < 0.7 and 0.3 < width <= 1.0
+        # no bit errors, so every margin is positive
+        assert min(margins.values()) > 0 and clean["errors"] == 0
+        assert swapped < height - 0.02
+
+
+# the lane bench's own checks, on the behavioural lane
+
+HEALTHY_LATCHES = """latch_count = 2
+latch_data_points = 4000
+latch_first_points = 400
+latch_high_ev_q = 0.31
+latch_low_ev_q = -0.30
+latch_decided_ev_q = 0.29
+latch_high_od_q = 0.32
+latch_low_od_q = -0.31
+latch_decided_od_q = 0.30
+"""
+
+
+@pytest.fixture
+def lane_bench(clean, tmp_path, monkeypatch):
+    """lane_bench around the clean behavioural lane, with the model, the transmitter deck and the supply floor left out.
+
+    The behavioural samplers decide on the bench clock, so it stands in for ckev and ckod.
+    """
+    calls = {}
+
+    def lane_run(runner, codes, latency, clock_delay, probes):
+        calls["lane_run"] = True
+        waves = dict(clean["waves"])
+        for clock in ("ckev", "ckod"):
+            waves[f"{clock}_p"], waves[f"{clock}_n"] = waves["ck5_p"], waves["ck5_n"]
+        if calls.get("invert"):
+            waves[calls["invert"]] = runner.vdd - waves[calls["invert"]]
+        return {**clean, "waves": waves, "errs": calls.get("errs", clean["errs"])}
+
+    def model_eye(runner, figures, codes, transistor_eye, offset, thresholds):
+        calls["model_eye"] = (transistor_eye, thresholds)
+        return []
+
+    monkeypatch.setattr(bench, "lane_run", lane_run)
+    monkeypatch.setattr(bench, "model_eye", model_eye)
+    monkeypatch.setattr(bench, "transmitter_swing", lambda runner: None)
+    monkeypatch.setattr(bench, "SUPPLY_FLOOR_MA", {"vcc": -1.0, "vdd": -1.0})
+    runner = bench.Runner(tmp_path, "tt", None, None, levels=False)
+    (tmp_path / "lane").mkdir()
+    (tmp_path / "lane" / lane.LATCH_FILE).write_text(HEALTHY_LATCHES)
+    figures = {**FIGURES, "clock_delay": 0.0, "latency": 4.37e-9, "trained": {"codes": codes()}}
+
+    def run(latches=HEALTHY_LATCHES, errs=None, drop=(), invert=None):
+        (tmp_path / "lane" / lane.LATCH_FILE).write_text(latches)
+        calls.pop("lane_run", None)
+        calls["invert"] = invert
+        if errs is not None:
+            calls["errs"] = errs
+        bench.lane_bench(runner, {name: value for name, value in figures.items() if name not in drop})
+        return calls
+
+    run.calls = calls
+    return run
+
+
+def test_lane_bench_passes_a_healthy_lane(lane_bench, capsys):
+    print("lane bench checks on the healthy behavioural lane: no failure, the model read at the same thresholds")
+    calls = lane_bench()
+    printed = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in printed.splitlines()
+               if " = " in line and not line.startswith("#")}
+    assert figures["eye_height_mv"] == pytest.approx(min(figures["eye_height_even_mv"], figures["eye_height_odd_mv"]))
+    assert figures["eye_width_ui"] == min(figures["eye_width_even_ui"], figures["eye_width_odd_ui"])
+    assert 200 < figures["eye_height_mv"] < 700
+    assert figures["latch_ev_q_low_mv"] == pytest.approx(-300)
+    assert figures["replay_lock"] == 1 and figures["replay_errors"] == 0
+    transistor_eye, thresholds = calls["model_eye"]
+    assert 1e3 * transistor_eye == pytest.approx(figures["eye_height_mv"], abs=1e-3)
+    assert thresholds == measure.sampler_thresholds(FIGURES, codes())
+
+
+def test_lane_bench_fails_a_stuck_latch(lane_bench):
+    print("lane bench with the od retimer stuck positive must fail")
+    stuck = HEALTHY_LATCHES.replace("latch_low_od_q = -0.31", "latch_low_od_q = 0.2")
+    with pytest.raises(bench.BenchError, match="latch od_q never changes sign"):
+        lane_bench(latches=stuck)
+
+
+def test_lane_bench_fails_a_stuck_or_inverted_err_pin(lane_bench, clean):
+    print("lane bench with err1 stuck high, then err0 inverted, must fail")
+    errs = clean["errs"].copy()
+    errs[1] = 1
+    with pytest.raises(bench.BenchError, match="err1 never toggles"):
+        lane_bench(errs=errs)
+    errs = clean["errs"].copy()
+    errs[0] = 1 - errs[0]
+    with pytest.raises(bench.BenchError, match="err0 disagrees"):
+        lane_bench(errs=errs)
+
+
+def test_lane_bench_without_the_memory_figure_fails(lane_bench):
+    print("lane bench without err_memory_mv from the sampler memory deck must fail before its run")
+    for name in ("err_memory_mv", "minus_offset_mv"):
+        with pytest.raises(measure.MeasureError, match=name):
+            lane_bench(drop=[name])
+        assert "lane_run" not in lane_bench.calls
+
+
+def test_lane_bench_fails_a_replay_that_does_not_lock(lane_bench):
+    print("lane bench with dout5 inverted: the RTL replay cannot lock and the bench must fail")
+    with pytest.raises(bench.BenchError, match="RTL replay"):
+        lane_bench(invert="dout5")

@@ -337,11 +337,12 @@ def model_figures(runner, figures):
 MODEL_EYE_WORDS = 16
 
 
-def model_eye(runner, figures, codes, transistor_eye, offset):
-    """The model's conditioned eye at this corner, noise and jitter off, against the transistors'.
+def model_eye(runner, figures, codes, transistor_eye, offset, thresholds):
+    """The model's eye at this corner, noise and jitter off, against the transistors'.
 
     The model's eye is read offset seconds after its pulse's peak, at the instant where
-    the transistor samplers decided.
+    the transistor samplers decided, and at the transistor samplers' thresholds, so both
+    eyes take one definition.
     """
     folder = runner.folder / "model_eye"
     folder.mkdir(parents=True, exist_ok=True)
@@ -355,10 +356,14 @@ def model_eye(runner, figures, codes, transistor_eye, offset):
         for field in ("thp", "thm", "trp", "trm", "eth", "etr"):
             plusargs[f"{phase}_{field}"] = codes[phase][field]
     model.run(binary, plusargs, timeout_cycles=wake_words + MODEL_EYE_WORDS + 10, cwd=folder)
-    height = model.eye_from_file(folder / "model.eye")
-    report("model_eye_height_mv", 1e3 * height, "conditioned, CTLE output, at the decision instant, noise and jitter off")
+    height = model.eye_from_file(folder / "model.eye", thresholds, MODEL_LATENCY_UI)
+    report("model_eye_height_mv", 1e3 * height,
+           "CTLE output, at the decision instant and the samplers' thresholds, noise and jitter off")
+    if transistor_eye <= 0:
+        return [f"the transistor eye is closed ({1e3 * transistor_eye:.3g} mV), so the model has no eye to match"]
     report("model_eye_error_pct", 100 * abs(height - transistor_eye) / transistor_eye,
            "model eye height against the transistors'")
+    return []
 
 
 def write_model_params(runner, figures, path):
@@ -418,8 +423,22 @@ def phase_instants(t, waves, settle):
     return table
 
 
+# code fields of each phase of phase_instants
+PHASE_CODES = {"even": "ev", "odd": "od"}
+
+
 def lane_bench(runner, figures):
-    codes, dlev = logic_codes(figures, lsb=1e-3 * figures["err_mv_per_code"])
+    codes, _ = logic_codes(figures, lsb=1e-3 * figures["err_mv_per_code"])
+
+    # thresholds of every sampler, before the long run so a missing figure stops it
+    thresholds = measure.sampler_thresholds(figures, codes)
+    error_levels = measure.error_thresholds(figures, codes)
+    for phase in rx.PHASES:
+        report(f"threshold_{phase}_after_zero_mv", 1e3 * thresholds[phase][0], "-alpha sampler, code and offset")
+        report(f"threshold_{phase}_after_one_mv", 1e3 * thresholds[phase][1], "+alpha sampler, code and offset")
+        report(f"dlev_{phase}_mv", 1e3 * error_levels[phase][0], "error sampler, code and offset")
+    report("error_bit_tolerance_mv", 1e3 * error_levels[rx.PHASES[0]][1], "error sampler's offset, memory and one code")
+
     clock_delay = figures["clock_delay"]
     probes = dict(lane.PROBES)
     for name in ("ckev_p", "ckev_n", "ckod_p", "ckod_n"):
@@ -431,25 +450,42 @@ def lane_bench(runner, figures):
     bits = result["bits"]
     centre = result["t_data"] + result["latency"]
     report("clock_placement_ps", 1e12 * clock_delay, "clock buffer delay from its own deck")
+    faults = []
 
-    # clock path delay and the eye at the bench edge and at the decision instant
+    # clock path delay and each phase's eye at its samplers' thresholds
     table = phase_instants(t, waves, centre + 2 * lane.UI)
-    eyes = {"eye_bench_edge_mv": [], "eye_height_mv": []}
-    offsets = []
+    eyes = {"eye_height_mv": [], "eye_width_ui": [], "eye_bench_edge_mv": []}
+    offsets = {}
     for phase, (bench_edges, instants, delays) in table.items():
+        code_phase = PHASE_CODES[phase]
         report(f"clock_path_delay_{phase}_ps", 1e12 * float(np.median(delays)), "bench edge to the samplers' clock")
         keep = instants < t[-1] - lane.UI
-        for name, times in (("eye_bench_edge_mv", bench_edges[keep]), ("eye_height_mv", instants[keep])):
-            height, count = measure.decision_eye(t, v, bits, centre, lane.UI, times)
-            eyes[name].append(height)
-            report(f"{name.replace('_mv', '')}_{phase}_mv", 1e3 * height, f"conditioned, {count} bits")
+        height, width, margins, count = measure.decision_eye(t, v, bits, centre, lane.UI, instants[keep],
+                                                             thresholds[code_phase])
+        report(f"eye_height_{phase}_mv", 1e3 * height, f"twice the worse class margin, {count} bits")
+        report(f"eye_margin_{phase}_after_zero_mv", 1e3 * margins[0], "at the -alpha sampler's threshold")
+        report(f"eye_margin_{phase}_after_one_mv", 1e3 * margins[1], "at the +alpha sampler's threshold")
+        report(f"eye_width_{phase}_ui", width, "both margins positive, contiguous with the decision instant")
+        edge_height, _, _, _ = measure.decision_eye(t, v, bits, centre, lane.UI, bench_edges[keep],
+                                                    thresholds[code_phase])
+        report(f"eye_bench_edge_{phase}_mv", 1e3 * edge_height, "the same eye read at the bench clock's edges")
+        for name, value in (("eye_height_mv", height), ("eye_width_ui", width), ("eye_bench_edge_mv", edge_height)):
+            eyes[name].append(value)
         index = np.rint((instants[keep] - centre) / lane.UI)
-        offsets.append(instants[keep] - centre - index * lane.UI)
-    for name, heights in eyes.items():
-        report(name, 1e3 * min(heights), "conditioned, CTLE output, worse phase")
-    offset = float(np.median(np.concatenate(offsets)))
+        offsets[code_phase] = instants[keep] - centre - index * lane.UI
+    report("eye_height_mv", 1e3 * min(eyes["eye_height_mv"]), "CTLE output at the samplers' thresholds, worse phase")
+    report("eye_width_ui", min(eyes["eye_width_ui"]), "CTLE output at the samplers' thresholds, worse phase")
+    report("eye_bench_edge_mv", 1e3 * min(eyes["eye_bench_edge_mv"]), "at the bench clock's edges, worse phase")
+    offset = float(np.median(np.concatenate(list(offsets.values()))))
     report("decision_offset_ps", 1e12 * offset, "decision instant less the eye centre")
-    model_eye(runner, figures, codes, min(eyes["eye_height_mv"]), offset)
+    faults += model_eye(runner, figures, codes, min(eyes["eye_height_mv"]), offset, thresholds)
+
+    # every CML latch over the data words
+    extremes = lane.read_latch_extremes(runner.folder / "lane" / lane.LATCH_FILE)
+    for name, (high, low, _) in extremes.items():
+        report(f"latch_{name}_high_mv", 1e3 * high, "most positive differential output over the data words")
+        report(f"latch_{name}_low_mv", 1e3 * low, "most negative")
+    faults += measure.latch_faults(extremes, 1e-3 * METASTABLE_MV)
 
     # lane words through the logic's own capture and PRBS-7 checker
     replayed = replay.replay(result["waves"], result["capture"], runner.vdd, runner.folder / "replay")
@@ -457,12 +493,17 @@ def lane_bench(runner, figures):
     report("replay_errors", replayed["errors"])
     report("replay_lock", replayed["lock"])
     report("replay_error_slips", replayed["error_slips"], "error bits captured unlike the err pins")
+    faults += measure.replay_faults(replayed, rx.WORD_BITS * (replayed["words"] - replay.FRAME_WORDS))
 
-    # error bits against the CTLE output
-    mismatches, ambiguous, checked = lane.error_bit_check(
-        waves, result["capture"], result["errs"], result["offset"], result["t_data"],
-        result["latency"] + offset, dlev)
-    report("error_bit_mismatches", mismatches, f"of {checked} checked, {ambiguous} within 5 mV of dLev")
+    # error bits of the compared words against the CTLE output, each phase at its own dLev
+    words = result["compared"] // rx.WORD_BITS
+    errs = result["errs"][:, :words]
+    levels = {index: error_levels[phase] for index, phase in enumerate(rx.PHASES)}
+    instants = {index: result["latency"] + float(np.median(offsets[phase])) for index, phase in enumerate(rx.PHASES)}
+    counts = lane.error_bit_check(waves, errs, result["offset"], result["t_data"], instants, levels)
+    for index, (mismatches, ambiguous, checked) in sorted(counts.items()):
+        report(f"error_bit_mismatches_err{index}", mismatches, f"of {checked} checked, {ambiguous} within the tolerance")
+    faults += lane.error_path_faults(errs, counts)
 
     # supplies and energy over the data words
     start, stop = result["capture"][0], result["capture"][-1]
@@ -480,6 +521,9 @@ def lane_bench(runner, figures):
     loaded = tx.launched_swing_mvppd(t, waves["tx_p"] - waves["tx_n"], result["t_data"], bits=bits)
     report("tx_swing_loaded_mvppd", loaded, "at the loaded channel input")
     transmitter_swing(runner)
+
+    if faults:
+        raise BenchError("; ".join(faults))
 
 
 def main(argv=None):
