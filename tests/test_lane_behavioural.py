@@ -1,5 +1,6 @@
 """Lane bench on the behavioural slice"""
 
+import concurrent.futures
 import pathlib
 
 import numpy as np
@@ -73,11 +74,11 @@ def error_check(result, errs, table=None):
 def test_error_bits_sit_where_the_table_says(clean, monkeypatch):
     print("error bits against the CTLE output at their table position")
     counts, faults = error_check(clean, clean["errs"])
-    assert faults == [] and sum(checked for _, _, checked in counts.values()) >= 8
+    assert faults == [] and sum(checked for _, _, checked, _ in counts.values()) >= 8
     monkeypatch.setitem(rx.ERR_INDEX, 0, rx.ERR_INDEX[0] + 2)
     monkeypatch.setitem(rx.ERR_INDEX, 1, rx.ERR_INDEX[1] + 2)
     counts, faults = error_check(clean, clean["errs"])
-    assert sum(mismatches for mismatches, _, _ in counts.values()) > 0 and faults
+    assert sum(mismatches for mismatches, _, _, _ in counts.values()) > 0 and faults
 
 
 def test_stuck_and_inverted_err_pins_fail(clean):
@@ -169,15 +170,22 @@ def lane_bench(clean, tmp_path, monkeypatch):
     runner = bench.Runner(tmp_path, "tt", None, None, levels=False)
     (tmp_path / "lane").mkdir()
     (tmp_path / "lane" / lane.LATCH_FILE).write_text(HEALTHY_LATCHES)
-    figures = {**FIGURES, "clock_delay": 0.0, "latency": 4.37e-9, "trained": {"codes": codes()}}
+    memory = concurrent.futures.Future()
+    memory.set_result({"err_memory_mv": FIGURES["err_memory_mv"]})
+    figures = {**{name: value for name, value in FIGURES.items() if name != "err_memory_mv"},
+               "memory": memory, "clock_delay": 0.0, "latency": 4.37e-9, "trained": {"codes": codes()}}
 
-    def run(latches=HEALTHY_LATCHES, errs=None, drop=(), invert=None):
+    def run(latches=HEALTHY_LATCHES, errs=None, drop=(), invert=None, memory_figures=None):
         (tmp_path / "lane" / lane.LATCH_FILE).write_text(latches)
         calls.pop("lane_run", None)
         calls["invert"] = invert
         if errs is not None:
             calls["errs"] = errs
-        bench.lane_bench(runner, {name: value for name, value in figures.items() if name not in drop})
+        given = {name: value for name, value in figures.items() if name not in drop}
+        if memory_figures is not None:
+            given["memory"] = concurrent.futures.Future()
+            given["memory"].set_result(memory_figures)
+        bench.lane_bench(runner, given)
         return calls
 
     run.calls = calls
@@ -220,11 +228,14 @@ def test_lane_bench_fails_a_stuck_or_inverted_err_pin(lane_bench, clean):
 
 
 def test_lane_bench_without_the_memory_figure_fails(lane_bench):
-    print("lane bench without err_memory_mv from the sampler memory deck must fail before its run")
-    for name in ("err_memory_mv", "minus_offset_mv"):
-        with pytest.raises(measure.MeasureError, match=name):
-            lane_bench(drop=[name])
-        assert "lane_run" not in lane_bench.calls
+    print("lane bench without a static figure fails before its run, without the memory deck or its figure after it")
+    with pytest.raises(measure.MeasureError, match="minus_offset_mv"):
+        lane_bench(drop=["minus_offset_mv"])
+    assert "lane_run" not in lane_bench.calls
+    with pytest.raises(bench.BenchError, match="sampler memory"):
+        lane_bench(drop=["memory"])
+    with pytest.raises(measure.MeasureError, match="err_memory_mv"):
+        lane_bench(memory_figures={"plus_memory_mv": 1.0})
 
 
 def test_lane_bench_fails_a_replay_that_does_not_lock(lane_bench):

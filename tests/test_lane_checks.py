@@ -138,7 +138,7 @@ def test_healthy_error_path_passes():
     print("error bits of their own phase's dLev: no mismatch, no fault")
     _, errs = error_lane()
     counts = check(errs)
-    assert counts == {0: (0, 0, 8), 1: (0, 0, 8)}
+    assert counts == {0: (0, 0, 8, 4), 1: (0, 0, 8, 3)}
     assert lane.error_path_faults(errs, counts) == []
 
 
@@ -159,9 +159,25 @@ def test_inverted_err_pin_fails(phase):
     _, errs = error_lane()
     errs[phase] = 1 - errs[phase]
     counts = check(errs)
-    assert counts[phase] == (8, 0, 8)
+    assert counts[phase][:3] == (8, 0, 8)
     faults = lane.error_path_faults(errs, counts)
     assert faults == [f"err{phase} disagrees with the CTLE output on 8 of 8 bits outside the tolerance about dLev"]
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_constant_pin_with_constant_expectation_is_undecided(phase):
+    print(f"err{phase} low where the CTLE output puts every checked bit below dLev: undecided, no fault")
+    waves, errs = error_lane()
+    high = {0: (0.5, 0.005), 1: (0.5, 0.005)}
+    errs[:] = 0
+    counts = lane.error_bit_check(waves, errs, OFFSET, T_DATA, {0: UI / 2, 1: UI / 2}, high)
+    assert counts[phase][3] == 0
+    assert lane.error_path_faults(errs, counts) == []
+    assert lane.error_toggle_undecided(errs, counts) == [0, 1]
+    errs[phase] = 1
+    counts = lane.error_bit_check(waves, errs, OFFSET, T_DATA, {0: UI / 2, 1: UI / 2}, high)
+    faults = lane.error_path_faults(errs, counts)
+    assert any(f"err{phase} disagrees" in fault for fault in faults)
 
 
 def test_each_phase_is_judged_at_its_own_dlev():
@@ -179,7 +195,7 @@ def test_bits_within_the_tolerance_are_not_judged():
     _, errs = error_lane()
     wide = {phase: (level, 0.02) for phase, (level, _) in DLEV.items()}
     counts = check(1 - errs, wide)
-    assert counts[0] == (6, 2, 6) and counts[1] == (5, 3, 5)
+    assert counts[0][:3] == (6, 2, 6) and counts[1][:3] == (5, 3, 5)
 
 
 def test_error_check_without_a_phase_or_a_bit_fails():

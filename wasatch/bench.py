@@ -445,12 +445,9 @@ def lane_bench(runner, figures):
 
     # thresholds of every sampler, before the long run so a missing figure stops it
     thresholds = measure.sampler_thresholds(figures, codes)
-    error_levels = measure.error_thresholds(figures, codes)
     for phase in rx.PHASES:
         report(f"threshold_{phase}_after_zero_mv", 1e3 * thresholds[phase][0], "-alpha sampler, code and offset")
         report(f"threshold_{phase}_after_one_mv", 1e3 * thresholds[phase][1], "+alpha sampler, code and offset")
-        report(f"dlev_{phase}_mv", 1e3 * error_levels[phase][0], "error sampler, code and offset")
-    report("error_bit_tolerance_mv", 1e3 * error_levels[rx.PHASES[0]][1], "error sampler's offset, memory and one code")
 
     clock_delay = figures["clock_delay"]
     probes = dict(lane.PROBES)
@@ -464,6 +461,15 @@ def lane_bench(runner, figures):
     centre = result["t_data"] + result["latency"]
     report("clock_placement_ps", 1e12 * clock_delay, "clock buffer delay from its own deck")
     faults = []
+
+    # the memory deck that ran beside the lane, and each error sampler's level
+    if "memory" not in figures:
+        raise BenchError("the lane's block part ran no sampler memory deck")
+    figures.update(figures.pop("memory").result())
+    error_levels = measure.error_thresholds(figures, codes)
+    for phase in rx.PHASES:
+        report(f"dlev_{phase}_mv", 1e3 * error_levels[phase][0], "error sampler, code and offset")
+    report("error_bit_tolerance_mv", 1e3 * error_levels[rx.PHASES[0]][1], "error sampler's offset, memory and one code")
 
     # clock path delay and each phase's eye at its samplers' thresholds
     table = phase_instants(t, waves, centre + 2 * lane.UI)
@@ -514,9 +520,12 @@ def lane_bench(runner, figures):
     levels = {index: error_levels[phase] for index, phase in enumerate(rx.PHASES)}
     instants = {index: result["latency"] + float(np.median(offsets[phase])) for index, phase in enumerate(rx.PHASES)}
     counts = lane.error_bit_check(waves, errs, result["offset"], result["t_data"], instants, levels)
-    for index, (mismatches, ambiguous, checked) in sorted(counts.items()):
+    for index, (mismatches, ambiguous, checked, ones) in sorted(counts.items()):
         report(f"error_bit_mismatches_err{index}", mismatches, f"of {checked} checked, {ambiguous} within the tolerance")
+        report(f"error_bit_ones_err{index}", ones, "checked bits that the CTLE output puts above dLev")
     faults += lane.error_path_faults(errs, counts)
+    undecided = lane.error_toggle_undecided(errs, counts)
+    report("error_toggle_undecided", len(undecided), "err pins constant while the CTLE output gives them one value")
 
     # supplies and energy over the data words
     start, stop = result["capture"][0], result["capture"][-1]

@@ -280,8 +280,8 @@ def error_bit_check(waves, errs, offset, t_data, decision_offsets, thresholds):
     that is sent bit offset + 32*w + ERR_INDEX[p], read at its decision instant
     t_data + bit*UI + decision_offsets[p]. thresholds[p] holds the phase's dLev and
     the tolerance within which a level is not judged, because a real sampler may
-    resolve it either way. Returns by phase the mismatches, the bits left unjudged
-    and the bits checked.
+    resolve it either way. Returns by phase the mismatches, the bits left unjudged,
+    the bits checked and how many of those the CTLE output puts above dLev.
     """
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
@@ -293,7 +293,7 @@ def error_bit_check(waves, errs, offset, t_data, decision_offsets, thresholds):
         if phase not in thresholds or phase not in decision_offsets:
             raise measure.MeasureError(f"no dLev or decision instant for error phase {phase}")
         dlev, tolerance = thresholds[phase]
-        mismatches = ambiguous = checked = 0
+        mismatches = ambiguous = checked = ones = 0
         for word in range(errs.shape[1]):
             bit = offset + rx.WORD_BITS * word + rx.ERR_INDEX[phase]
             instant = t_data + bit * UI + decision_offsets[phase]
@@ -304,24 +304,38 @@ def error_bit_check(waves, errs, offset, t_data, decision_offsets, thresholds):
                 ambiguous += 1
                 continue
             checked += 1
+            ones += int(level > dlev)
             mismatches += int((level > dlev) != bool(errs[phase, word]))
-        counts[phase] = (mismatches, ambiguous, checked)
-    if not any(checked for _, _, checked in counts.values()):
+        counts[phase] = (mismatches, ambiguous, checked, ones)
+    if not any(checked for _, _, checked, _ in counts.values()):
         raise measure.MeasureError("no error bit could be checked")
     return counts
 
 
 def error_path_faults(errs, counts):
-    """Reasons that fail the error path: an err pin that never toggles, or error bits unlike the CTLE output."""
-    faults = [f"err{phase} never toggles over the {np.asarray(errs).shape[1]} words compared"
-              for phase in measure.stuck_rows(errs)]
-    for phase, (mismatches, ambiguous, checked) in sorted(counts.items()):
+    """Reasons that fail the error path: an err pin that never toggles, or error bits unlike the CTLE output.
+
+    A pin that never toggles fails where the CTLE output puts its checked bits on both
+    sides of dLev. Where they all lie on one side, a pin stuck at that level cannot be
+    told from a live one in this run; error_toggle_undecided names those pins.
+    """
+    faults = []
+    for phase in measure.stuck_rows(errs):
+        _, _, checked, ones = counts[phase]
+        if 0 < ones < checked:
+            faults.append(f"err{phase} never toggles over the {np.asarray(errs).shape[1]} words compared")
+    for phase, (mismatches, ambiguous, checked, _) in sorted(counts.items()):
         if checked == 0:
             faults.append(f"no err{phase} bit lies outside the tolerance about dLev, so none was checked")
         elif mismatches:
             faults.append(f"err{phase} disagrees with the CTLE output on {mismatches} of {checked} bits "
                           "outside the tolerance about dLev")
     return faults
+
+
+def error_toggle_undecided(errs, counts):
+    """Pins that never toggle while every checked bit of theirs lies on one side of dLev."""
+    return [phase for phase in measure.stuck_rows(errs) if counts[phase][3] in (0, counts[phase][2])]
 
 
 def _subcircuits(text):
