@@ -36,11 +36,17 @@ module level_loops (
     output logic              rail_failed,
     output logic [2:0]        rail_index
 );
+    // The top carries one failure flag and index from the loops. A level that never settled raises
+    // rail_failed together with done, which a code at its rail never does.
     localparam logic signed [9:0] LEVEL_RAIL = 10'sd255;
     localparam logic signed [10:0] ALPHA_RAIL = 11'sd63;
     localparam logic [1:0] COARSE = 2'd0;
     localparam logic [1:0] GEARS = 2'd1;
     localparam logic [1:0] FINE = 2'd2;
+    localparam logic [1:0] STILL = 2'd0;
+    localparam logic [1:0] UP = 2'd1;
+    localparam logic [1:0] DOWN = 2'd2;
+    localparam logic [1:0] SETTLED = 2'd3;
 
     logic               target_01;
     logic [1:0]         stage;
@@ -74,6 +80,22 @@ module level_loops (
     logic [7:0]         fine_limit;
     logic [7:0]         rail_count [0:4];
     logic [4:0]         at_rail;
+    logic               rail_hit;
+    logic [2:0]         rail_hit_index;
+    logic [1:0]         even_move;
+    logic [1:0]         odd_move;
+    logic [3:0][1:0]    coarse_move;
+    logic [3:0]         crossed;
+    logic [3:0]         crossed_next;
+    logic [3:0][1:0]    trend;
+    logic [3:0][1:0]    trend_next;
+    logic [3:0][1:0]    fine_moves;
+    logic [3:0][1:0]    fine_moves_next;
+    logic [3:0]         drifting;
+    logic [2:0]         drift_index;
+    logic               updating;
+    logic [3:0]         chosen;
+    logic [3:0][1:0]    level_move;
 
     function automatic logic signed [8:0] move(input logic signed [8:0] level,
                                                 input logic signed [10:0] total,
@@ -90,6 +112,24 @@ module level_loops (
         else if (moved < -LEVEL_RAIL)
             moved = -LEVEL_RAIL;
         return moved[8:0];
+    endfunction
+
+    function automatic logic [1:0] direction(input logic signed [8:0] level,
+                                             input logic signed [8:0] moved);
+        if (moved > level)
+            return UP;
+        if (moved < level)
+            return DOWN;
+        return STILL;
+    endfunction
+
+    // A fine update that holds a level, or moves it against its earlier fine moves, settles it.
+    function automatic logic [1:0] follow(input logic [1:0] state, input logic [1:0] moved);
+        if (state == SETTLED || moved == STILL)
+            return SETTLED;
+        if (state == STILL || state == moved)
+            return moved;
+        return SETTLED;
     endfunction
 
     assign frozen     = !run || freeze != 16'd0;
@@ -146,6 +186,42 @@ module level_loops (
         odd_next   = move(target_01 ? odd_dlev01 : odd_dlev11, odd_total, step, stage_dead_zone);
     end
 
+    // judge the moves of this block's two levels
+    assign updating  = !frozen && last_word && present_held && present;
+    assign even_move = direction(target_01 ? even_dlev01 : even_dlev11, even_next);
+    assign odd_move  = direction(target_01 ? odd_dlev01 : odd_dlev11, odd_next);
+
+    assign chosen        = target_01 ? 4'b1010 : 4'b0101;
+    assign level_move[0] = even_move;
+    assign level_move[1] = even_move;
+    assign level_move[2] = odd_move;
+    assign level_move[3] = odd_move;
+
+    always_comb begin
+        for (int level = 0; level < 4; level++) begin
+            crossed_next[level]    = crossed[level];
+            trend_next[level]      = trend[level];
+            fine_moves_next[level] = fine_moves[level];
+            if (chosen[level] && stage == COARSE && level_move[level] != STILL
+                && coarse_move[level] != STILL && level_move[level] != coarse_move[level])
+                crossed_next[level] = 1'b1;
+            if (chosen[level] && stage == FINE) begin
+                trend_next[level] = follow(trend[level], level_move[level]);
+                if (fine_moves[level] != 2'd3)
+                    fine_moves_next[level] = fine_moves[level] + 2'd1;
+            end
+        end
+
+        // A level judged on two or more fine updates that all went the same way has not settled.
+        drift_index = '0;
+        for (int level = 0; level < 4; level++)
+            drifting[level] = fine_moves_next[level] >= 2'd2
+                              && (trend_next[level] == UP || trend_next[level] == DOWN);
+        for (int level = 3; level >= 0; level--)
+            if (drifting[level])
+                drift_index = 3'(level);
+    end
+
     // count the words of a block, then update the target's levels
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -164,6 +240,12 @@ module level_loops (
             even_net     <= '0;
             odd_net      <= '0;
             done         <= 1'b0;
+            crossed      <= '0;
+            for (int level = 0; level < 4; level++) begin
+                coarse_move[level] <= STILL;
+                trend[level]       <= STILL;
+                fine_moves[level]  <= '0;
+            end
         end else if (load) begin
             even_dlev11 <= start_level;
             even_dlev01 <= start_level;
@@ -189,6 +271,12 @@ module level_loops (
             even_net     <= '0;
             odd_net      <= '0;
             done         <= 1'b0;
+            crossed      <= '0;
+            for (int level = 0; level < 4; level++) begin
+                coarse_move[level] <= STILL;
+                trend[level]       <= STILL;
+                fine_moves[level]  <= '0;
+            end
         end else if (frozen) begin
             target_01    <= 1'b0;
             settle       <= '0;
@@ -213,7 +301,7 @@ module level_loops (
             target_01    <= !target_01;
 
             // The detect gates every update, so an idle line leaves the levels where they are.
-            if (present_held && present) begin
+            if (updating) begin
                 if (target_01) begin
                     even_dlev01 <= even_next;
                     odd_dlev01  <= odd_next;
@@ -221,15 +309,32 @@ module level_loops (
                     even_dlev11 <= even_next;
                     odd_dlev11  <= odd_next;
                 end
+                crossed    <= crossed_next;
+                trend      <= trend_next;
+                fine_moves <= fine_moves_next;
+                for (int level = 0; level < 4; level++)
+                    if (stage == COARSE && chosen[level] && level_move[level] != STILL)
+                        coarse_move[level] <= level_move[level];
 
-                if (updates + 8'd1 < stage_limit) begin
+                // The coarse step ends once every level has turned back across its target, or
+                // after COARSE_UPDATES blocks. A level that never turns runs into its rail.
+                if (stage == COARSE && crossed_next != 4'hf && updates + 8'd1 < stage_limit) begin
+                    updates <= updates + 8'd1;
+                end else if (stage != COARSE && updates + 8'd1 < stage_limit) begin
                     updates <= updates + 8'd1;
                 end else if (stage == FINE) begin
-                    done <= 1'b1;
+                    // A code that reaches its rail on this block holds done back, so that the
+                    // sequencer reads the rail and not an unsettled level.
+                    if (!rail_hit)
+                        done <= 1'b1;
                 end else begin
                     stage     <= more_gears ? GEARS : FINE;
                     gear_step <= halved;
                     updates   <= '0;
+                    for (int level = 0; level < 4; level++) begin
+                        trend[level]      <= STILL;
+                        fine_moves[level] <= '0;
+                    end
                 end
             end
         end
@@ -270,6 +375,17 @@ module level_loops (
     assign at_rail[3] = odd_dlev01 == 9'sd255 || odd_dlev01 == -9'sd255;
     assign at_rail[4] = alpha == 7'sd63 || alpha == -7'sd63;
 
+    always_comb begin
+        rail_hit       = 1'b0;
+        rail_hit_index = '0;
+        for (int code = 4; code >= 0; code--) begin
+            if (at_rail[code] && {1'b0, rail_count[code]} + 9'd1 >= {1'b0, rail_updates}) begin
+                rail_hit       = 1'b1;
+                rail_hit_index = 3'(code);
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int code = 0; code < 5; code++)
@@ -281,18 +397,20 @@ module level_loops (
                 rail_count[code] <= '0;
             rail_failed <= 1'b0;
             rail_index  <= '0;
-        end else if (!frozen && last_word && present_held && present) begin
+        end else if (updating) begin
             for (int code = 0; code < 5; code++) begin
                 if (!at_rail[code])
                     rail_count[code] <= '0;
                 else if (rail_count[code] != 8'hff)
                     rail_count[code] <= rail_count[code] + 8'd1;
             end
-            for (int code = 4; code >= 0; code--) begin
-                if (!rail_failed && at_rail[code] && rail_count[code] + 8'd1 >= rail_updates) begin
-                    rail_failed <= 1'b1;
-                    rail_index  <= 3'(code);
-                end
+            if (!rail_failed && rail_hit) begin
+                rail_failed <= 1'b1;
+                rail_index  <= rail_hit_index;
+            end else if (!rail_failed && !done && stage == FINE && updates + 8'd1 >= stage_limit
+                         && drifting != 4'h0) begin
+                rail_failed <= 1'b1;
+                rail_index  <= drift_index;
             end
         end
     end

@@ -144,7 +144,7 @@ module register_block (
             fine_block_words <= 8'd32;
             coarse_step      <= 8'd8;
             fine_step        <= 8'd1;
-            coarse_updates   <= 8'd38;
+            coarse_updates   <= 8'd96;
             gear_updates     <= 8'd6;
             fine_updates     <= 8'd12;
             warm_updates     <= 8'd2;

@@ -68,6 +68,7 @@ module sequencer (
     localparam logic [3:0] ADAPT_TIMEOUT = 4'd6;
     localparam logic [3:0] CODE_RAIL = 4'd7;
     localparam logic [3:0] PRBS_TIMEOUT = 4'd8;
+    localparam logic [3:0] UNSETTLED = 4'd9;
 
     localparam logic [1:0] MODE_DETECT = 2'd0;
     localparam logic [1:0] MODE_TRIM = 2'd1;
@@ -132,9 +133,11 @@ module sequencer (
                         next_cause = DATA_TIMEOUT;
                     end
                 ADAPT:
+                    // The loops flag a level that never settled with done and a loop failure at
+                    // once, and a code at its rail with the failure alone.
                     if (rail_failed) begin
                         next_state = FAILED;
-                        next_cause = CODE_RAIL;
+                        next_cause = loops_done ? UNSETTLED : CODE_RAIL;
                         next_index = {1'b0, rail_index};
                     end else if (loops_done) begin
                         next_state = PRBS_CHECK;

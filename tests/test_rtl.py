@@ -287,8 +287,10 @@ def test_offset_binary_pins(tmp_path):
 
 # level loops
 
-# Every error bit votes up on a (1,1) pair in mode 0. In mode 1 three of a phase's four pairs in a
-# word match, two voting up and one down, so a one-word block nets exactly one vote.
+# Mode 0: every error bit votes up on a (1,1) pair and dLev(0,1) gets no vote. Mode 1: three of a
+# phase's four pairs in a word match, two voting up and one down, so a one-word block nets exactly
+# one vote. Mode 2: half the pairs are (1,1) and half (0,1), and each error bit is 1 while its
+# threshold lies below the class's target, as a noise-free slice would give.
 LOOPS_BENCH = """
 module loops_tb;
     logic              clk = 1'b0;
@@ -297,6 +299,7 @@ module loops_tb;
     logic              start_cold = 1'b0;
     logic [7:0]        errors;
     logic [7:0]        current_bits;
+    logic [7:0]        previous_bits;
     logic signed [8:0] even_dlev11, even_dlev01, odd_dlev11, odd_dlev01, even_eth, odd_eth;
     logic signed [6:0] alpha;
     logic              done, rail_failed;
@@ -304,15 +307,19 @@ module loops_tb;
     int                mode = 0;
     int                dead_zone = 1;
     int                fine_block_words = 32;
+    int                coarse_updates = 96;
+    int                target11 = 150;
+    int                target01 = 90;
+    int                cycles = 2000;
     int                cycle = 0;
     int                started = 0;
 
     level_loops dut (
         .clk(clk), .rst_n(rst_n), .load(load), .start_cold(start_cold), .start_warm(1'b0),
         .run(1'b1), .present(1'b1), .errors(errors), .current_bits(current_bits),
-        .previous_bits(8'hff), .latency(4'd4), .block_words(8'd8),
+        .previous_bits(previous_bits), .latency(4'd4), .block_words(8'd8),
         .fine_block_words(8'(fine_block_words)), .coarse_step(8'd8), .fine_step(8'd1),
-        .coarse_updates(8'd38), .gear_updates(8'd6), .fine_updates(8'd12), .warm_updates(8'd2),
+        .coarse_updates(8'(coarse_updates)), .gear_updates(8'd6), .fine_updates(8'd12), .warm_updates(8'd2),
         .dead_zone(8'(dead_zone)), .rail_updates(8'd16), .start_level(9'sd64),
         .boost_write(1'b0), .boost_settle(16'd0), .even_dlev11(even_dlev11),
         .even_dlev01(even_dlev01), .odd_dlev11(odd_dlev11), .odd_dlev01(odd_dlev01),
@@ -321,24 +328,46 @@ module loops_tb;
 
     always #5 clk = ~clk;
 
-    assign current_bits = mode == 0 ? 8'hff : 8'h3f;
-    assign errors = mode == 0 ? 8'hff : 8'h0f;
+    // pairs (previous, current) of both phases: (1,1) in words 0 and 2, (0,1) in words 1 and 3
+    assign current_bits = mode == 1 ? 8'h3f : 8'hff;
+    assign previous_bits = mode == 2 ? 8'h33 : 8'hff;
+    always_comb begin
+        case (mode)
+            0: errors = 8'hff;
+            1: errors = 8'h0f;
+            default:
+                for (int word = 0; word < 4; word++) begin
+                    errors[2 * word] = int'(even_eth) < (word % 2 == 0 ? target11 : target01);
+                    errors[2 * word + 1] = int'(odd_eth) < (word % 2 == 0 ? target11 : target01);
+                end
+        endcase
+    end
 
-    logic signed [8:0] shown = '0;
-    logic              shown_done = 1'b0;
+    logic signed [8:0] shown [0:3];
+    logic [2:0]        shown_flags = '0;
 
     always @(negedge clk) begin
         cycle <= cycle + 1;
-        if (rst_n && (even_dlev11 != shown || done != shown_done))
-            $display("level %0d %0d %0d %0d", cycle - started, even_dlev11, odd_dlev11, done);
-        shown = even_dlev11;
-        shown_done = done;
+        if (rst_n && (even_dlev11 != shown[0] || even_dlev01 != shown[1] || odd_dlev11 != shown[2]
+                      || odd_dlev01 != shown[3] || {done, rail_failed, dut.stage == 2'd2} != shown_flags))
+            $display("level %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle - started, even_dlev11, even_dlev01,
+                     odd_dlev11, odd_dlev01, done, rail_failed, rail_index, dut.stage);
+        shown[0] = even_dlev11;
+        shown[1] = even_dlev01;
+        shown[2] = odd_dlev11;
+        shown[3] = odd_dlev01;
+        shown_flags = {done, rail_failed, dut.stage == 2'd2};
     end
 
     initial begin
         void'($value$plusargs("mode=%d", mode));
         void'($value$plusargs("dead_zone=%d", dead_zone));
         void'($value$plusargs("fine_block_words=%d", fine_block_words));
+        void'($value$plusargs("coarse_updates=%d", coarse_updates));
+        void'($value$plusargs("target11=%d", target11));
+        void'($value$plusargs("target01=%d", target01));
+        void'($value$plusargs("cycles=%d", cycles));
+        for (int level = 0; level < 4; level++) shown[level] = 9'sd64;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk) load = 1'b1;
@@ -346,7 +375,7 @@ module loops_tb;
         started = cycle + 1;
         start_cold = 1'b1;
         @(negedge clk) start_cold = 1'b0;
-        repeat (2000) @(negedge clk);
+        repeat (cycles) @(negedge clk);
         $display("loops_tb done");
         $finish;
     end

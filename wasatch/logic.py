@@ -23,7 +23,10 @@ PRBS_PERIOD = 127
 SIDES = ("ev", "od")
 CODE_NAMES = ("thp", "thm", "trp", "trm", "eth", "etr")
 
-# each case and the figures it must print besides its failure count
+CASE_FILES = ROOT / "tests" / "cases"
+
+# each case, the figures it must print besides its failure count, and its own parameter file if it
+# does not run on the bench's
 CASES = (
     ("cold", ("train_us",)),
     ("wake", ("wake_us",)),
@@ -37,6 +40,8 @@ CASES = (
     ("sleep_sending", ("retrain_us", "wake_us")),
     ("sleep_scan", ("wake_us",)),
     ("error_curve", ("dlev11_expected",)),
+    ("dfe", ("alpha_pin_error",), CASE_FILES / "dfe_h1_plus.params"),
+    ("dfe", ("alpha_pin_error",), CASE_FILES / "dfe_h1_minus.params"),
 )
 
 # a whole case runs well under this many clk312 cycles (40 us a cold bring-up, 56 us a full scan)
@@ -166,17 +171,19 @@ def run_cases(executable, params, cases=CASES):
     """Run the cases; return the summed failures and the names of cases that broke."""
     total = 0
     broken = []
-    for name, figures in cases:
-        print(f"case {name}", flush=True)
+    for name, figures, *own in cases:
+        case_params = own[0] if own else params
+        label = f"{name} on {Path(case_params).name}" if own else name
+        print(f"case {label}", flush=True)
         try:
-            values = run_case(executable, params, name, figures)
+            values = run_case(executable, case_params, name, figures)
         except LogicError as error:
             print(f"  bench failure: {error}", flush=True)
-            broken.append(name)
+            broken.append(label)
             continue
         total += int(values["failures"])
         shown = ", ".join(f"{figure} {values[figure]:g}" for figure in figures)
-        print(f"  {name}: {int(values['failures'])} failed of {int(values.get('checks', 0))} checks, {shown}",
+        print(f"  {label}: {int(values['failures'])} failed of {int(values.get('checks', 0))} checks, {shown}",
               flush=True)
     return total, broken
 

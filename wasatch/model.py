@@ -108,7 +108,7 @@ def build(folder, top, sources, flags=()):
             raise ModelError(f"source {source} not found")
     command = [
         verilator, "--binary", "-O2", "--x-assign", "fast", "--x-initial", "unique", "--assert",
-        "--timescale", "1ps/1ps", "--build-jobs", "2", "--top-module", top,
+        "--timescale", "1ps/1ps", "--build-jobs", "1", "--top-module", top,
         "-Mdir", str(folder), "-o", f"V{top}", *flags, *sources,
     ]
     print(f"building {top} with Verilator in {folder}")

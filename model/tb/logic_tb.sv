@@ -1040,6 +1040,56 @@ module logic_tb;
         if (at >= 0) check_prbs_clean(2.0);
     endtask
 
+    // Speculative codes at the DAC pins, which the model decodes, and not the alpha register, so a
+    // sign lost between the loops and the pins is seen.
+    task automatic check_alpha_pins(input real tolerance, output real worst);
+        int codes [0:3];
+        real wanted [0:3];
+        real expected;
+        string names [0:3] = '{"even +", "even -", "odd +", "odd -"};
+
+        // With symbols of +-1/2 a previous 1 adds h1 / 2 to the signal, so alpha is h1 / 2 of the
+        // pulse, half the difference of the two levels, in codes of the linear speculative DAC.
+        expected = cursor1 / 2.0 / model.g_th;
+        codes[0] = code_of(9'(ev_thp_ob), 7);
+        codes[1] = code_of(9'(ev_thm_ob), 7);
+        codes[2] = code_of(9'(od_thp_ob), 7);
+        codes[3] = code_of(9'(od_thm_ob), 7);
+        wanted[0] = expected;
+        wanted[1] = -expected;
+        wanted[2] = expected;
+        wanted[3] = -expected;
+        worst = 0.0;
+        for (int pin = 0; pin < 4; pin++) begin
+            check(codes[pin] != 0 && (codes[pin] > 0) == (wanted[pin] > 0.0),
+                  $sformatf("%s pins at %0d, the sign of %0.2f for h1 of %0.1f mV", names[pin], codes[pin],
+                            wanted[pin], 1e3 * cursor1));
+            check(absolute(codes[pin] - wanted[pin]) <= tolerance,
+                  $sformatf("%s pins at %0d within %0.1f codes of %0.2f", names[pin], codes[pin], tolerance,
+                            wanted[pin]));
+            if (absolute(codes[pin] - wanted[pin]) > worst) worst = absolute(codes[pin] - wanted[pin]);
+        end
+    endtask
+
+    task automatic run_dfe();
+        int at;
+        real worst;
+        check(absolute(cursor1) > 0.15 * cursor0,
+              $sformatf("h1 of %0.1f mV is more than 15 %% of h0 of %0.1f mV", 1e3 * cursor1, 1e3 * cursor0));
+        set_unequal_offsets();
+        bring_up(at);
+        if (at < 0) begin
+            figure("alpha_pin_error", FULL_SCALE);
+            return;
+        end
+        check_trims(2.0);
+        check_levels(2.0);
+        @(negedge clk312);
+        check_alpha_pins(2.5, worst);
+        figure("alpha_pin_error", worst);
+        check_prbs_clean(4.0);
+    endtask
+
     initial begin
         for (int slot = 0; slot < 4; slot++) most_repeats[slot] = 0;
         if (!$value$plusargs("case=%s", case_name))
@@ -1072,6 +1122,7 @@ module logic_tb;
             "sleep_sending": run_sleep_sending();
             "sleep_scan": run_sleep_scan();
             "error_curve": run_error_curve();
+            "dfe": run_dfe();
             default: $fatal(1, "logic_tb: unknown case %s", case_name);
         endcase
 
