@@ -328,8 +328,17 @@ def model_figures(runner, figures):
     report("model_eye_width_ui", result["width_ui"], "estimate at 1e-12, 1 mV rms noise, 0.8 ps rms jitter")
     report("model_eye_height_1e12_mv", 1e3 * result["height"], "estimate at 1e-12 at the eye centre")
     trained = logic.train(params, runner.folder / "logic")
-    report("train_us", trained["train_us"], "model, cold bring-up to error-free PRBS-7")
-    report("wake_us", trained["wake_us"], "model, fast wake to error-free PRBS-7")
+
+    # A case with a failed check prints no time, so its row fails.
+    for figure, case, about in (("train_us", "cold", "model, cold bring-up to error-free PRBS-7"),
+                                ("wake_us", "wake", "model, fast wake to error-free PRBS-7")):
+        if figure in trained:
+            report(figure, trained[figure], about)
+        else:
+            progress(f"no {figure}: the {case} case failed {trained['failures'][case]} checks")
+    if trained["codes"] is not None:
+        report("reach_pct", logic.reach_pct(trained["codes"]),
+               "model, larger trained dLev(1,1) over the error DAC's 255 codes, at the schematic's volts a code")
     return params, trained
 
 

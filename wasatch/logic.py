@@ -22,6 +22,7 @@ BUDGET = ROOT / "model" / "budget.py"
 PRBS_PERIOD = 127
 SIDES = ("ev", "od")
 CODE_NAMES = ("thp", "thm", "trp", "trm", "eth", "etr")
+ERROR_FULL_SCALE = 255
 
 CASE_FILES = ROOT / "tests" / "cases"
 
@@ -221,25 +222,51 @@ def trained_codes(values):
             **{side: {name: codes[f"code_{side}_{name}"] for name in CODE_NAMES} for side in SIDES}}
 
 
+def reach_pct(codes):
+    """Larger trained dLev(1,1) of the two phases as a share of the error DAC's full scale.
+
+    The cold case prints each error threshold as its dLev(1,1), so eth is that level.
+    """
+    levels = []
+    for side in SIDES:
+        try:
+            level = codes[side]["eth"]
+        except (KeyError, TypeError):
+            raise LogicError(f"trained codes hold no {side} eth") from None
+        if level != int(level) or abs(level) > ERROR_FULL_SCALE:
+            raise LogicError(f"{side} eth {level} is not a code of the error DAC")
+        levels.append(abs(int(level)))
+    return 100.0 * max(levels) / ERROR_FULL_SCALE
+
+
 def train(params_path, folder):
     """Build the testbench into folder and run the cold and wake cases on a parameter file.
 
-    Returns train_us, wake_us and the codes read after the cold bring-up. A
-    case that fails a check prints it and still gives its time; a time that
-    never came is infinite, and a bring-up that never trained gives no codes.
+    Returns train_us and wake_us, the failed checks of each case under
+    `failures`, and the codes read after the cold bring-up. A case with a
+    failed check gives no time, so that a row on it fails, and a bring-up that
+    never trained gives no codes.
     """
     executable = build(folder)
-    result = {}
+    result = {"failures": {}}
     for name, figure in (("cold", "train_us"), ("wake", "wake_us")):
         print(f"case {name} on {params_path}", flush=True)
         values = run_case(executable, params_path, name, (figure,))
-        result[figure] = values[figure]
-        print(f"  {name}: {figure} {values[figure]:g}, {int(values['failures'])} failed checks", flush=True)
+        failed = int(values["failures"])
+        result["failures"][name] = failed
+        if failed == 0 and np.isfinite(values[figure]):
+            result[figure] = values[figure]
+            print(f"  {name}: {figure} {values[figure]:g}, every check passed", flush=True)
+        else:
+            print(f"  {name}: {failed} failed checks, so no {figure} (printed {values[figure]:g})", flush=True)
+        if "fail_cause" in values:
+            print(f"  {name}: stopped with cause {values['fail_cause']:g} index {values.get('fail_index', -1):g}",
+                  flush=True)
 
         # read the codes of a cold bring-up that trained
         if name == "cold":
             missing = [code for code in code_figures() if code not in values]
-            if missing and values["train_us"] != float("inf"):
+            if missing and np.isfinite(values["train_us"]):
                 raise LogicError(f"case cold trained but printed no {', '.join(missing)}")
             result["codes"] = None if missing else trained_codes(values)
             print(f"  codes {result['codes']}", flush=True)

@@ -617,9 +617,19 @@ module logic_tb;
 
     task automatic run_cold();
         int at;
+        int value;
+        int levels [0:4];
         bring_up(at);
         time_figure("train_us", at < 0 ? -1 : at - reset_cycle);
-        if (at < 0) return;
+        if (at < 0) begin
+            read_register(FAILURE, value);
+            figure("fail_cause", value & 15);
+            figure("fail_index", (value >> 8) & 15);
+            read_levels(levels);
+            $display("logic_tb: levels %0d %0d %0d %0d, alpha %0d, state %0d", levels[0], levels[1], levels[2],
+                     levels[3], levels[4], int'(dut.state));
+            return;
+        end
         print_codes();
         check_trims(2.0);
         check_levels(2.0);
