@@ -114,7 +114,7 @@ asserted, the slice delivers error-free PRBS-7 and the loops keep running at the
    * - 5
      - ADAPT
      - dLev and alpha loops, from the coarse to the fine step
-     - the update count is done
+     - the fine updates are done and every level has settled
      - ADAPT_TIMEOUT
    * - 6
      - PRBS_CHECK
@@ -148,9 +148,10 @@ asserted, the slice delivers error-free PRBS-7 and the loops keep running at the
      -
 
 Every time-out counts logic cycles from the entry to its state. At the defaults a cold bring-up
-takes about 24 µs from the release of reset to `trained`: 0.4 µs of settling, 0.26 µs for the
-idle window, 5.6 µs of trim, 0.26 µs for the data window, 16.9 µs of loops and 0.26 µs of PRBS
-check. A far end that idles for the first 8 µs delays `trained` to about 25.5 µs. The
+spends 0.4 µs settling, 0.26 µs on the idle window, 5.6 µs trimming, 0.26 µs on the data window and
+0.26 µs on the PRBS check. The loops take the rest, which depends on how far the levels start from
+their targets. On the typical corner's parameter file, with the far end idle for the first 8 µs,
+the model trains 23.6 µs after the release of reset, of which about 15 µs are loops. The
 specification allows 40 µs.
 
 Data-present detect
@@ -221,11 +222,25 @@ update only when data was present throughout it.
 
 The levels start at START_LEVEL when a trim begins, and the step comes down in three stages:
 
-1. COARSE_UPDATES blocks of BLOCK_WORDS words at COARSE_STEP carry the levels from the start.
+1. Blocks of BLOCK_WORDS words at COARSE_STEP carry the levels from the start. The coarse step
+   ends once each of the four levels has turned, that is, moved against its previous coarse move,
+   which it does after it has crossed its target. It ends after COARSE_UPDATES blocks at the
+   latest.
 2. The step halves after every GEAR_UPDATES blocks while it stays above FINE_STEP, so at the
    defaults it runs 8, 4, 2 and then 1.
 3. FINE_UPDATES blocks run at FINE_STEP, and a block whose net vote is no larger than DEAD_ZONE
    leaves its level where it is.
+
+At the end of the fine stage each level is judged on its own fine updates. A level that held or
+turned back at any of them has settled. A level that moved the same way at every one of at least
+two fine updates is still on its way to a target it has not reached, so the sequencer stops with
+UNSETTLED and that level's code index. At the defaults each level gets six fine updates. The warm
+loops give each level one fine update at the default WARM_UPDATES, which the rule does not judge.
+
+A level whose target lies beyond the DAC's range never turns. It climbs to its rail and stays
+there, and CODE_RAIL stops the sequencer after RAIL_UPDATES blocks. With the defaults a level
+reaches +255 from START_LEVEL after 48 blocks and -255 after 80, so the 96 coarse blocks, the gears
+and the fine stage leave room for the RAIL_UPDATES count in every case.
 
 From the first halving on, a block counts FINE_BLOCK_WORDS words. A sign-sign loop settles where
 half of the class's samples lie above the threshold, close to the median of the class's levels
@@ -376,6 +391,10 @@ reset.
      - PRBS_TIMEOUT
      - no lock and error-free run before PRBS_TIMEOUT
      -
+   * - 9
+     - UNSETTLED
+     - a level moved the same way at every fine update of the cold loops
+     - loop code
 
 Register map
 ~~~~~~~~~~~~
@@ -504,8 +523,8 @@ straight from the coarse to the fine step.
    * - 0x3A
      - COARSE_UPDATES
      - rw
-     - 38
-     - blocks at the coarse step
+     - 96
+     - most blocks at the coarse step
    * - 0x3B
      - FINE_UPDATES
      - rw
@@ -612,9 +631,9 @@ straight from the coarse to the fine step.
      - 0
      - level i at 0x80 + 2i (error ones) and 0x81 + 2i (bits decided 1), saturating
 
-The time-outs must be longer than the schedules they guard. At the defaults ADAPT takes 1320
-cycles and PRBS_CHECK about 20, so raising the block lengths or the update counts can call for a
-longer ADAPT_TIMEOUT.
+The time-outs must be longer than the schedules they guard. At the defaults ADAPT takes at most
+2016 cycles (96 coarse blocks of 12 cycles, then 24 blocks of 36) and PRBS_CHECK about 20, so
+raising the block lengths or the update counts can call for a longer ADAPT_TIMEOUT.
 
 Verification
 ~~~~~~~~~~~~
@@ -624,11 +643,24 @@ Verification
 rst_n low from time zero, releases it and runs 1200 clk312 cycles while the read address walks the
 whole map, and it fails on any output bit that is X or Z at a clk78 rising edge. `tests/test_rtl.py`
 runs these targets and the unit benches in `rtl/tb/` for the capture bit order, the PRBS-7 checker
-and the offset-binary pins, together with a bench of the loop schedule and its dead zone.
+and the offset-binary pins, together with a bench of the loops that checks the end of the coarse
+step, the dead zone, a level that runs into its rail and a level that never settles.
 
 The closed-loop bench (`python3 -m wasatch.logic`) runs the logic around the slice model. Its
 target for each level is the median of the class's levels over the PRBS-7 period, taken from the
 parameter file's pulse at its own cursors. A level must lie within 2 codes of its target when
 `trained` is asserted, and alpha within 2.5 codes of half the difference of the targets, because
 alpha is rounded. The cold case also prints every trained code and the boost code, read through the
-register bus, with each error threshold given as its dLev(1,1).
+register bus, with each error threshold given as its dLev(1,1). A cold case that does not train
+prints the failure cause and index instead.
+
+The dfe case exercises the unrolled loop. It runs on two parameter files of its own in
+`tests/cases/`, written by `tests/cases/make_dfe_pulses.py`, whose pulse at boost code 0 has an h0
+of 300 mV and an h1 of +60 mV or -60 mV. After `trained` it reads the speculative codes at the DAC
+pins of both phases, in the offset binary that the model decodes, and not the alpha register, so a
+sign lost on the way to the pins is seen. Each thp must carry the sign of h1 and each thm the
+opposite sign, within 2.5 codes of h1 / (2 g_th). Alpha is h1 / 2 and not h1 because the far end's
+symbols are ±1/2, so a previous 1 adds h1 / 2 to the signal, which is also half the difference of
+dLev(1,1) and dLev(0,1). The case then requires 4 µs of error-free PRBS-7. With h0 of 300 mV the
+data decisions stay right even with alpha of the wrong sign, so the pin check is what catches such
+a fault.

@@ -1,5 +1,6 @@
 """Logic bench tests"""
 
+import importlib.util
 import os
 import stat
 import tempfile
@@ -164,7 +165,7 @@ def test_missing_binary_or_parameter_file_fails(tmp_path):
 def test_bench_exits_non_zero_without_a_total_when_a_case_breaks(tmp_path, monkeypatch, capsys):
     print("a broken case or a failed build gives a non-zero exit and no failures figure")
     params = write_params()
-    binary = fake_binary(tmp_path, {name: ["failures = 0"] for name, _ in logic.CASES})
+    binary = fake_binary(tmp_path, {name: ["failures = 0"] for name, *_ in logic.CASES})
     monkeypatch.setattr(logic, "build", lambda folder: binary)
     monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
     assert logic.main(["--params", str(params), "--dir", str(tmp_path / "bench")]) == 1
@@ -181,17 +182,60 @@ def test_bench_exits_non_zero_without_a_total_when_a_case_breaks(tmp_path, monke
 def test_bench_prints_the_sum_and_the_reset_count(tmp_path, monkeypatch, capsys):
     print("every case finishing gives the summed failures and the reset count")
     params = write_params()
+    names = list(dict.fromkeys(name for name, *_ in logic.CASES))
     outputs = {}
-    for index, (name, figures) in enumerate(logic.CASES):
-        outputs[name] = [f"{figure} = 1" for figure in figures] + [f"failures = {index % 3}"]
+    for name, figures, *_ in logic.CASES:
+        outputs[name] = [f"{figure} = 1" for figure in figures] + [f"failures = {names.index(name) % 3}"]
     binary = fake_binary(tmp_path, outputs)
     monkeypatch.setattr(logic, "build", lambda folder: binary)
     monkeypatch.setattr(logic, "reset_test", lambda folder: 2)
     assert logic.main(["--params", str(params), "--dir", str(tmp_path / "bench")]) == 0
     output = capsys.readouterr().out
-    expected = sum(index % 3 for index in range(len(logic.CASES)))
+    expected = sum(names.index(name) % 3 for name, *_ in logic.CASES)
     assert f"failures = {expected}\n" in output
     assert "reset_unknown_outputs = 2\n" in output
+
+
+def test_case_with_its_own_file_runs_on_it(tmp_path, capsys):
+    print("a case listed with a parameter file gets that file's targets, the others the bench's")
+    params = write_params()
+    own = write_params("own.params", {0: 0.300, 1: 0.060})
+    script = tmp_path / "Vlogic_tb"
+    script.write_text(
+        "#!/usr/bin/env python3\n"
+        "import sys\n"
+        "for argument in sys.argv[1:]:\n"
+        "    if argument.startswith('+dlev11='):\n"
+        "        print(f'dlev11_given = {argument[8:]}')\n"
+        "print('failures = 0')\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    total, broken = logic.run_cases(script, params, [("alpha", ("dlev11_given",)),
+                                                     ("beta", ("dlev11_given",), own)])
+    output = capsys.readouterr().out
+    assert total == 0 and broken == []
+    assert f"alpha: 0 failed of 0 checks, dlev11_given {logic.file_targets(params)['dlev11']:g}" in output
+    assert "beta on own.params: 0 failed of 0 checks, dlev11_given 90" in output
+
+
+def test_dfe_files_are_the_generator_output(tmp_path):
+    print("the DFE cases' parameter files are what their committed generator writes")
+    generator = Path(__file__).parent / "cases" / "make_dfe_pulses.py"
+    spec = importlib.util.spec_from_file_location("make_dfe_pulses", generator)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    written = module.write(tmp_path)
+    files = {path for _, _, *own in logic.CASES for path in own}
+    assert {path.name for path in written} == {Path(path).name for path in files}
+    for path in written:
+        assert (logic.CASE_FILES / path.name).read_text() == path.read_text()
+
+    print("h1 of +60 and -60 mV: dLev(1,1) and dLev(0,1) swap, 92.3 and 61.5 codes")
+    plus = logic.file_targets(logic.CASE_FILES / "dfe_h1_plus.params")
+    minus = logic.file_targets(logic.CASE_FILES / "dfe_h1_minus.params")
+    assert plus["dlev11"] == pytest.approx(180 / 1.95006, abs=0.05)
+    assert plus["dlev01"] == pytest.approx(120 / 1.95006, abs=0.05)
+    assert minus["dlev11"] == pytest.approx(plus["dlev01"], abs=1e-6)
+    assert minus["dlev01"] == pytest.approx(plus["dlev11"], abs=1e-6)
 
 
 @pytest.mark.parametrize("printed, count", [("reset_unknown_outputs = 0", 0), ("reset_unknown_outputs = 7", 7),
@@ -254,11 +298,42 @@ def test_missing_or_fractional_codes_fail(tmp_path, monkeypatch):
     with pytest.raises(logic.LogicError, match="code_ev_trp"):
         logic.train(write_params(), tmp_path)
 
-    print("a bring-up that never trained gives an infinite time and no codes")
-    binary = fake_binary(tmp_path, {"cold": ["train_us = inf", "failures = 1"],
+    print("a bring-up that never trained gives no time and no codes")
+    binary = fake_binary(tmp_path, {"cold": ["train_us = inf", "fail_cause = 7", "fail_index = 0", "failures = 1"],
                                     "wake": ["wake_us = inf", "failures = 1"]})
     result = logic.train(write_params(), tmp_path)
-    assert result["train_us"] == float("inf") and result["codes"] is None
+    assert "train_us" not in result and "wake_us" not in result and result["codes"] is None
+    assert result["failures"] == {"cold": 1, "wake": 1}
+
+
+@pytest.mark.parametrize("cold_failures, wake_failures", [(1, 0), (0, 2)])
+def test_a_case_with_a_failed_check_gives_no_time(tmp_path, monkeypatch, cold_failures, wake_failures):
+    print(f"cold with {cold_failures} and wake with {wake_failures} failed checks: only a clean case gives its time")
+    binary = fake_binary(tmp_path, {"cold": ["train_us = 25.5", *code_lines(), f"failures = {cold_failures}"],
+                                    "wake": ["wake_us = 1.9", f"failures = {wake_failures}"]})
+    monkeypatch.setattr(logic, "build", lambda folder: binary)
+    result = logic.train(write_params(), tmp_path)
+    assert ("train_us" in result) == (cold_failures == 0)
+    assert ("wake_us" in result) == (wake_failures == 0)
+    assert result.get("train_us", 25.5) == 25.5 and result.get("wake_us", 1.9) == 1.9
+    assert result["failures"] == {"cold": cold_failures, "wake": wake_failures}
+    assert result["codes"]["ev"]["thp"] == 4
+
+
+@pytest.mark.parametrize("even, odd", [(200, 150), (150, 200), (-200, 150)])
+def test_reach_is_the_larger_level_over_full_scale(even, odd):
+    print(f"dLev(1,1) {even} and {odd} codes: reach 200 / 255 = 78.4 %")
+    codes = {"ev": {"eth": even}, "od": {"eth": odd}}
+    assert logic.reach_pct(codes) == pytest.approx(100 * 200 / 255, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [{"ev": {"eth": 100}}, {"ev": {"eth": 100}, "od": {"thp": 3}},
+                                   {"ev": {"eth": 100}, "od": {"eth": 256}}, {"ev": {"eth": 1.5}, "od": {"eth": 9}},
+                                   None])
+def test_reach_refuses_missing_or_garbled_codes(codes):
+    print(f"reach of {codes} fails")
+    with pytest.raises(logic.LogicError):
+        logic.reach_pct(codes)
 
 
 def test_train_gives_both_times_and_the_codes(binary, tmp_path, monkeypatch):
@@ -266,7 +341,8 @@ def test_train_gives_both_times_and_the_codes(binary, tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "build", lambda folder: binary)
     result = logic.train(write_params(), tmp_path)
     print(f"  train_us {result['train_us']:.2f}, wake_us {result['wake_us']:.2f}, codes {result['codes']}")
-    assert set(result) == {"train_us", "wake_us", "codes"}
+    assert set(result) == {"train_us", "wake_us", "codes", "failures"}
+    assert result["failures"] == {"cold": 0, "wake": 0}
     assert 20.0 < result["train_us"] < 32.0
     assert 1.5 < result["wake_us"] < 3.0
     codes = result["codes"]
@@ -275,3 +351,23 @@ def test_train_gives_both_times_and_the_codes(binary, tmp_path, monkeypatch):
         assert codes[side]["thp"] == -codes[side]["thm"] > 0
         assert all(abs(codes[side][name]) <= 31 for name in ("trp", "trm", "etr"))
         assert 0 < codes[side]["eth"] <= 255
+
+
+@pytest.mark.parametrize("name, sign", [("dfe_h1_plus.params", 1), ("dfe_h1_minus.params", -1)])
+def test_dfe_case_end_to_end(binary, name, sign):
+    print(f"dfe on {name}: speculative pins at {sign:+d} x 15.4 codes, every check passing")
+    values = logic.run_case(binary, logic.CASE_FILES / name, "dfe", ("alpha_pin_error", "alpha"))
+    assert values["failures"] == 0 and values["checks"] >= 20
+    assert values["alpha_pin_error"] <= 2.5
+    assert values["alpha"] == pytest.approx(sign * 60 / 2 / 1.95006, abs=2.5)
+
+
+def test_cold_case_that_cannot_reach_its_level_stops_at_the_rail(binary, tmp_path):
+    # At 0.5 mV a code the 286 mV level of this pulse needs 572 codes, past the DAC's 255.
+    print("h0 + h1 of 572 mV at 0.5 mV a code: the cold case stops with CODE_RAIL and gives no time")
+    params = model.write_params(tmp_path / "quarter.params", "tt", {BOOST: nyquist_pulse({0: 0.512, 1: 0.060})},
+                                0.5, 1.0, [0.0] * 6, 111, 30.0, noise_mv=1.0, jitter_ps=0.8, seed=1,
+                                generator=GENERATOR)
+    values = logic.run_case(binary, params, "cold", ("train_us", "fail_cause", "fail_index"))
+    assert values["failures"] > 0 and values["train_us"] == float("inf")
+    assert values["fail_cause"] == 7 and values["fail_index"] in (0, 2)

@@ -288,8 +288,8 @@ def test_offset_binary_pins(tmp_path):
 # level loops
 
 # Mode 0: every error bit votes up on a (1,1) pair and dLev(0,1) gets no vote. Mode 1: three of a
-# phase's four pairs in a word match, two voting up and one down, so a one-word block nets exactly
-# one vote. Mode 2: half the pairs are (1,1) and half (0,1), and each error bit is 1 while its
+# phase's four pairs in a word match the block's target, two voting up and one down, so a one-word
+# block nets exactly one vote on either level. Mode 2: half the pairs are (1,1) and half (0,1), and each error bit is 1 while its
 # threshold lies below the class's target, as a noise-free slice would give.
 LOOPS_BENCH = """
 module loops_tb;
@@ -330,7 +330,7 @@ module loops_tb;
 
     // pairs (previous, current) of both phases: (1,1) in words 0 and 2, (0,1) in words 1 and 3
     assign current_bits = mode == 1 ? 8'h3f : 8'hff;
-    assign previous_bits = mode == 2 ? 8'h33 : 8'hff;
+    assign previous_bits = mode == 2 ? 8'h33 : mode == 1 && dut.target_01 ? 8'h00 : 8'hff;
     always_comb begin
         case (mode)
             0: errors = 8'hff;
@@ -392,24 +392,62 @@ def run_loops(folder, *plusargs):
     return rows
 
 
-def test_loops_step_down_from_coarse_through_the_gears_to_fine(tmp_path):
-    print("every vote up: dLev(1,1) climbs 8 for 19 updates, 4 and 2 for 3 each, then 1, done after 1320 cycles")
-    rows = run_loops(tmp_path, "+mode=0")
-    levels = [64] + [even for _, even, _, _ in rows]
-    steps = [after - before for before, after in zip(levels, levels[1:]) if after != before]
-    done_at = next(cycle for cycle, _, _, done in rows if done)
-    print(f"  steps {steps[:32]}, done at cycle {done_at}")
-    assert steps[:31] == [8] * 19 + [4] * 3 + [2] * 3 + [1] * 6
-    assert 1320 <= done_at <= 1322
-    assert next(even for cycle, even, _, done in rows if done) == 240
+# rows: cycle, even and odd dLev(1,1) and dLev(0,1), done, loop failure, its index, stage
+CYCLE, EVEN11, EVEN01, ODD11, ODD01, DONE, FAILED, INDEX, STAGE = range(9)
 
-    print("the loops keep the fine step after done")
-    assert all(step == 1 for step in steps[31:]) and len(steps) > 31
+
+@pytest.mark.parametrize("target11, target01", [(150, 90), (90, 150)])
+def test_loops_turn_then_step_down_to_settled_levels(tmp_path, target11, target01):
+    print(f"targets {target11} and {target01}: the coarse step ends once all four levels have turned, "
+          "then 4, 2 and 1, done with every level within a code")
+    rows = run_loops(tmp_path, "+mode=2", f"+target11={target11}", f"+target01={target01}")
+    gears_at = next(row[CYCLE] for row in rows if row[STAGE] == 1)
+    done = next(row for row in rows if row[DONE])
+    print(f"  gears from cycle {gears_at}, done at cycle {done[CYCLE]}: {done[1:5]}")
+
+    # from 64, the farther target needs 11 coarse updates of its own, 22 blocks of 12 cycles
+    assert 22 * 12 <= gears_at <= 30 * 12
+    for index, target in ((EVEN11, target11), (EVEN01, target01), (ODD11, target11), (ODD01, target01)):
+        assert abs(done[index] - target) <= 1
+    assert not any(row[FAILED] for row in rows)
+
+    print("the coarse, gear and fine steps in that order")
+    levels = [64] + [row[EVEN11] for row in rows]
+    steps = [abs(after - before) for before, after in zip(levels, levels[1:]) if after != before]
+    first = {size: steps.index(size) for size in (8, 4, 2, 1)}
+    assert first[8] < first[4] < first[2] < first[1]
+    assert set(steps[first[1]:]) == {1}
+
+
+@pytest.mark.parametrize("target11, target01, index", [(300, 240, 0), (150, 300, 1)])
+def test_level_past_the_rail_fails_with_its_index(tmp_path, target11, target01, index):
+    print(f"targets {target11} and {target01}: level {index} runs into 255 and the loops fail on code {index}")
+    rows = run_loops(tmp_path, "+mode=2", f"+target11={target11}", f"+target01={target01}", "+cycles=3000")
+    failed = next(row for row in rows if row[FAILED])
+    print(f"  failed at cycle {failed[CYCLE]}: {failed}")
+    assert failed[INDEX] == index and failed[DONE] == 0
+    assert failed[1 + index] == 255
+    assert not any(row[DONE] for row in rows)
+
+
+@pytest.mark.parametrize("target11, target01, index", [(200, 160, 0), (120, 200, 1)])
+def test_level_that_never_settles_fails_with_done(tmp_path, target11, target01, index):
+    # Ten coarse blocks and the gears carry a level from 64 to at most 122, and the fine step then
+    # moves a farther one up at every update.
+    print(f"targets {target11} and {target01} out of reach of a short schedule: done with level {index} unsettled")
+    rows = run_loops(tmp_path, "+mode=2", "+coarse_updates=10", f"+target11={target11}", f"+target01={target01}")
+    done = next(row for row in rows if row[DONE])
+    print(f"  done at cycle {done[CYCLE]}: {done}")
+    assert done[FAILED] == 1 and done[INDEX] == index
+    assert not any(row[FAILED] for row in rows if not row[DONE])
 
 
 @pytest.mark.parametrize("dead_zone, moves", [(1, 0), (0, 6)])
 def test_dead_zone_holds_a_level_only_at_the_fine_step(tmp_path, dead_zone, moves):
     print(f"one-word blocks netting one vote, dead zone {dead_zone}: {moves} fine moves up to done")
-    rows = run_loops(tmp_path, "+mode=1", f"+dead_zone={dead_zone}", "+fine_block_words=1")
-    done_level = next(even for _, even, _, done in rows if done)
-    assert done_level == 64 + 19 * 8 + 3 * 4 + 3 * 2 + moves
+    rows = run_loops(tmp_path, "+mode=1", f"+dead_zone={dead_zone}", "+fine_block_words=1", "+coarse_updates=38")
+    done = next(row for row in rows if row[DONE])
+    assert done[EVEN11] == done[EVEN01] == 64 + 19 * 8 + 3 * 4 + 3 * 2 + moves
+
+    print("  a level moved up at all six of its fine updates has not settled")
+    assert done[FAILED] == (moves > 0) and done[INDEX] == 0
