@@ -151,8 +151,8 @@ Every time-out counts logic cycles from the entry to its state. At the defaults 
 spends 0.4 µs settling, 0.26 µs on the idle window, 5.6 µs trimming, 0.26 µs on the data window and
 0.26 µs on the PRBS check. The loops take the rest, which depends on how far the levels start from
 their targets. On the typical corner's parameter file, with the far end idle for the first 8 µs,
-the model trains 23.6 µs after the release of reset, of which about 15 µs are loops. The
-specification allows 40 µs.
+the model trains 23.6 µs after the release of reset, of which about 15 µs are loops (cold case of
+the logic bench, commit bf0e344). The specification allows 40 µs.
 
 Data-present detect
 ~~~~~~~~~~~~~~~~~~~

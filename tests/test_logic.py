@@ -371,3 +371,39 @@ def test_cold_case_that_cannot_reach_its_level_stops_at_the_rail(binary, tmp_pat
     values = logic.run_case(binary, params, "cold", ("train_us", "fail_cause", "fail_index"))
     assert values["failures"] > 0 and values["train_us"] == float("inf")
     assert values["fail_cause"] == 7 and values["fail_index"] in (0, 2)
+
+
+@pytest.mark.parametrize("failures, codes, printed, absent", [
+    ({"cold": 1, "wake": 0}, {"ev": {"eth": 120}, "od": {"eth": 200}}, ["wake_us = 1.9", "reach_pct = 78.4314"],
+     ["train_us ="]),
+    ({"cold": 0, "wake": 3}, {"ev": {"eth": 200}, "od": {"eth": 120}}, ["train_us = 25.5", "reach_pct = 78.4314"],
+     ["wake_us ="]),
+    ({"cold": 1, "wake": 1}, None, [], ["train_us =", "wake_us =", "reach_pct ="]),
+])
+def test_blocks_prints_only_clean_times_and_the_reach(monkeypatch, capsys, tmp_path, failures, codes, printed,
+                                                      absent):
+    print(f"failed checks {failures}: blocks prints {printed} and leaves out {absent}")
+    from wasatch import bench
+
+    class Runner:
+        folder = tmp_path
+        corner = "tt"
+
+    class Budget:
+        @staticmethod
+        def budget(*pulse, **options):
+            return {"width_ui": 0.9, "height": 0.2}
+
+    result = {"failures": failures, "codes": codes}
+    result.update({figure: value for figure, value, case in (("train_us", 25.5, "cold"), ("wake_us", 1.9, "wake"))
+                   if failures[case] == 0})
+    monkeypatch.setattr(bench, "write_model_params", lambda runner, figures, path: path)
+    monkeypatch.setattr(logic, "load_budget", lambda: Budget)
+    monkeypatch.setattr(logic, "train", lambda params, folder: result)
+    capsys.readouterr()
+    bench.model_figures(Runner(), {"pulse": ((), ())})
+    output = capsys.readouterr().out
+    for line in printed:
+        assert line in output
+    for line in absent:
+        assert line not in output

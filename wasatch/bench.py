@@ -320,7 +320,7 @@ MODEL_LATENCY_UI = 111
 
 
 def model_figures(runner, figures):
-    """Link budget, cold training and warm wake on the model at this corner."""
+    """Link budget, cold training, warm wake and the dLev(1,1) reach on the model at this corner."""
     progress("model at this corner")
     params = write_model_params(runner, figures, runner.folder / "model.params")
     budget = logic.load_budget()
@@ -335,7 +335,7 @@ def model_figures(runner, figures):
         if figure in trained:
             report(figure, trained[figure], about)
         else:
-            progress(f"no {figure}: the {case} case failed {trained['failures'][case]} checks")
+            progress(f"no {figure}, because {trained['failures'][case]} of the {case} case's checks failed")
     if trained["codes"] is not None:
         report("reach_pct", logic.reach_pct(trained["codes"]),
                "model, larger trained dLev(1,1) over the error DAC's 255 codes, at the schematic's volts a code")

@@ -258,7 +258,7 @@ def train(params_path, folder):
             result[figure] = values[figure]
             print(f"  {name}: {figure} {values[figure]:g}, every check passed", flush=True)
         else:
-            print(f"  {name}: {failed} failed checks, so no {figure} (printed {values[figure]:g})", flush=True)
+            print(f"  {name}: no {figure}, {failed} of its checks failed (it printed {values[figure]:g})", flush=True)
         if "fail_cause" in values:
             print(f"  {name}: stopped with cause {values['fail_cause']:g} index {values.get('fail_index', -1):g}",
                   flush=True)
