@@ -451,3 +451,78 @@ def test_dead_zone_holds_a_level_only_at_the_fine_step(tmp_path, dead_zone, move
 
     print("  a level moved up at all six of its fine updates has not settled")
     assert done[FAILED] == (moves > 0) and done[INDEX] == 0
+
+
+# sequencer
+
+SEQUENCER_BENCH = """
+module sequencer_tb;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       present = 1'b0;
+    logic       window_done = 1'b0;
+    logic       trim_done = 1'b0;
+    logic       loops_done = 1'b0;
+    logic       rail_failed = 1'b0;
+    logic [2:0] rail_index = '0;
+    logic [3:0] state, cause, fail_index;
+    logic [1:0] code_mode;
+    logic       awake, trim_start, trim_abort, loops_start_cold, loops_start_warm, loops_run, prbs_enable;
+    logic       prbs_restart, scan_start, scan_abort, sleep, trim_valid, loop_valid, trained, failed;
+    int         with_done = 0;
+    int         index = 0;
+
+    sequencer dut (
+        .clk(clk), .rst_n(rst_n), .sleep_request(1'b0), .manual(1'b0), .restart(1'b0),
+        .scan_request(1'b0), .present(present), .window_done(window_done), .trim_done(trim_done),
+        .trim_failed(1'b0), .trim_failure(2'd0), .trim_index(3'd0), .loops_done(loops_done),
+        .rail_failed(rail_failed), .rail_index(rail_index), .prbs_lock(1'b0), .prbs_clean_word(1'b0),
+        .prbs_error_word(1'b0), .scan_busy(1'b0), .settle_cycles(16'd2), .idle_timeout(16'd100),
+        .data_timeout(16'd100), .adapt_timeout(16'd100), .prbs_timeout(16'd100), .prbs_words(8'd4),
+        .state(state), .code_mode(code_mode), .awake(awake), .trim_start(trim_start), .trim_abort(trim_abort),
+        .loops_start_cold(loops_start_cold), .loops_start_warm(loops_start_warm), .loops_run(loops_run),
+        .prbs_enable(prbs_enable), .prbs_restart(prbs_restart), .scan_start(scan_start),
+        .scan_abort(scan_abort), .sleep(sleep), .trim_valid(trim_valid), .loop_valid(loop_valid),
+        .trained(trained), .failed(failed), .cause(cause), .fail_index(fail_index));
+
+    always #5 clk = ~clk;
+
+    // walk to ADAPT, then raise a loop failure with or without done
+    initial begin
+        void'($value$plusargs("with_done=%d", with_done));
+        void'($value$plusargs("index=%d", index));
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        window_done = 1'b1;
+        @(negedge clk) window_done = 1'b0;
+        repeat (2) @(negedge clk);
+        trim_done = 1'b1;
+        @(negedge clk) trim_done = 1'b0;
+        present = 1'b1;
+        window_done = 1'b1;
+        @(negedge clk) window_done = 1'b0;
+        repeat (4) @(negedge clk);
+        $display("state %0d", state);
+        loops_done = with_done != 0;
+        rail_failed = 1'b1;
+        rail_index = 3'(index);
+        repeat (3) @(negedge clk);
+        $display("failed %0d cause %0d index %0d state %0d", failed, cause, fail_index, state);
+        $display("sequencer_tb done");
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("with_done, index, cause", [(1, 2, 9), (0, 2, 7), (1, 1, 9), (0, 3, 7)])
+def test_loop_failure_with_done_is_unsettled_and_without_is_the_rail(tmp_path, with_done, index, cause):
+    name = {7: "CODE_RAIL", 9: "UNSETTLED"}[cause]
+    print(f"loop failure on code {index} {'with' if with_done else 'without'} done in ADAPT: {name}, index {index}")
+    bench = tmp_path / "sequencer_tb.sv"
+    bench.write_text(SEQUENCER_BENCH)
+    lines = run_bench(tmp_path, "sequencer_tb", [RTL / "sequencer.sv", bench],
+                      [f"+with_done={with_done}", f"+index={index}"])
+    assert "state 5" in lines
+    assert f"failed 1 cause {cause} index {index} state 11" in lines
