@@ -287,8 +287,10 @@ def test_offset_binary_pins(tmp_path):
 
 # level loops
 
-# Every error bit votes up on a (1,1) pair in mode 0. In mode 1 three of a phase's four pairs in a
-# word match, two voting up and one down, so a one-word block nets exactly one vote.
+# Mode 0: every error bit votes up on a (1,1) pair and dLev(0,1) gets no vote. Mode 1: three of a
+# phase's four pairs in a word match the block's target, two voting up and one down, so a one-word
+# block nets exactly one vote on either level. Mode 2: half the pairs are (1,1) and half (0,1), and each error bit is 1 while its
+# threshold lies below the class's target, as a noise-free slice would give.
 LOOPS_BENCH = """
 module loops_tb;
     logic              clk = 1'b0;
@@ -297,6 +299,7 @@ module loops_tb;
     logic              start_cold = 1'b0;
     logic [7:0]        errors;
     logic [7:0]        current_bits;
+    logic [7:0]        previous_bits;
     logic signed [8:0] even_dlev11, even_dlev01, odd_dlev11, odd_dlev01, even_eth, odd_eth;
     logic signed [6:0] alpha;
     logic              done, rail_failed;
@@ -304,15 +307,19 @@ module loops_tb;
     int                mode = 0;
     int                dead_zone = 1;
     int                fine_block_words = 32;
+    int                coarse_updates = 96;
+    int                target11 = 150;
+    int                target01 = 90;
+    int                cycles = 2000;
     int                cycle = 0;
     int                started = 0;
 
     level_loops dut (
         .clk(clk), .rst_n(rst_n), .load(load), .start_cold(start_cold), .start_warm(1'b0),
         .run(1'b1), .present(1'b1), .errors(errors), .current_bits(current_bits),
-        .previous_bits(8'hff), .latency(4'd4), .block_words(8'd8),
+        .previous_bits(previous_bits), .latency(4'd4), .block_words(8'd8),
         .fine_block_words(8'(fine_block_words)), .coarse_step(8'd8), .fine_step(8'd1),
-        .coarse_updates(8'd38), .gear_updates(8'd6), .fine_updates(8'd12), .warm_updates(8'd2),
+        .coarse_updates(8'(coarse_updates)), .gear_updates(8'd6), .fine_updates(8'd12), .warm_updates(8'd2),
         .dead_zone(8'(dead_zone)), .rail_updates(8'd16), .start_level(9'sd64),
         .boost_write(1'b0), .boost_settle(16'd0), .even_dlev11(even_dlev11),
         .even_dlev01(even_dlev01), .odd_dlev11(odd_dlev11), .odd_dlev01(odd_dlev01),
@@ -321,24 +328,46 @@ module loops_tb;
 
     always #5 clk = ~clk;
 
-    assign current_bits = mode == 0 ? 8'hff : 8'h3f;
-    assign errors = mode == 0 ? 8'hff : 8'h0f;
+    // pairs (previous, current) of both phases: (1,1) in words 0 and 2, (0,1) in words 1 and 3
+    assign current_bits = mode == 1 ? 8'h3f : 8'hff;
+    assign previous_bits = mode == 2 ? 8'h33 : mode == 1 && dut.target_01 ? 8'h00 : 8'hff;
+    always_comb begin
+        case (mode)
+            0: errors = 8'hff;
+            1: errors = 8'h0f;
+            default:
+                for (int word = 0; word < 4; word++) begin
+                    errors[2 * word] = int'(even_eth) < (word % 2 == 0 ? target11 : target01);
+                    errors[2 * word + 1] = int'(odd_eth) < (word % 2 == 0 ? target11 : target01);
+                end
+        endcase
+    end
 
-    logic signed [8:0] shown = '0;
-    logic              shown_done = 1'b0;
+    logic signed [8:0] shown [0:3];
+    logic [2:0]        shown_flags = '0;
 
     always @(negedge clk) begin
         cycle <= cycle + 1;
-        if (rst_n && (even_dlev11 != shown || done != shown_done))
-            $display("level %0d %0d %0d %0d", cycle - started, even_dlev11, odd_dlev11, done);
-        shown = even_dlev11;
-        shown_done = done;
+        if (rst_n && (even_dlev11 != shown[0] || even_dlev01 != shown[1] || odd_dlev11 != shown[2]
+                      || odd_dlev01 != shown[3] || {done, rail_failed, dut.stage == 2'd2} != shown_flags))
+            $display("level %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle - started, even_dlev11, even_dlev01,
+                     odd_dlev11, odd_dlev01, done, rail_failed, rail_index, dut.stage);
+        shown[0] = even_dlev11;
+        shown[1] = even_dlev01;
+        shown[2] = odd_dlev11;
+        shown[3] = odd_dlev01;
+        shown_flags = {done, rail_failed, dut.stage == 2'd2};
     end
 
     initial begin
         void'($value$plusargs("mode=%d", mode));
         void'($value$plusargs("dead_zone=%d", dead_zone));
         void'($value$plusargs("fine_block_words=%d", fine_block_words));
+        void'($value$plusargs("coarse_updates=%d", coarse_updates));
+        void'($value$plusargs("target11=%d", target11));
+        void'($value$plusargs("target01=%d", target01));
+        void'($value$plusargs("cycles=%d", cycles));
+        for (int level = 0; level < 4; level++) shown[level] = 9'sd64;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk) load = 1'b1;
@@ -346,7 +375,7 @@ module loops_tb;
         started = cycle + 1;
         start_cold = 1'b1;
         @(negedge clk) start_cold = 1'b0;
-        repeat (2000) @(negedge clk);
+        repeat (cycles) @(negedge clk);
         $display("loops_tb done");
         $finish;
     end
@@ -363,27 +392,140 @@ def run_loops(folder, *plusargs):
     return rows
 
 
-def test_loops_step_down_from_coarse_through_the_gears_to_fine(tmp_path):
-    print("every vote up: dLev(1,1) climbs 8 for 19 updates, 4 and 2 for 3 each, then 1, done after 1320 cycles")
-    rows = run_loops(tmp_path, "+mode=0")
-    levels = [64] + [even for _, even, _, _ in rows]
-    steps = [after - before for before, after in zip(levels, levels[1:]) if after != before]
-    done_at = next(cycle for cycle, _, _, done in rows if done)
-    print(f"  steps {steps[:32]}, done at cycle {done_at}")
-    assert steps[:31] == [8] * 19 + [4] * 3 + [2] * 3 + [1] * 6
-    assert 1320 <= done_at <= 1322
-    assert next(even for cycle, even, _, done in rows if done) == 240
+# rows: cycle, even and odd dLev(1,1) and dLev(0,1), done, loop failure, its index, stage
+CYCLE, EVEN11, EVEN01, ODD11, ODD01, DONE, FAILED, INDEX, STAGE = range(9)
 
-    print("the loops keep the fine step after done")
-    assert all(step == 1 for step in steps[31:]) and len(steps) > 31
+
+@pytest.mark.parametrize("target11, target01", [(150, 90), (90, 150)])
+def test_loops_turn_then_step_down_to_settled_levels(tmp_path, target11, target01):
+    print(f"targets {target11} and {target01}: the coarse step ends once all four levels have turned, "
+          "then 4, 2 and 1, done with every level within a code")
+    rows = run_loops(tmp_path, "+mode=2", f"+target11={target11}", f"+target01={target01}")
+    gears_at = next(row[CYCLE] for row in rows if row[STAGE] == 1)
+    done = next(row for row in rows if row[DONE])
+    print(f"  gears from cycle {gears_at}, done at cycle {done[CYCLE]}: {done[1:5]}")
+
+    # from 64, the farther target needs 11 coarse updates of its own, 22 blocks of 12 cycles
+    assert 22 * 12 <= gears_at <= 30 * 12
+    for index, target in ((EVEN11, target11), (EVEN01, target01), (ODD11, target11), (ODD01, target01)):
+        assert abs(done[index] - target) <= 1
+    assert not any(row[FAILED] for row in rows)
+
+    print("the coarse, gear and fine steps in that order")
+    levels = [64] + [row[EVEN11] for row in rows]
+    steps = [abs(after - before) for before, after in zip(levels, levels[1:]) if after != before]
+    first = {size: steps.index(size) for size in (8, 4, 2, 1)}
+    assert first[8] < first[4] < first[2] < first[1]
+    assert set(steps[first[1]:]) == {1}
+
+
+@pytest.mark.parametrize("target11, target01, index", [(300, 240, 0), (150, 300, 1)])
+def test_level_past_the_rail_fails_with_its_index(tmp_path, target11, target01, index):
+    print(f"targets {target11} and {target01}: level {index} runs into 255 and the loops fail on code {index}")
+    rows = run_loops(tmp_path, "+mode=2", f"+target11={target11}", f"+target01={target01}", "+cycles=3000")
+    failed = next(row for row in rows if row[FAILED])
+    print(f"  failed at cycle {failed[CYCLE]}: {failed}")
+    assert failed[INDEX] == index and failed[DONE] == 0
+    assert failed[1 + index] == 255
+    assert not any(row[DONE] for row in rows)
+
+
+@pytest.mark.parametrize("target11, target01, index", [(200, 160, 0), (120, 200, 1)])
+def test_level_that_never_settles_fails_with_done(tmp_path, target11, target01, index):
+    # Ten coarse blocks and the gears carry a level from 64 to at most 122, and the fine step then
+    # moves a farther one up at every update.
+    print(f"targets {target11} and {target01} out of reach of a short schedule: done with level {index} unsettled")
+    rows = run_loops(tmp_path, "+mode=2", "+coarse_updates=10", f"+target11={target11}", f"+target01={target01}")
+    done = next(row for row in rows if row[DONE])
+    print(f"  done at cycle {done[CYCLE]}: {done}")
+    assert done[FAILED] == 1 and done[INDEX] == index
+    assert not any(row[FAILED] for row in rows if not row[DONE])
 
 
 @pytest.mark.parametrize("dead_zone, moves", [(1, 0), (0, 6)])
 def test_dead_zone_holds_a_level_only_at_the_fine_step(tmp_path, dead_zone, moves):
     print(f"one-word blocks netting one vote, dead zone {dead_zone}: {moves} fine moves up to done")
-    rows = run_loops(tmp_path, "+mode=1", f"+dead_zone={dead_zone}", "+fine_block_words=1")
-    done_level = next(even for _, even, _, done in rows if done)
-    assert done_level == 64 + 19 * 8 + 3 * 4 + 3 * 2 + moves
+    rows = run_loops(tmp_path, "+mode=1", f"+dead_zone={dead_zone}", "+fine_block_words=1", "+coarse_updates=38")
+    done = next(row for row in rows if row[DONE])
+    assert done[EVEN11] == done[EVEN01] == 64 + 19 * 8 + 3 * 4 + 3 * 2 + moves
+
+    print("  a level moved up at all six of its fine updates has not settled")
+    assert done[FAILED] == (moves > 0) and done[INDEX] == 0
+
+
+# sequencer
+
+SEQUENCER_BENCH = """
+module sequencer_tb;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       present = 1'b0;
+    logic       window_done = 1'b0;
+    logic       trim_done = 1'b0;
+    logic       loops_done = 1'b0;
+    logic       rail_failed = 1'b0;
+    logic [2:0] rail_index = '0;
+    logic [3:0] state, cause, fail_index;
+    logic [1:0] code_mode;
+    logic       awake, trim_start, trim_abort, loops_start_cold, loops_start_warm, loops_run, prbs_enable;
+    logic       prbs_restart, scan_start, scan_abort, sleep, trim_valid, loop_valid, trained, failed;
+    int         with_done = 0;
+    int         index = 0;
+
+    sequencer dut (
+        .clk(clk), .rst_n(rst_n), .sleep_request(1'b0), .manual(1'b0), .restart(1'b0),
+        .scan_request(1'b0), .present(present), .window_done(window_done), .trim_done(trim_done),
+        .trim_failed(1'b0), .trim_failure(2'd0), .trim_index(3'd0), .loops_done(loops_done),
+        .rail_failed(rail_failed), .rail_index(rail_index), .prbs_lock(1'b0), .prbs_clean_word(1'b0),
+        .prbs_error_word(1'b0), .scan_busy(1'b0), .settle_cycles(16'd2), .idle_timeout(16'd100),
+        .data_timeout(16'd100), .adapt_timeout(16'd100), .prbs_timeout(16'd100), .prbs_words(8'd4),
+        .state(state), .code_mode(code_mode), .awake(awake), .trim_start(trim_start), .trim_abort(trim_abort),
+        .loops_start_cold(loops_start_cold), .loops_start_warm(loops_start_warm), .loops_run(loops_run),
+        .prbs_enable(prbs_enable), .prbs_restart(prbs_restart), .scan_start(scan_start),
+        .scan_abort(scan_abort), .sleep(sleep), .trim_valid(trim_valid), .loop_valid(loop_valid),
+        .trained(trained), .failed(failed), .cause(cause), .fail_index(fail_index));
+
+    always #5 clk = ~clk;
+
+    // walk to ADAPT, then raise a loop failure with or without done
+    initial begin
+        void'($value$plusargs("with_done=%d", with_done));
+        void'($value$plusargs("index=%d", index));
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        window_done = 1'b1;
+        @(negedge clk) window_done = 1'b0;
+        repeat (2) @(negedge clk);
+        trim_done = 1'b1;
+        @(negedge clk) trim_done = 1'b0;
+        present = 1'b1;
+        window_done = 1'b1;
+        @(negedge clk) window_done = 1'b0;
+        repeat (4) @(negedge clk);
+        $display("state %0d", state);
+        loops_done = with_done != 0;
+        rail_failed = 1'b1;
+        rail_index = 3'(index);
+        repeat (3) @(negedge clk);
+        $display("failed %0d cause %0d index %0d state %0d", failed, cause, fail_index, state);
+        $display("sequencer_tb done");
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("with_done, index, cause", [(1, 2, 9), (0, 2, 7), (1, 1, 9), (0, 3, 7)])
+def test_loop_failure_with_done_is_unsettled_and_without_is_the_rail(tmp_path, with_done, index, cause):
+    name = {7: "CODE_RAIL", 9: "UNSETTLED"}[cause]
+    print(f"loop failure on code {index} {'with' if with_done else 'without'} done in ADAPT: {name}, index {index}")
+    bench = tmp_path / "sequencer_tb.sv"
+    bench.write_text(SEQUENCER_BENCH)
+    lines = run_bench(tmp_path, "sequencer_tb", [RTL / "sequencer.sv", bench],
+                      [f"+with_done={with_done}", f"+index={index}"])
+    assert "state 5" in lines
+    assert f"failed 1 cause {cause} index {index} state 11" in lines
 
 
 # margin scan

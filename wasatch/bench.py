@@ -333,7 +333,7 @@ MODEL_LATENCY_UI = 111
 
 
 def model_figures(runner, figures):
-    """Link budget, cold training and warm wake on the model at this corner."""
+    """Link budget, cold training, warm wake and the dLev(1,1) reach on the model at this corner."""
     progress("model at this corner")
     params = write_model_params(runner, figures, runner.folder / "model.params")
     budget = logic.load_budget()
@@ -341,8 +341,17 @@ def model_figures(runner, figures):
     report("model_eye_width_ui", result["width_ui"], "estimate at 1e-12, 1 mV rms noise, 0.8 ps rms jitter")
     report("model_eye_height_1e12_mv", 1e3 * result["height"], "estimate at 1e-12 at the eye centre")
     trained = logic.train(params, runner.folder / "logic")
-    report("train_us", trained["train_us"], "model, cold bring-up to error-free PRBS-7")
-    report("wake_us", trained["wake_us"], "model, fast wake to error-free PRBS-7")
+
+    # A case with a failed check prints no time, so its row fails.
+    for figure, case, about in (("train_us", "cold", "model, cold bring-up to error-free PRBS-7"),
+                                ("wake_us", "wake", "model, fast wake to error-free PRBS-7")):
+        if figure in trained:
+            report(figure, trained[figure], about)
+        else:
+            progress(f"no {figure}, because {trained['failures'][case]} of the {case} case's checks failed")
+    if trained["codes"] is not None:
+        report("reach_pct", logic.reach_pct(trained["codes"]),
+               "model, larger trained dLev(1,1) over the error DAC's 255 codes, at the schematic's volts a code")
     return params, trained
 
 
