@@ -384,6 +384,32 @@ Loop levels not settled at training
    samples above it, so the loop rests anywhere in the gap (open: seven level checks fail there
    when every case is run on that corner's file).
 
+Training that ended on a count
+   The loops ran a fixed 38 coarse, 12 gear and 12 fine blocks, which took a level from 64 to at
+   most 240 codes, so CODE_RAIL could never fire, and a bring-up with failed checks still gave its
+   time. With every threshold unit quartered (the `dac_unit_quarter` fault) the model trained in
+   25.47 us with error-free PRBS-7 and dLev at 241 codes against 574 wanted. The coarse step now
+   ends once every level has turned (96 blocks at most), the fine stage judges each level and ends
+   with UNSETTLED on one that moved the same way at every fine update, a level past the DAC's range
+   reaches its rail, and `train` gives no time for a case with a failed check. With the same fault
+   the cold case now stops with CODE_RAIL on the even dLev(1,1).
+
+Alpha sign not seen by the testbench
+   The logic testbench passed all twelve cases with alpha's sign swapped in `code_bank`, because
+   at h0 of 300 to 700 mV the data decisions stay right and no case read the DAC pins. The `dfe`
+   case runs a pulse with h1 of +60 and -60 mV and checks the speculative codes at the pins.
+
+Icarus and whole-array assignment
+   Icarus 13.0 rejects a nonblocking assignment of a whole unpacked array at elaboration. The loop
+   trend is a packed array, which Icarus, Verilator and Yosys all take. `before` and `after` are
+   SystemVerilog keywords, which Verilator rejects as argument names.
+
+Margin scan read back a stale point
+   The start request is registered one cycle before the sequencer starts a point, so a STATUS read
+   in that cycle showed the last point's done, and a start refused outside LOCKED left the last
+   point's counts in place. STATUS now shows busy while a request is pending, and a request that
+   starts no point clears done, aborted and both counts.
+
 Channel
 -------
 
