@@ -168,3 +168,36 @@ def test_bad_inputs_fail(tmp_path):
     thread.start()
     thread.join()
     assert outcome == ["raised"]
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.9), (0.9, 0.3)])
+def test_cpu_rate_after_the_mark(tmp_path, first, second):
+    print(f"{first} CPU s over the first ns, {second} over the second: the rate after 1 ns is {second} CPU s per ns")
+    steps = [f"burn{first}", fragment(1e-9), "sleep0.3", f"burn{first + second}", fragment(2e-9)]
+    assert fake(tmp_path, 0.01, steps, stop_time=2e-9, mark=1e-9) == 0
+    info = spice.run_info()
+    assert info["cpu_s_per_ns"] == pytest.approx((first + second) / 2, abs=0.1)
+    assert info["cpu_s_per_ns_after_mark"] == pytest.approx(second, abs=0.12)
+
+
+def test_rate_after_known_samples():
+    print("CPU at the mark is interpolated between the samples on either side, in both orders of rate")
+    assert spice.rate_after([(0.0, 0.0), (1e-9, 10.0), (3e-9, 70.0)], 2e-9) == pytest.approx(30.0)
+    assert spice.rate_after([(0.0, 0.0), (1e-9, 30.0), (3e-9, 50.0)], 2e-9) == pytest.approx(10.0)
+    assert spice.rate_after([(0.0, 0.0), (2e-9, 20.0), (2e-9, 25.0), (4e-9, 65.0)], 2e-9) == pytest.approx(22.5)
+
+
+def test_rate_after_bad_inputs_fail(tmp_path):
+    print("a mark outside the run, too few samples or samples out of order raise; a mark never reached gives no rate")
+    for samples, mark in [([(0.0, 0.0), (1e-9, 5.0)], 2e-9), ([(0.0, 0.0)], 0.5e-9),
+                          ([(0.0, 0.0), (2e-9, 5.0), (1e-9, 6.0)], 0.5e-9)]:
+        with pytest.raises(ValueError):
+            spice.rate_after(samples, mark)
+    for mark in (0.0, -1e-9, float("nan")):
+        with pytest.raises(ValueError):
+            fake(tmp_path, 0.01, [], mark=mark)
+    assert fake(tmp_path, 0.01, [fragment(1e-9)], stop_time=1e-9, mark=3e-9) == 0
+    assert spice.run_info()["cpu_s_per_ns_after_mark"] is None
+    with pytest.raises(spice.SpiceError):
+        fake(tmp_path, 0.01, [fragment(0.5e-9), "sleep20"], stall=STALL, stop_time=2e-9, mark=0.2e-9)
+    assert spice.run_info()["cpu_s_per_ns_after_mark"] is None

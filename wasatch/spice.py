@@ -109,11 +109,12 @@ def prepare(folder, header=None, netlist=None, corner="tt"):
     return folder
 
 
-def run(deck_text, folder, name="deck", timeout=3600, stop_time=None, stall=None, poll=WATCH_POLL):
+def run(deck_text, folder, name="deck", timeout=3600, stop_time=None, stall=None, poll=WATCH_POLL, mark=None):
     """Run one deck in batch mode and return its log; any error raises.
 
     stop_time is the end of the deck's transient in seconds. With stall set, the run is
     stopped once simulated time gains less than STALL_ADVANCE over stall polls of poll s.
+    With mark set, the record also gives the CPU rate from that simulated time to the end.
     """
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
@@ -121,7 +122,7 @@ def run(deck_text, folder, name="deck", timeout=3600, stop_time=None, stall=None
     log = folder / f"{name}.log"
     env = dict(os.environ, PDK=KIT, PDK_ROOT=str(MODELS.parents[3]), OMP_NUM_THREADS="1")
     code = follow(["ngspice", "-b", deck.name], log, label=deck, env=env, timeout=timeout,
-                  stop_time=stop_time, stall=stall, poll=poll)
+                  stop_time=stop_time, stall=stall, poll=poll, mark=mark)
     text = log.read_text(errors="replace")
     bad = re.findall(r"^.*(?:Error|error:|failed|Fatal|not found|singular|Timestep too small).*$", text, re.M)
     bad = [line for line in bad if "warning" not in line.lower()]
@@ -156,8 +157,13 @@ class Progress:
             self.highest = max(value, self.highest or 0.0)
 
 
-def follow(command, log, label=None, env=None, timeout=None, stop_time=None, stall=None, poll=WATCH_POLL):
-    """Run a simulator command with its output to log, following its simulated time; return its exit code."""
+def follow(command, log, label=None, env=None, timeout=None, stop_time=None, stall=None, poll=WATCH_POLL,
+           mark=None):
+    """Run a simulator command with its output to log, following its simulated time; return its exit code.
+
+    At every poll the child's CPU time is sampled against its simulated time, so that a run
+    with a mark (simulated seconds) also records its CPU rate from the mark to its end.
+    """
     log = pathlib.Path(log)
     label = label or log
     if stall is not None and not stall >= 1:
@@ -166,9 +172,12 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
         raise ValueError(f"stop_time must be a positive time in seconds, not {stop_time!r}")
     if not poll > 0:
         raise ValueError(f"poll must be a positive interval in seconds, not {poll!r}")
+    if mark is not None and not (math.isfinite(mark) and mark > 0):
+        raise ValueError(f"mark must be a positive time in seconds, not {mark!r}")
 
     progress = Progress()
     history = [0.0]
+    samples = [(0.0, 0.0)]
     reason = None
     ended = "exit"
     started = time.monotonic()
@@ -189,6 +198,9 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
                     next_poll = now + poll
                     progress.feed(reader.read().decode("latin-1"))
                     history.append(progress.advance)
+                    used = child_cpu(child.pid)
+                    if used is not None and progress.highest is not None:
+                        samples.append((progress.highest, used))
                     reason = stalled(progress, history, stop_time, stall, poll)
                     ended = "stall" if reason else ended
                 if reason:
@@ -210,11 +222,42 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
     finished = ended == "exit" and child.returncode == 0
     simulated = stop_time if stop_time and finished else progress.highest
     rate = cpu / (1e9 * simulated) if stop_time and simulated else None
+    after = None
+    if mark is not None and finished and simulated and simulated > mark:
+        samples.append((simulated, cpu))
+        after = rate_after(samples, mark)
     _record.last = dict(label=str(label), ended=ended, cpu_s=cpu, wall_s=time.monotonic() - started,
-                        sim_time=progress.highest, stop_time=stop_time, cpu_s_per_ns=rate)
+                        sim_time=progress.highest, stop_time=stop_time, cpu_s_per_ns=rate, mark=mark,
+                        cpu_s_per_ns_after_mark=after)
     if reason:
         raise SpiceError(f"{label}: {reason}")
     return child.returncode
+
+
+def child_cpu(pid):
+    """CPU seconds that a running child has used, from /proc, or None where it cannot be read."""
+    try:
+        fields = pathlib.Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return None
+
+
+def rate_after(samples, mark):
+    """CPU s per simulated ns from mark to the last of (simulated s, CPU s) samples in time order.
+
+    The CPU time at the mark is interpolated between the samples on either side of it.
+    """
+    times = [simulated for simulated, _ in samples]
+    if len(samples) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("samples must be two or more, in order of simulated time")
+    end_time, end_cpu = samples[-1]
+    if not times[0] <= mark < end_time:
+        raise ValueError(f"mark {mark!r} lies outside the samples")
+    index = next(index for index, simulated in enumerate(times) if simulated >= mark)
+    (t0, c0), (t1, c1) = samples[max(index - 1, 0)], samples[index]
+    at_mark = c1 if t1 == t0 else c0 + (c1 - c0) * (mark - t0) / (t1 - t0)
+    return (end_cpu - at_mark) / (1e9 * (end_time - mark))
 
 
 def stalled(progress, history, stop_time, stall, poll):
@@ -233,7 +276,8 @@ def stalled(progress, history, stop_time, stall, poll):
 
 
 def run_info():
-    """Last run in this thread: label, ended, cpu_s, wall_s, highest sim_time, stop_time, cpu_s_per_ns."""
+    """Last run in this thread: label, ended, cpu_s, wall_s, highest sim_time, stop_time, cpu_s_per_ns,
+    mark and cpu_s_per_ns_after_mark."""
     last = getattr(_record, "last", None)
     if last is None:
         raise SpiceError("no run recorded")
