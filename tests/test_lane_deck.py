@@ -25,29 +25,94 @@ def crossing_times(points, level, rising):
     return np.array(times)
 
 
+def harmonic_wave(text, node, time):
+    """Open-circuit volts of a clock side: the sum of its SIN sources as ngspice defines them."""
+    volts = np.zeros_like(time)
+    found = 0
+    for name, body in re.findall(r"^(v\S+) \S+ \S+ sin\(([^)]*)\)", text, re.M):
+        if not name.startswith(f"v{node}h"):
+            continue
+        offset, amplitude, frequency, delay, damping, phase = (float(word) for word in body.split())
+        assert damping == 0 and phase == 0
+        running = time > delay
+        volts += offset + np.where(running, amplitude * np.sin(2 * np.pi * frequency * (time - delay)), 0.0)
+        found += 1
+    assert found, f"no SIN source for {node}"
+    return volts
+
+
 def test_clock_rests_at_mid_level_then_rises_on_its_grid():
     print("5 GHz bench clock: rests at 0, falls half a period before the start, rises every 200 ps")
     start, stop = 1.05e-9, 3e-9
-    table = corners(lane.clock_source("ck5", 2 * lane.UI, start, stop))
-    positive, negative = table["vck5_psrc"], table["vck5_nsrc"]
-    assert positive[0] == (0.0, 0.0)
-    rising = crossing_times(positive, 0.0, True)
-    falling = crossing_times(positive, 0.0, False)
-    assert rising[0] == pytest.approx(start, abs=1e-15)
-    assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, 2 * lane.UI), abs=1e-15)
-    assert falling[0] == pytest.approx(start - lane.UI, abs=1e-15)
-    assert all(a == pytest.approx(b) and c == pytest.approx(-d) for (a, c), (b, d) in zip(positive, negative))
+    text = lane.clock_source("ck5", 2 * lane.UI, start, stop)
+    assert "pwl" not in text and "pulse" not in text
+    time = np.arange(0, 3e-9, 0.05e-12)
+    positive, negative = harmonic_wave(text, "ck5_p", time), harmonic_wave(text, "ck5_n", time)
+    assert np.all(positive[time < start - lane.UI] == 0.0)
+    points = list(zip(time, positive))
+    rising = crossing_times(points, 0.0, True)
+    falling = crossing_times(points, 0.0, False)
+    assert rising[0] == pytest.approx(start, abs=0.01e-12)
+    assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, 2 * lane.UI), abs=0.01e-12)
+    moving = np.flatnonzero(positive != 0.0)[0]
+    assert time[moving] == pytest.approx(start - lane.UI, abs=0.1e-12) and positive[moving] < 0
+    assert falling[0] == pytest.approx(start + lane.UI, abs=0.01e-12)
+    assert negative == pytest.approx(-positive, abs=1e-12)
+    assert re.search(r"^rck5_psrc ck5_psrc ck5_p 50$", text, re.M)
 
 
-def test_slow_clock_without_room_rests_low():
-    print("a clock whose first falling edge would precede time zero rests at its low level")
-    table = corners(lane.clock_source("ck1g25", 8 * lane.UI, 0.2e-9, 2e-9))
-    positive = table["vck1g25_psrc"]
-    assert positive[0] == (0.0, -lane.CLOCK_SWING)
-    assert crossing_times(positive, 0.0, True)[0] == pytest.approx(0.2e-9, abs=1e-15)
+def test_clock_edges_and_levels():
+    print("each bench clock: 20-80 % edge of 12 to 16 ps, 0.3 V levels within 12 %, harmonics to 25 GHz")
+    for name, period in (("ck5", 2 * lane.UI), ("ck2g5", 4 * lane.UI), ("ck1g25", 8 * lane.UI)):
+        text = lane.clock_source(name, period, period, 5 * period)
+        frequencies = [float(body.split()[2]) for body in re.findall(r"sin\(([^)]*)\)", text)]
+        assert max(frequencies) <= lane.HARMONIC_LIMIT and min(frequencies) == pytest.approx(1 / period)
+        time = np.arange(2.6 * period, 3.4 * period, 0.01e-12)
+        volts = harmonic_wave(text, f"{name}_p", time)
+        plateau = volts[np.abs(time - 2.75 * period) < 0.1 * period]
+        assert plateau.mean() == pytest.approx(-lane.CLOCK_SWING, rel=0.12)
+        points = list(zip(time, volts))
+        low, high = -lane.CLOCK_SWING, lane.CLOCK_SWING
+        t20 = crossing_times(points, low + 0.2 * (high - low), True)[0]
+        t80 = crossing_times(points, low + 0.8 * (high - low), True)[0]
+        assert 12e-12 <= t80 - t20 <= 16e-12, name
+
+
+def test_clock_without_room_is_refused():
+    print("a differential clock whose first falling edge would precede time zero is refused")
+    with pytest.raises(ValueError):
+        lane.clock_source("ck1g25", 8 * lane.UI, 0.2e-9, 2e-9)
     cmos = corners(lane.clock_source("ck312", 32 * lane.UI, 0.2e-9, 5e-9, differential=False, low=0, high=1.2))
     assert list(cmos) == ["vck312src"]
+    assert cmos["vck312src"][0] == (0.0, 0.0)
     assert crossing_times(cmos["vck312src"], 0.6, True)[0] == pytest.approx(0.2e-9, abs=1e-15)
+
+
+def test_clocks_start_early_on_the_grid_of_a_late_edge():
+    print("a late first edge: every clock starts within one of its periods after 0.5 ns, on that edge's grid")
+    first_edge = 13.7e-9
+    text = lane.clocks(first_edge, 20e-9, 1.2)
+    time = np.arange(0, 16e-9, 0.05e-12)
+    for name, period in (("ck5", 2 * lane.UI), ("ck2g5", 4 * lane.UI), ("ck1g25", 8 * lane.UI)):
+        rising = crossing_times(list(zip(time, harmonic_wave(text, f"{name}_p", time))), 0.0, True)
+        assert lane.CLOCK_START <= rising[0] < lane.CLOCK_START + period, name
+        assert np.min(np.abs(rising - first_edge)) < 0.01e-12, name
+    cmos = crossing_times(corners(text)["vck312src"], 0.6, True)
+    assert lane.CLOCK_START <= cmos[0] < lane.CLOCK_START + lane.WORD
+    assert np.min(np.abs(cmos - first_edge)) < 1e-15
+    resting = lane.resting_clocks()
+    assert all(float(body.split()[3]) >= 0.9 for body in re.findall(r"sin\(([^)]*)\)", resting))
+
+
+def test_first_read_lands_within_two_ui_after_settle():
+    print("the word read falls within 2 UI after settle on the 5 GHz grid, from an edge before or after it")
+    from wasatch import bench
+    for edge, settle in ((1.23e-9, 23.57e-9), (30.01e-9, 23.57e-9), (23.57e-9, 23.57e-9)):
+        read = bench.read_grid(edge, settle)
+        assert settle - 1e-15 <= read < settle + 2 * lane.UI
+        steps = (read - edge) / (2 * lane.UI)
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert bench.read_grid(23.57e-9, 23.57e-9) == pytest.approx(23.57e-9)
 
 
 def test_lane_deck_names_no_parameter_as_a_net():

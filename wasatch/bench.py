@@ -223,6 +223,16 @@ def correlation_latency(t, v, bits, t_data, low=2e-9, high=8e-9):
     return best[1]
 
 
+def read_grid(edge, settle):
+    """Rising 5 GHz bench edge on the grid of edge (2 UI) at or within 2 UI after settle.
+
+    The bench ck312 rises on this edge, so the word is read there; every clock starts on
+    its own grid near the first nanosecond whatever edge is chosen.
+    """
+    steps = np.ceil((settle - edge) / (2 * lane.UI) - 1e-6)
+    return edge + steps * 2 * lane.UI
+
+
 def lane_start(runner, codes):
     """Initial conditions of the lane: the transmitter side of the channel at vterm.
 
@@ -243,15 +253,15 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
 
     A transistor lane powers up from zero with its clocks running and sends its first
     bit at lane.REST; a behavioural one starts from its operating point and sends at 1 ns.
+    The first word is read within 2 UI after settle, because the bench clocks are placed
+    on the 5 GHz grid whose read of ck312 falls there.
     """
     t_data = lane.REST if settled else 1e-9
     settle = t_data + latency + 7e-9
-    first_edge = t_data + latency - clock_delay
-    while first_edge - 2 * lane.UI > 0.5e-9:
-        first_edge -= 2 * lane.UI
+    first_edge = read_grid(t_data + latency - clock_delay, settle)
+    first_read = first_edge
 
     # stop just after the last word read
-    first_read = first_edge + np.ceil((settle - first_edge) / lane.WORD) * lane.WORD
     stop = first_read + (words - 1) * lane.WORD + 2 * lane.UI
     bits = prbs.generate(int((stop - t_data) / lane.UI) + 1, seed=0x5A)
     transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=t_data)
@@ -272,8 +282,12 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
     if settled:
         timeout = min(LANE_TIMEOUT, spice.timeout_from_rate(LANE_RATE[runner.corner], stop))
     folder, _, values = runner.run("lane", text, prepare=False, timeout=timeout, soa_after=t_data,
-                                   stop_time=stop, stall=LANE_STALL if settled else None)
-    report("lane_cpu_s_per_ns", spice.run_info()["cpu_s_per_ns"], "CPU seconds a simulated ns")
+                                   stop_time=stop, stall=LANE_STALL if settled else None, mark=t_data)
+    info = spice.run_info()
+    report("lane_cpu_s_per_ns", info["cpu_s_per_ns"], "CPU seconds a simulated ns")
+    if info["cpu_s_per_ns_after_mark"] is None:
+        raise BenchError("the lane recorded no CPU rate for its data phase")
+    report("lane_data_cpu_s_per_ns", info["cpu_s_per_ns_after_mark"], "CPU seconds a simulated ns from the first bit sent")
     waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
@@ -287,7 +301,7 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
                f"of {len(swings)} CML latches, under {METASTABLE_MV:g} mV in the word before the first read")
 
     # bits compared
-    capture, word_list, errs, margin = lane.words(waves, first_edge, runner.vdd, settle)
+    capture, word_list, errs, margin = lane.words(waves, first_edge, runner.vdd, first_read - lane.WORD / 2)
     report("word_read_margin", margin, "share of a word from a ck312 read to a dout change")
     received = lane.received_stream(word_list[:words])
     if flip is not None:

@@ -26,51 +26,98 @@ PROBES = {
 }
 
 
+# highest harmonic of a bench clock
+HARMONIC_LIMIT = 25e9
+
+# earliest start of a bench clock
+CLOCK_START = 0.5e-9
+
+
+def harmonics(period, swing, edge=EDGE):
+    """Odd harmonics of a trapezoid clock up to HARMONIC_LIMIT, as (order, amplitude) pairs.
+
+    A trapezoid of linear edges takes (4 A / pi k) sinc(k edge / period) at odd k. Cut at
+    25 GHz, a 5 GHz clock keeps three terms and crosses zero as fast as a 20 ps linear edge,
+    with about 8 % of overshoot.
+    """
+    amplitude = swing / 2
+    orders = [order for order in range(1, 1000, 2) if order / period <= HARMONIC_LIMIT * (1 + 1e-9)]
+    return [(order, 4 * amplitude / (np.pi * order) * np.sinc(order * edge / period)) for order in orders]
+
+
 def clock_source(name, period, start, stop, differential=True, low=-CLOCK_SWING, high=CLOCK_SWING):
     """Bench clock behind 50 ohm per side, rising at start + k*period.
 
-    A differential clock rests at its mid level until its first falling edge,
-    half a period before start, so the clock buffers' coupling capacitors keep
-    the charge that they had at rest. A clock whose first falling edge would
-    come before time zero rests at its low level.
+    A differential clock is a sum of SIN sources, its odd harmonics, so it sets no breakpoint
+    of its own. It rests at its mid level until its first falling edge, half a period before
+    start, so the clock buffers' coupling capacitors keep the charge that they had at rest,
+    and it runs on past stop. The single-ended CMOS clock is a PWL of 20 ps edges from start
+    to stop, resting low before.
     """
-    rest = (low + high) / 2 if differential else low
-    edges = []
-    time = start - period / 2
-    while time < stop:
-        if time - EDGE / 2 > 0:
-            edges.append((time, high, low))
-        elif not edges:
-            rest = low
-        edges.append((time + period / 2, low, high))
-        time += period
+    if not differential:
+        return _cmos_clock(name, period, start, stop, low, high)
+    first_fall = start - period / 2
+    if first_fall < 0:
+        raise ValueError(f"clock {name}: its first falling edge at {first_fall:.3e} s comes before time zero")
+    middle = (low + high) / 2
     lines = []
-    for side, sign in (("p", 1), ("n", -1)) if differential else (("", 1),):
-        node = f"{name}_{side}" if side else name
-        points = [(0.0, rest)]
-        for edge, before, after in edges:
-            points += [(edge - EDGE / 2, before), (edge + EDGE / 2, after)]
-        if differential and sign < 0:
-            points = [(time, -level) for time, level in points]
-        text = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
-        lines.append(f"v{node}src {node}src 0 pwl({text})")
+    for side, sign in (("p", 1), ("n", -1)):
+        node = f"{name}_{side}"
+        previous = "0"
+        terms = harmonics(period, high - low)
+        for index, (order, amplitude) in enumerate(terms):
+            out = f"{node}src" if index == len(terms) - 1 else f"{node}h{order}"
+            offset = sign * middle + 0.0 if index == 0 else 0.0
+            lines.append(f"v{node}h{order} {out} {previous} "
+                         f"sin({offset:.6g} {-sign * amplitude:.6g} {order / period:.6g} {first_fall:.6e} 0 0)")
+            previous = out
         lines.append(f"r{node}src {node}src {node} 50")
     return "\n".join(lines)
 
 
+def _cmos_clock(name, period, start, stop, low, high):
+    points = [(0.0, low)]
+    time = start
+    while time < stop:
+        points += [(time - EDGE / 2, low), (time + EDGE / 2, high)]
+        fall = time + period / 2
+        if fall < stop:
+            points += [(fall - EDGE / 2, high), (fall + EDGE / 2, low)]
+        time += period
+    if points[1:] and points[1][0] < 0:
+        raise ValueError(f"clock {name}: its first edge starts before time zero")
+    text = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+    return f"v{name}src {name}src 0 pwl({text})\nr{name}src {name}src {name} 50"
+
+
+def earliest(first_edge, period, floor=CLOCK_START):
+    """First rising edge of a clock of this period on the grid of first_edge, at or after floor."""
+    return first_edge - np.floor((first_edge - floor) / period + 1e-9) * period
+
+
 def clocks(first_edge, stop, vdd):
-    """The four aligned bench clocks; every slower edge sits on a rising 5 GHz edge."""
+    """The four aligned bench clocks; every slower edge sits on a rising 5 GHz edge.
+
+    Each clock starts at its earliest rising edge on the grid of first_edge after CLOCK_START,
+    so first_edge may fall late to place the word reads, while every clock runs from about
+    the first nanosecond.
+    """
     return "\n".join([
-        clock_source("ck5", 2 * UI, first_edge, stop),
-        clock_source("ck2g5", 4 * UI, first_edge, stop),
-        clock_source("ck1g25", 8 * UI, first_edge, stop),
-        clock_source("ck312", 32 * UI, first_edge, stop, differential=False, low=0, high=vdd),
+        clock_source("ck5", 2 * UI, earliest(first_edge, 2 * UI), stop),
+        clock_source("ck2g5", 4 * UI, earliest(first_edge, 4 * UI), stop),
+        clock_source("ck1g25", 8 * UI, earliest(first_edge, 8 * UI), stop),
+        clock_source("ck312", WORD, earliest(first_edge, WORD), stop, differential=False, low=0, high=vdd),
     ])
 
 
 def resting_clocks():
     """The bench clock sources, resting for the whole run."""
-    return clocks(1.0, 0.0, 0.0)
+    return "\n".join([
+        clock_source("ck5", 2 * UI, 1.0, 0.0),
+        clock_source("ck2g5", 4 * UI, 1.0, 0.0),
+        clock_source("ck1g25", 8 * UI, 1.0, 0.0),
+        clock_source("ck312", WORD, 1.0, 0.0, differential=False, low=0, high=0),
+    ])
 
 
 def slice_instance():
@@ -116,7 +163,9 @@ xchannel tx_p tx_n pad_p pad_n backplane
 
 
 # time from the start of a lane run to the first bit sent
-REST = 15e-9
+# Its first decisions then fall at about 16 ns, as the bias line comes within 1 % of its
+# operating point (13 to 17 ns over the corners).
+REST = 12e-9
 
 # bench reference: 300 uA while the CML supply comes up, then 100 uA
 # The bias block copies it ten times into the nbias line, which brings the line's
@@ -130,8 +179,9 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
 
     The CML supply ramps from zero in 5 ns with the bench clocks already running, and
     every node starts at zero but those given in start. The bench reference carries
-    300 uA while the supply comes up, so the bias line has settled when the data
-    starts at REST. The warning count is raised, because the supply ramp alone uses up
+    300 uA while the supply comes up, so the bias line is settling when the data
+    starts at REST. The bench sources set no breakpoints in the data phase but at the
+    edges of ck312, because ngspice cuts its step at each one. The warning count is raised, because the supply ramp alone uses up
     ngspice's default. Checks are control lines run after the transient. The lane uses
     KLU, which ran it about 10 % faster than the sparse solver; it needs no operating
     point, where KLU can fail on the HBTs.
