@@ -18,11 +18,13 @@ SOA = re.compile(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+(?:Time:\s*(\S+)\s+)?.*?ha
 # least current of each supply in a live lane: the CML blocks on vcc, the ten deserialisers on vdd
 SUPPLY_FLOOR_MA = {"vcc": 40.0, "vdd": 2.0}
 METASTABLE_MV = 100.0
-LANE_TIMEOUT = 88 * 60
+LANE_TIMEOUT = 75 * 60
 
-# lane CPU seconds per simulated ns at each corner, from the CI run of commit 33ddcab
-# (sign-magnitude DACs, sparse solver), so a lane at the present rate has room
-LANE_RATE = {"tt": 70.0, "ss_hot": 70.0, "ss_cold": 80.0, "ff_cold": 95.0}
+# lane CPU seconds per simulated ns at each corner, whole run
+# tt is the lane of commit 47b4654 with two lanes and other engineers' runs on 8 cores
+# (47.6). The other corners keep their old ratios to tt (70, 70, 80 and 95) until CI
+# records them.
+LANE_RATE = {"tt": 48.0, "ss_hot": 48.0, "ss_cold": 55.0, "ff_cold": 65.0}
 
 # polls of the watchdog (30 s each) without 0.05 ns of progress before a lane run is stopped
 LANE_STALL = 8

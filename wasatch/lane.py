@@ -180,18 +180,19 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
     The CML supply ramps from zero in 5 ns with the bench clocks already running, and
     every node starts at zero but those given in start. The bench reference carries
     300 uA while the supply comes up, so the bias line is settling when the data
-    starts at REST. The bench sources set no breakpoints in the data phase but at the
-    edges of ck312, because ngspice cuts its step at each one. The warning count is raised, because the supply ramp alone uses up
-    ngspice's default. Checks are control lines run after the transient. The lane uses
-    KLU, which ran it about 10 % faster than the sparse solver; it needs no operating
-    point, where KLU can fail on the HBTs.
+    starts at REST. The bench sources set no breakpoint but at the edges of ck312,
+    because ngspice cuts its step at each one. The warning count is raised, because the
+    supply ramp alone uses up ngspice's default. Checks are control lines run after the
+    transient. The lane uses KLU, which ran it about 10 % faster than the sparse solver;
+    it needs no operating point, where KLU can fail on the HBTs.
     """
     supplies = "vvcc vcc_slice 0 pwl(0 0 5n {vcc})\nvvdd vdd_slice 0 {vdd}"
     return f"""{title}
 {body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies,
       reference=KICKED_REFERENCE)}
 * A tenfold tighter reltol throughout: at the default the odd error path's c2c follower stalls
-* the run with a time step too small, at tt and ff_cold, at the wake or as its first bits arrive.
+* the run with a time step too small, at tt and ff_cold, at the wake, as its first bits arrive
+* or, with its emitter branches held at vcc in sleep, at 34 ns well into the data.
 .options klu warn=1 maxwarns=100000 method=gear reltol=1e-4
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
 {_readout(probes, checks)}"""
