@@ -49,17 +49,3 @@ def test_error_bits_sit_where_the_table_says(clean, monkeypatch):
     monkeypatch.setitem(rx.ERR_INDEX, 1, rx.ERR_INDEX[1] + 2)
     mismatches, _, checked = lane.error_bit_check(*arguments)
     assert mismatches > 0
-
-
-def test_lane_without_a_data_rate_fails(tmp_path, monkeypatch):
-    print("behavioural lane whose run records no CPU rate for its data phase fails")
-    recorded = bench.spice.run_info
-
-    def without_rate():
-        info = recorded()
-        info["cpu_s_per_ns_after_mark"] = None
-        return info
-
-    monkeypatch.setattr(bench.spice, "run_info", without_rate)
-    with pytest.raises(bench.BenchError, match="data phase"):
-        run(tmp_path)

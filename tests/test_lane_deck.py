@@ -166,3 +166,13 @@ def test_lane_runs_tight_with_klu_then_checks():
     assert "resume" not in control and "stop when time > 16n" not in control
     order = [control.index(line) for line in ("run", "meas tran probe_check max v(ck312)")]
     assert order == sorted(order)
+
+
+def test_data_rate_of_a_record():
+    print("the lane's data-phase rate is read from the run's record; a missing or garbled one fails")
+    from wasatch import bench
+    assert bench.data_rate({"cpu_s_per_ns": 47.6, "cpu_s_per_ns_after_mark": 54.1}) == 54.1
+    for record in ({"cpu_s_per_ns_after_mark": None}, {}, {"cpu_s_per_ns_after_mark": float("nan")},
+                   {"cpu_s_per_ns_after_mark": 0.0}):
+        with pytest.raises(bench.BenchError):
+            bench.data_rate(record)

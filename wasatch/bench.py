@@ -235,6 +235,14 @@ def read_grid(edge, settle):
     return edge + steps * 2 * lane.UI
 
 
+def data_rate(info):
+    """CPU rate of a lane run from its first bit sent, from the run's record."""
+    rate = info.get("cpu_s_per_ns_after_mark")
+    if rate is None or not np.isfinite(rate) or rate <= 0:
+        raise BenchError("the lane recorded no CPU rate for its data phase")
+    return rate
+
+
 def lane_start(runner, codes):
     """Initial conditions of the lane: the transmitter side of the channel at vterm.
 
@@ -287,9 +295,7 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
                                    stop_time=stop, stall=LANE_STALL if settled else None, mark=t_data)
     info = spice.run_info()
     report("lane_cpu_s_per_ns", info["cpu_s_per_ns"], "CPU seconds a simulated ns")
-    if info["cpu_s_per_ns_after_mark"] is None:
-        raise BenchError("the lane recorded no CPU rate for its data phase")
-    report("lane_data_cpu_s_per_ns", info["cpu_s_per_ns_after_mark"], "CPU seconds a simulated ns from the first bit sent")
+    report("lane_data_cpu_s_per_ns", data_rate(info), "CPU seconds a simulated ns from the first bit sent")
     waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
