@@ -21,8 +21,8 @@ METASTABLE_MV = 100.0
 LANE_TIMEOUT = 75 * 60
 
 # lane CPU seconds per simulated ns at each corner, whole run
-# tt is the lane of commit 47b4654 with two lanes and other engineers' runs on 8 cores
-# (47.6). The other corners keep their old ratios to tt (70, 70, 80 and 95) until CI
+# tt is the lane of commit 47b4654 (47.6), run beside another lane and other jobs on
+# 8 cores. The other corners keep their old ratios to tt (70, 70, 80 and 95) until CI
 # records them.
 LANE_RATE = {"tt": 48.0, "ss_hot": 48.0, "ss_cold": 55.0, "ff_cold": 65.0}
 
@@ -263,8 +263,8 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
 
     A transistor lane powers up from zero with its clocks running and sends its first
     bit at lane.REST; a behavioural one starts from its operating point and sends at 1 ns.
-    The first word is read within 2 UI after settle, because the bench clocks are placed
-    on the 5 GHz grid whose read of ck312 falls there.
+    The bench clocks are shifted by whole 5 GHz periods so that the first rising edge of
+    ck312 after settle, where the first word is read, falls within 2 UI of it.
     """
     t_data = lane.REST if settled else 1e-9
     settle = t_data + latency + 7e-9
