@@ -38,7 +38,7 @@ def harmonics(period, swing, edge=EDGE):
 
     A trapezoid of linear edges takes (4 A / pi k) sinc(k edge / period) at odd k. Cut at
     25 GHz, a 5 GHz clock keeps three terms and crosses zero as fast as a 20 ps linear edge,
-    with about 8 % of overshoot.
+    and the clocks overshoot their levels by 8 to 11 %.
     """
     amplitude = swing / 2
     orders = [order for order in range(1, 1000, 2) if order / period <= HARMONIC_LIMIT * (1 + 1e-9)]
