@@ -19,11 +19,13 @@ SOA = re.compile(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+(?:Time:\s*(\S+)\s+)?.*?ha
 # least current of each supply in a live lane: the CML blocks on vcc, the ten deserialisers on vdd
 SUPPLY_FLOOR_MA = {"vcc": 40.0, "vdd": 2.0}
 METASTABLE_MV = 100.0
-LANE_TIMEOUT = 88 * 60
+LANE_TIMEOUT = 75 * 60
 
-# lane CPU seconds per simulated ns at each corner, from the CI run of commit 33ddcab
-# (sign-magnitude DACs, sparse solver), so a lane at the present rate has room
-LANE_RATE = {"tt": 70.0, "ss_hot": 70.0, "ss_cold": 80.0, "ff_cold": 95.0}
+# lane CPU seconds per simulated ns at each corner, whole run
+# tt is the lane of commit 47b4654 (47.6), run beside another lane and other jobs on
+# 8 cores. The other corners keep their old ratios to tt (70, 70, 80 and 95) until CI
+# records them.
+LANE_RATE = {"tt": 48.0, "ss_hot": 48.0, "ss_cold": 55.0, "ff_cold": 65.0}
 
 # polls of the watchdog (30 s each) without 0.05 ns of progress before a lane run is stopped
 LANE_STALL = 8
@@ -236,6 +238,24 @@ def correlation_latency(t, v, bits, t_data, low=2e-9, high=8e-9):
     return best[1]
 
 
+def read_grid(edge, settle):
+    """Rising 5 GHz bench edge on the grid of edge (2 UI) at or within 2 UI after settle.
+
+    The bench ck312 rises on this edge, so the word is read there; every clock starts on
+    its own grid near the first nanosecond whatever edge is chosen.
+    """
+    steps = np.ceil((settle - edge) / (2 * lane.UI) - 1e-6)
+    return edge + steps * 2 * lane.UI
+
+
+def data_rate(info):
+    """CPU rate of a lane run from its first bit sent, from the run's record."""
+    rate = info.get("cpu_s_per_ns_after_mark")
+    if rate is None or not np.isfinite(rate) or rate <= 0:
+        raise BenchError("the lane recorded no CPU rate for its data phase")
+    return rate
+
+
 def lane_start(runner, codes):
     """Initial conditions of the lane: the transmitter side of the channel at vterm.
 
@@ -256,15 +276,15 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
 
     A transistor lane powers up from zero with its clocks running and sends its first
     bit at lane.REST; a behavioural one starts from its operating point and sends at 1 ns.
+    The bench clocks are shifted by whole 5 GHz periods so that the first rising edge of
+    ck312 after settle, where the first word is read, falls within 2 UI of it.
     """
     t_data = lane.REST if settled else 1e-9
     settle = t_data + latency + 7e-9
-    first_edge = t_data + latency - clock_delay
-    while first_edge - 2 * lane.UI > 0.5e-9:
-        first_edge -= 2 * lane.UI
+    first_edge = read_grid(t_data + latency - clock_delay, settle)
+    first_read = first_edge
 
     # stop just after the last word read
-    first_read = first_edge + np.ceil((settle - first_edge) / lane.WORD) * lane.WORD
     stop = first_read + (words - 1) * lane.WORD + 2 * lane.UI
     bits = prbs.generate(int((stop - t_data) / lane.UI) + 1, seed=0x5A)
     transmitter = tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=t_data)
@@ -285,8 +305,10 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
     if settled:
         timeout = min(LANE_TIMEOUT, spice.timeout_from_rate(LANE_RATE[runner.corner], stop))
     folder, _, values = runner.run("lane", text, prepare=False, timeout=timeout, soa_after=t_data,
-                                   stop_time=stop, stall=LANE_STALL if settled else None)
-    report("lane_cpu_s_per_ns", spice.run_info()["cpu_s_per_ns"], "CPU seconds a simulated ns")
+                                   stop_time=stop, stall=LANE_STALL if settled else None, mark=t_data)
+    info = spice.run_info()
+    report("lane_cpu_s_per_ns", info["cpu_s_per_ns"], "CPU seconds a simulated ns")
+    report("lane_data_cpu_s_per_ns", data_rate(info), "CPU seconds a simulated ns from the first bit sent")
     waves = lane.read_waves(folder / "lane.txt", probes)
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
@@ -300,7 +322,7 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
                f"of {len(swings)} CML latches, under {METASTABLE_MV:g} mV in the word before the first read")
 
     # bits compared
-    capture, word_list, errs, margin = lane.words(waves, first_edge, runner.vdd, settle)
+    capture, word_list, errs, margin = lane.words(waves, first_edge, runner.vdd, first_read - lane.WORD / 2)
     report("word_read_margin", margin, "share of a word from a ck312 read to a dout change")
     received = lane.received_stream(word_list[:words])
     if flip is not None:
