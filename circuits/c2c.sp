@@ -7,6 +7,10 @@ xmwake wake_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.45p as=2.9p pd=1
 xmwakep wake wake_n vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u    $ static inverter, drives two switch gates
 xmwaken wake wake_n vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ half the pmos
 
+* wake level in the vdd domain, an hv inverter on vdd because wake_n swings to vcc
+xmawakep awake wake_n vdd vdd sg13_hv_pmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ off asleep, gate at vcc above vdd
+xmawaken awake wake_n vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ half the pmos
+
 * emitter followers and transconductance resistors
 * The followers' collectors sit at vcc and the sleep switches cut their emitter branches, so
 * no follower saturates while its input latch holds a level near vcc.
@@ -35,13 +39,14 @@ xmpd turn turn vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=
 xmpush sum turn vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u      $ 1:1 pull-up of sum
 xmpull sum diode_b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u     $ 1:1 pull-down of sum
 
-* Hold sum low in sleep, when both mirrors are off and sum would float.
-xmkeep sum vdd vss vss sg13_lv_nmos w=0.15u l=4u ad=0.04p as=0.04p pd=0.88u ps=0.88u         $ about 2 uA
-
 * feedback inverter and output stage
-xmi1n inv1 sum vss vss sg13_lv_nmos w={1u*sqrt(drive)} l=0.13u ad={0.29p*sqrt(drive)} as={0.29p*sqrt(drive)} pd={2u*sqrt(drive)+0.58u} ps={2u*sqrt(drive)+0.58u}
-xmi1p inv1 sum vdd vdd sg13_lv_pmos w={2u*sqrt(drive)} l=0.13u ad={0.58p*sqrt(drive)} as={0.58p*sqrt(drive)} pd={4u*sqrt(drive)+0.58u} ps={4u*sqrt(drive)+0.58u}
-xrf inv1 sum vss rhigh w=0.5u l=2u
+* In sleep the footer cuts the inverter and inv1 is pulled to vdd, so the feedback resistor
+* takes sum to vdd too and no stage rests at its trip point. out then sits at vss.
+xmi1n inv1 sum foot vss sg13_lv_nmos w={2u*sqrt(drive)} l=0.13u ad={0.58p*sqrt(drive)} as={0.58p*sqrt(drive)} pd={4u*sqrt(drive)+0.58u} ps={4u*sqrt(drive)+0.58u}
+xmi1f foot awake vss vss sg13_lv_nmos w={4u*sqrt(drive)} l=0.13u ad={1.16p*sqrt(drive)} as={1.16p*sqrt(drive)} pd={8u*sqrt(drive)+0.58u} ps={8u*sqrt(drive)+0.58u}
+xmi1up inv1 awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ off awake
+xmi1p inv1 sum vdd vdd sg13_lv_pmos w={4u*sqrt(drive)} l=0.13u ad={1.16p*sqrt(drive)} as={1.16p*sqrt(drive)} pd={8u*sqrt(drive)+0.58u} ps={8u*sqrt(drive)+0.58u}
+xrf inv1 sum vss rhigh w=0.5u l=4u
 xmon out inv1 vss vss sg13_lv_nmos w={1u*drive} l=0.13u ad={0.29p*drive} as={0.29p*drive} pd={2u*drive+0.58u} ps={2u*drive+0.58u}
 xmop out inv1 vdd vdd sg13_lv_pmos w={2u*drive} l=0.13u ad={0.58p*drive} as={0.58p*drive} pd={4u*drive+0.58u} ps={4u*drive+0.58u}
 

@@ -33,12 +33,13 @@ xrck1g25_n ck1g25_n ck1g25_term vss rppd w=4u l=0.5u
 * clock buffers, one 5 GHz buffer a phase
 xck5ev ck5_p ck5_n ckev_p ckev_n ckevd_p ckevd_n nbias vcc vss clkbuf_cml
 xck5od ck5_p ck5_n ckod_p ckod_n ckodd_p ckodd_n nbias vcc vss clkbuf_cml
-* The 2.5 GHz buffer is sized to stay within 15 ps of the 5 GHz buffers at ss_hot, which
-* takes 2.9 mA at tt; at its 2.5 mA budget (about unit 9) the skew there is over 18 ps.
-* The 1.25 GHz buffer keeps unit=44, because its cd output drives the CMOS clock's c2c,
-* which stops toggling at ss_cold behind a buffer of unit 22 or 30.
+* The slower buffers are sized to stay within 15 ps of the 5 GHz buffers at ss_hot. The
+* 2.5 GHz buffer takes 2.9 mA at tt for that, and the 1.25 GHz buffer, with four
+* demultiplexers and four subsampling latches on its clock, 4.7 mA. At its 2.5 mA
+* budget (unit 8) the 1.25 GHz buffer lags by 54 ps at ss_hot. Keep unit a multiple of 4,
+* because units of 9 and 22 failed the operating point of the clock deck at ss_hot.
 xck2g5 ck2g5_p ck2g5_n ck2_p ck2_n ck2d_p ck2d_n nbias vcc vss clkbuf_cml unit=12
-xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml unit=44
+xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml unit=24
 xwckev_p ckev_p vss cparasitic c=80f
 xwckev_n ckev_n vss cparasitic c=80f
 xwckod_p ckod_p vss cparasitic c=80f

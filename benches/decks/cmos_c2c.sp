@@ -51,7 +51,7 @@ xwout_clock out_clock vss cparasitic c=60f
 * check the operating point on its own
 echo "operating point"
 op
-print v(xdata.fold_a) v(xdata.emit) v(xdata.pcas) v(xdata.diode_a) v(xdata.sum)
+print v(xdata.emit_a) v(xdata.cut_a) v(xdata.diode_a) v(xdata.sum) v(xdata.inv1) v(xdata.awake)
 
 echo "clock at 1.25 GHz"
 tran 5p 6n
@@ -89,13 +89,28 @@ let data_vdd_ma = -idd_data * 1000
 let clock_vdd_ma = -idd_clock * 1000
 print c2c_vcc_ma data_vdd_ma clock_vdd_ma
 
+* Count a duty cycle outside 40 to 60 %, the sign of a converter that has lost its gain.
+let bad_duty = (duty_pct lt 40) + (duty_pct gt 60) + (clock_duty_pct lt 40) + (clock_duty_pct gt 60)
+print bad_duty
+set duty_count = "$&bad_duty"
+
 * cut nbias and check the sleep state
 echo "asleep with nbias at vss"
 alter ibias dc=0
 op
 let sleep_vcc_ua = -i(vvcc) * 1e6 / 2
-let sleep_vdd_ua = -(i(vvdd_data) + i(vvdd_clock)) * 1e6 / 2
-let sleep_out_v = v(out_data)
-print sleep_vcc_ua sleep_vdd_ua sleep_out_v
+let data_sleep_vdd_ua = -i(vvdd_data) * 1e6
+let clock_sleep_vdd_ua = -i(vvdd_clock) * 1e6
+let sleep_vdd_ua = data_sleep_vdd_ua + (clock_sleep_vdd_ua gt data_sleep_vdd_ua) * (clock_sleep_vdd_ua - data_sleep_vdd_ua)
+let sleep_out_v = v(out_data) + (v(out_clock) gt v(out_data)) * (v(out_clock) - v(out_data))
+print sleep_vcc_ua data_sleep_vdd_ua clock_sleep_vdd_ua sleep_vdd_ua sleep_out_v
+
+* Fail on a converter that draws current or leaves its output off a rail asleep.
+let bad_sleep = (sleep_vdd_ua gt 1) + (sleep_vcc_ua gt 1) + (sleep_out_v gt 0.1)
+print bad_sleep
+if ($duty_count gt 0) or (bad_sleep gt 0)
+  echo "error: c2c duty or sleep state out of range"
+  quit 1
+end
 .endc
 .end

@@ -29,7 +29,7 @@ vck312 ck312_src 0 pulse(0 {vdd} 990p 20p 20p 1.58n 3.2n)
 rck312 ck312_src ck312 50
 
 * clock chain as in rx_slice
-xclkbuf ck_in_p ck_in_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc_rail vss clkbuf_cml unit=44
+xclkbuf ck_in_p ck_in_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc_rail vss clkbuf_cml unit=24
 xwck1_p ck1_p vss cparasitic c=60f
 xwck1_n ck1_n vss cparasitic c=60f
 xwck1d_p ck1d_p vss cparasitic c=20f
