@@ -13,7 +13,10 @@ xrin in_n in_bias vss rppd w=1u l=19u                   ; 5 kohm, keeps the coup
 xrib vcc in_bias vss rppd w=1u l=15.12u                 ; 4 kohm at 100 uA, stage 1 Vce under 1.45 V
 xmib in_bias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=1
 + ad=2.9p as=2.9p pd=20.6u ps=20.6u                     ; 100 uA unit
-xcib in_bias vss cap_cmim w=30u l=30u                   ; 1.4 pF, AC ground for the input bias
+* Decouple the input bias to vcc, so it follows the supply as it comes up. Decoupled to
+* vss it lagged the supply by its 5.6 ns time constant at power-up, and the first stage's
+* collectors sat at vcc over bases held low, past the 1.6 V Vce limit until the bias settled.
+xcib in_bias vcc cap_cmim w=30u l=30u                   ; 1.4 pF, AC ground for the input bias
 
 * first stage
 xr1p vcc s1_p vss rppd w={unit/24*1u} l=1.65u              ; 270 ohm at unit=44, 300 mV swing
