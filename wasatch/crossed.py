@@ -201,7 +201,14 @@ DECKS = {
             ("sleep_vdd_ua", "vdd asleep (uA)"),
             ("sleep_out_v", "Output asleep (V)"),
         ),
-        targets=(Target("c2c_delay_ps", None, 150, "ps", OPEN_C2C),),
+        targets=(
+            Target("c2c_delay_ps", None, 150, "ps", OPEN_C2C),
+            Target("duty_pct", 40, 60, "%", OWN),
+            Target("clock_duty_pct", 40, 60, "%", OWN),
+            Target("sleep_vdd_ua", None, 1, "uA", OWN),
+            Target("sleep_vcc_ua", None, 1, "uA", OWN),
+        ),
+        flags=(("bad_duty", 0), ("bad_sleep", 0)),
     ),
     "cmos_deser4": Deck(
         blocks=("deser4",),
