@@ -43,7 +43,7 @@ xmpull sum diode_b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u 
 * In sleep the footer cuts the inverter and inv1 is pulled to vdd, so the feedback resistor
 * takes sum to vdd too and no stage rests at its trip point. out then sits at vss.
 xmi1n inv1 sum foot vss sg13_lv_nmos w={2u*sqrt(drive)} l=0.13u ad={0.58p*sqrt(drive)} as={0.58p*sqrt(drive)} pd={4u*sqrt(drive)+0.58u} ps={4u*sqrt(drive)+0.58u}
-xmi1f foot awake vss vss sg13_lv_nmos w={4u*sqrt(drive)} l=0.13u ad={1.16p*sqrt(drive)} as={1.16p*sqrt(drive)} pd={8u*sqrt(drive)+0.58u} ps={8u*sqrt(drive)+0.58u}
+xmi1f foot awake vss vss sg13_lv_nmos w={8u*sqrt(drive)} l=0.13u ad={2.32p*sqrt(drive)} as={2.32p*sqrt(drive)} pd={16u*sqrt(drive)+0.58u} ps={16u*sqrt(drive)+0.58u}
 xmi1up inv1 awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ off awake
 xmi1p inv1 sum vdd vdd sg13_lv_pmos w={4u*sqrt(drive)} l=0.13u ad={1.16p*sqrt(drive)} as={1.16p*sqrt(drive)} pd={8u*sqrt(drive)+0.58u} ps={8u*sqrt(drive)+0.58u}
 xrf inv1 sum vss rhigh w=0.5u l=4u

@@ -1,7 +1,8 @@
 c2c delay and duty cycle on a 1.25 GHz clock
 .include header.spice
 .include cells.spice
-.option warn=1
+* Shunt every node with 1 Tohm, because the cold operating point fails to converge without it.
+.option warn=1 rshunt=1e12
 
 * supplies and nbias stand-in
 vvcc vcc 0 {vcc}
