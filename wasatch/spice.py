@@ -20,7 +20,7 @@ LEAVES = [
     "rx_pad", "rx_term", "ctle", "spec_pair", "err_sampler", "thdac", "thdac7", "trimdac", "retimer", "relaunch",
     "demux12", "subsample", "c2c", "deser4", "wordclk", "clkbuf_cml", "bias",
 ]
-LEVELS = ["rx_phase", "rx_slice"]
+LEVELS = ["rx_phase", "rx_dfe", "rx_slice"]
 
 # watchdog on simulated time
 WATCH_POLL = 30.0
