@@ -194,22 +194,23 @@ def test_worst_slack_of_either_phase(capsys, late_bit):
     assert figures(capsys.readouterr().out)["dfe_loop_slack_ps"] == pytest.approx(11, abs=1)
 
 
-def test_swapped_selects_fail_the_bench(capsys):
-    print("an odd phase that decides every transition as the previous bit fails on dfe_errors")
+def test_swapped_selects_are_counted(capsys):
+    print("an odd phase that decides every transition as the previous bit shows in dfe_errors")
     waves, bits = synthetic(swap_odd=True)
-    with pytest.raises(BenchError, match="wrong decisions"):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
     printed = figures(capsys.readouterr().out)
     assert printed["dfe_errors"] == np.count_nonzero(
         bits[dfe.LEAD_BITS + 1:dfe.LEAD_BITS + dfe.COMPARED_BITS:2]
         != bits[dfe.LEAD_BITS:dfe.LEAD_BITS + dfe.COMPARED_BITS - 1:2])
 
 
-def test_swapped_clock_edge_fails_the_bench():
-    print("a clock of the wrong sense samples on the data edges and retimes the other phase's bits")
+def test_swapped_clock_edge_is_seen(capsys):
+    print("a clock of the wrong sense reads the other phase's bits: errors and a negative slack")
     waves, bits = synthetic(invert_clock=True)
-    with pytest.raises(BenchError):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    printed = figures(capsys.readouterr().out)
+    assert printed["dfe_errors"] >= dfe.COMPARED_BITS // 4
+    assert printed["dfe_loop_slack_ps"] < 0
 
 
 def test_thresholds_that_the_pattern_passes_without_fail():
@@ -231,8 +232,7 @@ def test_undecided_retimer_counts_as_wrong(capsys):
     print("a retimer output that never leaves its crossing counts every read as wrong")
     waves, bits = synthetic()
     waves["ev_q_p"] = waves["ev_q_n"] + 0.02
-    with pytest.raises(BenchError):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
     assert figures(capsys.readouterr().out)["dfe_errors"] >= dfe.COMPARED_BITS // 2 - 1
 
 

@@ -23,8 +23,8 @@ SOURCE_OHMS = 50
 COMMON_BELOW_VCC = 0.45
 SEED = 0x5A
 
-# The speculative codes reach POST with room to spare at the lowest gain seen (1.77 mV a
-# code at ss_hot in sampler_static, 51 codes of 63).
+# The speculative codes reach POST with room to spare: sampler_static gives 1.93 mV a code
+# at tt and 2.06 at ss_hot, so 47 and 44 codes of 63. The bench fails past 55.
 ROOM_CODES = 8
 CODE_RAIL = 63
 
@@ -45,6 +45,9 @@ CLOCK_DELAY = 15e-12
 DATA_START = 11e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
 STEP = 1e-12
 MAX_STEP = 5e-12
+
+# CPU s a simulated ns with room: 15.9 at tt on a loaded machine
+RATE = 30.0
 
 # a decision read at least this far from zero (V), else it counts as wrong
 DECIDED = 0.1
@@ -325,13 +328,17 @@ def run_loop(runner, alpha, error):
     progress(f"transient to {1e9 * stop:.1f} ns")
     text = transient_deck(f"DFE loop on a two-tap PRBS-7 pattern at {runner.corner}", bits, codes, stop)
     folder, _, _ = runner.run("dfe", text, prepare=False, soa=False, stop_time=stop, stall=8,
-                              timeout=spice.timeout_from_rate(30.0, stop))
+                              timeout=spice.timeout_from_rate(RATE, stop))
     progress(f"{spice.run_info()['cpu_s_per_ns']:.1f} CPU s a simulated ns")
     return read_waves(folder / "dfe.txt"), bits
 
 
 def judge(waves, bits, plus, minus, vcc, vdd):
-    """Figures of one run; raises on a failed check after printing them."""
+    """Figures of one run; raises, after printing them, where the run cannot prove the loop.
+
+    Wrong decisions are left to the dfe_errors row, so a broken loop reads as a missed row
+    and not as a bench that could not run.
+    """
     t = waves["t"]
     v = waves["in_p"] - waves["in_n"]
     failures = []
@@ -399,8 +406,6 @@ def judge(waves, bits, plus, minus, vcc, vdd):
         report(f"dfe_i{supply}_ma", current)
         if current < SUPPLY_FLOOR_MA[supply]:
             failures.append(f"{supply} draws {current:.3g} mA, under {SUPPLY_FLOOR_MA[supply]} mA")
-    if errors:
-        failures.append(f"{errors} wrong decisions")
     if failures:
         raise BenchError("; ".join(failures))
 
