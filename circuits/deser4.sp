@@ -11,10 +11,18 @@ xmcwap cwb ckw vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2
 xmcwbn cw cwb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u                      $ as the ck buffer
 xmcwbp cw cwb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u                      $ as the ck buffer
 
+* data buffer, sized as the clock buffer
+* It delays d by most of the clock buffer's insertion delay. Without it the sampling point sat
+* that far into the next bit, and at ss_hot data 200 ps early broke the hold time.
+xmdan db d vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                      $ same pin load as the first stage it replaces
+xmdap db d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                          $ twice the nmos
+xmdbn dd db vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u                         $ the clock buffer's second stage, so the first stages see one load
+xmdbp dd db vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u                         $ twice the nmos
+
 * shift register on ck
-xms0p1 a_s0 d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ input stage, X = not d while the clock is low
+xms0p1 a_s0 dd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                      $ input stage, X = not d while the clock is low
 xms0p2 x_s0 clk a_s0 vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u                   $ opens the input stage at the rising edge
-xms0n1 x_s0 d vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                  $ pulls X low, half the stacked pmos
+xms0n1 x_s0 dd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u                  $ pulls X low, half the stacked pmos
 xms0p3 y_s0 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u                $ precharges Y, smallest that refills Y in 200 ps
 xms0n2 y_s0 x_s0 b_s0 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u              $ discharges Y fast, ahead of the output stage
 xms0n3 b_s0 clk vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u                $ as the X device

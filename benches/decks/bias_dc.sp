@@ -7,6 +7,8 @@ bias operating point, wake and vterm load test
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+vvcc_frontend vcc_frontend 0 {vcc}
+vvdd_frontend vdd_frontend 0 {vdd}
 iiref vcc iref 100u
 
 * asleep until 0.3 us, then awake
@@ -16,18 +18,25 @@ rsleep sleep_src sleep 1k
 * block under test
 xbias iref sleep nbias vterm vcas vcc vdd vss bias
 
-* nbias line: the slice's 780 tail units, one measured copy and the wire
-xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=779 ad=1.45p as=2.9p pd=10.6u ps=21.2u
+* nbias line: the slice's 780 tail units, of which the CTLE below holds 58 and one copy is measured
+xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=721 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vtails tails 0 1.45
 xcopy copy nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vcopy copy 0 1.45
 xwnbias nbias vss cparasitic c=200f
 
-* terminated line, 50 ohm per side, AC coupled at the far end
-* Both sides swing in phase, which puts the whole 8 mA peak into vterm.
-rterm_p line_p vterm 50
-rterm_n line_n vterm 50
+* vterm's load in the slice: pads, termination and the CTLE inputs, AC coupled at the far end
+* Its only DC current is the CTLE's base current and the pad diodes' leakage, because the channel
+* and the transmitter's coupling capacitors carry none. Both sides swing in phase under the
+* pattern below, which puts the whole 8 mA peak into vterm.
+xpad line_p line_n in_p in_n vcc_frontend vss rx_pad
+xterm in_p in_n vterm vss rx_term
 xwterm vterm vss cparasitic c=200f
+xctle in_p in_n ctle_p ctle_n vss vss vss nbias vcc_frontend vdd_frontend vss ctle
+xwctle_p ctle_p vss cparasitic c=80f
+xwctle_n ctle_n vss cparasitic c=80f
+
+* far end: the bench source behind 50 ohm and the coupling capacitors
 ccouple_p far_p line_p 10n
 ccouple_n far_n line_n 10n
 rsrc_p drive far_p 50
@@ -57,10 +66,14 @@ vpattern drive 0 pwl(
 + 912.020n -0.4 912.100n -0.4 912.120n 0.4 912.700n 0.4 912.720n 0
 + )
 
-* DC load steps, 2 mA out of vterm then 2 mA into it
-iload vterm 0 pwl(0 0 1.0u 0 1.001u 2m 1.1u 2m 1.101u -2m 1.2u -2m)
+* unloaded twin of the block on its own vcc and reference, for vterm without the front end
+vvcc_twin vcc_twin 0 {vcc}
+iiref_twin vcc_twin iref_twin 100u
+xtwin iref_twin sleep nbias_twin vterm_twin vcas_twin vcc_twin vdd vss bias
+xwnbias_twin nbias_twin vss cparasitic c=200f
+xwvterm_twin vterm_twin vss cparasitic c=200f
 
-.tran 5p 1.2u 0 100p
+.tran 5p 0.92u 0 100p
 .control
 run
 
@@ -105,11 +118,11 @@ let ripple_up_mv = (vterm_max - vterm_v) * 1000
 let ripple_down_mv = (vterm_v - vterm_min) * 1000
 print ripple_up_mv ripple_down_mv
 
-* load regulation
-meas tran vterm_source find v(vterm) at=1.099u
-meas tran vterm_sink find v(vterm) at=1.199u
-let source_2ma_shift_mv = (vterm_source - vterm_v) * 1000
-let sink_2ma_shift_mv = (vterm_sink - vterm_v) * 1000
-print source_2ma_shift_mv sink_2ma_shift_mv
+* vterm under the front end against the unloaded twin, asleep and awake
+meas tran vterm_twin_sleep_v find v(vterm_twin) at=0.29u
+meas tran vterm_twin_v find v(vterm_twin) at=0.89u
+let vterm_sleep_load_shift_mv = (vterm_sleep_v - vterm_twin_sleep_v) * 1000
+let vterm_load_shift_mv = (vterm_v - vterm_twin_v) * 1000
+print vterm_load_shift_mv vterm_sleep_load_shift_mv
 .endc
 .end
