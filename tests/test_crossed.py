@@ -114,10 +114,10 @@ def test_complete_log_collects_and_a_short_one_fails(deck):
 def test_collect_reads_values_and_signs():
     print("values come back as printed, sign and scale kept")
     text, log = full_log("bias_dc")
-    log += "sink_2ma_shift_mv = -2.35e+01\nsource_2ma_shift_mv = 4.70E+00\n"
+    log += "vterm_load_shift_mv = -2.35e+01\nwake_settle_ns = 4.70E+00\n"
     values = crossed.collect("bias_dc", text, log)
-    assert values["sink_2ma_shift_mv"] == pytest.approx(-23.5, rel=1e-9)
-    assert values["source_2ma_shift_mv"] == pytest.approx(4.7, rel=1e-9)
+    assert values["vterm_load_shift_mv"] == pytest.approx(-23.5, rel=1e-9)
+    assert values["wake_settle_ns"] == pytest.approx(4.7, rel=1e-9)
 
 
 @pytest.mark.parametrize("garble", [
@@ -142,8 +142,8 @@ def test_targets_judged_on_both_sides():
     values = crossed.collect("bias_dc", text, log)
     assert crossed.judge("bias_dc", values) == ([], [])
     for shift in (25.0, -25.0):
-        values["sink_2ma_shift_mv"] = shift
-        assert crossed.judge("bias_dc", values)[1] == [f"sink_2ma_shift_mv = {shift:g}, against -20 to 20 mV"]
+        values["vterm_load_shift_mv"] = shift
+        assert crossed.judge("bias_dc", values)[1] == [f"vterm_load_shift_mv = {shift:g}, against -20 to 20 mV"]
 
     text, log = full_log("ctle_ac", value=1.0)
     values = crossed.collect("ctle_ac", text, log)
@@ -164,6 +164,41 @@ def test_deck_flags_fail_the_run():
     values = crossed.collect("cmos_wordclk", text, log)
     values["missing_measures"] = 2.0
     assert crossed.judge("cmos_wordclk", values)[0] == ["missing_measures = 2, not 0"]
+
+
+def test_deser4_errors_and_lost_margin_fail_the_run():
+    print("a deserialiser run with an error, a stuck output or no capture margin fails; a thin margin misses")
+    text, log = full_log("cmos_deser4", value=0.0)
+    values = crossed.collect("cmos_deser4", text, log)
+    values["capture_margin_pct"] = 35.5
+    assert crossed.judge("cmos_deser4", values) == ([], [])
+    for flag in ("deser_errors", "errors_data_late_200ps", "errors_data_early_200ps", "stuck_outputs", "no_margin"):
+        failed = dict(values, **{flag: 4.0})
+        assert crossed.judge("cmos_deser4", failed)[0] == [f"{flag} = 4, not 0"]
+    for margin, missed in ((24.9, True), (25.1, False), (12.5, True)):
+        misses = crossed.judge("cmos_deser4", dict(values, capture_margin_pct=margin))[1]
+        assert misses == ([f"capture_margin_pct = {margin:g}, against at least 25 %"] if missed else [])
+
+
+def test_deser4_deck_prints_every_flag():
+    print("the deserialiser deck prints each flag and figure that the crossings judge")
+    names = crossed.printed((crossed.bench.DECKS / "cmos_deser4.sp").read_text())
+    deck = crossed.DECKS["cmos_deser4"]
+    wanted = [figure for figure, _ in deck.figures] + [figure for figure, _ in deck.flags]
+    assert [name for name in wanted if name not in names] == []
+
+
+def test_dac_wake_flags_and_drift():
+    print("a DAC wake run with a dead line or a missing measure fails, a drifting threshold misses")
+    text, log = full_log("dac_wake", value=0.0)
+    values = crossed.collect("dac_wake", text, log)
+    assert set(crossed.printed(text)) >= {"dac_wake_ns", "drift_mv", "dead_lines", "unsettled_lines", "missing_measures"}
+    assert crossed.judge("dac_wake", values) == ([], [])
+    assert crossed.judge("dac_wake", dict(values, dead_lines=1.0))[0] == ["dead_lines = 1, not 0"]
+    assert crossed.judge("dac_wake", dict(values, missing_measures=2.0))[0] == ["missing_measures = 2, not 0"]
+    assert crossed.judge("dac_wake", dict(values, unsettled_lines=1.0))[0] == ["unsettled_lines = 1, not 0"]
+    assert crossed.judge("dac_wake", dict(values, drift_mv=0.4))[1] == ["drift_mv = 0.4, against at most 0.2 mV"]
+    assert crossed.judge("dac_wake", dict(values, drift_mv=0.1)) == ([], [])
 
 
 def test_records_of_runs_that_did_not_finish(tmp_path, monkeypatch):

@@ -88,6 +88,44 @@ def need(values, name, deck):
     return values[name]
 
 
+# vterm's shift under its front-end load, and the thresholds' drift over the DAC wake deck's last 30 ns
+# The drift bound is a tenth of the 1 % settling band of the error sampler's full-scale threshold.
+VTERM_LOAD_MV = 20.0
+DAC_DRIFT_MV = 0.2
+
+
+def bias_and_wake(runner):
+    """Bias figures at one corner and the slice's wake time in ns, the later of nbias and the DAC lines."""
+    # bias line on the slice's tail load, asleep then awake, and vterm on the front end
+    progress("bias and wake")
+    _, _, values = runner.deck("bias_dc")
+    nbias_wake = need(values, "wake_settle_ns", "bias_dc")
+    report("wake_settle_ns", nbias_wake, "nbias to 1 % on 780 tail units")
+    report("tail_error_pct", need(values, "tail_error_pct", "bias_dc"), "a tail unit's current against iref")
+    report("nbias_v", need(values, "nbias_v", "bias_dc"))
+    shift = need(values, "vterm_load_shift_mv", "bias_dc")
+    report("vterm_load_shift_mv", shift, "vterm on the pads, termination and CTLE, against an unloaded twin")
+    if abs(shift) > VTERM_LOAD_MV:
+        raise BenchError(f"bias_dc: vterm moves {shift:g} mV under its load, more than {VTERM_LOAD_MV:g} mV")
+
+    # DAC bias lines and thresholds of both phases after the same wake
+    progress("DAC bias wake")
+    _, _, values = runner.deck("dac_wake")
+    for name in ("missing_measures", "dead_lines", "unsettled_lines"):
+        if need(values, name, "dac_wake") != 0:
+            raise BenchError(f"dac_wake: {name} = {values[name]:g}")
+    drift = need(values, "drift_mv", "dac_wake")
+    if drift > DAC_DRIFT_MV:
+        raise BenchError(f"dac_wake: the thresholds still move {drift:g} mV at the end, more than {DAC_DRIFT_MV:g} mV")
+    dac_wake = need(values, "dac_wake_ns", "dac_wake")
+    report("dac_wake_ns", dac_wake, "vcas, DAC bias lines and full-scale thresholds to 1 %")
+    if not (nbias_wake > 0 and dac_wake > 0):
+        raise BenchError(f"wake times of {nbias_wake:g} ns (nbias) and {dac_wake:g} ns (DAC lines) are not both positive")
+    wake = max(nbias_wake, dac_wake)
+    report("wake_ns", wake, "the later of the two, which the model takes")
+    return wake
+
+
 def blocks(runner, everything=True):
     """Block figures at one corner; returns what the lane needs.
 
@@ -173,13 +211,8 @@ def blocks(runner, everything=True):
             worst = max(worst, memory)
         report("sampler_memory_mv", worst, "overdrive past the centre after a run of the opposite decision, worst of three")
 
-    # bias line on the slice's tail load, asleep then awake
-    progress("bias and wake")
-    _, _, values = runner.deck("bias_dc")
-    figures["wake_ns"] = need(values, "wake_settle_ns", "bias_dc")
-    report("wake_settle_ns", figures["wake_ns"], "nbias to 1 % on 780 tail units")
-    report("tail_error_pct", need(values, "tail_error_pct", "bias_dc"), "a tail unit's current against iref")
-    report("nbias_v", need(values, "nbias_v", "bias_dc"))
+    # bias line, vterm and the DAC bias lines, asleep then awake
+    figures["wake_ns"] = bias_and_wake(runner)
 
     # front end per boost code
     progress("front-end pulse response per boost code")

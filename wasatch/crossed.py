@@ -206,16 +206,16 @@ DECKS = {
     "cmos_deser4": Deck(
         blocks=("deser4",),
         figures=(
-            ("deser_errors", "Errors"),
-            ("errors_data_late_200ps", "Data 200 ps late"),
-            ("errors_data_early_200ps", "Data 200 ps early"),
-            ("errors_ckw_early_200ps", "ckw 200 ps early"),
-            ("errors_ckw_late_200ps", "ckw 200 ps late"),
-            ("shift_ck_to_q_ps", "Shift clock-to-q (ps)"),
-            ("deser_ma", "Current (mA)"),
+            ("capture_margin_pct", "Capture margin (%)"),
+            ("capture_after_ps", "After the shift (ps)"),
+            ("capture_before_ps", "Before the next shift (ps)"),
+            ("shift_tcq_max_ps", "Shift clock-to-q, most (ps)"),
+            ("deser_ua", "Current (uA)"),
         ),
-        targets=none_of("deser_errors", "errors_data_late_200ps", "errors_data_early_200ps",
-                        "errors_ckw_early_200ps", "errors_ckw_late_200ps"),
+        targets=(Target("capture_margin_pct", 25, None, "%", NOTES_CAPTURE),),
+        flags=(("deser_errors", 0), ("errors_data_late_200ps", 0), ("errors_data_early_200ps", 0),
+               ("late_changes", 0), ("stuck_outputs", 0), ("no_margin", 0), ("missing_measures", 0),
+               ("dead_supplies", 0)),
     ),
     "cmos_wordclk": Deck(
         blocks=("wordclk",),
@@ -261,13 +261,18 @@ DECKS = {
             ("tail_error_pct", "Tail error (%)"),
             ("vterm_below_vcc_v", "vcc - vterm (V)"),
             ("bias_ma", "Current (mA)"),
-            ("source_2ma_shift_mv", "vterm, 2 mA out (mV)"),
-            ("sink_2ma_shift_mv", "vterm, 2 mA in (mV)"),
+            ("vterm_load_shift_mv", "vterm under its load (mV)"),
         ),
-        targets=(
-            Target("source_2ma_shift_mv", -20, 20, "mV", NOTES_VTERM),
-            Target("sink_2ma_shift_mv", -20, 20, "mV", NOTES_VTERM),
+        targets=(Target("vterm_load_shift_mv", -20, 20, "mV", NOTES_VTERM),),
+    ),
+    "dac_wake": Deck(
+        blocks=("bias", "thdac", "thdac7", "trimdac"),
+        figures=(
+            ("dac_wake_ns", "DAC wake (ns)"),
+            ("drift_mv", "Threshold drift (mV)"),
         ),
+        targets=(Target("drift_mv", None, 0.2, "mV", OWN),),
+        flags=(("dead_lines", 0), ("unsettled_lines", 0), ("missing_measures", 0)),
     ),
 }
 

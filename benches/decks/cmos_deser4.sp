@@ -186,10 +186,11 @@ let capture_after_ps = (capture_after_shift - shift_tcq_max) * 1e12
 let capture_before_ps = (capture_before_shift + shift_tcq_min) * 1e12
 let capture_margin_ps = capture_after_ps + (capture_before_ps lt capture_after_ps) * (capture_before_ps - capture_after_ps)
 let capture_margin_pct = capture_margin_ps / 800 * 100
+let no_margin = capture_margin_ps le 0
 let shift_tcq_max_ps = shift_tcq_max * 1e12
 let shift_tcq_min_ps = shift_tcq_min * 1e12
 print capture_after_ps capture_before_ps capture_margin_ps capture_margin_pct shift_tcq_min_ps shift_tcq_max_ps
-print deser_errors errors_data_late_200ps errors_data_early_200ps late_changes stuck_outputs
+print deser_errors errors_data_late_200ps errors_data_early_200ps late_changes stuck_outputs no_margin
 
 * measure supply currents over the same four words
 let from = 1.1n + 2 * word_period

@@ -68,6 +68,7 @@ let wake = 20.01n
 let final = 140n
 let missing_measures = 0
 let dead_lines = 0
+let unsettled_lines = 0
 let dac_wake_ns = 0
 
 * thresholds at the preamp outputs, full scale
@@ -89,6 +90,7 @@ let od_err_dbias_v = v(xod.err_dbias)
 let od_err_tbias_v = v(xod.err_tbias)
 
 * settling of each line to 1 % of its awake value, from its last sample outside that band
+* A line still outside it in the last 30 ns has not settled, and its awake value is not known.
 * A line that moves less than 50 mV from sleep to wake is dead, because every one of them
 * starts at or near a rail.
 let after_wake = time gt wake
@@ -102,6 +104,7 @@ foreach line nbias_v vcas_v ev_pair_dbias_v ev_pair_tbias_v ev_err_dbias_v ev_er
   let outside = (abs($line - awake) gt abs(awake) * 0.01) * after_wake
   let last = vecmax(outside * time)
   let missing_measures = missing_measures + (last lt wake)
+  let unsettled_lines = unsettled_lines + (last gt final - 30n)
   let settle_ns = (last - wake) * 1e9
   echo "$line settles in $&settle_ns ns, $&asleep V asleep, $&awake V awake"
   let dac_wake_ns = dac_wake_ns + (settle_ns gt dac_wake_ns) * (settle_ns - dac_wake_ns)
@@ -118,6 +121,6 @@ foreach line ev_plus_v ev_minus_v ev_err_v od_plus_v od_minus_v od_err_v
   let step = abs(after - before) * 1000
   let drift_mv = drift_mv + (step gt drift_mv) * (step - drift_mv)
 end
-print dac_wake_ns drift_mv dead_lines missing_measures
+print dac_wake_ns drift_mv dead_lines unsettled_lines missing_measures
 .endc
 .end
