@@ -118,11 +118,12 @@ let ripple_up_mv = (vterm_max - vterm_v) * 1000
 let ripple_down_mv = (vterm_v - vterm_min) * 1000
 print ripple_up_mv ripple_down_mv
 
-* vterm under the front end against the unloaded twin, asleep and awake
+* vterm under the front end against the unloaded twin, the larger of asleep and awake
 meas tran vterm_twin_sleep_v find v(vterm_twin) at=0.29u
 meas tran vterm_twin_v find v(vterm_twin) at=0.89u
-let vterm_sleep_load_shift_mv = (vterm_sleep_v - vterm_twin_sleep_v) * 1000
-let vterm_load_shift_mv = (vterm_v - vterm_twin_v) * 1000
-print vterm_load_shift_mv vterm_sleep_load_shift_mv
+let asleep_shift = (vterm_sleep_v - vterm_twin_sleep_v) * 1000
+let awake_shift = (vterm_v - vterm_twin_v) * 1000
+let vterm_load_shift_mv = awake_shift + (abs(asleep_shift) gt abs(awake_shift)) * (asleep_shift - awake_shift)
+print vterm_load_shift_mv
 .endc
 .end

@@ -2,7 +2,9 @@ DAC bias wake on both phases' samplers
 .include header.spice
 .include cells.spice
 .include levels.spice
-.option warn=1
+* Gear integration, because the trapezoidal rule stopped with a time step too small in a preamp
+* input HBT during the wake at ff_cold and ss_hot_fast_passives.
+.option warn=1 method=gear
 
 * supplies and reference current
 vvcc vcc 0 {vcc}
