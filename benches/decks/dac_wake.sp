@@ -2,9 +2,7 @@ DAC bias wake on both phases' samplers
 .include header.spice
 .include cells.spice
 .include levels.spice
-* Gear integration, because the trapezoidal rule stopped with a time step too small in a preamp
-* input HBT during the wake at ff_cold and ss_hot_fast_passives.
-.option warn=1 method=gear
+.option warn=1
 
 * supplies and reference current
 vvcc vcc 0 {vcc}
@@ -24,11 +22,16 @@ xwnbias nbias vss cparasitic c=200f
 xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=458 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vtails tails 0 1.45
 
-* clocks held so the master latches track, selects held to the +alpha sampler
-vck_p ck_p_src 0 {vcc-0.95}
-vck_n ck_n_src 0 {vcc-0.65}
+* Clocks held at their common mode, where every latch's input pair shares the tail with its hold
+* pair. Each latch then settles toward its input as the tails wake. With one clock side high,
+* each holding latch woke from an exact balance and its regeneration stopped the run with a time
+* step too small at ss_hot, ss_hot_fast_passives and ff_cold.
+vck_p ck_p_src 0 {vcc-0.8}
+vck_n ck_n_src 0 {vcc-0.8}
 rck_p ck_p_src ck_p 50
 rck_n ck_n_src ck_n 50
+
+* selects held to the +alpha sampler
 vsel_p sel_p_src 0 {vcc}
 vsel_n sel_n_src 0 {vcc-0.3}
 rsel_p sel_p_src sel_p 50
