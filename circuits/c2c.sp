@@ -23,9 +23,9 @@ xceb emit_b cut_b cap_cmim w=4u l=4u                         $ matches xcea
 xmcuta cut_a wake diode_a vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ about 300 ohm at 2 V of gate drive, a few per cent of xrea
 xmcutb cut_b wake diode_b vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ matches xmcuta
 
-* Hold the emitter branches at vcc in sleep. With the switches open, each follower's
-* emitter node was held only by junction leakage and 24 fF, which left it floating at a
-* few pA and made the wake edge hard for the simulator. At vcc the follower sits at Vbe = 0.
+* Hold the emitter branches at vcc in sleep, so that no node floats. With the switches open,
+* each follower's emitter node was held only by junction leakage and 24 fF and sat about
+* 0.6 V below vcc at a few pA. At vcc the follower sits at Vbe = 0.
 xmholda cut_a wake vcc vcc sg13_hv_pmos w=0.5u l=0.45u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ off awake, gate at vcc
 xmholdb cut_b wake vcc vcc sg13_hv_pmos w=0.5u l=0.45u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ matches xmholda
 
