@@ -148,7 +148,7 @@ def test_deck_holds_the_slice_clock_section_and_its_loads():
     clock_net = re.compile(r"^(ck5|ck2g5|ck1g25|ckev|ckod|ck2|ck1|ck1d)_[pn]$")
     checked = 0
     for name, words in instances(slice_text).items():
-        if name in ("xeven", "xodd") or not any(clock_net.match(word) for word in words[1:]):
+        if name in ("xeven", "xodd", "xdfe") or not any(clock_net.match(word) for word in words[1:]):
             continue
         assert name in deck, name
         assert [rename.get(word, word) for word in deck[name]] == words, name

@@ -126,14 +126,14 @@ def test_latch_list_holds_latches_and_no_linear_stage():
     print("latch pairs of the slice: every retimer and sampler latch, no CTLE, clock buffer, preamp or gain stage")
     pairs = lane.latch_pairs(spice.cell_netlist())
     names = [positive for positive, _, _ in pairs]
-    assert "xslice.ev_q_p" in names and "xslice.xodd.xpair.plus_master_p" in names
+    assert "xslice.ev_q_p" in names and "xslice.xdfe.xodd.xpair.plus_master_p" in names
     assert not any("ctle" in name or "amp_" in name or ".s1_" in name or ".gain_" in name for name in names)
     assert all(negative == positive[:-2] + "_n" for positive, negative, _ in pairs)
     checks = lane.latch_checks(spice.cell_netlist(), 1e-9, 4e-9)
     assert checks.count("meas tran latch_swing_") == len(pairs)
     for extreme in lane.EXTREMES:
         assert checks.count(f"let latch_{extreme}_") == len(pairs)
-    assert "let latch_high_xodd_xpair_plus_master = " in checks
+    assert "let latch_high_xdfe_xodd_xpair_plus_master = " in checks
 
 
 def test_operating_point_reader_fails_on_an_empty_file(tmp_path):

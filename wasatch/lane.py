@@ -256,7 +256,7 @@ xrck1g25_n ck1g25_n ck1g25_term vss rppd w=4u l=0.5u
 xck5ev ck5_p ck5_n ckev_p ckev_n ckevd_p ckevd_n nbias vcc vss clkbuf_cml
 xck5od ck5_p ck5_n ckod_p ckod_n ckodd_p ckodd_n nbias vcc vss clkbuf_cml
 xck2g5 ck2g5_p ck2g5_n ck2_p ck2_n ck2d_p ck2d_n nbias vcc vss clkbuf_cml unit=12
-xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml unit=44
+xck1g25 ck1g25_p ck1g25_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc vss clkbuf_cml unit=24
 .ends frontend
 
 .options warn=1

@@ -22,7 +22,7 @@ rck_p ck_src_p ck_in_p 50
 rck_n ck_src_n ck_in_n 50
 xrck_p ck_in_p ck_term 0 rppd w=4u l=0.5u
 xrck_n ck_in_n ck_term 0 rppd w=4u l=0.5u
-xck1g25 ck_in_p ck_in_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc_rail 0 clkbuf_cml unit=44
+xck1g25 ck_in_p ck_in_n ck1_p ck1_n ck1d_p ck1d_n nbias vcc_rail 0 clkbuf_cml unit=24
 xwck1_p ck1_p 0 cparasitic c=60f
 xwck1_n ck1_n 0 cparasitic c=60f
 xwck1d_p ck1d_p 0 cparasitic c=20f
