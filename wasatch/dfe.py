@@ -23,8 +23,9 @@ SOURCE_OHMS = 50
 COMMON_BELOW_VCC = 0.45
 SEED = 0x5A
 
-# The speculative codes reach POST with room to spare: sampler_static gives 1.93 mV a code
-# at tt and 2.06 at ss_hot, so 47 and 44 codes of 63. The bench fails past 55.
+# The speculative codes reach POST with room to spare: sampler_static gives 1.77 (ss_cold)
+# to 2.06 (ss_hot) mV a code over the corners, so 44 to 51 codes of 63. The bench fails
+# past 55.
 ROOM_CODES = 8
 CODE_RAIL = 63
 
@@ -46,7 +47,7 @@ DATA_START = 11e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
 STEP = 1e-12
 MAX_STEP = 5e-12
 
-# CPU s a simulated ns with room: 15.9 at tt on a loaded machine
+# CPU s a simulated ns with room: 13.5 (ss_hot) to 18.2 (ss_cold) over the corners
 RATE = 30.0
 
 # a decision read at least this far from zero (V), else it counts as wrong
