@@ -36,9 +36,9 @@ COMPARED_BITS = 2 * prbs.PERIOD
 # timing (s): every node starts at zero with the clock running, the supplies and the input
 # common mode ramp over RAMP, and the bench reference carries 300 uA over KICK.
 # An .ic start from the bias block's operating point failed (design notes). From zero the
-# DAC bias lines take about 12 ns to settle at tt, so the data starts at 11 ns and its
-# compared bits at 11.8 ns. Each bit is centred on a sampling edge, the bench
-# edge plus the clock path's delay.
+# DAC bias lines are within a few percent of their level by 12 ns at tt, so the data starts
+# at 11 ns and its compared bits at 11.8 ns. Each bit is centred on a sampling edge, the
+# bench edge plus the clock path's delay.
 RAMP = 2e-9
 KICK = (1e-9, 6e-9)
 CLOCK_START = 0.2e-9
