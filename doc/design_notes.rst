@@ -82,7 +82,16 @@ Slow clock buffers sized like the 5 GHz ones
 
 Clock buffer first stage near the Vce limit
    With its input bias at vcc - 0.5 V the first stage reached a Vce bound of 1.53 V at ss_cold.
-   The input bias moved to vcc - 0.4 V, which gives 1.42 V.
+   The input bias moved to vcc - 0.4 V, which gives 1.42 V. The bias was still decoupled to vss,
+   so at power-up it lagged the supply by 5.6 ns and the first stage passed 1.6 V of Vce until
+   about 16 ns. Decoupled to vcc it follows the supply, and the warnings end at 6.6 ns, inside the
+   5 ns supply ramp and its settling.
+
+Clock buffer units
+   At unit 9 and 22 the operating point of `cml_clocks` failed at ss_hot, while 8, 12, 24 and 44
+   ran, so a unit is kept a multiple of four. The 1.25 GHz buffer now runs at unit 24 (4.65 mA at
+   tt), because the converter behind it keeps its gain. At unit 8 (2.25 mA) it lags the 5 GHz
+   buffers by 54 ps at ss_hot on its load, so its 2.5 mA budget is not met (open).
 
 Error-bit capture window
    A single sub-sampling latch at 1.25 GHz holds the error bit for 600 ps of each 800 ps period,
@@ -101,15 +110,44 @@ vterm level
 
 vterm sinking current
    The follower could not sink 2 mA (a shift of 56 mV) because its quiescent current was about
-   1 mA. The sink resistor went from 2.5 kohm to 1.1 kohm. The shift under 2 mA is still 19 to
-   43 mV over the corners, against a target of 20 mV (open).
+   1 mA. The sink resistor went from 2.5 kohm to 1.1 kohm, which still left a shift of 19 to 43 mV
+   under 2 mA. No block of the slice draws that current, though. vterm's only DC load is the CTLE's
+   base current and the pad diodes' leakage (about 4.5 to 19 uA), because the channel's shunt
+   branches and the transmitter's coupling carry no DC. The bias deck now drives the real pads,
+   termination and CTLE, compares vterm with an unloaded twin of the bias block, and reads a
+   shift of -0.03 to -0.38 mV at ten corners. The 2 mA steps are gone.
 
-c2c output swing (open)
+c2c output swing
    The first converter divided its inputs into the vdd domain and switched only between 0.45 and
    0.89 V. A second converter with npn13G2 followers into a cross-coupled comparator reaches full
-   swing. Its delay is 198 ps at tt in the `cmos_c2c` deck since the sleep switches moved into the
-   emitter branches (below), against 157 ps before. It still leaves its output at 0.27 V in sleep,
-   where the inverters behind it draw 144 uA from vdd.
+   swing. Its delay is 185 ps at tt, 246 ps at ss_hot and 279 ps at ss_cold in the `cmos_c2c`
+   deck, against a target of 150 ps (open).
+
+c2c drew its trip-point current in sleep
+   The feedback resistor held the first inverter at its trip point in sleep, so the converter drew
+   144 uA from vdd and left its output at 0.27 V. A switch to vss in the first inverter and a
+   pull-up on its output, both driven by a vdd-level wake that an hv inverter makes from wake_n,
+   cut it in sleep. It now draws 0.003 uA at tt and at most 0.02 uA at the locked corners, with
+   its output at vss.
+
+c2c gain at ss_hot_fast_passives
+   With the 1u/2u first inverter loaded by its 5.4 kohm feedback resistor, the gain at this
+   crossing was about one, the data output missed cycles and the clock converter's duty fell to
+   25 %, so the word clock never toggled. Both the inverter and the resistor are now doubled,
+   which gives 241 ps and 49 % duty there. Doubling only the resistor was slower (302 ps).
+
+c2c emitter branches floating in sleep
+   With the sleep switches open, each follower's emitter node was held only by junction leakage
+   and 24 fF, and sat 606 mV below vcc at tt. A small hv pmos gated by wake now holds it at vcc.
+   A short start deck of the odd error path's c2c at the default reltol (`cmos_c2c_start`) ran
+   through at tt and ff_cold before and after the change, so it did not reproduce the lane's stall.
+   A lane at the default reltol with the held branches still stalled at 34 ns in the same
+   follower (see "Lane run time").
+
+c2c deck at the cold corners
+   gmin and source stepping failed on the c2c deck at the cold ss corners, and its transient
+   operating point ran past the crossed-corner runner's 600 s CPU limit (the exit -24 recorded at
+   ss_cold_high). A 1 Tohm `rshunt` brings it to about 70 s.
 
 c2c followers saturated in sleep
    The sleep switch sat in the followers' collector line. With the switch open, each follower's
@@ -138,6 +176,24 @@ Word clock first cuts
    capture only 66 ps before the next shift. Gating the word clock with the flip-flop outputs
    left a 0.18 V runt at ss_hot. The final cut samples on the falling edge, drives the word
    clock from one NOR2 and holds the enable in a latch.
+
+Deserialiser hold time at ss_hot
+   Clocked as in the slice, through the word clock, data 200 ps early erred at ss_hot and
+   ss_hot_fast_passives, because the deserialiser's clock buffer puts its internal clock 174 ps
+   after ckcmos and the next data edge arrived 9 ps after sampling. A matching two-inverter buffer
+   on the data input leaves 115 ps of hold at ss_hot. The old deck had moved each copy's capture
+   clock by 200 ps on its own source, which is not the slice's clocking.
+
+Deserialiser operating point at the cold corners
+   With the clock held low the TSPC output stages have no DC path, and gmin and source stepping
+   failed at the cold ss corners until a 1 Tohm `rshunt` was added to the deck.
+
+DAC lines in the wake time
+   The full-scale thresholds settle 6 to 12 ns after nbias, 32 to 41 ns after the wake over the
+   corners (`dac_wake`), the error sampler's threshold last. The model's wake time is now the later
+   of the two. With one clock side held high, each holding latch in that deck woke from an exact
+   balance and stopped the run with a time step too small. Gear integration did not help, and
+   clocks held at their common mode did.
 
 Samplers
 --------
@@ -354,6 +410,12 @@ Lane stalls after the start
    carried PRBS-7 error-free at tt (256 bits) at 57 CPU s a ns against 61 at reltol 1e-4, and
    passed 46 ns at ff_cold without a stall, so it saves little. The cause is not found (open).
 
+Error-bit check on a steep eye
+   On the behavioural slice with the bench edges 24 ps before the eye centre the eye's slope was
+   about 6 mV/ps, so a picosecond of sampler delay exceeded the 3 mV tolerance and the check
+   mismatched. That test now clocks at the eye's widest point. The check on the transistor lane
+   reads each phase at its measured decision instant, and has no timing term in its tolerance.
+
 Lane run time
    With the sign-magnitude DACs and the sparse solver the transistor lane cost about 70 CPU seconds
    a nanosecond at tt. A profile at ff_cold put about 70 % of the time in the MOS model. With the
@@ -367,6 +429,24 @@ Front-end step runs stalling at ss_cold
    7, it moves h1 by 2.5 mV, h-1 by 1.6 mV and the predicted eye by 0.7 mV against a 1 ps limit.
    With that limit a run that stopped exactly on the 1 ps grid failed its last step at ss_hot
    (time step too small at the stop time), so the runs stop 1.3 ps past it.
+
+DFE loop
+--------
+
+Supply ports past the hundredth
+   `rx_dfe` has 101 ports. With its supplies last, the ngspice fault on a net named after a
+   parameter would have cut vdd off every DAC in the slice, because a net named vdd at port 100 or
+   later of an instance reads 0 V even when the net is local to the parent. Ten lines reproduce it.
+   The supplies lead the port list of `rx_dfe`.
+
+Loop deck start
+   Three starts from `.ic` values failed: with the supply full at time zero the step collapsed in
+   a clock buffer's first stage, whose internal nodes start at zero, nbias was pulled to 0.17 V by
+   its diode within 0.5 ns, and a whole-deck operating point failed under KLU. The deck powers up
+   from zero with a 2 ns supply ramp and a 300 uA reference kick from 1 ns, which brings nbias to
+   0.93 V by 10 ns. With the lane's slower start, data sent at 10 ns met unsettled thresholds and
+   the loop decided as if both were zero (9 of 20 wrong), which the bench caught. The input
+   common mode must ramp with vcc, as in the sampler decks, or the run stops near 0.5 ns.
 
 Logic
 -----
