@@ -208,23 +208,43 @@ def test_lane_bench_passes_a_healthy_lane(lane_bench, capsys):
     assert thresholds == measure.sampler_thresholds(FIGURES, codes())
 
 
-def test_lane_bench_fails_a_stuck_latch(lane_bench):
-    print("lane bench with the od retimer stuck positive must fail")
+def printed(capsys):
+    """Figures and progress lines that the lane bench printed."""
+    output = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in output.splitlines()
+               if " = " in line and not line.startswith("#")}
+    return figures, output
+
+
+def test_lane_bench_counts_a_stuck_latch(lane_bench, capsys):
+    print("lane bench with the od retimer stuck positive: one latch fault for its row, and its reason")
     stuck = HEALTHY_LATCHES.replace("latch_low_od_q = -0.31", "latch_low_od_q = 0.2")
-    with pytest.raises(bench.BenchError, match="latch od_q never changes sign"):
-        lane_bench(latches=stuck)
+    lane_bench(latches=stuck)
+    figures, output = printed(capsys)
+    assert figures["latch_faults"] == 1 and figures["replay_faults"] == 0 and figures["error_path_faults"] == 0
+    assert "latch od_q never changes sign" in output
 
 
-def test_lane_bench_fails_a_stuck_or_inverted_err_pin(lane_bench, clean):
-    print("lane bench with err1 stuck high, then err0 inverted, must fail")
+def test_lane_bench_counts_a_stuck_or_inverted_err_pin(lane_bench, clean, capsys):
+    print("lane bench with err1 stuck high, then err0 inverted: error-path faults for its row")
     errs = clean["errs"].copy()
     errs[1] = 1
-    with pytest.raises(bench.BenchError, match="err1 never toggles"):
-        lane_bench(errs=errs)
+    lane_bench(errs=errs)
+    figures, output = printed(capsys)
+    assert figures["error_path_faults"] >= 1 and figures["latch_faults"] == 0
+    assert "err1 never toggles" in output
     errs = clean["errs"].copy()
     errs[0] = 1 - errs[0]
-    with pytest.raises(bench.BenchError, match="err0 disagrees"):
-        lane_bench(errs=errs)
+    lane_bench(errs=errs)
+    figures, output = printed(capsys)
+    assert figures["error_path_faults"] >= 1 and "err0 disagrees" in output
+
+
+def test_healthy_lane_counts_no_fault(lane_bench, capsys):
+    print("healthy behavioural lane: every fault count zero")
+    lane_bench()
+    figures, _ = printed(capsys)
+    assert figures["latch_faults"] == figures["replay_faults"] == figures["error_path_faults"] == 0
 
 
 def test_lane_bench_without_the_memory_figure_fails(lane_bench):
@@ -238,7 +258,8 @@ def test_lane_bench_without_the_memory_figure_fails(lane_bench):
         lane_bench(memory_figures={"plus_memory_mv": 1.0})
 
 
-def test_lane_bench_fails_a_replay_that_does_not_lock(lane_bench):
-    print("lane bench with dout5 inverted: the RTL replay cannot lock and the bench must fail")
-    with pytest.raises(bench.BenchError, match="RTL replay"):
-        lane_bench(invert="dout5")
+def test_lane_bench_counts_a_replay_that_does_not_lock(lane_bench, capsys):
+    print("lane bench with dout5 inverted: the RTL replay cannot lock, a replay fault for its row")
+    lane_bench(invert="dout5")
+    figures, output = printed(capsys)
+    assert figures["replay_faults"] >= 1 and "RTL replay" in output

@@ -42,19 +42,6 @@ def test_conditioned_eye_sign_and_worst_condition():
         assert measure.conditioned_eye(t, v, bits, UI / 2, UI) == pytest.approx(0.1, abs=1e-9)
 
 
-def test_eye_scan_width_and_phase():
-    print("eye scan of a signal open for half a UI")
-    t = np.linspace(0, len(BITS) * UI, len(BITS) * 200 + 1)
-    bits = np.asarray(BITS)
-    index = np.minimum((t // UI).astype(int), len(bits) - 1)
-    inside = np.abs((t % UI) - 0.6 * UI) < 0.25 * UI
-    v = np.where(inside, 0.1 * (2 * bits[index] - 1), 0.0)
-    heights, phases, best, width = measure.eye_scan(t, v, bits[1:-1], 1.5 * UI, UI, steps=40)
-    assert width == pytest.approx(0.5, abs=0.05)
-    assert best == pytest.approx(0.1 * UI, abs=0.26 * UI)
-    assert heights.max() == pytest.approx(0.2, abs=1e-9)
-
-
 def test_align_counts_a_planted_flip():
     print("alignment finds the offset and counts one flipped bit")
     rng = np.random.default_rng(7)

@@ -351,8 +351,6 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
         swings = [value for name, value in values.items() if name.startswith("latch_swing_")]
         if len(swings) != checks.count("meas tran"):
             raise BenchError("the lane printed the swing of only some latches")
-        report("metastable_latches", sum(1e3 * swing < METASTABLE_MV for swing in swings),
-               f"of {len(swings)} CML latches, under {METASTABLE_MV:g} mV in the word before the first read")
 
     # bits compared
     capture, word_list, errs, margin = lane.words(waves, first_edge, runner.vdd, first_read - lane.WORD / 2)
@@ -367,16 +365,11 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
     report("word_offset_bits", offset)
     report("word_latency_ui", (capture[0] - t_data) / lane.UI - offset, "first bit sent to its word's read")
 
-    # eye at the CTLE output
+    # latency to the eye centre at the CTLE output
     measured = correlation_latency(t, v, bits, t_data)
     first = int(np.ceil((settle - t_data - measured) / lane.UI)) + 1
     last = int((t[-1] - lane.UI - t_data - measured) / lane.UI)
-    span = bits[first:last]
-    heights, phases, best, width = measure.eye_scan(t, v, span, t_data + measured + first * lane.UI, lane.UI)
     report("latency_ps", 1e12 * measured, "transmitter to CTLE eye centre")
-    report("eye_best_mv", 1e3 * heights.max(), "conditioned, best phase")
-    report("eye_best_phase_ps", 1e12 * best)
-    report("eye_width_ui", width, "conditioned, CTLE output")
     return dict(waves=waves, bits=bits, t_data=t_data, offset=offset, errors=errors, compared=compared,
                 first_edge=first_edge, capture=capture, errs=errs, latency=measured, first=first, last=last)
 
@@ -568,7 +561,10 @@ def lane_bench(runner, figures):
     for name, (high, low, _) in extremes.items():
         report(f"latch_{name}_high_mv", 1e3 * high, "most positive differential output over the data words")
         report(f"latch_{name}_low_mv", 1e3 * low, "most negative")
-    faults += measure.latch_faults(extremes, 1e-3 * METASTABLE_MV)
+    latch_faults = measure.latch_faults(extremes, 1e-3 * METASTABLE_MV)
+    for fault in latch_faults:
+        progress(fault)
+    report("latch_faults", len(latch_faults), "latches undecided at the first read, or never turning over the data words")
 
     # lane words through the logic's own capture and PRBS-7 checker
     replayed = replay.replay(result["waves"], result["capture"], runner.vdd, runner.folder / "replay")
@@ -576,7 +572,10 @@ def lane_bench(runner, figures):
     report("replay_errors", replayed["errors"])
     report("replay_lock", replayed["lock"])
     report("replay_error_slips", replayed["error_slips"], "error bits captured unlike the err pins")
-    faults += measure.replay_faults(replayed, rx.WORD_BITS * (replayed["words"] - replay.FRAME_WORDS))
+    replay_faults = measure.replay_faults(replayed, rx.WORD_BITS * (replayed["words"] - replay.FRAME_WORDS))
+    for fault in replay_faults:
+        progress(fault)
+    report("replay_faults", len(replay_faults), "no lock, errors, slipped error bits or too few bits in the RTL replay")
 
     # error bits of the compared words against the CTLE output, each phase at its own dLev
     words = result["compared"] // rx.WORD_BITS
@@ -587,7 +586,10 @@ def lane_bench(runner, figures):
     for index, (mismatches, ambiguous, checked, ones) in sorted(counts.items()):
         report(f"error_bit_mismatches_err{index}", mismatches, f"of {checked} checked, {ambiguous} within the tolerance")
         report(f"error_bit_ones_err{index}", ones, "checked bits that the CTLE output puts above dLev")
-    faults += lane.error_path_faults(errs, counts)
+    error_faults = lane.error_path_faults(errs, counts)
+    for fault in error_faults:
+        progress(fault)
+    report("error_path_faults", len(error_faults), "err pins stuck against the CTLE output, or error bits unlike it")
     undecided = lane.error_toggle_undecided(errs, counts)
     report("error_toggle_undecided", len(undecided), "err pins constant while the CTLE output gives them one value")
 

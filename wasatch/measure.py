@@ -71,29 +71,6 @@ def _worse_opening(values, previous, current):
     return min(openings)
 
 
-def eye_scan(t, v, bits, t_first, ui, steps=50):
-    """Conditioned eye height across one UI, its best phase and its width in UI.
-
-    Phases run from -ui/2 to ui/2 about each bit's nominal time. The width is
-    the span of phases, contiguous with the best one and wrapping round the
-    UI, where the conditioned eye stays open.
-    """
-    if steps < 4:
-        raise MeasureError("an eye scan needs four steps or more")
-    phases = np.arange(steps) * ui / steps - ui / 2
-    heights = np.array([conditioned_eye(t, v, bits, t_first, ui, phase) for phase in phases])
-    best = int(np.argmax(heights))
-    if heights[best] <= 0:
-        return heights, phases, phases[best], 0.0
-    span = 1
-    for direction in (+1, -1):
-        step = 1
-        while span < steps and heights[(best + direction * step) % steps] > 0:
-            span += 1
-            step += 1
-    return heights, phases, phases[best], span / steps
-
-
 def align(received, sent):
     """Best alignment of received bits inside the sent sequence.
 
