@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it and reported only faults they could show. A second review of the plan added three
 cases (S1 to S3). The first transistor lane was then reviewed by reading every netlist, bench and
 document and by short runs (D1 to D13), and the amended plan was reviewed again (P1 to P5). The
-table keeps each finding with its fix and the run or test that covers it. "Not run yet" means that
-no run covers the finding today.
+corner lane was reviewed in the same way (C1 to C10). The table keeps each finding with its fix and
+the run or test that covers it. "Not run yet" means that no run covers the finding today.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,86 @@ no run covers the finding today.
        asleep not. P2: not measured (no reach figure). P3: `sampler_static` prints each sampler's
        volts a code, and the `logic` case `error_curve`. P4: `tests/test_watchdog.py`. P5: the
        `logic` case `sleep_sending`.
+   * - C1
+     - At the boost code the slice runs (7), the CTLE alone equalises the channel and h1 is -17 to
+       +3 mV, so the unrolled loop carries nothing and a broken DFE passes every row.
+     - blocking
+     - Both phases and their cross-wired selects are one level, `rx_dfe`, which `rx_slice` and the
+       `dfe` bench share. That bench drives it through 50 ohm with a two-tap PRBS-7 pattern whose
+       post tap (90 mV) is larger than its main tap (60 mV), thresholds at +-90 mV from the DAC
+       codes. The logic has a closed-loop case on pulses with h1 of +60 and -60 mV that checks the
+       speculative codes at the DAC pins. `blocks` prints the predicted eye with and without the DFE
+       for every boost code. The slice still runs at code 7, the code of the largest eye.
+     - Rows `dfe_errors` (254 decisions) and `dfe_loop_slack` at every corner, and the faults
+       `dfe_select_swap` (77 wrong decisions at tt) and `alpha_sign` (16 failed checks in the `logic`
+       bench).
+   * - C2
+     - Eye height and width were read with a threshold free at every phase.
+     - major
+     - Each conditioned class is judged at its own sampler's threshold (code times the measured
+       volts a code plus its offset, the trim at half a code). The height is twice the worse class
+       margin, the width the span of phases where every margin stays positive, and the model's eye
+       for `model_agreement` is read the same way.
+     - `tests/test_measure.py` and `tests/test_lane_checks.py`: an h1 where a free and a fixed
+       threshold differ, in both orders, and swapped threshold signs.
+   * - C3
+     - Error-bit mismatches, undecided latches and the RTL replay gated nothing, and a latch stuck
+       at one level passed.
+     - major
+     - The lane counts latches undecided at the first read or never turning over the data words,
+       replay faults, and err pins that are stuck where the CTLE output toggles them or disagree
+       with it past each phase's dLev, offset, memory and one code. Each count has its row.
+     - Rows `lane_latches`, `lane_replay` and `error_path`. Tests with a stuck, an inverted and a
+       healthy err pin, a stuck latch and a replay that cannot lock. An err pin whose checked bits
+       all fall on one side of dLev in the eight compared words cannot be told from a stuck one, and
+       the lane prints how many such pins it saw.
+   * - C4
+     - Training ended on an update count, a bring-up with failed checks still gave its time, and
+       CODE_RAIL could never fire.
+     - major
+     - The coarse step ends on convergence, a level that moved the same way at every fine update
+       ends the bring-up with UNSETTLED, a level past the DAC's range reaches its rail, and `train`
+       gives no time for a case with a failed check. `blocks` prints the reach of dLev(1,1).
+     - The `dac_unit_quarter` fault stops the cold case with CODE_RAIL, so `cold_training` has no
+       value. Row `dlev_reach` (56.5 % at tt). Loop and sequencer benches in `tests/test_rtl.py`.
+   * - C5
+     - Most of each sampler's memory is the slave input pair kicking the master through Cbc.
+     - major
+     - Not done yet. The memory is measured beside every lane.
+     - Row `sampler_memory` (1 mV, open at 2.2 to 4.0 mV).
+   * - C6, C7
+     - The trim bench is not the logic's search in time, count or noise, and the error samplers'
+       trim range is about 2.7 sigma of their estimated offset.
+     - major
+     - Not done yet.
+     - Not run yet. `latch_offset` stays open.
+   * - C8
+     - The lane's data phase cost 49 to 65 CPU s/ns, so CI had no room for the trim, the extracted
+       pair and the flow.
+     - major
+     - The bench transmitter has smooth edges with no breakpoint and the bench clocks are odd
+       harmonics behind 50 ohm, data starts at 12 ns and the first word is read within 2 UI of the
+       settled start. `blocks` keeps only what a row or the model reads, and the clock tree and word
+       clock decks are a bench of their own (`checks`). The lane stays at reltol 1e-4, because at
+       the default it still stalls in the odd error path's c2c follower.
+     - The README's table of bench times and CPU rates (open: about 54 CPU s/ns in the data phase at
+       tt against 25).
+   * - C9
+     - The c2c could not sleep and lost its gain at ss_hot_fast_passives, which also stopped the
+       word clock.
+     - major
+     - The first inverter is cut and its output pulled up in sleep, and the inverter and its
+       feedback resistor are doubled. The 1.25 GHz buffer went from unit 44 to 24. The deserialiser
+       deck now clocks through the word clock, and a data buffer in `deser4` restores its hold time
+       at ss_hot. The DAC bias lines are in the wake time, and vterm is measured on its real load.
+     - `cmos_c2c`, `cmos_wordclk`, `cmos_deser4` and `dac_wake` at the locked and crossed corners
+       (`make crossed`), rows `clock_skew`, `word_capture_margin` and `word_errors` in the `checks`
+       bench, and the `blocks` bench's vterm and DAC-wake checks. The 1.25 GHz buffer's 2.5 mA
+       budget is not met (open).
+   * - C10
+     - The margin scan's result store was 2,048 of the logic's 3,347 flops.
+     - minor
+     - The scan measures one point at a time with one pair of counters, which software starts and
+       reads through the register block. The logic has 1,269 flops.
+     - The `logic` cases `scan` and `sleep_scan`, and the scan benches in `tests/test_rtl.py`. The
+       flow has not run yet.
