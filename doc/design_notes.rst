@@ -410,6 +410,16 @@ Lane stalls after the start
    carried PRBS-7 error-free at tt (256 bits) at 57 CPU s a ns against 61 at reltol 1e-4, and
    passed 46 ns at ff_cold without a stall, so it saves little. The cause is not found (open).
 
+Error sampler threshold after a 0 (open)
+   With the error path counted against the CTLE output, the err pins disagreed with it past the
+   6.3 mV tolerance at tt and ss_hot. Probing the error samplers' own outputs in a tt lane showed
+   why: on (0,1) bits, which sit above dLev(1,1) at boost code 7 because h1 is negative, the CTLE
+   output was above dLev on 11 of 16 even and 13 of 23 odd bits and the samplers said 1 on one of
+   each. On (1,1) bits they agreed but near dLev. A bit after a full-swing 0 is therefore decided
+   as if the threshold sat 20 mV or more higher. The static deck and the slow ramps of the memory
+   deck cannot see this, because neither drives the sampler from a full-swing previous bit. The
+   preamp's recovery and the flip-flop's memory are the suspects.
+
 Error-bit check on a steep eye
    On the behavioural slice with the bench edges 24 ps before the eye centre the eye's slope was
    about 6 mV/ps, so a picosecond of sampler delay exceeded the 3 mV tolerance and the check

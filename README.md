@@ -112,12 +112,12 @@ The tests (the command CI runs):
 runs every bench at every corner, as CI does. `make trim` runs the trim bench's 20 mismatch
 samples at tt from its own configuration, `signoff/trim.toml`, outside CI. `python3 -m wasatch.logic` runs the logic's
 testbench cases around the model and its reset test. `make crossed` runs every block deck at the
-crossed corners of `doc/crossed.rst` (about an hour on two cores, outside CI). Each simulation
+crossed corners of `doc/crossed.rst` (about 30 minutes on two cores, outside CI). Each simulation
 runs in its own folder under `build/` with one ngspice thread.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block, and the levels above (`rx_phase`, `rx_slice`) |
+| `circuits/` | one hand-written SPICE subcircuit a block, and the levels above (`rx_phase`, `rx_dfe`, `rx_slice`) |
 | `channel/` | the backplane generator and the netlist it writes |
 | `benches/decks/` | plain ngspice block decks |
 | `rtl/` | the logic, its Makefile (lint, synthesis check, reset test) and unit testbenches |
