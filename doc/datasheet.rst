@@ -82,10 +82,80 @@ taken once a word by a flip-flop at 1.25 GHz and one deserialiser slot.
 
 The bias block takes the 100 uA reference into a master device and copies it ten times, through an
 hv pmos mirror, into a ten-unit diode that drives nbias. nbias carries the gates of about 780 tail
-units (some 18 pF), and the tenfold drive settles it within 1 % in 23 to 29 ns after a wake over
-the corners, measured by the bias deck on the whole tail load. Each tail unit carries 7 to 15 %
-more than iref because its drain sits higher than the diode's. The c2c converters wake when nbias
-lets one tail unit overcome a 25 uA pull-up.
+units (some 18 pF), and the tenfold drive settles it within 1 % in 24 to 30 ns after a wake over
+the corners, measured by the bias deck on the whole tail load. The samplers' DAC bias lines and
+full-scale thresholds settle later, 32 to 41 ns after the wake (`dac_wake` deck), the error
+sampler's threshold last, and the model takes that later time as the slice's wake. Each tail unit
+carries 7 to 15 % more than iref because its drain sits higher than the diode's. The c2c converters
+wake when nbias lets one tail unit overcome a 25 uA pull-up. Asleep, each converter's followers and
+first inverter are cut and its output rests at vss, so it draws under 0.02 uA from vdd at the
+locked corners (`cmos_c2c` deck).
+
+vterm's only DC load is the CTLE's base current and the pad diodes' leakage, 5 to 19 uA over the
+corners, and it moves by less than 0.4 mV on that load (`bias_dc` deck on the real pads,
+termination and CTLE, against an unloaded twin of the bias block).
+
+Equalisation
+------------
+
+The CTLE and the one-tap DFE share the channel's 14.3 dB of loss at 5 GHz. The table gives, for
+each boost code and corner, the cursors of the pulse response at the CTLE output on the slice's
+load and the conditioned eye that they predict with the DFE (h0 less every cursor but h1) and
+without it (h1 left as interference). The figures are the `blocks` bench's step runs in the
+`.ci/run` of commit 91b59a0 (schematic, noise-free). "Other cursors" is the signed sum of every
+cursor but h0 and h1, and the eyes count each cursor by its size.
+
+=======  ====  =======  =======  ==================  =================  ====================
+Corner   Code  h0 (mV)  h1 (mV)  Other cursors (mV)  Eye with DFE (mV)  Eye without DFE (mV)
+=======  ====  =======  =======  ==================  =================  ====================
+tt       0     363      99       219                 144                45
+tt       1     390      82       208                 183                101
+tt       2     421      66       193                 228                162
+tt       3     450      48       181                 269                221
+tt       4     480      32       166                 315                282
+tt       5     509      17       152                 357                341
+tt       6     539      1        137                 402                401
+tt       7     567      -14      123                 428                414
+ss_hot   0     431      106      244                 187                81
+ss_hot   1     470      84       227                 243                159
+ss_hot   2     510      63       206                 304                242
+ss_hot   3     549      42       187                 362                320
+ss_hot   4     588      26       164                 424                399
+ss_hot   5     625      5        147                 459                454
+ss_hot   6     661      -9       124                 492                483
+ss_hot   7     695      -22      103                 517                495
+ss_cold  0     358      90       208                 150                60
+ss_cold  1     391      71       194                 197                126
+ss_cold  2     425      54       176                 249                196
+ss_cold  3     458      34       162                 297                263
+ss_cold  4     492      17       145                 347                330
+ss_cold  5     525      -1       129                 389                389
+ss_cold  6     557      -16      111                 419                403
+ss_cold  7     588      -30      94                  444                414
+ff_cold  0     296      89       189                 107                18
+ff_cold  1     314      78       181                 133                55
+ff_cold  2     335      66       173                 162                96
+ff_cold  3     355      54       165                 190                136
+ff_cold  4     376      43       153                 223                180
+ff_cold  5     397      30       145                 252                221
+ff_cold  6     418      17       136                 282                265
+ff_cold  7     439      5        127                 312                307
+=======  ====  =======  =======  ==================  =================  ====================
+
+The logic sets the boost to the code of the largest predicted eye with the DFE, which is code 7 at
+every corner. There the CTLE alone equalises most of the channel, h1 is -30 to +5 mV, and alpha
+trains to -8 to +2 codes, so the eye with and without the DFE differ by twice the size of h1 at
+most. The DFE carries the channel at the lower codes: at code 0, h1 is 25 to 30 % of h0 and the eye
+without the DFE is under half of the eye with it. The code of the largest eye gives the most
+margin on this channel, and a longer channel or a lower code leaves h1 to the DFE.
+
+Because the slice's own code leaves the unrolled loop little to do, the `dfe` bench proves it on
+its own. It drives both phases of `rx_dfe`, the level that `rx_slice` uses, through 50 ohm with a
+two-tap PRBS-7 pattern of 60 mV main tap and 90 mV post tap, with the speculative thresholds at
++-90 mV from the DAC codes. With the thresholds at zero or the selects swapped, half of the 254
+decisions would be wrong (margins of -30 and -122 mV against +58 mV), and the rows `dfe_errors`
+and `dfe_loop_slack` hold every decision right and the select in time within the one-UI loop at
+every corner.
 
 Clocking
 --------
@@ -133,11 +203,13 @@ launches its data on the edge opposite to the one that captures it.
 
 The deserialisers' output registers are not clocked by the bench ck312. The `wordclk` block
 samples ck312 on the falling shift clock and gives one word-clock pulse every fourth shift-clock
-cycle, rising half a shift period after a shift, so the capture stays at least 311 ps (39 % of the
-800 ps shift period) from every shift-register output change at every corner (`cmos_wordclk` deck,
-schematic, run by the `blocks` bench). The bench ck312 only selects which shift ends a word. dout
-changes 1.3 to 1.8 ns after each rising ck312 edge over the corners, so you read dout on the next
-rising ck312 edge, with at least 1.3 ns of margin on either side.
+cycle, rising half a shift period after a shift, so the capture stays at least 31 % of the 800 ps
+shift period (250 ps) from every shift-register output change at every corner (`cmos_wordclk`
+deck, schematic, run by the `checks` bench and held by the row `word_capture_margin`). The bench
+ck312 only selects which shift ends a word. dout changes 1.3 to 1.85 ns after each rising ck312
+edge over the corners, so you read dout on the next rising ck312 edge, with at least 1.3 ns of
+margin on either side. Each deserialiser buffers its data input as it buffers its clock, which
+keeps 115 ps of hold at ss_hot.
 
 Bit order
 ---------
@@ -232,9 +304,9 @@ Currents are from each block's own deck at tt (schematic). The clock buffers' co
    * - clkbuf_cml at 2.5 GHz (unit 12)
      - 1
      - 2.92 mA from vcc, on its slice load
-   * - clkbuf_cml at 1.25 GHz (unit 44)
+   * - clkbuf_cml at 1.25 GHz (unit 24)
      - 1
-     - 7.58 mA from vcc, on its slice load
+     - 4.65 mA from vcc, on its slice load
    * - retimer
      - 2
      - 2.38 mA
@@ -249,7 +321,7 @@ Currents are from each block's own deck at tt (schematic). The clock buffers' co
      - 0.60 mA
    * - deser4
      - 10
-     - 0.17 mA from vdd
+     - 0.18 mA from vdd
    * - wordclk
      - 1
      - 0.23 mA from vdd

@@ -29,63 +29,64 @@ met during design are in `doc/design_notes.rst`.
 ## Status and results
 
 The transistor lane carries PRBS-7 through the channel error-free at all four corners, with 256
-bits compared at each and every CML latch decided before the first read, using the codes that the
-logic found on the real-number model of the same corner. The lane bench powers the whole slice up
-from zero in one transient with its clocks running and sends PRBS-7 from 15 ns. The lane's raw
-dout and error pins are then replayed through the logic's own word capture and PRBS-7 checker,
-which locks and counts no error in the 128 bits it compares at every corner. The threshold and
-trim DACs are now offset-binary current-steering blocks behind cascodes (`thdac`, `thdac7`,
-`trimdac`), which took about 900 devices out of the slice, and the CTLE decks and step runs carry
-the samplers' real input load, which brought the model's eye within 1 % of the transistors'. The
-logic trains on the model in 25.5 us and wakes in 1.9 us at every corner, and its testbench's
-twelve cases pass. Each sampler now has a limiting gain stage between its preamp and its
-flip-flop, which cut its memory of its last decision from 7 to 11 mV to about 2 to 3 mV at its
-input (nominal). The `trim` bench runs the logic's four-slot offset search on the schematic
-samplers of both phases with mismatch; its worst residual, 8.8 mV, misses the 8 mV row, and five
-of its 20 samples stopped in the simulator, so it runs outside CI (`make trim`) until they stop
-failing (open, listed). Every open row and part is listed, with its reason, in
-`signoff/pending`, which CI prints.
+bits compared at each, using the codes that the logic found on the real-number model of the same
+corner. The lane bench powers the whole slice up from zero in one transient with its clocks running
+and sends PRBS-7 from 12 ns. Its raw dout and error pins are replayed through the logic's own word
+capture and PRBS-7 checker, which locks and counts no error at every corner. The lane also counts
+every CML latch that is undecided at the first read or never turns over the data words, and every
+err pin that disagrees with the error decision recomputed from the CTLE output, and each count has
+a row.
 
-The figures below come from the `.ci/run` of commit cf146f6 in a fresh clone (`signoff run`,
-benches `blocks`, `lane`, `trim` and `logic`). Lane, block and trim figures are schematic;
-training, wake and eye width are model figures. That run ended in SIGNOFF FAIL, because the
-`blocks` bench stopped at two corners: at tt the `cml_clocks` deck failed its operating point, and
-at ss_hot the new `sampler_memory` deck stopped with a time step too small before its clock. The
-next commit puts the clock deck's stand-in levels back and runs the memory deck under KLU. On
-that commit (29fe865) the `blocks` bench then ran through at tt and ss_hot by `signoff sim`,
-outside CI (marked "29fe865" below), and its rows there were met; a whole `.ci/run` of the fixed
-commit has not been run here. Training, wake and model eye
-width at tt and ss_hot come from the same run's `lane` bench, which repeats those block runs.
+The unrolled DFE is proven on its own: the `dfe` bench drives both phases (`rx_dfe`, the level that
+`rx_slice` uses) with a two-tap PRBS-7 pattern whose post tap is larger than its main tap, where
+thresholds at zero or swapped selects would err on half the bits, and all 254 decisions are right
+at every corner. The logic has a closed-loop case with h1 of +60 and -60 mV that checks the
+speculative codes at the DAC pins. Training now ends on convergence and fails with a cause on a
+level that never settles or reaches its rail, and the margin scan measures one point at a time,
+which took the logic from 3,347 to 1,269 flops. Eye height and width are read at the samplers' own
+thresholds.
+
+Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
+bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
+output at every corner (row `error_path`); the samplers' memory of their last decision (row
+`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, about twice its
+target; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
+
+The figures below come from the `.ci/run` of commit 91b59a0 in a fresh clone (`signoff run`,
+benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
+schematic; training, wake, reach and eye width are model figures.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
-| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt; 0 of 256 at ss_hot; 0 of 256 at ss_cold; 0 of 256 at ff_cold | schematic | `lane` |
-| Lane words through the RTL capture and checker | | lock and 0 errors in 128 bits at every corner | schematic and RTL | `lane` |
-| Conditioned eye height at the CTLE output, decision instant | at least 50 mVppd at the slow corners, extracted | 504 tt, 599 ss_hot, 517 ss_cold, 389 ff_cold mVppd | schematic | `lane` |
-| Conditioned eye width at the CTLE output | at least 0.45 UI (stretch) | 0.98 tt, 0.98 ss_hot, 0.98 ss_cold, 0.96 ff_cold UI | schematic | `lane` |
-| Energy at tt | at most 25 pJ/bit | 23.6 pJ/bit (91.8 mA from vcc, 5.6 mA from vdd) | schematic | `lane`, tt |
-| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.4 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the decision instant | within 20 % | 0.004 % tt, 0.41 % ss_hot, 0.04 % ss_cold, 0.05 % ff_cold | model and schematic | `lane` |
-| Cold training, reset to error-free PRBS-7 | at most 40 us | 25.5 us at every corner | model, real logic | `blocks` (tt and ss_hot: `lane`) |
-| Warm wake to error-free PRBS-7 | at most 4 us | 1.9 us at every corner | model, real logic | `blocks` (tt and ss_hot: `lane`) |
-| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.92 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` (tt and ss_hot: `lane`) |
-| Logic testbench failures, reset unknowns | 0, 0 | 0 of twelve cases, 0 | RTL and model | `logic` |
+| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt, 0 of 256 at ss_hot, 0 of 256 at ss_cold, 0 of 256 at ff_cold | schematic | `lane` |
+| Lane words through the RTL capture and checker | 0 replay faults | lock, 0 errors at tt, lock, 0 errors at ss_hot, lock, 0 errors at ss_cold, lock, 0 errors at ff_cold | schematic and RTL | `lane` |
+| CML latches undecided or never turning | 0 | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `lane` |
+| Error path against the CTLE output (open) | 0 pins | 2 tt, 2 ss_hot, 2 ss_cold, 2 ff_cold | schematic | `lane` |
+| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 486 tt, 579 ss_hot, 491 ss_cold, 377 ff_cold mVppd | schematic | `lane` |
+| Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.88 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
+| Energy at tt | at most 25 pJ/bit | 23.0 pJ/bit (89.2 mA from vcc, 5.7 mA from vdd) | schematic | `lane`, tt |
+| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
+| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.67 tt, 0.16 ss_hot, 1.18 ss_cold, 0.67 ff_cold % | model and schematic | `lane` |
+| Sampler memory, worst of three (open) | at most 1 mV (project) | 2.82 tt, 4.02 ss_hot, 2.22 ss_cold, 2.02 ff_cold mV | schematic, nominal | `lane` |
+| DFE loop on a post tap over its main tap | 0 of 254 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
+| DFE loop slack | at least 0 ps | 67.7 tt, 58.3 ss_hot, 64.1 ss_cold, 75.0 ff_cold ps | schematic | `dfe` |
+| Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.2 ss_hot, 24.6 ss_cold, 22.2 ff_cold us | model, real logic | `blocks` |
+| Warm wake to error-free PRBS-7 | at most 4 us | 1.92 tt, 1.92 ss_hot, 1.92 ss_cold, 1.92 ff_cold us | model, real logic | `blocks` |
+| dLev(1,1) reach | at most 90 % (project) | 56 tt, 64 ss_hot, 62 ss_cold, 47 ff_cold % | model codes | `blocks` |
+| Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.91 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `blocks` |
-| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 11.22 dB ss_hot, 11.48 dB ss_cold | schematic | `blocks` |
-| Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers, 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` (tt: `lane`) |
-| Clock buffer skew on the slice loads | within 15 ps | 9.9 tt (29fe865), 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `blocks` |
-| Bias wake settling on 780 tail units | (model wake time) | 26.0 tt, 29.6 ss_hot, 25.2 ss_cold, 23.5 ff_cold ns | schematic | `blocks` (tt and ss_hot: `lane`) |
-| Sampler memory: overdrive past its centre after a run of the opposite decision | (project target 5 mV) | 2.8 tt (29fe865), 4.0 ss_hot (29fe865), 2.2 ss_cold, 2.0 ff_cold mV, worst of the three samplers of a phase | schematic, nominal | `blocks` |
-| Residual latch offset after trim, worst of six samplers | at most 8 mV, 20 mismatch samples | 8.8 mV in sample 7 (unmet); 2.8 to 5.2 mV in 14 other samples; samples 3, 5, 17 and 19 gave no answer in 900 s and sample 8 stopped with a time step too small | schematic, noise-free, clocked at 5 GHz | `trim`, tt |
+| CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 10.76 tt, 11.22 ss_hot, 11.48 ss_cold, 9.90 ff_cold dB | schematic | `blocks` |
+| Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers; 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` |
+| Wake time the model takes (nbias or DAC lines, the later) | (model wake time) | 35.9 tt, 41.4 ss_hot, 35.5 ss_cold, 32.3 ff_cold ns | schematic | `blocks` |
+| Clock buffer skew on the slice loads | at most 15 ps (project) | 9.9 tt, 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `checks` |
+| Word clock capture from the nearest shift | at least 25 % (project) | 37 tt, 31 ss_hot, 38 ss_cold, 40 ff_cold % | schematic | `checks` |
+| Logic testbench failures, reset unknowns | 0, 0 | 0 failed checks in 14 case runs, 0 unknown outputs | RTL and model | `logic` |
 
 The eye height and boost rows are judged by the specification on the extracted lane, which waits
 for the layout, so the schematic figures above stand in. The model takes one threshold gain for
 all six samplers, the mean of the three that the sampler deck measures, and the measured half-code
-offsets. Of the 13 to 16 error bits checked in each lane, 1 of 15 at tt, 0 of 16 at ss_hot, 1 of 13 at
-ss_cold and 1 of 15 at ff_cold disagree with the error decision recomputed from the CTLE output
-(open, listed under the samplers). A short run proves no low error rate: 256
-bits were compared at each corner, and the eye width at 1e-12 is a model estimate with the noise and
-jitter stated.
+offsets. A short run proves no low error rate: 256 bits were compared at each corner, and the eye
+width at 1e-12 is a model estimate with the noise and jitter stated.
 
 ![Pulse response at the CTLE output for each boost code, tt, schematic](doc/plots/frontend_pulse_tt.png)
 
@@ -109,7 +110,7 @@ The tests (the command CI runs):
     make test
 
 `make lane` runs the bench `lane` at the typical corner through `signoff sim`. `make signoff`
-runs every bench at every corner, as CI does. `make trim` runs the trim bench's 20 mismatch
+runs every bench (`blocks`, `checks`, `dfe`, `lane` and `logic`) at every corner, as CI does. `make trim` runs the trim bench's 20 mismatch
 samples at tt from its own configuration, `signoff/trim.toml`, outside CI. `python3 -m wasatch.logic` runs the logic's
 testbench cases around the model and its reset test. `make crossed` runs every block deck at the
 crossed corners of `doc/crossed.rst` (about 30 minutes on two cores, outside CI). Each simulation
@@ -129,21 +130,25 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench run in the `.ci/run` of commit cf146f6 in a fresh clone on 8 cores. Its spec
-check took 3812 s with the `trim` bench inside it; the faults check was stopped by hand once the
-spec check had failed, so no whole time is recorded. The corners of a bench run side by side, and
-the lane bench repeats the block runs that it needs, because benches share no results. Sign-off
-started the lanes and the first trim samples together and the `blocks` runs after them.
+Times of each bench in the `.ci/run` of commit 91b59a0 in a fresh clone on 8 cores, which took
+CI_TOTAL in all (CI_USER of user CPU time): install and tests 237 s (439 tests), the spec check
+3451 s and the faults check FAULTS_TIME. The corners of a bench run side by side, and the lane bench
+repeats the block runs that it needs, because benches share no results. Sign-off started the
+`blocks` runs and the lanes together, then `checks`, `dfe` and `logic` as cores came free.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` | stopped in `cml_clocks` | stopped in `sampler_memory` | 12 min of decks | 12 min of decks |
-| `lane` transient | 45 min (50 CPU s/ns) | 44 min (48 CPU s/ns) | 55 min (61 CPU s/ns) | 54 min (61 CPU s/ns) |
-| `trim`, each of 20 mismatch samples | 7 to 13 min (430 to 770 s), now outside CI | | | |
-| `logic` (once) | about 1 min | | | |
+| `blocks` decks, then the model | 7.4 min | 8.7 min | 9.0 min | 7.7 min |
+| `checks` | 3.1 min | 3.4 min | 3.0 min | 3.6 min |
+| `dfe` transient | 9.9 min | 8.7 min | 11.4 min | 11.2 min |
+| `lane` transient (46 ns) | 38.7 min (49.9 CPU s/ns, 56.1 in the data phase) | 34.0 min (43.9, 48.3) | 45.0 min (58.1, 66.5) | 47.1 min (60.8, 67.6) |
+| `lane` memory deck, beside the transient | 6.6 min | 6.3 min | 7.9 min | 7.8 min |
+| `logic` (once) | 1.7 min | | | |
 
-The lane runs with KLU at reltol 1e-4 throughout, because at the default the odd error path's c2c
-follower stalls the run with a time step too small at random instants (design notes). That costs
-about twice the CPU time of a run at the default (32 CPU s/ns at tt in a trial outside CI on a
-less loaded machine). A 2 ps step limit at the default reltol also ran through, at about the same
-rate (design notes). `make crossed` is not part of CI.
+The lane runs with KLU at reltol 1e-4 throughout. At the default reltol its data phase ran at 29 to
+35 CPU s/ns in a trial outside CI, but it stalled with a time step too small in the odd error path's
+c2c follower at 34 ns, also with that follower's emitter branch held at vcc in sleep (design notes).
+The bench sources now set no breakpoints in the data phase and the transient is 46 ns long instead
+of 52, so a lane costs about 12 % less CPU than in the CI of commit cf146f6 (38 CPU min at tt
+against 43), short of the halving that is the target (open). `make crossed` and `make trim` are not
+part of CI.
