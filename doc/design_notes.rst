@@ -482,7 +482,9 @@ Training that ended on a count
    ends once every level has turned (96 blocks at most), the fine stage judges each level and ends
    with UNSETTLED on one that moved the same way at every fine update, a level past the DAC's range
    reaches its rail, and `train` gives no time for a case with a failed check. With the same fault
-   the cold case now stops with CODE_RAIL on the even dLev(1,1).
+   the cold case stopped with CODE_RAIL on the even dLev(1,1) in a tt `blocks` run outside CI. In
+   the CI run of commit 91b59a0 the faulted `sampler_static` deck stopped with a time step too
+   small at every corner instead (open).
 
 Alpha sign not seen by the testbench
    The logic testbench passed all twelve cases with alpha's sign swapped in `code_bank`, because

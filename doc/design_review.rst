@@ -278,8 +278,10 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
      - The coarse step ends on convergence, a level that moved the same way at every fine update
        ends the bring-up with UNSETTLED, a level past the DAC's range reaches its rail, and `train`
        gives no time for a case with a failed check. `blocks` prints the reach of dLev(1,1).
-     - The `dac_unit_quarter` fault stops the cold case with CODE_RAIL, so `cold_training` has no
-       value. Row `dlev_reach` (56.5 % at tt). Loop and sequencer benches in `tests/test_rtl.py`.
+     - The `dac_unit_quarter` fault stopped the cold case with CODE_RAIL at tt, so `cold_training`
+       had no value, in a run outside CI. In CI the faulted `sampler_static` deck stopped in the
+       simulator at every corner, which is no catch, so the fault is listed and not yet counted.
+       Row `dlev_reach` (56 % at tt). Loop and sequencer benches in `tests/test_rtl.py`.
    * - C5
      - Most of each sampler's memory is the slave input pair kicking the master through Cbc.
      - major

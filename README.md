@@ -49,8 +49,9 @@ thresholds.
 Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
 bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
 output at every corner (row `error_path`); the samplers' memory of their last decision (row
-`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, about twice its
-target; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
+`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the circuit fault that should move a
+model row, whose faulted deck stops in the simulator; the lane's CPU rate, about twice its target,
+and CI's time; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
 
 The figures below come from the `.ci/run` of commit 91b59a0 in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
@@ -131,8 +132,13 @@ runs in its own folder under `build/` with one ngspice thread.
 ## Bench times
 
 Times of each bench in the `.ci/run` of commit 91b59a0 in a fresh clone on 8 cores, which took
-CI_TOTAL in all (CI_USER of user CPU time): install and tests 237 s (439 tests), the spec check
-3451 s and the faults check FAULTS_TIME. The corners of a bench run side by side, and the lane bench
+96.5 minutes in all (361 minutes of user CPU time, against 213 at commit bfce8a3): install and
+tests 237 s (439 tests), the spec check 3451 s and the faults check 2104 s. The faults start
+together, and the longest was the select-swap fault's `dfe` bench, whose four corners ran about
+two at a time. That run ended in SIGNOFF FAIL on the faults check: under the quartered DAC unit
+fault the `sampler_static` deck stopped in the simulator at every corner, which is no catch, so that
+fault is out of the configuration and listed. The `dfe` bench and its fault added about 80 CPU
+minutes, more than the lane saved, so CI's CPU time rose (open). The corners of a bench run side by side, and the lane bench
 repeats the block runs that it needs, because benches share no results. Sign-off started the
 `blocks` runs and the lanes together, then `checks`, `dfe` and `logic` as cores came free.
 
