@@ -367,11 +367,9 @@ def lane_run(runner, codes, latency, clock_delay, words=8, probes=lane.PROBES, f
 
     # latency to the eye centre at the CTLE output
     measured = correlation_latency(t, v, bits, t_data)
-    first = int(np.ceil((settle - t_data - measured) / lane.UI)) + 1
-    last = int((t[-1] - lane.UI - t_data - measured) / lane.UI)
     report("latency_ps", 1e12 * measured, "transmitter to CTLE eye centre")
     return dict(waves=waves, bits=bits, t_data=t_data, offset=offset, errors=errors, compared=compared,
-                first_edge=first_edge, capture=capture, errs=errs, latency=measured, first=first, last=last)
+                first_edge=first_edge, capture=capture, errs=errs, latency=measured)
 
 
 THRESHOLD_LSB = 2e-3
@@ -442,8 +440,8 @@ def write_model_params(runner, figures, path):
     One threshold gain serves all six samplers, the mean of the three that the sampler
     deck measures on one phase, and the trim gain is half of it, as the trim DAC's unit
     is. Each sampler's offset is its measured threshold at code 0 with the opposite sign,
-    because the model adds an offset to the signal. The wake time is the bias deck's and
-    the latency the lane's at tt.
+    because the model adds an offset to the signal. The wake time is the later of the bias
+    deck's nbias and the DAC wake deck's lines, and the latency the lane's at tt.
     """
     gain = float(np.mean([figures[f"{name}_mv_per_code"] for name in ("plus", "minus", "err")]))
     offsets = [-figures[f"{name}_offset_mv"] for name in ("plus", "minus", "err")] * 2
