@@ -18,7 +18,7 @@ run
 
 def test_time_out_fails(tmp_path):
     print("a run that outlasts its time-out raises instead of passing")
-    with pytest.raises(spice.SpiceError, match="no end after 1 s"):
+    with pytest.raises(spice.SpiceError, match="no end after 1 CPU s"):
         spice.run(LONG_DECK, tmp_path, name="long", timeout=1)
 
 

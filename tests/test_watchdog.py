@@ -8,7 +8,9 @@ import pytest
 
 from wasatch import spice
 
-# Each step of the fake simulator is a fragment (| for a carriage return), sleepN or burnN in seconds.
+# Each step of the fake simulator is a fragment (| for a carriage return), sleepN in seconds or
+# burnN, which uses CPU until the child has used N CPU seconds. Each fragment is followed by
+# pace CPU seconds of work.
 CHILD = """
 import sys, time
 pace = float(sys.argv[1])
@@ -21,7 +23,9 @@ for step in sys.argv[2:]:
     else:
         sys.stdout.write(step.replace("|", "\\r"))
         sys.stdout.flush()
-        time.sleep(pace)
+        until = time.process_time() + pace
+        while time.process_time() < until:
+            pass
 """
 
 POLL = 0.1
@@ -40,7 +44,7 @@ def fake(tmp_path, pace, steps, **watch):
 
 def test_stall_is_caught_with_its_last_time(tmp_path):
     print("a run that stops printing time is killed within its stall window")
-    steps = [fragment(1e-9) + fragment(2e-9), fragment(3e-9), "sleep20"]
+    steps = [fragment(1e-9) + fragment(2e-9), fragment(3e-9), "burn20"]
     started = time.monotonic()
     with pytest.raises(spice.SpiceError, match=r"stalled at 3e-09 s"):
         fake(tmp_path, 0.01, steps, stall=STALL)
@@ -69,7 +73,7 @@ def test_garbled_fragments_are_not_progress(tmp_path):
     print("garbled fragments after a good one leave the time where it was")
     garbled = [" Reference value :  2.0.0e-09|", " Reference value :  nan|", " Reference value :  -3e-09|",
                " Reference value : |", " Reference valu :  4e-09|", " Reference value :  5e-09 ps|"]
-    steps = [fragment(1e-9)] + garbled * 5 + ["sleep20"]
+    steps = [fragment(1e-9)] + garbled * 5 + ["burn20"]
     with pytest.raises(spice.SpiceError, match=r"stalled at 1e-09 s"):
         fake(tmp_path, 0.02, steps, stall=STALL)
     assert spice.run_info()["sim_time"] == 1e-9
@@ -77,8 +81,17 @@ def test_garbled_fragments_are_not_progress(tmp_path):
 
 def test_silent_start_is_caught(tmp_path):
     print("a run that prints no time at all is stopped")
-    with pytest.raises(spice.SpiceError, match="before any time was printed"):
-        fake(tmp_path, 0.01, ["sleep20"], stall=STALL)
+    with pytest.raises(spice.SpiceError, match="before any time was printed.*CPU s"):
+        fake(tmp_path, 0.01, ["burn20"], stall=STALL)
+
+
+def test_idle_child_is_caught_by_the_wall_clock(tmp_path):
+    print("a child that uses no CPU and prints nothing is stopped after WALL_FACTOR stall windows")
+    started = time.monotonic()
+    with pytest.raises(spice.SpiceError, match=r"stalled at 1e-09 s.*wall clock"):
+        fake(tmp_path, 0.01, [fragment(1e-9), "sleep60"], stall=STALL)
+    elapsed = time.monotonic() - started
+    assert spice.WALL_FACTOR * STALL * POLL <= elapsed < spice.WALL_FACTOR * STALL * POLL + 3
 
 
 def test_fragment_split_between_polls(tmp_path):
@@ -93,11 +106,27 @@ def test_stall_threshold():
     progress = spice.Progress()
     progress.last = 1e-9
     for gains, verdict in [((0.04e-9, 0.06e-9), (True, False)), ((0.06e-9, 0.04e-9), (False, True))]:
-        history = [0.0, 0.0, 0.0]
+        history = [(0.0, 0.0, 0.0), (30.0, 30.0, 0.0), (60.0, 60.0, 0.0)]
         for gain, stops in zip(gains, verdict):
-            history += [history[-1] + gain / 2, history[-1] + gain]
+            for share in (0.5, 1.0):
+                wall, cpu, _ = history[-1]
+                history.append((wall + 30.0, cpu + 30.0, history[-2 if share == 1.0 else -1][2] + gain * share))
             assert bool(spice.stalled(progress, history, None, 2, 30.0)) == stops
-    assert "in 60 s" in spice.stalled(progress, [0.0, 0.0, 0.0], None, 2, 30.0)
+    assert "in 60 CPU s" in spice.stalled(progress, [(0.0, 0.0, 0.0), (30.0, 30.0, 0.0), (60.0, 60.0, 0.0)],
+                                          None, 2, 30.0)
+
+
+def test_stall_window_counts_cpu_seconds():
+    print("no gain over 60 wall s at a quarter of a core is no stall until 60 CPU s have passed")
+    progress = spice.Progress()
+    progress.last = 1e-9
+    history = [(30.0 * poll, 7.5 * poll, 0.0) for poll in range(8)]
+    assert spice.stalled(progress, history, None, 2, 30.0) is None
+    history.append((240.0, 60.0, 0.0))
+    assert "in 60 CPU s" in spice.stalled(progress, history, None, 2, 30.0)
+    idle = [(30.0 * poll, 0.0, 0.0) for poll in range(17)]
+    assert "in 480 s of wall clock" in spice.stalled(progress, idle, None, 2, 30.0)
+    assert spice.stalled(progress, idle[:16], None, 2, 30.0) is None
 
 
 def test_new_analysis_counts_as_progress():
@@ -112,7 +141,7 @@ def test_new_analysis_counts_as_progress():
 
 def test_quiet_end_of_transient_is_left_alone(tmp_path):
     print("silence after the transient's end, or an operating point's 0, is the control block, not a stall")
-    steps = [fragment(9.98e-9), fragment(0.0), "sleep2"]
+    steps = [fragment(9.98e-9), fragment(0.0), "burn2"]
     assert fake(tmp_path, 0.01, steps, stall=STALL, stop_time=10e-9) == 0
     assert spice.run_info()["sim_time"] == 9.98e-9
     with pytest.raises(spice.SpiceError, match=r"stalled at 0 s"):
@@ -120,10 +149,18 @@ def test_quiet_end_of_transient_is_left_alone(tmp_path):
 
 
 def test_time_out_still_fails(tmp_path):
-    print("the time-out stops a run that never ends")
-    with pytest.raises(spice.SpiceError, match="no end after 0.5 s"):
-        fake(tmp_path, 0.01, ["sleep20"], timeout=0.5)
-    assert spice.run_info()["ended"] == "time-out"
+    print("the time-out stops a run that never ends once it has used its CPU seconds")
+    with pytest.raises(spice.SpiceError, match="no end after 0.5 CPU s"):
+        fake(tmp_path, 0.01, ["burn20"], timeout=0.5)
+    info = spice.run_info()
+    assert info["ended"] == "time-out" and 0.5 <= info["cpu_s"] < 1.0
+
+
+def test_time_out_counts_cpu_not_wall(tmp_path):
+    print("a child that sleeps 1 s and then ends is inside a 0.5 CPU s time-out; one that sleeps on is stopped")
+    assert fake(tmp_path, 0.01, ["sleep1", fragment(1e-9)], timeout=0.5) == 0
+    with pytest.raises(spice.SpiceError, match="no end after 2 s of wall clock"):
+        fake(tmp_path, 0.01, ["sleep20"], timeout=0.25)
 
 
 def test_cpu_rate_of_a_known_run(tmp_path):
@@ -199,5 +236,5 @@ def test_rate_after_bad_inputs_fail(tmp_path):
     assert fake(tmp_path, 0.01, [fragment(1e-9)], stop_time=1e-9, mark=3e-9) == 0
     assert spice.run_info()["cpu_s_per_ns_after_mark"] is None
     with pytest.raises(spice.SpiceError):
-        fake(tmp_path, 0.01, [fragment(0.5e-9), "sleep20"], stall=STALL, stop_time=2e-9, mark=0.2e-9)
+        fake(tmp_path, 0.01, [fragment(0.5e-9), "burn20"], stall=STALL, stop_time=2e-9, mark=0.2e-9)
     assert spice.run_info()["cpu_s_per_ns_after_mark"] is None

@@ -23,9 +23,13 @@ LEAVES = [
 LEVELS = ["rx_phase", "rx_dfe", "rx_slice"]
 
 # watchdog on simulated time
+# Time-outs and stall windows count the child's own CPU seconds, so that a run on a loaded
+# or smaller machine meets the same limits. A child that uses no CPU at all is stopped once
+# the wall clock passes WALL_FACTOR times its limit.
 WATCH_POLL = 30.0
 STALL_ADVANCE = 0.05e-9
 TIMEOUT_FACTOR = 1.5
+WALL_FACTOR = 8.0
 
 REFERENCE = re.compile(r"Reference value\s*:[ \t]*([^\r\n]*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -112,8 +116,9 @@ def prepare(folder, header=None, netlist=None, corner="tt"):
 def run(deck_text, folder, name="deck", timeout=3600, stop_time=None, stall=None, poll=WATCH_POLL, mark=None):
     """Run one deck in batch mode and return its log; any error raises.
 
-    stop_time is the end of the deck's transient in seconds. With stall set, the run is
-    stopped once simulated time gains less than STALL_ADVANCE over stall polls of poll s.
+    timeout is a budget of ngspice's CPU seconds and stop_time the end of the deck's
+    transient in seconds. With stall set, the run is stopped once simulated time gains less
+    than STALL_ADVANCE while ngspice uses stall times poll CPU seconds.
     With mark set, the record also gives the CPU rate from that simulated time to the end.
     """
     folder = pathlib.Path(folder)
@@ -161,8 +166,10 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
            mark=None):
     """Run a simulator command with its output to log, following its simulated time; return its exit code.
 
-    At every poll the child's CPU time is sampled against its simulated time, so that a run
-    with a mark (simulated seconds) also records its CPU rate from the mark to its end.
+    timeout is a budget of the child's CPU seconds, and stall a count of polls whose CPU
+    seconds (stall times poll) must bring STALL_ADVANCE of simulated time. At every poll the
+    child's CPU time is sampled against its simulated time, so that a run with a mark
+    (simulated seconds) also records its CPU rate from the mark to its end.
     """
     log = pathlib.Path(log)
     label = label or log
@@ -176,7 +183,7 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
         raise ValueError(f"mark must be a positive time in seconds, not {mark!r}")
 
     progress = Progress()
-    history = [0.0]
+    history = [(0.0, 0.0, 0.0)]
     samples = [(0.0, 0.0)]
     reason = None
     ended = "exit"
@@ -192,13 +199,15 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
                 if pid:
                     break
                 now = time.monotonic()
-                if timeout is not None and now - started >= timeout:
-                    reason, ended = f"no end after {timeout} s", "time-out"
+                used = child_cpu(child.pid) if timeout is not None or now >= next_poll else None
+                if timeout is not None and used is not None and used >= timeout:
+                    reason, ended = f"no end after {timeout:g} CPU s", "time-out"
+                elif timeout is not None and now - started >= WALL_FACTOR * timeout:
+                    reason, ended = f"no end after {WALL_FACTOR * timeout:g} s of wall clock", "time-out"
                 elif now >= next_poll:
                     next_poll = now + poll
                     progress.feed(reader.read().decode("latin-1"))
-                    history.append(progress.advance)
-                    used = child_cpu(child.pid)
+                    history.append((now - started, used if used is not None else now - started, progress.advance))
                     if used is not None and progress.highest is not None:
                         samples.append((progress.highest, used))
                     reason = stalled(progress, history, stop_time, stall, poll)
@@ -207,7 +216,7 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
                     child.kill()
                     pid, status, usage = os.wait4(child.pid, 0)
                     break
-                wake = min(next_poll, started + timeout) if timeout is not None else next_poll
+                wake = min(next_poll, started + WALL_FACTOR * timeout) if timeout is not None else next_poll
                 time.sleep(max(0.0, min(pause, wake - now)))
                 pause = min(2 * pause, 0.25)
             child.returncode = os.waitstatus_to_exitcode(status)
@@ -261,18 +270,27 @@ def rate_after(samples, mark):
 
 
 def stalled(progress, history, stop_time, stall, poll):
-    """Reason to stop a run whose simulated time gained too little over its last stall polls, else None."""
-    if not stall or len(history) <= stall:
+    """Reason to stop a run whose simulated time gained too little, else None.
+
+    history holds (wall s, CPU s, simulated advance) at each poll. The run has stalled when
+    it gained less than STALL_ADVANCE while the child used stall times poll CPU seconds, or
+    while WALL_FACTOR times as many wall seconds passed.
+    """
+    if not stall or len(history) < 2:
         return None
 
     # Leave the watch once the transient has come within STALL_ADVANCE of its end, because
     # the control block after it prints no time (or a single 0 for an operating point).
     if stop_time and progress.highest is not None and progress.highest >= stop_time - STALL_ADVANCE:
         return None
-    if history[-1] - history[-1 - stall] >= STALL_ADVANCE:
-        return None
-    where = f"at {progress.last:.6g} s" if progress.last is not None else "before any time was printed"
-    return f"simulated time stalled {where}, less than {STALL_ADVANCE:g} s gained in {stall * poll:g} s"
+    wall, cpu, advance = history[-1]
+    window = stall * poll
+    for column, span, unit in ((1, window, "CPU s"), (0, WALL_FACTOR * window, "s of wall clock")):
+        earlier = [entry for entry in history if entry[column] <= history[-1][column] - span]
+        if earlier and advance - earlier[-1][2] < STALL_ADVANCE:
+            where = f"at {progress.last:.6g} s" if progress.last is not None else "before any time was printed"
+            return f"simulated time stalled {where}, less than {STALL_ADVANCE:g} s gained in {span:g} {unit}"
+    return None
 
 
 def run_info():
@@ -285,7 +303,7 @@ def run_info():
 
 
 def timeout_from_rate(rate, stop_time):
-    """Time-out in seconds of a transient to stop_time (s) at a recorded rate in CPU s per simulated ns."""
+    """CPU-second budget of a transient to stop_time (s) at a recorded rate in CPU s per simulated ns."""
     if not (math.isfinite(rate) and rate > 0):
         raise ValueError(f"rate must be positive CPU s per simulated ns, not {rate!r}")
     if not (math.isfinite(stop_time) and stop_time > 0):
