@@ -3,7 +3,9 @@ CTLE gain and boost over codes on the slice's front end and sampler inputs
 .include cells.spice
 .include levels.spice
 .include sg13g2_esd.lib
-.option warn=1
+* Direct Newton iteration never converges on this deck, so every operating point goes
+* straight to gmin stepping, which saves about a third of each.
+.option warn=1 noopiter
 .csparam vdd_level = {vdd}
 
 * apply supplies
@@ -78,13 +80,9 @@ echo sleep_vce_p_v = $&sleep_vce_p
 echo sleep_vce_n_v = $&sleep_vce_n
 alter vsleep dc = 0
 
-* input capacitance of the six samplers, a side
-ac lin 1 5e9 5e9
-let load = (i(vsense_p) - i(vsense_n)) / (v(load_p) - v(load_n))
-let sampler_load = 1e15 * imag(load) / (2 * pi * 5e9)
-echo sampler_load_ff = $&sampler_load
-
 * sweep the boost code
+* Each AC analysis solves the operating point of both phases' samplers again, so the
+* samplers' input capacitance is read from code 0's sweep and not from one of its own.
 foreach code 0 1 2 3 4 5 6 7
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
@@ -103,6 +101,14 @@ foreach code 0 1 2 3 4 5 6 7
   echo gain_dc_db_code$code = $&gain_low
   echo gain_5g_db_code$code = $&gain_5g
   echo boost_db_code$code = $&boost
+  if $code eq 0
+    let load = (i(vsense_p) - i(vsense_n)) / (v(load_p) - v(load_n))
+    let sampler_load = 1e15 * imag(load[2]) / (2 * pi * frequency[2])
+    set sampler_load_value = $&sampler_load
+  end
 end
+
+* input capacitance of the six samplers at 5 GHz, a side
+echo sampler_load_ff = $sampler_load_value
 .endc
 .end
