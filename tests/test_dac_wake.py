@@ -5,7 +5,9 @@ import pytest
 from wasatch import spice
 
 DECK = spice.ROOT / "benches" / "decks" / "dac_wake.sp"
-WAKE = 20.01e-9
+WAKE = 5.01e-9
+FINAL = 95e-9
+STOP = 100e-9
 
 # single-ended lines and the preamp output pairs of the thresholds, with their asleep and awake levels
 NODES = {
@@ -28,7 +30,7 @@ def step(name, asleep, awake, settle, overshoot=None, drift=0.0):
         points += [(WAKE + 1e-9, awake * overshoot), (WAKE + settle - 0.1e-9, awake * overshoot)]
     else:
         points += [(WAKE + settle - 0.1e-9, awake * 0.9)]
-    points += [(WAKE + settle, awake), (112e-9, awake), (138e-9, awake + drift), (150e-9, awake + drift)]
+    points += [(WAKE + settle, awake), (FINAL - 28e-9, awake), (FINAL - 2e-9, awake + drift), (STOP, awake + drift)]
     text = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
     return f"v{name.replace('.', '_')} {name} 0 pwl({text})"
 
@@ -79,8 +81,8 @@ def test_dead_line_fails(tmp_path):
 
 
 def test_late_line_is_unsettled(tmp_path):
-    print("a line that settles 10 ns before the end has not settled")
-    values = run(tmp_path, settle={"xod.pair_dbias": 110.0})
+    print("a line that enters its band 29 ns before the final sample has not settled")
+    values = run(tmp_path, settle={"xod.pair_dbias": 61.0})
     assert values["unsettled_lines"] == 1
 
 

@@ -10,8 +10,8 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 iiref vcc iref 100u
 
-* asleep from the operating point until 20 ns, then awake
-vsleep sleep_src 0 pwl(0 {vdd} 20n {vdd} 20.02n 0)
+* asleep from the operating point until 5 ns, then awake
+vsleep sleep_src 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)
 rsleep sleep_src sleep 1k
 
 * bias block
@@ -65,12 +65,14 @@ xwev_e_n ev_e_n vss cparasitic c=20f
 xwod_e_p od_e_p vss cparasitic c=20f
 xwod_e_n od_e_n vss cparasitic c=20f
 
-.tran 10p 150n 0 100p
+* The slowest line settled 41 ns after the wake (ss_hot), so the stop leaves 19 ns beyond
+* it before the last 30 ns, in which every line must hold its band and the thresholds their level.
+.tran 10p 100n 0 100p
 .control
-echo "running 150 ns: asleep to 20 ns, then the wake of nbias, vcas and eight DAC bias lines"
+echo "running 100 ns: asleep to 5 ns, then the wake of nbias, vcas and eight DAC bias lines"
 run
-let wake = 20.01n
-let final = 140n
+let wake = 5.01n
+let final = 95n
 let missing_measures = 0
 let dead_lines = 0
 let unsettled_lines = 0
@@ -101,7 +103,7 @@ let od_err_tbias_v = v(xod.err_tbias)
 let after_wake = time gt wake
 foreach line nbias_v vcas_v ev_pair_dbias_v ev_pair_tbias_v ev_err_dbias_v ev_err_tbias_v od_pair_dbias_v od_pair_tbias_v od_err_dbias_v od_err_tbias_v ev_plus_v ev_minus_v ev_err_v od_plus_v od_minus_v od_err_v
   let asleep = -99
-  meas tran asleep find $line at=19n
+  meas tran asleep find $line at=4n
   let awake = -99
   meas tran awake find $line at=$&final
   let missing_measures = missing_measures + (asleep eq -99) + (awake eq -99)
@@ -119,7 +121,7 @@ end
 let drift_mv = 0
 foreach line ev_plus_v ev_minus_v ev_err_v od_plus_v od_minus_v od_err_v
   let before = -99
-  meas tran before find $line at=110n
+  meas tran before find $line at=65n
   let after = -99
   meas tran after find $line at=$&final
   let missing_measures = missing_measures + (before eq -99) + (after eq -99)
