@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wasatch import frontend, measure
+from wasatch import frontend, measure, tx
 
 UI = 100e-12
 
@@ -81,3 +81,14 @@ def test_garbled_input_fails(call):
     print("garbled front-end input raises")
     with pytest.raises(measure.MeasureError):
         call()
+
+
+def test_step_edge_sits_where_the_delay_is_taken_from():
+    print("step deck: the transmitter's 0 to 1 edge is centred on step_start, not a UI early")
+    changes = tx.edges(frontend.step_bits(), idle=frontend.IDLE)
+    assert len(changes) == 2
+    (first, _, zero), (edge, before, after) = changes
+    assert first == pytest.approx(frontend.IDLE) and zero < 0
+    assert edge == pytest.approx(frontend.step_start(), abs=1e-15)
+    assert before < 0 < after
+    assert frontend.STOP - frontend.step_start() > 4.4e-9 + (frontend.POST + 1) * UI

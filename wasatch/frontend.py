@@ -5,9 +5,21 @@ import numpy as np
 from . import measure, spice, tx
 
 UI = 100e-12
-SETTLE = 9e-9
-STOP = SETTLE + 10e-9
 POST = 40
+
+# The transmitter leaves its common mode for the 0 level at IDLE and sends the 1 SETTLE
+# later, once the channel's dielectric tail after that first half step has died down (at
+# 5 ns the cursors beyond h1 still summed 5 mV off). The peak comes 4.4 ns after the
+# step's edge, so the record ends RECORD after it, 0.6 ns past the last cursor.
+IDLE = 0.5e-9
+SETTLE = 9e-9
+RECORD = 9e-9
+STOP = IDLE + SETTLE + RECORD
+
+
+def step_bits():
+    """Bits of the step deck: SETTLE of zeros from IDLE, then ones to the end of the record."""
+    return [0] * round(SETTLE / UI) + [1] * round(RECORD / UI)
 
 
 def deck(boost, load_ff):
@@ -15,7 +27,7 @@ def deck(boost, load_ff):
 
     The CTLE drives the slice's wire and the six samplers' input capacitance, load_ff a side.
     """
-    bits = [0] * int(SETTLE / UI) + [1] * int((STOP - SETTLE) / UI - 2)
+    bits = step_bits()
     codes = "\n".join(f"vboost{bit} boost{bit} 0 {'{vdd}' if (boost >> bit) & 1 else '0'}" for bit in range(3))
     return f"""Front-end step response, boost code {boost}
 .include header.spice
@@ -29,7 +41,7 @@ iiref vcc iref 100u
 vsleep sleep 0 0
 {codes}
 
-{tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=0.5e-9)}
+{tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=IDLE)}
 xchannel tx_p tx_n pad_p pad_n backplane
 xpad pad_p pad_n in_p in_n vcc 0 rx_pad
 xterm in_p in_n vterm 0 rx_term
@@ -56,7 +68,7 @@ wrdata step.txt v(out_p)-v(out_n)
 
 def step_start():
     """Time of the middle of the transmitter's step edge."""
-    return 0.5e-9 + SETTLE
+    return IDLE + SETTLE
 
 
 def read_step(path):
