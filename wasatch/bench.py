@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import sys
+import threading
 import time
 
 import numpy as np
@@ -38,12 +39,19 @@ class BenchError(RuntimeError):
     pass
 
 
+# one line at a time from the decks' threads
+_PRINT = threading.Lock()
+
+
 def report(name, value, unit=""):
-    print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""), flush=True)
+    line = f"{name} = {value:.6g}" + (f"  ({unit})" if unit else "")
+    with _PRINT:
+        print(line, flush=True)
 
 
 def progress(text):
-    print(f"# {text}", flush=True)
+    with _PRINT:
+        print(f"# {text}", flush=True)
 
 
 class Runner:
@@ -56,6 +64,7 @@ class Runner:
         self.netlist = netlist
         self.levels = levels
         self.soa = set()
+        self.runs = []
         corner_table = spice.corners()[corner]
         self.vdd = float(os.environ.get("SIGNOFF_VDD", corner_table["vdd"]))
         self.vcc = float(os.environ.get("SIGNOFF_VCC", corner_table["params"]["vcc"]))
@@ -69,8 +78,14 @@ class Runner:
         log = spice.run(text, folder, name=name, timeout=timeout, **watch)
         if soa:
             self.soa.update(f"{name}:{instance}" for instance in soa_instances(log, soa_after))
-        progress(f"{name} took {time.time() - started:.1f} s")
+        self.took(name, time.time() - started)
         return folder, log, spice.measures(log)
+
+    def took(self, name, wall):
+        """Note the wall and CPU time of the last run in this thread."""
+        cpu = spice.run_info()["cpu_s"]
+        self.runs.append((name, wall, cpu))
+        progress(f"{name} took {wall:.1f} s, {cpu:.1f} CPU s")
 
     def deck(self, name):
         return self.run(name, (DECKS / f"{name}.sp").read_text())
@@ -129,17 +144,66 @@ def bias_and_wake(runner):
     return wake
 
 
+# decks that blocks runs at once
+BLOCK_WORKERS = 2
+
+
+class Ahead:
+    """A runner whose named decks start at once in a pool; deck(name) waits for that deck."""
+
+    def __init__(self, runner, pool, names):
+        self.runner = runner
+        self.started = {name: pool.submit(runner.deck, name) for name in names}
+
+    def __getattr__(self, name):
+        return getattr(self.runner, name)
+
+    def deck(self, name):
+        if name in self.started:
+            return self.started.pop(name).result()
+        return self.runner.deck(name)
+
+
+def step_response(runner, code, load):
+    """The front end's step deck at one boost code: delay, cursors and pulse."""
+    folder = runner.prepare(f"step{code}")
+    started = time.time()
+    result = frontend.run(folder, code, load)
+    runner.took(f"step{code}", time.time() - started)
+    return result
+
+
 def blocks(runner, for_lane=False):
     """Block figures at one corner that a row or the model reads; returns what the lane needs.
 
     The lane adds the clock buffer delay that places its bench clock and the samplers'
-    memory that bounds its error-bit check.
+    memory that bounds its error-bit check. Every deck starts at once in a pool of
+    BLOCK_WORKERS, the CTLE's first because the step decks wait for its sampler load.
     """
+    started = time.time()
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS)
+    try:
+        names = ["ctle_ac", "channel_ac", "sampler_static", "bias_dc", "dac_wake"]
+        if for_lane:
+            names.insert(2, "cml_clkbuf")
+        figures = block_figures(Ahead(runner, pool, names), pool, for_lane)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    cpu = sum(cpu for _, _, cpu in runner.runs)
+    progress(f"block decks took {time.time() - started:.1f} s, {cpu:.1f} CPU s, {BLOCK_WORKERS} at a time")
+
+    # The memory deck takes minutes and only the lane's error-bit check reads it, so it runs beside the lane.
+    if for_lane:
+        figures["memory"] = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(sampler_memory, runner)
+    return figures
+
+
+def block_figures(runner, pool, for_lane):
     figures = {}
 
     # channel
     progress("channel loss")
-    folder, _, _ = runner.run("channel_ac", (DECKS / "channel_ac.sp").read_text())
+    folder, _, _ = runner.deck("channel_ac")
     frequency, s21 = channel.read_s21(folder)
     figures["channel_loss_db"] = channel.loss_db(frequency, s21)
     report("channel_loss_db", figures["channel_loss_db"], "dB at 5 GHz")
@@ -155,6 +219,7 @@ def blocks(runner, for_lane=False):
     figures["sampler_load_ff"] = need(values, "sampler_load_ff", "ctle_ac")
     report("sampler_load_ff", figures["sampler_load_ff"], "six sampler inputs at 5 GHz, a side")
     load = WIRE_LOAD_FF + figures["sampler_load_ff"]
+    steps = {code: pool.submit(step_response, runner, code, load) for code in range(8)}
 
     # clock buffer into its latch loads, whose delay places the bench clock
     if for_lane:
@@ -176,10 +241,6 @@ def blocks(runner, for_lane=False):
     report("dac_node_max_v", max(nodes))
     report("vcas_v", need(values, "vcas_v", "sampler_static"))
 
-    # The memory deck takes minutes and only the lane's error-bit check reads it, so it runs beside the lane.
-    if for_lane:
-        figures["memory"] = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(sampler_memory, runner)
-
     # bias line, vterm and the DAC bias lines, asleep then awake
     figures["wake_ns"] = bias_and_wake(runner)
 
@@ -188,10 +249,7 @@ def blocks(runner, for_lane=False):
     pulses = {}
     best = None
     for code in range(8):
-        folder = runner.prepare(f"step{code}")
-        started = time.time()
-        delay, cursors, pulses[code] = frontend.run(folder, code, load)
-        progress(f"step{code} took {time.time() - started:.1f} s")
+        delay, cursors, pulses[code] = steps[code].result()
         eye = frontend.predicted_eye(cursors)
         rest = sum(value for index, value in cursors.items() if index not in (0, 1))
         report(f"h0_mv_code{code}", 1e3 * cursors[0])
