@@ -83,12 +83,24 @@ def test_garbled_input_fails(call):
         call()
 
 
-def test_step_edge_sits_where_the_delay_is_taken_from():
-    print("step deck: the transmitter's 0 to 1 edge is centred on step_start, not a UI early")
-    changes = tx.edges(frontend.step_bits(), idle=frontend.IDLE)
-    assert len(changes) == 2
-    (first, _, zero), (edge, before, after) = changes
-    assert first == pytest.approx(frontend.IDLE) and zero < 0
-    assert edge == pytest.approx(frontend.step_start(), abs=1e-15)
-    assert before < 0 < after
+@pytest.mark.parametrize("side, sign", [("p", 1), ("n", -1)])
+def test_step_transmitter_rests_at_zero_then_steps(side, sign):
+    print(f"step deck transmitter, side {side}: the 0 level up to the edge at step_start, the 1 level after it")
+    changes = frontend.step_changes(frontend.EDGE, sign)
+    times = np.array([0.0, frontend.EDGE - 50e-12, frontend.step_start(), frontend.EDGE + 50e-12, frontend.STOP])
+    volts = changes[0][1] + tx.waveform(times, changes)
+    assert volts == pytest.approx(sign * np.array([-0.4, -0.4, 0.0, 0.4, 0.4]), abs=1e-9)
+
+
+def test_step_deck_charges_its_couplings_with_the_transmitter_open():
+    print("step deck: one source a side, couplings set from an open-transmitter operating point, 50 ohm back")
+    text = frontend.deck(7, 83.0)
+    assert text.count("btx_p ") == 1 and text.count("btx_n ") == 1
+    control = text[text.index(".control"):]
+    for side in "pn":
+        opened = control.index(f"alter rtx_{side} = 1e12")
+        charged = control.index(f"alter vcouple_{side} dc = $&couple_{side}")
+        closed = control.index(f"alter rtx_{side} = 50")
+        assert opened < control.index("\nop\n") < charged < closed < control.index("\ntran ")
+    assert "let couple_p = -v(tx_p)" in control and "let couple_n = -v(tx_n)" in control
     assert frontend.STOP - frontend.step_start() > 4.4e-9 + (frontend.POST + 1) * UI

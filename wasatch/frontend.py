@@ -7,27 +7,43 @@ from . import measure, spice, tx
 UI = 100e-12
 POST = 40
 
-# The transmitter leaves its common mode for the 0 level at IDLE and sends the 1 SETTLE
-# later, once the channel's dielectric tail after that first half step has died down (at
-# 5 ns the cursors beyond h1 still summed 5 mV off). The peak comes 4.4 ns after the
-# step's edge, so the record ends RECORD after it, 0.6 ns past the last cursor.
-IDLE = 0.5e-9
-SETTLE = 9e-9
+# The step leaves the 0 level at EDGE, from an operating point in which the channel has
+# settled at that level. The peak comes 4.4 ns after the edge, so the record ends RECORD
+# after it, 0.6 ns past the last cursor.
+EDGE = 0.2e-9
 RECORD = 9e-9
-STOP = IDLE + SETTLE + RECORD
+STOP = EDGE + RECORD
 
 
-def step_bits():
-    """Bits of the step deck: SETTLE of zeros from IDLE, then ones to the end of the record."""
-    return [0] * round(SETTLE / UI) + [1] * round(RECORD / UI)
+def step_changes(edge, sign):
+    """Level change of one side of the bench transmitter, from its 0 level to its 1 level at edge."""
+    level = sign * tx.SWING / 2
+    return [(edge, -level, level)]
+
+
+def transmitter(edge=EDGE):
+    """Bench transmitter at its 0 level from the operating point, stepping to 1 at edge.
+
+    Each side is the bench transmitter's source and 50 ohm. Its 100 nF coupling capacitor,
+    which charges with a 10 us time constant, stands as the source vcouple that holds the
+    charge a balanced pattern leaves on it; the deck sets its value from an operating point
+    with the transmitter open.
+    """
+    lines = [f"* {tx.DESCRIPTION}, at the 0 level from the operating point"]
+    for side, sign in (("p", 1), ("n", -1)):
+        source, resistor = f"tx_{side}_src", f"tx_{side}_r"
+        lines.append(f"btx_{side} {source} 0 v =")
+        lines.append(tx.expression(step_changes(edge, sign)))
+        lines.append(f"rtx_{side} {source} {resistor} {tx.SOURCE_RESISTANCE:g}")
+        lines.append(f"vcouple_{side} {resistor} tx_{side} 0")
+    return "\n".join(lines) + "\n"
 
 
 def deck(boost, load_ff):
-    """Bench transmitter stepping from 0 to 1 after a long run of zeros, channel, pad, term, bias, CTLE.
+    """Bench transmitter stepping from 0 to 1 out of a settled 0, channel, pad, term, bias, CTLE.
 
     The CTLE drives the slice's wire and the six samplers' input capacitance, load_ff a side.
     """
-    bits = step_bits()
     codes = "\n".join(f"vboost{bit} boost{bit} 0 {'{vdd}' if (boost >> bit) & 1 else '0'}" for bit in range(3))
     return f"""Front-end step response, boost code {boost}
 .include header.spice
@@ -41,7 +57,7 @@ iiref vcc iref 100u
 vsleep sleep 0 0
 {codes}
 
-{tx.netlist(bits, out_p="tx_p", out_n="tx_n", idle=IDLE)}
+{transmitter()}
 xchannel tx_p tx_n pad_p pad_n backplane
 xpad pad_p pad_n in_p in_n vcc 0 rx_pad
 xterm in_p in_n vterm 0 rx_term
@@ -55,9 +71,22 @@ xload_n out_n 0 cparasitic c={load_ff:.1f}f
 * Gear integration: with the trapezoidal rule two codes crawl for about 14 minutes at ss_cold.
 * The stop sits off the 1 ps grid: a run ending on it failed its last step at ss_hot.
 .options warn=1 maxwarns=100 method=gear
-.tran 1p {STOP + 1.3e-12:.6e} 0 2p
 .control
-run
+* charge the couplings to the line's level with no current in it, as the transmitter's
+* common mode leaves them
+alter rtx_p = 1e12
+alter rtx_n = 1e12
+op
+let couple_p = -v(tx_p)
+let couple_n = -v(tx_n)
+echo couple_p_v = $&couple_p
+echo couple_n_v = $&couple_n
+alter vcouple_p dc = $&couple_p
+alter vcouple_n dc = $&couple_n
+alter rtx_p = {tx.SOURCE_RESISTANCE:g}
+alter rtx_n = {tx.SOURCE_RESISTANCE:g}
+
+tran 1p {STOP + 1.3e-12:.6e} 0 2p
 linearize v(out_p) v(out_n)
 set wr_singlescale
 wrdata step.txt v(out_p)-v(out_n)
@@ -68,7 +97,7 @@ wrdata step.txt v(out_p)-v(out_n)
 
 def step_start():
     """Time of the middle of the transmitter's step edge."""
-    return IDLE + SETTLE
+    return EDGE
 
 
 def read_step(path):
