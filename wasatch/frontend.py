@@ -25,9 +25,9 @@ def transmitter(edge=EDGE):
     """Bench transmitter at its 0 level from the operating point, stepping to 1 at edge.
 
     Each side is the bench transmitter's source and 50 ohm. Its 100 nF coupling capacitor,
-    which charges with a 10 us time constant, stands as the source vcouple that holds the
-    charge a balanced pattern leaves on it; the deck sets its value from an operating point
-    with the transmitter open.
+    which charges with a 10 us time constant, stands as the source vcouple, holding the
+    charge that a balanced pattern leaves on it. The deck sets that value from an operating
+    point with the transmitter open.
     """
     lines = [f"* {tx.DESCRIPTION}, at the 0 level from the operating point"]
     for side, sign in (("p", 1), ("n", -1)):
