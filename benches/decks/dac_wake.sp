@@ -65,8 +65,8 @@ xwev_e_n ev_e_n vss cparasitic c=20f
 xwod_e_p od_e_p vss cparasitic c=20f
 xwod_e_n od_e_n vss cparasitic c=20f
 
-* The slowest line settled 41 ns after the wake (ss_hot), so the stop leaves 19 ns beyond
-* it before the last 30 ns, in which every line must hold its band and the thresholds their level.
+* The slowest line settled 41.4 ns after the wake (ss_hot, blocks of commit 91b59a0), so the
+* stop leaves 19 ns beyond it before the last 30 ns, in which every line must hold its band.
 .tran 10p 100n 0 100p
 .control
 echo "running 100 ns: asleep to 5 ns, then the wake of nbias, vcas and eight DAC bias lines"
