@@ -98,7 +98,7 @@ def none_of(*figures):
 # shortest deck of each block, in data-path order
 DECKS = {
     "frontend_ac": Deck(
-        blocks=("rx_pad", "rx_term"),
+        blocks=("rx_pad", "rx_term", "ctle", "bias", "clkbuf_cml", "rx_phase"),
         figures=(
             ("pad_cap_ff", "Pad capacitance (fF)"),
             ("return_loss_5g_db", "Return loss at 5 GHz (dB)"),
