@@ -43,6 +43,23 @@ Pad route resistor
    and which the sign-off netlist check does not accept as a kit device. The route is now a wide
    rsil resistor of about 0.6 ohm.
 
+Front-end delay one UI short
+   The step deck put its edge one UI before the start it reported, because the count of leading
+   zeros was truncated (9 ns over 100 ps gave 89), so the front-end delay read 100 ps short. The
+   bit count is now explicit and tested. The lane reads its clock placement from this delay, so
+   its bits moved one UI between the phases.
+
+Step decks started on an unsettled channel
+   Nine nanoseconds of zeros did not settle the channel tail before the first half step, which left
+   the far cursors about 2.4 mV off at code 7 (tt). The step deck now starts from an operating point
+   with the line at its 0 level and each coupling capacitor held at its charge, and runs half as
+   long.
+
+Front-end AC deck on a stand-in load
+   `frontend_ac` still loaded the CTLE with 230 fF a side and ideal bias and vterm stand-ins, and
+   read 7.70 dB of boost at code 7 (tt). It now carries both phases' samplers as placed in
+   `rx_slice`, 60 fF of wire and the bias block, and reads 10.71 dB, in line with `ctle_ac`.
+
 Termination drift (open)
    rsil has a temperature coefficient near 3100 ppm/K on top of its sheet corners. The termination
    reads about 34 ohm per side at ff_cold and 59 ohm at ss_hot, and the return loss at 5 GHz falls
@@ -519,3 +536,27 @@ Launch swing at the channel input
    The transmitter gives 800.0 mVppd into 50 ohm per side, but 805.3 mVppd at the loaded channel
    input, because the channel reads 55.7 ohm at DC (5.7 ohm of trace) and ripples about 50 ohm at
    the connectors.
+
+Benches and runs
+----------------
+
+CTLE AC deck cost
+   Newton from the initial guess never converges on `ctle_ac`, even on the front end alone, so each
+   operating point and AC sweep repeats gmin stepping through both phases' samplers, about 7 CPU s
+   each at tt. `noopiter` and one sweep at code 0 for the sampler load took the deck from 89 to 69
+   CPU s. Setting `gminsteps=0` made a single operating point take 370 s.
+
+Clock buffers past Vce under the bench reference kick
+   While the lane's bench reference carries 300 uA (3.5 to 8 ns), the input bias drop of every
+   clock buffer's first stage triples and its Vce reaches 2.05 V at ss_cold, above the model's
+   1.6 V. The lane counts warnings only from its first bit at 12 ns, so these are not counted. A
+   divider bias would cure it at 100 uA a buffer in sleep and is not built.
+
+Lane at ss_cold exited in CI only
+   In the `.ci/run` of commit 9ddb76b the ss_cold lane exited 1 after its model and logic runs, and
+   the excerpt that CI printed did not hold the cause. The same bench at ss_cold on the same commit
+   ran through outside CI with every row as before (57 minutes of wall clock on a loaded machine).
+   The simulator's time-outs and stall windows were measured on the wall clock and are the likely
+   cause under CI's load. They now count ngspice's own CPU seconds, with a wall-clock backstop at
+   eight times the limit for a child that uses no CPU.
+
