@@ -129,9 +129,12 @@ def bias_and_wake(runner):
     # DAC bias lines and thresholds of both phases after the same wake
     progress("DAC bias wake")
     _, _, values = runner.deck("dac_wake")
-    for name in ("missing_measures", "dead_lines", "unsettled_lines"):
+    for name in ("missing_measures", "unsettled_lines"):
         if need(values, name, "dac_wake") != 0:
             raise BenchError(f"dac_wake: {name} = {values[name]:g}")
+
+    # A dead line is a row, so that a weak DAC copy still reaches the model and its training.
+    report("dac_dead_lines", need(values, "dead_lines", "dac_wake"), "bias lines and thresholds that move under 50 mV at the wake")
     drift = need(values, "drift_mv", "dac_wake")
     if drift > DAC_DRIFT_MV:
         raise BenchError(f"dac_wake: the thresholds still move {drift:g} mV at the end, more than {DAC_DRIFT_MV:g} mV")
