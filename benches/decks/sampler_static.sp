@@ -5,10 +5,13 @@ Sampler thresholds through the threshold and trim DACs
 .param thp=50 thm=-50 trp=0 trm=0 eth=150 etr=0
 .func bit(code, k, width) {vdd*(floor((code+2**(width-1))/2**k) - 2*floor((code+2**(width-1))/2**(k+1)))}
 
-* supplies and bias block, every source ramped with vcc
+* supplies and bias block, vcc and the reference ramped together
+* The reference ramps with vcc because 100 uA forced into the bias block from the first instant,
+* while vcc was still near zero, left runs stopping with a time step too small as the tails came up,
+* each after a NaN from the HBT model's temperature limiter.
 vvcc vcc 0 pwl(0 0 5n {vcc})
 vvdd vdd 0 {vdd}
-iiref vcc iref 100u
+iiref vcc iref pwl(0 0 5n 100u)
 vsleep sleep 0 0
 xbias iref sleep nbias vterm vcas vcc vdd 0 bias
 
