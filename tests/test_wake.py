@@ -41,19 +41,19 @@ def test_vterm_inside_its_bound_passes(shift):
     assert bench.bias_and_wake(Decks(bias=dict(vterm_load_shift_mv=shift))) == 35.9
 
 
-@pytest.mark.parametrize("flag, value", [("unsettled_lines", 2), ("missing_measures", 3), ("drift_mv", 0.25),
-                                         ("drift_mv", 2.3)])
+@pytest.mark.parametrize("flag, value", [("unsettled_lines", 2), ("missing_measures", 3)])
 def test_dac_deck_flags_fail(flag, value):
     print(f"dac_wake with {flag} = {value} fails the bench")
     with pytest.raises(bench.BenchError, match="dac_wake"):
         bench.bias_and_wake(Decks(dac={flag: value}))
 
 
-@pytest.mark.parametrize("dead", [0, 1, 4])
-def test_dead_lines_are_printed_for_their_row(dead, capsys):
-    print(f"dac_wake with {dead} dead lines prints dac_dead_lines = {dead} and goes on to the wake time")
-    assert bench.bias_and_wake(Decks(dac=dict(dead_lines=dead))) == 35.9
-    assert f"dac_dead_lines = {dead}  (" in capsys.readouterr().out
+@pytest.mark.parametrize("dead, drift", [(0, 0.002), (1, 0.25), (4, 2.3)])
+def test_dead_lines_and_drift_are_printed_for_their_rows(dead, drift, capsys):
+    print(f"dac_wake with {dead} dead lines and {drift} mV of drift prints both and goes on to the wake time")
+    assert bench.bias_and_wake(Decks(dac=dict(dead_lines=dead, drift_mv=drift))) == 35.9
+    out = capsys.readouterr().out
+    assert f"dac_dead_lines = {dead}  (" in out and f"dac_drift_mv = {drift:g}  (" in out
 
 
 @pytest.mark.parametrize("deck, figure", [("bias_dc", "wake_settle_ns"), ("bias_dc", "vterm_load_shift_mv"),

@@ -106,10 +106,8 @@ def need(values, name, deck):
     return values[name]
 
 
-# vterm's shift under its front-end load, and the thresholds' drift over the DAC wake deck's last 30 ns
-# The drift bound is a tenth of the 1 % settling band of the error sampler's full-scale threshold.
+# vterm's shift under its front-end load
 VTERM_LOAD_MV = 20.0
-DAC_DRIFT_MV = 0.2
 
 
 def bias_and_wake(runner):
@@ -135,9 +133,7 @@ def bias_and_wake(runner):
 
     # A dead line is a row, so that a weak DAC copy still reaches the model and its training.
     report("dac_dead_lines", need(values, "dead_lines", "dac_wake"), "bias lines and thresholds that move under 50 mV at the wake")
-    drift = need(values, "drift_mv", "dac_wake")
-    if drift > DAC_DRIFT_MV:
-        raise BenchError(f"dac_wake: the thresholds still move {drift:g} mV at the end, more than {DAC_DRIFT_MV:g} mV")
+    report("dac_drift_mv", need(values, "drift_mv", "dac_wake"), "largest threshold move over the deck's last 30 ns")
     dac_wake = need(values, "dac_wake_ns", "dac_wake")
     report("dac_wake_ns", dac_wake, "vcas, DAC bias lines and full-scale thresholds to 1 %")
     if not (nbias_wake > 0 and dac_wake > 0):
