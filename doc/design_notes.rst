@@ -552,6 +552,23 @@ Clock buffers past Vce under the bench reference kick
    1.6 V. The lane counts warnings only from its first bit at 12 ns, so these are not counted. A
    divider bias would cure it at 100 uA a buffer in sleep and is not built.
 
+Sampler deck stopped under the quartered-unit fault
+   The `sampler_static` deck pushed its 100 uA reference into the bias block from the first
+   instant while vcc ramped from zero. As the tails came up, 10 to 12 ns in, some runs stopped with
+   a time step too small, each after a NaN from the HBT model's temperature limiter. With the
+   quartered-unit fault this happened at every corner in the `.ci/run` of commit 91b59a0, so the
+   fault could not be counted. Clocks held at their common mode, a 0.1 ns step limit, self-heating
+   off in the bench loads and a start from an operating point in sleep did not cure it. The
+   reference now ramps with vcc, and the deck runs through at all four corners on both netlists.
+
+DAC wake checks stopped the bench under a weak DAC copy
+   With the quartered unit, the DAC wake deck counted the +alpha and -alpha full-scale thresholds
+   as dead (46 mV at tt against its 50 mV bound) and, at ss_hot, saw them still moving 0.23 mV at
+   the end. Each stopped `blocks` before the model ran, so the fault never reached the training
+   that it should fail. Dead lines and the end drift are now rows (`dac_lines`, `dac_drift`) and the
+   bench goes on. A model case that fails a check gives the case's whole length (320 us) as its
+   time, which fails its row, because a missing time is an error of the bench and not a fail.
+
 Lane at ss_cold exited in CI only
    In the `.ci/run` of commit 9ddb76b the ss_cold lane exited 1 after its model and logic runs, and
    the excerpt that CI printed did not hold the cause. The same bench at ss_cold on the same commit

@@ -374,15 +374,16 @@ def test_cold_case_that_cannot_reach_its_level_stops_at_the_rail(binary, tmp_pat
 
 
 @pytest.mark.parametrize("failures, codes, printed, absent", [
-    ({"cold": 1, "wake": 0}, {"ev": {"eth": 120}, "od": {"eth": 200}}, ["wake_us = 1.9", "reach_pct = 78.4314"],
-     ["train_us ="]),
-    ({"cold": 0, "wake": 3}, {"ev": {"eth": 200}, "od": {"eth": 120}}, ["train_us = 25.5", "reach_pct = 78.4314"],
-     ["wake_us ="]),
-    ({"cold": 1, "wake": 1}, None, [], ["train_us =", "wake_us =", "reach_pct ="]),
+    ({"cold": 1, "wake": 0}, {"ev": {"eth": 120}, "od": {"eth": 200}},
+     ["wake_us = 1.9  (", "train_us = 320  (model, 1 failed", "reach_pct = 78.4314"], ["train_us = 25.5"]),
+    ({"cold": 0, "wake": 3}, {"ev": {"eth": 200}, "od": {"eth": 120}},
+     ["train_us = 25.5  (", "wake_us = 320  (model, 3 failed", "reach_pct = 78.4314"], ["wake_us = 1.9"]),
+    ({"cold": 1, "wake": 1}, None, ["train_us = 320  (", "wake_us = 320  ("], ["reach_pct ="]),
 ])
-def test_blocks_prints_only_clean_times_and_the_reach(monkeypatch, capsys, tmp_path, failures, codes, printed,
+def test_blocks_prints_clean_times_or_the_case_length(monkeypatch, capsys, tmp_path, failures, codes, printed,
                                                       absent):
-    print(f"failed checks {failures}: blocks prints {printed} and leaves out {absent}")
+    print(f"failed checks {failures}: blocks prints {printed}, each failed case at its 320 us length, and no {absent}")
+    assert logic.CASE_US == pytest.approx(320.0)
     from wasatch import bench
 
     class Runner:

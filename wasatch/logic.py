@@ -48,6 +48,10 @@ CASES = (
 # a whole case runs well under this many clk312 cycles (40 us a cold bring-up, 62 us a 64-point scan)
 CASE_CYCLES = 100000
 
+# word period of the testbench (us), and a case's whole length at its time-out
+WORD_US = 0.0032
+CASE_US = CASE_CYCLES * WORD_US
+
 
 class LogicError(RuntimeError):
     pass
