@@ -5,18 +5,11 @@ import re
 import numpy as np
 import pytest
 
-from wasatch import dfe, measure, prbs, spice
+from wasatch import dfe, measure, prbs, spice, tx
 from wasatch.bench import BenchError
 
 UI = dfe.UI
 STEP = 1e-12
-
-
-def pwl_points(text, name):
-    """Time and value pairs of one pwl source of a deck."""
-    line = next(line for line in text.splitlines() if line.split()[0] == name)
-    numbers = [float(word) for word in re.search(r"pwl\((.*)\)", line).group(1).split()]
-    return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
 def square(t, rising, falling, swing=0.2, edge=10e-12):
@@ -42,16 +35,19 @@ def held(t, changes, values, initial, edge=10e-12):
     return level
 
 
-def synthetic(late=None, swap_odd=False, invert_clock=False, master_lead=40e-12, turns=True):
+def synthetic(late=None, swap_odd=False, invert_clock=False, master_lead=40e-12, turns=True, bits=None, moved=None):
     """Waves of an ideal unrolled DFE on the bench's pattern, placed as the bench expects.
 
     Bit k is centred at DATA_START + (k + 0.5) UI, the even phase samples even bits on the
     rising clock difference and retimes them on the falling one, the odd phase the other way.
     Each retimer's master turns master_lead before its capture edge; late maps a bit to
     its own lead instead. With swap_odd the odd phase decides every transition wrongly.
+    bits replaces the PRBS-7 pattern, and moved maps a bit to its own input level (V).
     """
     count = dfe.LEAD_BITS + dfe.COMPARED_BITS + 6
-    bits = prbs.generate(count, seed=dfe.SEED)
+    if bits is None:
+        bits = prbs.generate(count, seed=dfe.SEED)
+    bits = np.asarray(bits[:count], dtype=int)
     stop = dfe.DATA_START + (count - 1) * UI
     t = np.arange(0.0, stop, STEP)
     centres = dfe.DATA_START + (np.arange(count) + 0.5) * UI
@@ -60,6 +56,8 @@ def synthetic(late=None, swap_odd=False, invert_clock=False, master_lead=40e-12,
     if invert_clock:
         clock = -clock
     levels = dfe.levels(bits)
+    for bit, level in (moved or {}).items():
+        levels[bit] = level
     starts = dfe.DATA_START + np.arange(count) * UI
     v = held(t, starts, levels, 0.0, edge=dfe.DATA_EDGE)
     waves = {"t": t, "in_p": 1.0 + v / 2, "in_n": 1.0 - v / 2,
@@ -94,18 +92,65 @@ def test_pattern_levels_known_answer():
 
 
 def test_data_source_carries_each_level_at_its_bit_centre():
-    print("data source: p side half the level above, n side half below, edges of 30 ps on the bit boundaries")
+    print("data source: p side half the level above, n side half below, settled from a quarter of each bit")
     bits = [1, 0, 0, 1, 1, 0]
-    text = dfe.data_source(bits, 4e-9)
     levels = dfe.levels(bits)
-    for name, sign in (("vdata_p", 0.5), ("vdata_n", -0.5)):
-        times, values = pwl_points(text, name)
-        centres = 4e-9 + (np.arange(len(bits)) + 0.5) * UI
-        assert np.interp(centres, times, values) == pytest.approx(sign * levels)
-    times, values = pwl_points(text, "vdata_p")
-    moving = np.nonzero(np.diff(values))[0]
-    assert np.diff(times)[moving] == pytest.approx(np.full(moving.size, dfe.DATA_EDGE))
-    assert "rdata_p data_psrc ctle_p 50" in text and "rdata_n data_nsrc ctle_n 50" in text
+    for sign in (1, -1):
+        changes = dfe.data_changes(bits, 4e-9, sign)
+        for share in (0.25, 0.5, 0.75):
+            instants = 4e-9 + (np.arange(len(bits)) + share) * UI
+            assert tx.waveform(instants, changes, dfe.DATA_RAMP) == pytest.approx(sign * levels / 2, abs=1e-9)
+    assert [change[0] for change in dfe.data_changes(bits, 4e-9)] == pytest.approx(4e-9 + np.arange(6) * UI)
+    assert [change[0] for change in dfe.data_changes([1, 1, 1, 0, 0], 4e-9)] == pytest.approx([4e-9, 4.1e-9, 4.3e-9, 4.4e-9])
+
+
+def test_data_edges_are_18ps_20_80():
+    print("data edges: 18 ps from 20 % to 80 %, centred on the bit boundary")
+    changes = dfe.data_changes([1, 1, 0, 0], 4e-9)
+    t = np.arange(4.15e-9, 4.25e-9, 0.01e-12)
+    v = tx.waveform(t, changes, dfe.DATA_RAMP)
+    high, low = 0.5 * dfe.levels([1, 1])[1], 0.5 * dfe.levels([1, 1, 0])[2]
+    share = (v - high) / (low - high)
+    twenty, eighty = t[np.argmax(share > 0.2)], t[np.argmax(share > 0.8)]
+    assert eighty - twenty == pytest.approx(18e-12, abs=0.1e-12)
+    assert (twenty + eighty) / 2 == pytest.approx(4.2e-9, abs=0.1e-12)
+
+
+def test_data_source_is_a_breakpoint_free_source_behind_50_ohm():
+    print("the data is a smoothstep B-source on the common mode, through 50 ohm a side, with no pwl")
+    text = dfe.data_source(prbs.generate(40), 4e-9)
+    lines = text.splitlines()
+    assert "bdata_p data_psrc cm v =" in lines and "bdata_n data_nsrc cm v =" in lines
+    assert "rdata_p data_psrc ctle_p 50" in lines and "rdata_n data_nsrc ctle_n 50" in lines
+    assert all("pwl" not in line.lower() for line in lines if not line.startswith("vcm "))
+    with pytest.raises(BenchError):
+        dfe.data_source([1, 0, 1], 10e-12)
+
+
+def test_data_source_in_ngspice_follows_the_levels(tmp_path):
+    print("ngspice: the data source of 60 PRBS-7 bits matches the smoothstep levels within 1 uV on each side")
+    bits = prbs.generate(60, seed=dfe.SEED)
+    deck = "\n".join([
+        "DFE bench data source",
+        ".param vcc=2.5",
+        dfe.data_source(bits, 2e-9),
+        "rload_p ctle_p cm 1meg",
+        "rload_n ctle_n cm 1meg",
+        ".tran 1p 9n 0 5p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "wrdata source.txt v(data_psrc)-v(cm) v(data_nsrc)-v(cm)",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, spice.prepare(tmp_path), name="source")
+    data = np.loadtxt(tmp_path / "source.txt")
+    for column, sign in ((1, 1), (2, -1)):
+        expected = tx.waveform(data[:, 0], dfe.data_changes(bits, 2e-9, sign), dfe.DATA_RAMP)
+        assert np.abs(data[:, column] - expected).max() < 1e-6
+    centres = 2e-9 + (np.arange(60) + 0.5) * UI
+    assert np.interp(centres, data[:, 0], data[:, 1] - data[:, 2]) == pytest.approx(dfe.levels(bits), abs=1e-6)
 
 
 def test_margins_of_right_zero_and_swapped_thresholds():
@@ -174,7 +219,7 @@ def test_ideal_loop_passes_with_its_figures(capsys):
     waves, bits = synthetic()
     dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
     printed = figures(capsys.readouterr().out)
-    assert printed["dfe_bits"] >= dfe.COMPARED_BITS - 2
+    assert printed["dfe_bits"] == dfe.COMPARED_BITS
     assert printed["dfe_errors"] == 0
     assert printed["dfe_margin_mv"] == pytest.approx(60, abs=0.5)
     assert printed["dfe_margin_zero_mv"] == pytest.approx(-30, abs=0.5)
@@ -213,6 +258,35 @@ def test_swapped_clock_edge_is_seen(capsys):
     assert printed["dfe_loop_slack_ps"] < 0
 
 
+def test_one_period_holds_every_history_on_both_phases():
+    print("the compared PRBS-7 period gives each phase all four two-bit histories")
+    bits = prbs.generate(dfe.LEAD_BITS + dfe.COMPARED_BITS + 6, seed=dfe.SEED)
+    compared = np.arange(dfe.LEAD_BITS, dfe.LEAD_BITS + dfe.COMPARED_BITS)
+    assert dfe.COMPARED_BITS == 127
+    for first in (0, 1):
+        index = compared[compared % 2 == first]
+        assert {(int(bits[k - 1]), int(bits[k])) for k in index} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def test_pattern_missing_a_history_fails():
+    print("a 1100 pattern gives the even phase only transitions and the odd phase none, and the bench fails")
+    waves, bits = synthetic(bits=np.resize([1, 1, 0, 0], dfe.LEAD_BITS + dfe.COMPARED_BITS + 6))
+    with pytest.raises(BenchError, match="ev: the compared bits hold 2 of the four two-bit histories"):
+        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+
+
+@pytest.mark.parametrize("previous", [1, 0])
+def test_zero_and_swapped_thresholds_erring_apart_fail(previous):
+    print(f"a transition after a {previous} that zero thresholds decide right, but swapped ones do not, fails")
+    _, bits = synthetic()
+    bit = next(k for k in range(dfe.LEAD_BITS + 20, dfe.LEAD_BITS + 60)
+               if bits[k - 1] == previous and bits[k] != previous)
+    level = 0.01 if bits[bit] else -0.01
+    waves, bits = synthetic(moved={bit: level})
+    with pytest.raises(BenchError, match="zero and swapped thresholds err on different bits \\(1 differ\\)"):
+        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+
+
 def test_thresholds_that_the_pattern_passes_without_fail():
     print("thresholds far from the post tap leave too little margin and fail")
     waves, bits = synthetic()
@@ -234,6 +308,29 @@ def test_undecided_retimer_counts_as_wrong(capsys):
     waves["ev_q_p"] = waves["ev_q_n"] + 0.02
     dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
     assert figures(capsys.readouterr().out)["dfe_errors"] >= dfe.COMPARED_BITS // 2 - 1
+
+
+def test_settled_bias_passes_and_a_drifting_line_is_named():
+    print("bias lines within 5 % over the compared bits pass; 6 % on either line, up or down, is named")
+    t = np.arange(0.0, 20e-9, STEP)
+    ripple = 0.02 * np.sin(2 * np.pi * t / dfe.PERIOD)
+    for name in dfe.SETTLED:
+        for start in (0.96, 1.04, 0.94, 1.06):
+            waves = {"t": t, "nbias": 0.9 + ripple, "ev_dbias": 0.4 + ripple}
+            waves[name] = waves[name] * np.interp(t, [0, 8e-9, 10e-9, 20e-9], [start, start, 1.0, 1.0])
+            moved = dfe.unsettled(waves, 8e-9, 19e-9)
+            if abs(start - 1) < 0.05:
+                assert moved == []
+            else:
+                assert len(moved) == 1 and moved[0].startswith(f"{name} moves by {100 * (start - 1):+.1f} %")
+
+
+def test_settling_without_samples_fails():
+    print("a wave that ends before the last compared bit fails")
+    t = np.arange(0.0, 10e-9, STEP)
+    waves = {"t": t, "nbias": np.full(t.shape, 0.9), "ev_dbias": np.full(t.shape, 0.4)}
+    with pytest.raises(measure.MeasureError):
+        dfe.unsettled(waves, 8e-9, 19e-9)
 
 
 def test_wave_file_missing_garbled_or_short_fails(tmp_path):
@@ -274,3 +371,14 @@ def test_deck_joins_rx_dfe_with_its_supplies_first():
     assert len(ports) == len(instance) - 2
     assert ports.index("vcc") < 90 and ports.index("vdd") < 90
     assert "xrelaunchod od_q_p od_q_n ckod_n ckod_p" in deck
+
+
+def test_deck_sources_and_reference_kick():
+    print("the deck's data and clock set no pwl breakpoints after the start, and the reference ends at 100 uA")
+    deck = dfe.transient_deck("title", prbs.generate(20), {phase: dfe.phase_codes(40, 70) for phase in ("ev", "od")},
+                              10e-9)
+    pwl = [line for line in deck.splitlines() if "pwl(" in line]
+    assert [line.split()[0] for line in pwl] == ["vvcc", "iiref", "vcm"]
+    kick = [float(word) for word in re.search(r"pwl\((.*)\)", pwl[1]).group(1).split()]
+    assert kick[-2:] == pytest.approx([2.3e-9, 100e-6]) and max(kick[1::2]) == pytest.approx(1e-3)
+    assert "bdata_p data_psrc cm v =" in deck and "reltol=1e-4" in deck

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import lane, measure, prbs, spice
+from . import lane, measure, prbs, spice, tx
 from . import slice as rx
 from .bench import BenchError, Runner, need, progress, report
 
@@ -18,7 +18,6 @@ PERIOD = 2 * UI
 # thresholds that follow the previous bit decide it
 MAIN = 0.060
 POST = 0.090
-DATA_EDGE = 30e-12
 SOURCE_OHMS = 50
 COMMON_BELOW_VCC = 0.45
 SEED = 0x5A
@@ -29,21 +28,29 @@ SEED = 0x5A
 ROOM_CODES = 8
 CODE_RAIL = 63
 
-# bits compared: two PRBS-7 periods over both phases, after the loop has started
+# bits compared: one PRBS-7 period over both phases, after the loop has started
+# On one period each phase meets all four two-bit histories (judge checks it).
 LEAD_BITS = 8
-COMPARED_BITS = 2 * prbs.PERIOD
+COMPARED_BITS = prbs.PERIOD
 
-# timing (s): every node starts at zero with the clock running, the supplies and the input
-# common mode ramp over RAMP, and the bench reference carries 300 uA over KICK.
-# An .ic start from the bias block's operating point failed (design notes). From zero the
-# DAC bias lines are within a few percent of their level by 12 ns at tt, so the data starts
-# at 11 ns and its compared bits at 11.8 ns. Each bit is centred on a sampling edge, the
-# bench edge plus the clock path's delay.
+# data edges: a cubic smoothstep of 18 ps 20-80 %, settled 21 ps after its bit boundary
+DATA_EDGE = 18e-12
+DATA_RAMP = DATA_EDGE / tx.SPAN_20_80
+
+# timing (s): every node starts at zero with the clock running, and the supplies and the
+# input common mode ramp over RAMP. The bench reference follows KICK (s, A). Its first ns at
+# 1 mA brings the reference and the line driver's pmos gate to their levels while vcc ramps,
+# and 400 uA up to 1.8 ns charges the nbias line, about 20 pF that the 1 mA line driver
+# alone charges at some 45 mV/ns. A longer kick overshoots, and the line then relaxes
+# through its ten-unit diode with about 3.5 ns. At tt nbias is within 2 % and the DAC bias
+# lines within 4 % of their final level at the first compared bit (8.8 ns). An .ic start
+# from the bias block's operating point failed (design notes). Each bit is centred on a
+# sampling edge, the bench edge plus the clock path's delay.
 RAMP = 2e-9
-KICK = (1e-9, 6e-9)
+KICK = ((0.1e-9, 1e-3), (0.9e-9, 1e-3), (1.0e-9, 400e-6), (1.8e-9, 400e-6), (2.3e-9, 100e-6))
 CLOCK_START = 0.2e-9
 CLOCK_DELAY = 15e-12
-DATA_START = 11e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
+DATA_START = 8e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
 STEP = 1e-12
 MAX_STEP = 5e-12
 
@@ -62,6 +69,10 @@ SUPPLY_FLOOR_MA = {"vcc": 25.0, "vdd": 0.4}
 # right thresholds must keep this share of the main tap on every bit
 MARGIN_SHARE = 0.5
 
+# bias lines that must have settled within SETTLED_SHARE of their last level by the first compared bit
+SETTLED = ("nbias", "ev_dbias")
+SETTLED_SHARE = 0.05
+
 PROBES = {
     "in_p": "v(ctle_p)", "in_n": "v(ctle_n)",
     "ckev_p": "v(ckev_p)", "ckev_n": "v(ckev_n)", "ckod_p": "v(ckod_p)", "ckod_n": "v(ckod_n)",
@@ -69,6 +80,7 @@ PROBES = {
     "ev_m_p": "v(xdfe.xeven.xretime.m_p)", "ev_m_n": "v(xdfe.xeven.xretime.m_n)",
     "od_m_p": "v(xdfe.xodd.xretime.m_p)", "od_m_n": "v(xdfe.xodd.xretime.m_n)",
     "ivcc": "i(vvcc)", "ivdd": "i(vvdd)",
+    "nbias": "v(nbias)", "ev_dbias": "v(xdfe.xeven.pair_dbias)",
 }
 
 # each phase: the clock pair whose rising difference is its sampling edge, and its retimer
@@ -91,7 +103,7 @@ xwckod_n ckod_n 0 cparasitic c=80f
 # an instance of about a hundred ports.
 SUPPLIES = f"""vvcc vcc_dfe 0 pwl(0 0 {RAMP:.3g} {{vcc}})
 vvdd vdd_dfe 0 {{vdd}}
-iiref vcc_dfe iref pwl(0 0 {KICK[0]:.3g} 0 {KICK[0] + 0.5e-9:.3g} 300u {KICK[1]:.3g} 300u {KICK[1] + 0.5e-9:.3g} 100u)
+iiref vcc_dfe iref pwl(0 0 {" ".join(f"{time:.3g} {current:.3g}" for time, current in KICK)})
 vsleep sleep 0 0
 """
 
@@ -150,18 +162,28 @@ def levels(bits, main=MAIN, post=POST):
     return main * symbols + post * previous
 
 
-def data_source(bits, start, main=MAIN, post=POST, edge=DATA_EDGE):
-    """Pattern behind SOURCE_OHMS a side about the CTLE output level, bit k from start + k UI."""
-    values = levels(bits, main, post)
-    points = [(0.0, 0.0)]
-    for index, value in enumerate(values):
-        edge_time = start + index * UI
-        if value != points[-1][1]:
-            points += [(edge_time - edge / 2, points[-1][1]), (edge_time + edge / 2, value)]
+def data_changes(bits, start, sign=1, main=MAIN, post=POST):
+    """Level changes of one side of the pattern as (centre, before, after), bit k from start + k UI."""
+    changes = []
+    previous = 0.0
+    for index, value in enumerate(sign * 0.5 * levels(bits, main, post)):
+        if value != previous:
+            changes.append((start + index * UI, previous, float(value)))
+            previous = value
+    return changes
+
+
+def data_source(bits, start, main=MAIN, post=POST, ramp=DATA_RAMP):
+    """Pattern behind SOURCE_OHMS a side about the CTLE output level, bit k from start + k UI.
+
+    Each side is a smoothstep B-source from the transmitter, so the data sets no breakpoint.
+    """
+    if start - ramp / 2 < 0:
+        raise BenchError("the first data edge starts before time 0")
     lines = [f"vcm cm 0 pwl(0 0 {RAMP} {{vcc-{COMMON_BELOW_VCC}}})"]
-    for side, sign in (("p", 0.5), ("n", -0.5)):
-        text = " ".join(f"{time:.6e} {sign * value:.6g}" for time, value in points)
-        lines.append(f"vdata_{side} data_{side}src cm pwl({text})")
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"bdata_{side} data_{side}src cm v =")
+        lines.append(tx.expression(data_changes(bits, start, sign, main, post), ramp))
         lines.append(f"rdata_{side} data_{side}src ctle_{side} {SOURCE_OHMS}")
     return "\n".join(lines)
 
@@ -187,6 +209,8 @@ def transient_deck(title, bits, codes, stop):
 {CLOCK_PATH}
 {DFE.format(codes=code_pins(), next_stages=NEXT_STAGES)}
 
+* A tenfold tighter reltol: at 1e-3 and at 3e-4 the run stops with a time step too small in
+* the held sub-sampler pair (xqsubodm_n) during the start at tt.
 .options klu warn=1 maxwarns=100000 method=gear reltol=1e-4
 .tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
@@ -329,9 +353,33 @@ def run_loop(runner, alpha, error):
     progress(f"transient to {1e9 * stop:.1f} ns")
     text = transient_deck(f"DFE loop on a two-tap PRBS-7 pattern at {runner.corner}", bits, codes, stop)
     folder, _, _ = runner.run("dfe", text, prepare=False, soa=False, stop_time=stop, stall=8,
-                              timeout=spice.timeout_from_rate(RATE, stop))
-    progress(f"{spice.run_info()['cpu_s_per_ns']:.1f} CPU s a simulated ns")
+                              timeout=spice.timeout_from_rate(RATE, stop), mark=DATA_START)
+    info = spice.run_info()
+    progress(f"{info['cpu_s']:.1f} CPU s, {info['wall_s']:.1f} s wall, {info['cpu_s_per_ns']:.1f} CPU s a simulated ns")
+    if info["cpu_s_per_ns_after_mark"] is not None:
+        progress(f"{info['cpu_s_per_ns_after_mark']:.1f} CPU s a simulated ns from the first bit")
     return read_waves(folder / "dfe.txt"), bits
+
+
+def unsettled(waves, first, last):
+    """Bias lines that move by more than SETTLED_SHARE of their level at last between first and last.
+
+    Each level is the mean over one clock period, which carries the clock's ripple.
+    """
+    t = waves["t"]
+    moved = []
+    for name in SETTLED:
+        levels = []
+        for time in (first, last):
+            inside = (t >= time - PERIOD) & (t <= time)
+            if np.count_nonzero(inside) < 2:
+                raise measure.MeasureError(f"{name}: no samples in the period before {1e9 * time:.2f} ns")
+            levels.append(float(np.mean(waves[name][inside])))
+        share = (levels[0] - levels[1]) / levels[1]
+        progress(f"{name}: {1e3 * levels[0]:.1f} mV at the first compared bit, {1e3 * levels[1]:.1f} mV at the last")
+        if not abs(share) <= SETTLED_SHARE:
+            moved.append(f"{name} moves by {100 * share:+.1f} % over the compared bits")
+    return moved
 
 
 def judge(waves, bits, plus, minus, vcc, vdd):
@@ -354,6 +402,9 @@ def judge(waves, bits, plus, minus, vcc, vdd):
         if not np.any(keep):
             raise measure.MeasureError(f"{phase}: no sampling edge among the compared bits")
         edges, index, place = edges[keep], index[keep], place[keep]
+        histories = {(int(before), int(bit)) for before, bit in zip(bits[index - 1], bits[index])}
+        if len(histories) < 4:
+            raise BenchError(f"{phase}: the compared bits hold {len(histories)} of the four two-bit histories")
         off_centre = np.count_nonzero((place < CENTRE_SHARE[0]) | (place > CENTRE_SHARE[1]))
         progress(f"{phase}: sampling edges at {np.min(place):.2f} to {np.max(place):.2f} of their bits")
         if off_centre:
@@ -389,7 +440,8 @@ def judge(waves, bits, plus, minus, vcc, vdd):
         failures.append(f"only {compared} bits compared")
 
     least = {name: 1e3 * float(np.min(np.concatenate(values))) for name, values in collected.items()}
-    wrong = {name: int(np.count_nonzero(np.concatenate(values) < 0)) for name, values in collected.items()}
+    erring = {name: np.concatenate(values) < 0 for name, values in collected.items()}
+    wrong = {name: int(np.count_nonzero(mask)) for name, mask in erring.items()}
     report("dfe_margin_mv", least["right"], "input at the decision instants against the thresholds of the codes")
     report("dfe_margin_zero_mv", least["zero"], f"both thresholds at zero, {wrong['zero']} bits wrong")
     report("dfe_margin_swapped_mv", least["swapped"], f"selects swapped, {wrong['swapped']} bits wrong")
@@ -398,6 +450,11 @@ def judge(waves, bits, plus, minus, vcc, vdd):
     for name in ("zero", "swapped"):
         if not wrong[name]:
             failures.append(f"the pattern passes with {name} thresholds, so it does not need the DFE")
+
+    # A swapped select must fail on exactly the bits that need the DFE, so the fault shows.
+    if not np.array_equal(erring["zero"], erring["swapped"]):
+        differing = int(np.count_nonzero(erring["zero"] != erring["swapped"]))
+        failures.append(f"zero and swapped thresholds err on different bits ({differing} differ)")
 
     report("dfe_loop_slack_ps", 1e12 * worst_slack, "retimer master's last turn to its closing edge, worst bit")
 
@@ -423,7 +480,10 @@ def main(argv=None):
     try:
         alpha, error, plus, minus = thresholds(runner)
         waves, bits = run_loop(runner, alpha, error)
+        moved = unsettled(waves, DATA_START + LEAD_BITS * UI, DATA_START + (LEAD_BITS + COMPARED_BITS) * UI)
         judge(waves, bits, plus, minus, runner.vcc, runner.vdd)
+        if moved:
+            raise BenchError("the data starts before the bias has settled: " + "; ".join(moved))
     except (BenchError, spice.SpiceError, measure.MeasureError, OSError) as failure:
         print(f"bench failed: {failure}", file=sys.stderr)
         return 1
