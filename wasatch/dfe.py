@@ -54,7 +54,8 @@ DATA_START = 11.2e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
 STEP = 1e-12
 MAX_STEP = 5e-12
 
-# CPU s a simulated ns with room: 13.5 (ss_hot) to 18.2 (ss_cold) over the corners
+# CPU s a simulated ns with room: 11.8 (ss_hot) to 18.3 (ss_cold) over the corners, on a
+# machine loaded to 7 or 8 of its 8 cores
 RATE = 30.0
 
 # a decision read at least this far from zero (V), else it counts as wrong
