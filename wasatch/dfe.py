@@ -54,7 +54,7 @@ DATA_START = 11.2e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
 STEP = 1e-12
 MAX_STEP = 5e-12
 
-# CPU s a simulated ns with room: 11.8 (ss_hot) to 18.3 (ss_cold) over the corners, on a
+# CPU s a simulated ns with room: 11.8 (ss_hot) to 18.4 (ff_cold) over the corners, on a
 # machine loaded to 7 or 8 of its 8 cores
 RATE = 30.0
 
