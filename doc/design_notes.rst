@@ -475,6 +475,37 @@ Loop deck start
    the loop decided as if both were zero (9 of 20 wrong), which the bench caught. The input
    common mode must ramp with vcc, as in the sampler decks, or the run stops near 0.5 ns.
 
+Loop deck kick held nbias back
+   With 300 uA of kick from 1.5 to 6 ns, nbias sat near 0.39 V until about 5 ns at tt, because the
+   line driver's pmos gate rose to 2.38 V with vcc and its 5 pF had to be pulled back down. The
+   kick is now shaped (1 mA to 0.9 ns, 400 uA to 1.8 ns, then 100 uA). Kicks held longer
+   overshoot by 100 to 145 mV and relax in about 3.5 ns. The speculative DAC bias line settles last
+   at ss_hot (within 5 % by 11.5 ns, against 8.5 ns at tt), so the compared bits still start at
+   12 ns, and the bench fails if nbias or that line moves more than 5 % over them. Data at 8 ns
+   left the line 7.1 % low at ss_cold, and at 9 ns 13.2 % low at ss_hot.
+
+Loop deck at a looser tolerance
+   At reltol 1e-3 and 3e-4 the loop deck stopped with a time step too small in the held-on bench
+   load of the odd error output (`xqsubodm_n`) during the start, just after the HBT model's
+   temperature-limiter NaN message (5.8 and 7.7 ns at tt). The deck stays at reltol 1e-4, and the
+   cause is not traced. A 20 ps step limit instead of 5 ps saved no CPU time. One PRBS-7 period
+   instead of two brought the deck from 591 to 362 CPU s at tt.
+
+Sampler memory at its cause (open)
+   Cross-coupled dummy npn13G2 junctions on each flip-flop's slave input pair (base on a master
+   node, collector on the opposite output, emitter on its base), with every limiting gain stage at
+   1 mA into 300 ohm, cut the memory in the `sampler_memory` deck from 2.22, 2.42 and 2.82 mV to
+   1.02, 1.02 and 1.42 mV at tt and from 3.4 to 4.0 mV to 0.82 to 1.22 mV at ss_hot (schematic,
+   decks run alone, outside CI). A new one-phase deck with a full-swing bit before each test bit
+   found the error sampler's threshold after a 0 some 27.7 mV above its threshold after a 1 at tt
+   and more than 39.7 mV at ss_hot. The preamp stays linear there; the limiting gain stage and then
+   the master recover too late, with the data edge only about 40 ps ahead of the clock edge. The
+   faster gain stage brought the shift to 16.7 mV at tt and 25.8 mV at ss_hot. With these samplers
+   the `sampler_static` deck stopped with a time step too small at tt (13.7 ns, in the bench load
+   pair) and the memory deck at ss_hot, each after the HBT model's NaN message, so the change is not
+   in the slice yet. A 50 ps step limit let `sampler_static` run through at tt; the other corners
+   and the lane were not run.
+
 Logic
 -----
 
