@@ -159,12 +159,13 @@ def test_soa_warnings_after_the_power_up_ramp():
     assert bench.soa_instances("no warnings here", 0.0) == set()
 
 
-def test_lane_runs_tight_with_klu_then_checks():
-    print("the lane runs with KLU at reltol 1e-4 throughout and checks after its run")
+def test_lane_runs_with_klu_and_tight_steps_then_checks():
+    print("the lane runs with KLU and trtol=1 at the default reltol and checks after its run")
     text = lane.deck("Lane", "* no transmitter", {"boost": 0, "ev": dict(thp=0, thm=0, trp=0, trm=0, eth=0, etr=0),
                                                    "od": dict(thp=0, thm=0, trp=0, trm=0, eth=0, etr=0)},
                      1e-9, 40e-9, 1.2, checks="meas tran probe_check max v(ck312)")
-    assert re.search(r"^\.options klu .*reltol=1e-4", text, re.M)
+    options = re.search(r"^\.options klu .*$", text, re.M).group(0).split()
+    assert "trtol=1" in options and not any(option.startswith("reltol") for option in options)
     control = text[text.index(".control"):].splitlines()
     assert "resume" not in control and "stop when time > 16n" not in control
     order = [control.index(line) for line in ("run", "meas tran probe_check max v(ck312)")]

@@ -190,10 +190,10 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
     return f"""{title}
 {body(transmitter, codes, clocks(first_edge, stop, vdd), start, levels, supplies=supplies,
       reference=KICKED_REFERENCE)}
-* A tenfold tighter reltol throughout: at the default the odd error path's c2c follower stalls
-* the run with a time step too small, at tt and ff_cold, at the wake, as its first bits arrive
-* or, with its emitter branches held at vcc in sleep, at 34 ns well into the data.
-.options klu warn=1 maxwarns=100000 method=gear reltol=1e-4
+* Tighten the step control, not reltol. At the default trtol one Newton step at a bench clock
+* edge put a NaN in the solution, after which ngspice stopped with a time step too small and
+* named the netlist's last HBT (the odd error path's c2c follower), whatever the source.
+.options klu warn=1 maxwarns=100000 method=gear trtol=1
 .tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
 {_readout(probes, checks)}"""
 
