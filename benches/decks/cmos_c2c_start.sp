@@ -52,7 +52,7 @@ xwod_ec od_ec 0 cparasitic c=10f
 xdeser od_ec vss vss q0 q1 q2 q3 vdd_rail 0 deser4
 vdeser_clocks vss 0 0
 
-* solver settings of the lane at the default reltol
+* the lane's solver, at the default reltol and trtol
 .options klu warn=1 maxwarns=100000 method=gear
 .tran 1p 30n 0 4p uic
 
