@@ -449,6 +449,19 @@ Lane run time
    new DACs and KLU it cost 32 CPU seconds a nanosecond at tt at the default reltol, and about 55
    at reltol 1e-4 with the machine fully loaded.
 
+Lane stall traced to a NaN, not to the c2c
+   The device that ngspice names when the lane stops is not the cause. A copy of the tt lane deck at
+   the default reltol with a 10 ps step limit stopped with a time step too small at 11.075 ns, on a
+   bench clock edge, naming xc2ceod.xqb. With the c2c moved to the top of `rx_slice` it stopped at
+   the same instant and named xsubods.xq6, the HBT then last in the netlist. It also stopped there
+   with the sparse solver, with `cshunt` of 1e-18 and with every HBT's self-heating off. KLU had
+   found the refactored matrix singular and the HBT temperature limiter had received a NaN, so one
+   Newton iteration put a NaN into the solution and no retry recovered. The device that makes it
+   was not found. With `trtol=1` the deck ran through, while `trtol=3` stalled at 14.08 ns with the
+   4 ps limit. The lane now runs at the default reltol with `trtol=1`. Beside a copy at reltol 1e-4
+   on the same load, its tt data phase cost 39.1 against 48.1 CPU s/ns, and the tt and ff_cold
+   lanes carried PRBS-7 error-free. The c2c notes above are kept as they were run.
+
 Front-end step runs stalling at ss_cold
    Two of the eight step runs at ss_cold took about 14 minutes each with the trapezoidal rule.
    With Gear integration the same run takes 24 s, and h0, h1 and the predicted eye move by less
