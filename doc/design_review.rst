@@ -248,9 +248,10 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
        codes. The logic has a closed-loop case on pulses with h1 of +60 and -60 mV that checks the
        speculative codes at the DAC pins. `blocks` prints the predicted eye with and without the DFE
        for every boost code. The slice still runs at code 7, the code of the largest eye.
-     - Rows `dfe_errors` (254 decisions) and `dfe_loop_slack` at every corner, and the faults
-       `dfe_select_swap` (77 wrong decisions at tt) and `alpha_sign` (16 failed checks in the `logic`
-       bench).
+     - Rows `dfe_errors` (one PRBS-7 period, 127 decisions, on which zero and swapped thresholds
+       must err on the same bits) and `dfe_loop_slack` at every corner, and the faults
+       `dfe_select_swap` (36 wrong decisions at tt, `dfe` bench outside CI) and `alpha_sign` (16
+       failed checks in the `logic` bench).
    * - C2
      - Eye height and width were read with a threshold free at every phase.
      - major
@@ -276,16 +277,22 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
        CODE_RAIL could never fire.
      - major
      - The coarse step ends on convergence, a level that moved the same way at every fine update
-       ends the bring-up with UNSETTLED, a level past the DAC's range reaches its rail, and `train`
-       gives no time for a case with a failed check. `blocks` prints the reach of dLev(1,1).
-     - The `dac_unit_quarter` fault stopped the cold case with CODE_RAIL at tt, so `cold_training`
-       had no value, in a run outside CI. In CI the faulted `sampler_static` deck stopped in the
-       simulator at every corner, which is no catch, so the fault is listed and not yet counted.
-       Row `dlev_reach` (56 % at tt). Loop and sequencer benches in `tests/test_rtl.py`.
+       ends the bring-up with UNSETTLED, a level past the DAC's range reaches its rail, and a case
+       with a failed check gives its whole length (320 us) as its time, so its row fails. `blocks`
+       prints the reach of dLev(1,1). The sampler deck's reference now ramps with vcc, and dead or
+       drifting DAC lines are rows (`dac_lines`, `dac_drift`) instead of stops of the bench, so a
+       weak DAC copy reaches the training.
+     - The fault `dac_unit_quarter` (every threshold unit at a quarter of its current), run outside
+       CI: `blocks` ran through at all four corners, and the cold case stopped with CODE_RAIL at tt
+       and with TRIM_STUCK at ss_cold, so `cold_training` fails. Row `dlev_reach` (56 % at tt). Loop
+       and sequencer benches in `tests/test_rtl.py`.
    * - C5
      - Most of each sampler's memory is the slave input pair kicking the master through Cbc.
      - major
-     - Not done yet. The memory is measured beside every lane.
+     - Not in the slice yet. Cross-coupled dummy junctions on the slave pairs, with a 1 mA gain
+       stage, gave 0.82 to 1.42 mV in decks run outside CI, but two sampler decks then stopped in
+       the simulator (design notes, "Sampler memory at its cause"). The memory is measured beside
+       every lane.
      - Row `sampler_memory` (1 mV, open at 2.2 to 4.0 mV).
    * - C6, C7
      - The trim bench is not the logic's search in time, count or noise, and the error samplers'
@@ -299,9 +306,12 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
      - major
      - The bench transmitter has smooth edges with no breakpoint and the bench clocks are odd
        harmonics behind 50 ohm, data starts at 12 ns and the first word is read within 2 UI of the
-       settled start. `blocks` keeps only what a row or the model reads, and the clock tree and word
-       clock decks are a bench of their own (`checks`). The lane stays at reltol 1e-4, because at
-       the default it still stalls in the odd error path's c2c follower.
+       settled start. `blocks` keeps only what a row or the model reads, runs its decks two at a time
+       and starts its step decks from a settled channel (3 to 4 minutes a corner outside CI), and the
+       clock tree and word clock decks are a bench of their own (`checks`). The `dfe` bench compares
+       one PRBS-7 period. The lane runs at the default reltol with `trtol=1`: the stall at the
+       default was a NaN in one Newton iteration, not the c2c follower that ngspice named.
+       Time-outs and stall windows count ngspice's own CPU seconds.
      - The README's table of bench times and CPU rates (open: about 54 CPU s/ns in the data phase at
        tt against 25).
    * - C9
