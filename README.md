@@ -39,19 +39,19 @@ a row.
 
 The unrolled DFE is proven on its own: the `dfe` bench drives both phases (`rx_dfe`, the level that
 `rx_slice` uses) with a two-tap PRBS-7 pattern whose post tap is larger than its main tap, where
-thresholds at zero or swapped selects would err on half the bits, and all 254 decisions are right
-at every corner. The logic has a closed-loop case with h1 of +60 and -60 mV that checks the
+thresholds at zero or swapped selects would err on half the bits, and all 127 decisions of one
+PRBS-7 period are right at every corner. The logic has a closed-loop case with h1 of +60 and -60 mV that checks the
 speculative codes at the DAC pins. Training now ends on convergence and fails with a cause on a
-level that never settles or reaches its rail, and the margin scan measures one point at a time,
+level that never settles or reaches its rail, a failed bring-up fails its row, a threshold DAC at a
+quarter of its current fails `cold_training`, and the margin scan measures one point at a time,
 which took the logic from 3,347 to 1,269 flops. Eye height and width are read at the samplers' own
 thresholds.
 
 Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
 bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
 output at every corner (row `error_path`); the samplers' memory of their last decision (row
-`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the circuit fault that should move a
-model row, whose faulted deck stops in the simulator; the lane's CPU rate, about twice its target,
-and CI's time; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
+`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, about twice
+its target, and CI's time; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
 
 The figures below come from the `.ci/run` of commit 91b59a0 in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
