@@ -614,10 +614,13 @@ DAC wake checks stopped the bench under a weak DAC copy
    time, which fails its row, because a missing time is an error of the bench and not a fail.
 
 Lane at ss_cold exited in CI only
-   In the `.ci/run` of commit 9ddb76b the ss_cold lane exited 1 after its model and logic runs, and
-   the excerpt that CI printed did not hold the cause. The same bench at ss_cold on the same commit
-   ran through outside CI with every row as before (57 minutes of wall clock on a loaded machine).
-   The simulator's time-outs and stall windows were measured on the wall clock and are the likely
-   cause under CI's load. They now count ngspice's own CPU seconds, with a wall-clock backstop at
-   eight times the limit for a child that uses no CPU.
+   In the `.ci/run` of commit 9ddb76b the ss_cold lane exited 1 after its transient had ended. The
+   log prints simulated time to six digits, so its last value (4.60607e-08 s) rounded past the
+   transient's stop (4.606067e-08 s), and when a poll read it before ngspice exited, the CPU rate
+   after the first bit was asked for samples out of time order and raised. Whether a poll caught
+   that value was a matter of timing, so the same lane ran through outside CI once and failed in a
+   second run. The last sample now takes the later of the two times, and a test prints a time
+   rounded past the stop. The simulator's time-outs and stall windows, which were measured on the
+   wall clock, now count ngspice's own CPU seconds, with a wall-clock backstop at eight times the
+   limit for a child that uses no CPU.
 

@@ -238,3 +238,14 @@ def test_rate_after_bad_inputs_fail(tmp_path):
     with pytest.raises(spice.SpiceError):
         fake(tmp_path, 0.01, [fragment(0.5e-9), "burn20"], stall=STALL, stop_time=2e-9, mark=0.2e-9)
     assert spice.run_info()["cpu_s_per_ns_after_mark"] is None
+
+
+def test_last_time_rounded_past_the_stop(tmp_path):
+    print("a last printed time that rounds past stop_time still gives the rate after the mark")
+    stop = 4.606067e-8
+    steps = ["burn0.3", fragment(1e-8), "burn0.6", " Reference value :  4.60607e-08|", "sleep0.5"]
+    assert fake(tmp_path, 0.01, steps, stop_time=stop, mark=2e-8) == 0
+    info = spice.run_info()
+    assert info["sim_time"] == 4.60607e-8 > stop
+    assert info["cpu_s_per_ns_after_mark"] is not None and info["cpu_s_per_ns_after_mark"] > 0
+

@@ -233,7 +233,8 @@ def follow(command, log, label=None, env=None, timeout=None, stop_time=None, sta
     rate = cpu / (1e9 * simulated) if stop_time and simulated else None
     after = None
     if mark is not None and finished and simulated and simulated > mark:
-        samples.append((simulated, cpu))
+        # The log prints time to six digits, so its last value can round past stop_time.
+        samples.append((max(simulated, samples[-1][0]), cpu))
         after = rate_after(samples, mark)
     _record.last = dict(label=str(label), ended=ended, cpu_s=cpu, wall_s=time.monotonic() - started,
                         sim_time=progress.highest, stop_time=stop_time, cpu_s_per_ns=rate, mark=mark,
