@@ -152,8 +152,9 @@ margin on this channel, and a longer channel or a lower code leaves h1 to the DF
 Because the slice's own code leaves the unrolled loop little to do, the `dfe` bench proves it on
 its own. It drives both phases of `rx_dfe`, the level that `rx_slice` uses, through 50 ohm with a
 two-tap PRBS-7 pattern of 60 mV main tap and 90 mV post tap, with the speculative thresholds at
-+-90 mV from the DAC codes. With the thresholds at zero or the selects swapped, half of the 254
-decisions would be wrong (margins of -30 and -122 mV against +58 mV), and the rows `dfe_errors`
++-90 mV from the DAC codes, over one PRBS-7 period. With the thresholds at zero or the selects
+swapped, 64 of its 127 decisions would be wrong (margins of -30 and -122 mV against +58 mV), and the
+bench fails unless both err on the same bits. The rows `dfe_errors`
 and `dfe_loop_slack` hold every decision right and the select in time within the one-UI loop at
 every corner.
 
