@@ -102,44 +102,44 @@ The CTLE and the one-tap DFE share the channel's 14.3 dB of loss at 5 GHz. The t
 each boost code and corner, the cursors of the pulse response at the CTLE output on the slice's
 load and the conditioned eye that they predict with the DFE (h0 less every cursor but h1) and
 without it (h1 left as interference). The figures are the `blocks` bench's step runs in the
-`.ci/run` of commit 91b59a0 (schematic, noise-free). "Other cursors" is the signed sum of every
+`.ci/run` of commit b91fcb8 (schematic, noise-free). "Other cursors" is the signed sum of every
 cursor but h0 and h1, and the eyes count each cursor by its size.
 
 =======  ====  =======  =======  ==================  =================  ====================
 Corner   Code  h0 (mV)  h1 (mV)  Other cursors (mV)  Eye with DFE (mV)  Eye without DFE (mV)
 =======  ====  =======  =======  ==================  =================  ====================
-tt       0     363      99       219                 144                45
-tt       1     390      82       208                 183                101
-tt       2     421      66       193                 228                162
-tt       3     450      48       181                 269                221
-tt       4     480      32       166                 315                282
-tt       5     509      17       152                 357                341
-tt       6     539      1        137                 402                401
-tt       7     567      -14      123                 428                414
-ss_hot   0     431      106      244                 187                81
-ss_hot   1     470      84       227                 243                159
-ss_hot   2     510      63       206                 304                242
-ss_hot   3     549      42       187                 362                320
-ss_hot   4     588      26       164                 424                399
-ss_hot   5     625      5        147                 459                454
-ss_hot   6     661      -9       124                 492                483
-ss_hot   7     695      -22      103                 517                495
-ss_cold  0     358      90       208                 150                60
-ss_cold  1     391      71       194                 197                126
-ss_cold  2     425      54       176                 249                196
-ss_cold  3     458      34       162                 297                263
-ss_cold  4     492      17       145                 347                330
-ss_cold  5     525      -1       129                 389                389
-ss_cold  6     557      -16      111                 419                403
-ss_cold  7     588      -30      94                  444                414
-ff_cold  0     296      89       189                 107                18
-ff_cold  1     314      78       181                 133                55
-ff_cold  2     335      66       173                 162                96
-ff_cold  3     355      54       165                 190                136
-ff_cold  4     376      43       153                 223                180
-ff_cold  5     397      30       145                 252                221
-ff_cold  6     418      17       136                 282                265
-ff_cold  7     439      5        127                 312                307
+tt       0     363      99       221                 142                43
+tt       1     391      82       210                 181                99
+tt       2     421      66       195                 226                160
+tt       3     450      48       183                 267                219
+tt       4     480      33       168                 313                280
+tt       5     509      17       154                 355                338
+tt       6     539      1        139                 400                399
+tt       7     567      -14      126                 426                412
+ss_hot   0     431      106      247                 185                78
+ss_hot   1     470      84       229                 241                157
+ss_hot   2     511      63       209                 302                239
+ss_hot   3     549      43       190                 360                317
+ss_hot   4     589      26       167                 422                395
+ss_hot   5     625      5        151                 457                452
+ss_hot   6     662      -9       127                 489                480
+ss_hot   7     696      -22      106                 515                493
+ss_cold  0     358      90       210                 148                58
+ss_cold  1     391      71       195                 195                124
+ss_cold  2     425      54       178                 247                194
+ss_cold  3     459      34       163                 295                261
+ss_cold  4     492      17       147                 346                328
+ss_cold  5     525      -0       131                 387                387
+ss_cold  6     558      -16      113                 417                401
+ss_cold  7     588      -30      96                  443                412
+ff_cold  0     296      89       190                 106                17
+ff_cold  1     314      78       182                 132                54
+ff_cold  2     335      66       174                 161                95
+ff_cold  3     355      54       166                 189                135
+ff_cold  4     376      43       155                 222                179
+ff_cold  5     397      30       147                 250                220
+ff_cold  6     418      17       137                 281                264
+ff_cold  7     439      5        128                 310                305
 =======  ====  =======  =======  ==================  =================  ====================
 
 The logic sets the boost to the code of the largest predicted eye with the DFE, which is code 7 at

@@ -53,7 +53,7 @@ output at every corner (row `error_path`); the samplers' memory of their last de
 `sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, about twice
 its target, and CI's time; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
 
-The figures below come from the `.ci/run` of commit 91b59a0 in a fresh clone (`signoff run`,
+The figures below come from the `.ci/run` of commit b91fcb8 in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
 schematic; training, wake, reach and eye width are model figures.
 
@@ -62,16 +62,16 @@ schematic; training, wake, reach and eye width are model figures.
 | PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt, 0 of 256 at ss_hot, 0 of 256 at ss_cold, 0 of 256 at ff_cold | schematic | `lane` |
 | Lane words through the RTL capture and checker | 0 replay faults | lock, 0 errors at tt, lock, 0 errors at ss_hot, lock, 0 errors at ss_cold, lock, 0 errors at ff_cold | schematic and RTL | `lane` |
 | CML latches undecided or never turning | 0 | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `lane` |
-| Error path against the CTLE output (open) | 0 pins | 2 tt, 2 ss_hot, 2 ss_cold, 2 ff_cold | schematic | `lane` |
-| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 486 tt, 579 ss_hot, 491 ss_cold, 377 ff_cold mVppd | schematic | `lane` |
+| Error path against the CTLE output (open) | 0 pins | 3 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold | schematic | `lane` |
+| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 485 tt, 578 ss_hot, 490 ss_cold, 376 ff_cold mVppd | schematic | `lane` |
 | Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.88 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
 | Energy at tt | at most 25 pJ/bit | 23.0 pJ/bit (89.2 mA from vcc, 5.7 mA from vdd) | schematic | `lane`, tt |
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.67 tt, 0.16 ss_hot, 1.18 ss_cold, 0.67 ff_cold % | model and schematic | `lane` |
+| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.50 tt, 0.01 ss_hot, 1.25 ss_cold, 0.43 ff_cold % | model and schematic | `lane` |
 | Sampler memory, worst of three (open) | at most 1 mV (project) | 2.82 tt, 4.02 ss_hot, 2.22 ss_cold, 2.02 ff_cold mV | schematic, nominal | `lane` |
-| DFE loop on a post tap over its main tap | 0 of 254 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
-| DFE loop slack | at least 0 ps | 67.7 tt, 58.3 ss_hot, 64.1 ss_cold, 75.0 ff_cold ps | schematic | `dfe` |
-| Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.2 ss_hot, 24.6 ss_cold, 22.2 ff_cold us | model, real logic | `blocks` |
+| DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
+| DFE loop slack | at least 0 ps | 67.7 tt, 57.9 ss_hot, 63.5 ss_cold, 74.7 ff_cold ps | schematic | `dfe` |
+| Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.9 ss_hot, 24.6 ss_cold, 22.2 ff_cold us | model, real logic | `blocks` |
 | Warm wake to error-free PRBS-7 | at most 4 us | 1.92 tt, 1.92 ss_hot, 1.92 ss_cold, 1.92 ff_cold us | model, real logic | `blocks` |
 | dLev(1,1) reach | at most 90 % (project) | 56 tt, 64 ss_hot, 62 ss_cold, 47 ff_cold % | model codes | `blocks` |
 | Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.91 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
@@ -79,6 +79,7 @@ schematic; training, wake, reach and eye width are model figures.
 | CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 10.76 tt, 11.22 ss_hot, 11.48 ss_cold, 9.90 ff_cold dB | schematic | `blocks` |
 | Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers; 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` |
 | Wake time the model takes (nbias or DAC lines, the later) | (model wake time) | 35.9 tt, 41.4 ss_hot, 35.5 ss_cold, 32.3 ff_cold ns | schematic | `blocks` |
+| DAC lines dead at the wake, threshold drift over the last 30 ns | 0, at most 0.2 mV (project) | 0 lines at every corner; 0.031 tt, 0.030 ss_hot, 0.027 ss_cold, 0.030 ff_cold mV | schematic | `blocks` |
 | Clock buffer skew on the slice loads | at most 15 ps (project) | 9.9 tt, 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `checks` |
 | Word clock capture from the nearest shift | at least 25 % (project) | 37 tt, 31 ss_hot, 38 ss_cold, 40 ff_cold % | schematic | `checks` |
 | Logic testbench failures, reset unknowns | 0, 0 | 0 failed checks in 14 case runs, 0 unknown outputs | RTL and model | `logic` |
@@ -131,30 +132,28 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench in the `.ci/run` of commit 91b59a0 in a fresh clone on 8 cores, which took
-96.5 minutes in all (361 minutes of user CPU time, against 213 at commit bfce8a3): install and
-tests 237 s (439 tests), the spec check 3451 s and the faults check 2104 s. The faults start
-together, and the longest was the select-swap fault's `dfe` bench, whose four corners ran about
-two at a time. That run ended in SIGNOFF FAIL on the faults check: under the quartered DAC unit
-fault the `sampler_static` deck stopped in the simulator at every corner, which is no catch, so that
-fault is out of the configuration and listed. The `dfe` bench and its fault added about 80 CPU
-minutes, more than the lane saved, so CI's CPU time rose (open). The corners of a bench run side by side, and the lane bench
-repeats the block runs that it needs, because benches share no results. Sign-off started the
-`blocks` runs and the lanes together, then `checks`, `dfe` and `logic` as cores came free.
+Times of each bench in the `.ci/run` of commit b91fcb8 in a fresh clone on 8 cores, which took
+86.0 minutes in all (307 minutes of user CPU time, against 361 at commit 91b59a0 and 213 at
+commit bfce8a3): install and tests 272 s (459 tests), the spec check 3206 s and the faults check
+1679 s. The corners of a bench run side by side, and the lane bench repeats the block runs that it
+needs, because benches share no results. Sign-off started the `blocks` runs and the lanes together,
+then `checks`, `dfe` and `logic` as cores came free. The faults start together after the spec check,
+and each reruns its row's bench at that row's corners one corner after another, so the select-swap
+fault's four `dfe` runs (about 26 minutes) set the faults check's time. The CI time is above the
+60 minutes that is the target (open).
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` decks, then the model | 7.4 min | 8.7 min | 9.0 min | 7.7 min |
-| `checks` | 3.1 min | 3.4 min | 3.0 min | 3.6 min |
-| `dfe` transient | 9.9 min | 8.7 min | 11.4 min | 11.2 min |
-| `lane` transient (46 ns) | 38.7 min (49.9 CPU s/ns, 56.1 in the data phase) | 34.0 min (43.9, 48.3) | 45.0 min (58.1, 66.5) | 47.1 min (60.8, 67.6) |
-| `lane` memory deck, beside the transient | 6.6 min | 6.3 min | 7.9 min | 7.8 min |
-| `logic` (once) | 1.7 min | | | |
+| `blocks` decks, two at a time | 4.0 min (208 CPU s) | 4.2 min (222) | 4.0 min (216) | 3.9 min (209) |
+| `dfe` transient (25 ns) | 7.5 min (368 CPU s) | 6.3 min (318) | 8.6 min (447) | 8.2 min (445) |
+| `lane` transient (46 ns) | 39.3 min (44.3 CPU s/ns, 49.4 in the data phase) | 32.2 min (35.2, 37.7) | 45.2 min (52.3, 60.1) | 46.9 min (54.4, 58.8) |
+| `lane` memory deck, beside the transient | 8.2 min | 8.0 min | 9.4 min | 9.2 min |
 
-The lane runs with KLU at reltol 1e-4 throughout. At the default reltol its data phase ran at 29 to
-35 CPU s/ns in a trial outside CI, but it stalled with a time step too small in the odd error path's
-c2c follower at 34 ns, also with that follower's emitter branch held at vcc in sleep (design notes).
-The bench sources now set no breakpoints in the data phase and the transient is 46 ns long instead
-of 52, so a lane costs about 12 % less CPU than in the CI of commit cf146f6 (38 CPU min at tt
-against 43), short of the halving that is the target (open). `make crossed` and `make trim` are not
-part of CI.
+The lane runs with KLU at the default reltol and `trtol=1`. At the default `trtol` it stopped with a
+time step too small after a NaN in one Newton iteration, whose source is not found (design notes).
+Its data phase cost 37.7 to 60.1 CPU s/ns over the corners in this run, against 48.3 to 67.6 at
+reltol 1e-4 in the run of commit 91b59a0, short of the 25 CPU s/ns that is the target (open). The
+`dfe` bench compares one PRBS-7 period instead of two, and `blocks` runs its decks two at a time
+and starts its step decks from a settled channel. Simulator time-outs count ngspice's own CPU
+seconds, so a loaded or smaller machine meets the same limits. `make crossed` and `make trim` are
+not part of CI.
