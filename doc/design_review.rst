@@ -312,8 +312,8 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
        one PRBS-7 period. The lane runs at the default reltol with `trtol=1`: the stall at the
        default was a NaN in one Newton iteration, not the c2c follower that ngspice named.
        Time-outs and stall windows count ngspice's own CPU seconds.
-     - The README's table of bench times and CPU rates (open: about 54 CPU s/ns in the data phase at
-       tt against 25).
+     - The README's table of bench times and CPU rates from the `.ci/run` of commit b91fcb8 (open:
+       37.7 to 60.1 CPU s/ns in the data phase against 25, and 86 minutes of CI against 60).
    * - C9
      - The c2c could not sleep and lost its gain at ss_hot_fast_passives, which also stopped the
        word clock.
