@@ -610,7 +610,7 @@ DAC wake checks stopped the bench under a weak DAC copy
    as dead (46 mV at tt against its 50 mV bound) and, at ss_hot, saw them still moving 0.23 mV at
    the end. Each stopped `blocks` before the model ran, so the fault never reached the training
    that it should fail. Dead lines and the end drift are now rows (`dac_lines`, `dac_drift`) and the
-   bench goes on. A model case that fails a check gives the case's whole length (320 us) as its
+   bench goes on. A model case that fails a check gives the case's time-out (320 us) as its
    time, which fails its row, because a missing time is an error of the bench and not a fail.
 
 Lane at ss_cold exited in CI only

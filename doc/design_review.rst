@@ -278,7 +278,7 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
      - major
      - The coarse step ends on convergence, a level that moved the same way at every fine update
        ends the bring-up with UNSETTLED, a level past the DAC's range reaches its rail, and a case
-       with a failed check gives its whole length (320 us) as its time, so its row fails. `blocks`
+       with a failed check gives its time-out (320 us) as its time, so its row fails. `blocks`
        prints the reach of dLev(1,1). The sampler deck's reference now ramps with vcc, and dead or
        drifting DAC lines are rows (`dac_lines`, `dac_drift`) instead of stops of the bench, so a
        weak DAC copy reaches the training.

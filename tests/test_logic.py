@@ -380,9 +380,9 @@ def test_cold_case_that_cannot_reach_its_level_stops_at_the_rail(binary, tmp_pat
      ["train_us = 25.5  (", "wake_us = 320  (model, 3 failed", "reach_pct = 78.4314"], ["wake_us = 1.9"]),
     ({"cold": 1, "wake": 1}, None, ["train_us = 320  (", "wake_us = 320  ("], ["reach_pct ="]),
 ])
-def test_blocks_prints_clean_times_or_the_case_length(monkeypatch, capsys, tmp_path, failures, codes, printed,
+def test_blocks_prints_clean_times_or_the_case_time_out(monkeypatch, capsys, tmp_path, failures, codes, printed,
                                                       absent):
-    print(f"failed checks {failures}: blocks prints {printed}, each failed case at its 320 us length, and no {absent}")
+    print(f"failed checks {failures}: blocks prints {printed}, each failed case at its 320 us time-out, and no {absent}")
     assert logic.CASE_US == pytest.approx(320.0)
     from wasatch import bench
 

@@ -445,8 +445,8 @@ def model_figures(runner, figures):
     report("model_eye_height_1e12_mv", 1e3 * result["height"], "estimate at 1e-12 at the eye centre")
     trained = logic.train(params, runner.folder / "logic")
 
-    # A case with a failed check shows no bring-up, so its time is given as the case's whole
-    # length, which fails the row. A missing figure would be an error of the bench instead.
+    # A case with a failed check shows no bring-up, so its time is given as the case's time-out,
+    # which fails the row. A missing figure would be an error of the bench instead.
     for figure, case, about in (("train_us", "cold", "model, cold bring-up to error-free PRBS-7"),
                                 ("wake_us", "wake", "model, fast wake to error-free PRBS-7")):
         if figure in trained:
@@ -454,7 +454,7 @@ def model_figures(runner, figures):
         else:
             failed = trained["failures"][case]
             progress(f"no {figure}, because {failed} of the {case} case's checks failed")
-            report(figure, logic.CASE_US, f"model, {failed} failed checks: no bring-up shown, the case's length stands in")
+            report(figure, logic.CASE_US, f"model, {failed} failed checks: no bring-up shown, the case's time-out stands in")
     if trained["codes"] is not None:
         report("reach_pct", logic.reach_pct(trained["codes"]),
                "model, larger trained dLev(1,1) over the error DAC's 255 codes, at the schematic's volts a code")

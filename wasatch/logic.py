@@ -48,7 +48,7 @@ CASES = (
 # a whole case runs well under this many clk312 cycles (40 us a cold bring-up, 62 us a 64-point scan)
 CASE_CYCLES = 100000
 
-# word period of the testbench (us), and a case's whole length at its time-out
+# word period of the testbench (us), and the time-out of a case in us
 WORD_US = 0.0032
 CASE_US = CASE_CYCLES * WORD_US
 
