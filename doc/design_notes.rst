@@ -462,6 +462,27 @@ Lane stall traced to a NaN, not to the c2c
    on the same load, its tt data phase cost 39.1 against 48.1 CPU s/ns, and the tt and ff_cold
    lanes carried PRBS-7 error-free. The c2c notes above are kept as they were run.
 
+Lane step limit and integration
+   A profile of the first 16 ns of the tt lane (`.options acct`, copies of the lane deck of the
+   `.ci/run` of commit b91fcb8 run outside the bench) took 4,276 accepted steps, about one every
+   3.7 ps against the 4 ps limit, 3.4 Newton iterations a step, and 83 % of its time in device
+   evaluation (27.6 ms an iteration on 13,863 equations). The step limit, not the truncation error,
+   set the step. Over the first 20 ns an 8 ps limit took 16 % fewer iterations and a 6 ps limit
+   12 % fewer, but with 8 ps the whole lane stopped with a time step too small at 12.7 ns at
+   ss_cold and 11.0 ns at ff_cold, where ngspice first named the error sampler's degeneration
+   resistor's internal node singular. `trtol` of 2 and of 3 stopped at 13.58 ns at tt, and the
+   trapezoidal rule saved 6 % of the iterations with the 4 ps limit and stopped at 13.78 ns with
+   8 ps. 1 Tohm from every node to ground (`rshunt=1e12`) carried the stopped ss_cold deck past
+   its stop, and 1 Gohm the ff_cold deck, while `rshunt` did not cure the stops at the default
+   `trtol` in the lane, the loop deck or the memory deck. The lane now runs at Gear, `trtol=1`,
+   `rshunt=1e12` and an 8 ps limit. Run outside CI on this tree (`signoff sim`, four lanes side by
+   side), all four corners carried PRBS-7 error-free (256 bits each) with eye heights of 485.0,
+   571.0, 489.1 and 376.5 mVppd at tt, ss_hot, ss_cold and ff_cold against 484.7, 578.1, 490.1
+   and 376.1 in the `.ci/run` of commit b91fcb8 at 4 ps, the widths unchanged but at ss_hot (0.86
+   against 0.88 UI), and the same counts of error-path pins. The slice holds about 1,940 MOS
+   devices, of which the ten deserialisers and fourteen c2c converters hold about 1,320 and the
+   DACs about 410, and 408 HBTs.
+
 Front-end step runs stalling at ss_cold
    Two of the eight step runs at ss_cold took about 14 minutes each with the trapezoidal rule.
    With Gear integration the same run takes 24 s, and h0, h1 and the predicted eye move by less
@@ -500,9 +521,15 @@ Loop deck kick held nbias back
 Loop deck at a looser tolerance
    At reltol 1e-3 and 3e-4 the loop deck stopped with a time step too small in the held-on bench
    load of the odd error output (`xqsubodm_n`) during the start, just after the HBT model's
-   temperature-limiter NaN message (5.8 and 7.7 ns at tt). The deck stays at reltol 1e-4, and the
-   cause is not traced. A 20 ps step limit instead of 5 ps saved no CPU time. One PRBS-7 period
-   instead of two brought the deck from 591 to 362 CPU s at tt.
+   temperature-limiter NaN message (5.8 and 7.7 ns at tt). The cause is not traced. A 20 ps step
+   limit instead of 5 ps saved no CPU time. One PRBS-7 period instead of two brought the deck from
+   591 to 362 CPU s at tt. As in the lane, `trtol=1` at the default reltol runs through: copies of
+   the four loop decks of the `.ci/run` of commit b91fcb8 ran through at every corner, with the
+   same decisions, margins within 0.01 mV and loop slack within 0.3 ps, and at tt the deck took
+   289 CPU s against 349 at reltol 1e-4 on the same load. The deck now runs so. With a 10 ps limit
+   it took more steps (2,410 rejected against 1,563), and with that limit at the default `trtol`
+   it stopped at 4.8 ns. The sampler memory deck stopped at 11.1 ns at tt and 16.0 ns at ff_cold at the
+   default reltol with `trtol=1`, so it stays at reltol 1e-4.
 
 Sampler memory at its cause (open)
    Cross-coupled dummy npn13G2 junctions on each flip-flop's slave input pair (base on a master
@@ -588,7 +615,22 @@ CTLE AC deck cost
    Newton from the initial guess never converges on `ctle_ac`, even on the front end alone, so each
    operating point and AC sweep repeats gmin stepping through both phases' samplers, about 7 CPU s
    each at tt. `noopiter` and one sweep at code 0 for the sampler load took the deck from 89 to 69
-   CPU s. Setting `gminsteps=0` made a single operating point take 370 s.
+   CPU s. Setting `gminsteps=0` made a single operating point take 370 s. The deck now sweeps only
+   the two end codes, 0 and 7, which the row and the datasheet read, and leaves the codes between
+   to the step decks: 22 CPU s at tt against 59 on the same machine, with the same figures.
+
+Verilator builds in every bench
+   Each `blocks` and `lane` run built the logic's testbench, and each lane the model's, about a
+   minute of CPU each, some twenty times a CI run and on the lane's path to its transient. Builds
+   are now kept under `build/verilator`, one for each hash of the Verilator version, the options
+   and the sources' text, behind a lock, so a run builds each testbench once and a patched source
+   builds afresh.
+
+Faults at one corner
+   A fault reruns its row's bench one corner after another, so the select-swap fault's four
+   `dfe` runs (1,676 s in the `.ci/run` of commit b91fcb8) set the faults check's time. A wrong
+   select shows at any corner, so the fault is judged on a row at ss_hot alone, and `dfe_errors`
+   still holds every corner.
 
 Clock buffers past Vce under the bench reference kick
    While the lane's bench reference carries 300 uA (3.5 to 8 ns), the input bias drop of every

@@ -166,6 +166,9 @@ def test_lane_runs_with_klu_and_tight_steps_then_checks():
                      1e-9, 40e-9, 1.2, checks="meas tran probe_check max v(ck312)")
     options = re.search(r"^\.options klu .*$", text, re.M).group(0).split()
     assert "trtol=1" in options and not any(option.startswith("reltol") for option in options)
+    assert "rshunt=1e12" in options
+    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+) uic$", text, re.M)
+    assert [float(value) for value in tran.groups()] == pytest.approx([1e-12, 40e-9, 8e-12])
     control = text[text.index(".control"):].splitlines()
     assert "resume" not in control and "stop when time > 16n" not in control
     order = [control.index(line) for line in ("run", "meas tran probe_check max v(ck312)")]

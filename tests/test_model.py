@@ -2,10 +2,12 @@
 
 import importlib.util
 import math
+import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
 import pytest
 
 from pulses import nyquist_pulse
@@ -328,10 +330,41 @@ def test_build_fails_clearly(tmp_path, monkeypatch):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken; wire [3:0 x; endmodule\n")
     with pytest.raises(model.ModelError, match="build of broken failed"):
-        model.build(tmp_path / "obj", "broken", [broken])
+        model.build(tmp_path / "obj", "broken", [broken], cache=tmp_path / "cache")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(model.ModelError, match="verilator is not on PATH"):
-        model.build(tmp_path / "obj", "broken", [broken])
+        model.build(tmp_path / "obj", "broken", [broken], cache=tmp_path / "cache")
+
+
+def test_build_cache_reuses_and_rebuilds(tmp_path, capsys):
+    print("a second build of the same sources reuses the first, and a changed source builds afresh")
+    source = tmp_path / "tiny.sv"
+    source.write_text('module tiny; initial begin $display("tiny = 1"); $finish; end endmodule\n')
+    cache = tmp_path / "cache"
+    first = model.build(tmp_path / "a", "tiny", [source], cache=cache)
+    built = first.stat().st_mtime_ns
+    second = model.build(tmp_path / "b", "tiny", [source], cache=cache)
+    assert second == first and second.stat().st_mtime_ns == built
+    assert "using the Verilator build of tiny" in capsys.readouterr().out
+
+    source.write_text('module tiny; initial begin $display("tiny = 2"); $finish; end endmodule\n')
+    third = model.build(tmp_path / "c", "tiny", [source], cache=cache)
+    assert third != first and first.is_file()
+    assert "tiny = 2" in subprocess.run([str(third)], capture_output=True, text=True).stdout
+    assert "tiny = 1" in subprocess.run([str(first)], capture_output=True, text=True).stdout
+
+
+def test_build_cache_keeps_no_failed_build(tmp_path):
+    print("a failed build leaves nothing in the cache, and the mended source then builds")
+    source = tmp_path / "tiny.sv"
+    source.write_text("module tiny; wire [3:0 x; endmodule\n")
+    cache = tmp_path / "cache"
+    with pytest.raises(model.ModelError, match="build of tiny failed"):
+        model.build(tmp_path / "a", "tiny", [source], cache=cache)
+    assert not [path for path in cache.iterdir() if path.is_dir()]
+    source.write_text('module tiny; initial begin $display("tiny = 3"); $finish; end endmodule\n')
+    executable = model.build(tmp_path / "a", "tiny", [source], cache=cache)
+    assert "tiny = 3" in subprocess.run([str(executable)], capture_output=True, text=True).stdout
 
 
 def test_write_params_refuses_bad_input():

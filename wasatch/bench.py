@@ -210,7 +210,7 @@ def block_figures(runner, pool, for_lane):
     # CTLE on the front end and the samplers
     progress("CTLE AC per boost code")
     _, _, values = runner.deck("ctle_ac")
-    for code in range(8):
+    for code in (0, 7):
         report(f"ctle_boost_db_code{code}", need(values, f"boost_db_code{code}", "ctle_ac"))
     figures["ctle_boost_db"] = values["boost_db_code7"]
     report("ctle_boost_db", figures["ctle_boost_db"], "dB, top code")

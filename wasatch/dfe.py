@@ -54,8 +54,8 @@ DATA_START = 11.2e-9 + CLOCK_START + CLOCK_DELAY - UI / 2
 STEP = 1e-12
 MAX_STEP = 5e-12
 
-# CPU s a simulated ns with room: 11.8 (ss_hot) to 18.4 (ff_cold) over the corners, on a
-# machine loaded to 7 or 8 of its 8 cores
+# CPU s a simulated ns with room: 11.4 (tt) to 17.1 (ss_cold) over the corners, run outside
+# the bench on a machine loaded to 4 to 7 of its 8 cores
 RATE = 30.0
 
 # a decision read at least this far from zero (V), else it counts as wrong
@@ -210,9 +210,10 @@ def transient_deck(title, bits, codes, stop):
 {CLOCK_PATH}
 {DFE.format(codes=code_pins(), next_stages=NEXT_STAGES)}
 
-* A tenfold tighter reltol: at 1e-3 and at 3e-4 the run stops with a time step too small in
-* the held sub-sampler pair (xqsubodm_n) during the start at tt.
-.options klu warn=1 maxwarns=100000 method=gear reltol=1e-4
+* Tighten the step control, not reltol. At the default trtol the run stops with a time step
+* too small in the held sub-sampler pair (xqsubodm_n) during the start at tt, after a NaN in
+* the HBT model. A tenfold tighter reltol also runs through, at a fifth more CPU time.
+.options klu warn=1 maxwarns=100000 method=gear trtol=1
 .tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
 run

@@ -167,6 +167,11 @@ xchannel tx_p tx_n pad_p pad_n backplane
 # operating point (13 to 17 ns over the corners).
 REST = 12e-9
 
+# largest time step of the lane transient
+# The step control holds the lane at this step most of the time: 8 ps instead of 4 ps cut a
+# 20 ns tt start by 16 % of its Newton iterations.
+MAX_STEP = 8e-12
+
 # bench reference: 300 uA while the CML supply comes up, then 100 uA
 # The bias block copies it ten times into the nbias line, which brings the line's
 # 18 pF of tail gates within 1 % of its operating point by 17 ns at every corner
@@ -193,8 +198,10 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
 * Tighten the step control, not reltol. At the default trtol one Newton step at a bench clock
 * edge put a NaN in the solution, after which ngspice stopped with a time step too small and
 * named the netlist's last HBT (the odd error path's c2c follower), whatever the source.
-.options klu warn=1 maxwarns=100000 method=gear trtol=1
-.tran {step:.3e} {stop:.6e} 0 {4 * step:.3e} uic
+* With the 8 ps step limit the same stop came at ss_cold and ff_cold after a singular matrix;
+* 1 Tohm from every node to ground (rshunt, a picoamp at a volt) carried both through.
+.options klu warn=1 maxwarns=100000 method=gear trtol=1 rshunt=1e12
+.tran {step:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
 {_readout(probes, checks)}"""
 
 

@@ -1,5 +1,7 @@
 """Slice model parameters, build and runs"""
 
+import fcntl
+import hashlib
 import re
 import shutil
 import subprocess
@@ -22,6 +24,7 @@ PARAMETERS = (
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "slice_model.sv"]
 TESTBENCH = ROOT / "model" / "tb" / "model_tb.sv"
+BUILD_CACHE = ROOT / "build" / "verilator"
 
 # messages of a failed assertion or a fatal in Verilator and Icarus
 FAILURE = re.compile(r"%(Error|Fatal)|Assertion failed|^(FATAL|ERROR)\b")
@@ -95,30 +98,51 @@ def write_params(path, corner, pulses, g_th_mv, g_trim_mv, offsets_mv, latency_u
     return path
 
 
-def build(folder, top, sources, flags=()):
-    """Build a Verilator binary of top from sources into folder; return its path."""
+def build(folder, top, sources, flags=(), cache=None):
+    """Build a Verilator binary of top from sources and return its path.
+
+    Builds are kept under cache (build/verilator of the project by default), one folder for
+    each hash of the Verilator version, the options and the sources' text, so every bench of a
+    run shares one build of each testbench and a changed source builds afresh. A lock makes
+    a second builder wait for the first. folder is where the build is reported for.
+    """
     verilator = shutil.which("verilator")
     if verilator is None:
         raise ModelError("verilator is not on PATH, so the model cannot be built")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(Path(source)) for source in sources]
+    sources = [Path(source) for source in sources]
     for source in sources:
-        if not Path(source).is_file():
+        if not source.is_file():
             raise ModelError(f"source {source} not found")
-    command = [
-        verilator, "--binary", "-O2", "--x-assign", "fast", "--x-initial", "unique", "--assert",
-        "--timescale", "1ps/1ps", "--build-jobs", "1", "--top-module", top,
-        "-Mdir", str(folder), "-o", f"V{top}", *flags, *sources,
-    ]
-    print(f"building {top} with Verilator in {folder}")
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        log = (result.stdout + result.stderr).strip().splitlines()
-        raise ModelError(f"Verilator build of {top} failed:\n" + "\n".join(log[-30:]))
-    executable = folder / f"V{top}"
-    if not executable.is_file():
-        raise ModelError(f"Verilator build left no {executable}")
+    options = ["--binary", "-O2", "--x-assign", "fast", "--x-initial", "unique", "--assert",
+               "--timescale", "1ps/1ps", "--build-jobs", "1", "--top-module", top, *flags]
+    version = subprocess.run([verilator, "--version"], capture_output=True, text=True).stdout.strip()
+    digest = hashlib.sha256("\0".join([version, *options]).encode())
+    for source in sources:
+        digest.update(b"\0" + source.name.encode() + b"\0" + source.read_bytes())
+    cache = Path(cache) if cache is not None else BUILD_CACHE
+    cache.mkdir(parents=True, exist_ok=True)
+    place = cache / f"{top}-{digest.hexdigest()[:16]}"
+    executable = place / f"V{top}"
+
+    # build once under the lock, into a fresh folder that is renamed into place whole
+    with open(cache / f"{place.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if executable.is_file():
+            print(f"using the Verilator build of {top} in {place} for {folder}")
+            return executable
+        scratch = cache / f"{place.name}.building"
+        shutil.rmtree(scratch, ignore_errors=True)
+        print(f"building {top} with Verilator in {place} for {folder}")
+        command = [verilator, *options, "-Mdir", str(scratch), "-o", f"V{top}", *map(str, sources)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            shutil.rmtree(scratch, ignore_errors=True)
+            log = (result.stdout + result.stderr).strip().splitlines()
+            raise ModelError(f"Verilator build of {top} failed:\n" + "\n".join(log[-30:]))
+        if not (scratch / f"V{top}").is_file():
+            shutil.rmtree(scratch, ignore_errors=True)
+            raise ModelError(f"Verilator build left no V{top}")
+        scratch.rename(place)
     return executable
 
 

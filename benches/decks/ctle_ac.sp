@@ -80,10 +80,11 @@ echo sleep_vce_p_v = $&sleep_vce_p
 echo sleep_vce_n_v = $&sleep_vce_n
 alter vsleep dc = 0
 
-* sweep the boost code
-* Each AC analysis solves the operating point of both phases' samplers again, so the
-* samplers' input capacitance is read from code 0's sweep and not from one of its own.
-foreach code 0 1 2 3 4 5 6 7
+* sweep the boost code, its ends only
+* Each AC analysis solves the operating point of both phases' samplers again, through
+* gmin stepping at some 6 CPU s, so the codes between the ends are left to the step decks,
+* and the samplers' input capacitance is read from code 0's sweep.
+foreach code 0 7
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
   let bit2 = floor($code / 4)
