@@ -627,10 +627,11 @@ Verilator builds in every bench
    builds afresh.
 
 Faults at one corner
-   A fault reruns its row's bench one corner after another, so the select-swap fault's four
-   `dfe` runs (1,676 s in the `.ci/run` of commit b91fcb8) set the faults check's time. A wrong
-   select shows at any corner, so the fault is judged on a row at ss_hot alone, and `dfe_errors`
-   still holds every corner.
+   A fault reruns its row's bench at every corner of that row. In the `.ci/run` of commit b91fcb8
+   the select-swap fault's four `dfe` runs ran one after another and set the faults check's time
+   (1,676 s). A wrong select shows at any corner, so the fault is judged on a row at ss_hot alone,
+   and `dfe_errors` still holds every corner. In the `.ci/run` of commit 36d08b7 the fault gave 36
+   wrong decisions at ss_hot, and the faults check took 294 s.
 
 Clock buffers past Vce under the bench reference kick
    While the lane's bench reference carries 300 uA (3.5 to 8 ns), the input bias drop of every

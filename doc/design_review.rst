@@ -309,11 +309,15 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
        settled start. `blocks` keeps only what a row or the model reads, runs its decks two at a time
        and starts its step decks from a settled channel (3 to 4 minutes a corner outside CI), and the
        clock tree and word clock decks are a bench of their own (`checks`). The `dfe` bench compares
-       one PRBS-7 period. The lane runs at the default reltol with `trtol=1`: the stall at the
-       default was a NaN in one Newton iteration, not the c2c follower that ngspice named.
-       Time-outs and stall windows count ngspice's own CPU seconds.
-     - The README's table of bench times and CPU rates from the `.ci/run` of commit b91fcb8 (open:
-       37.7 to 60.1 CPU s/ns in the data phase against 25, and 86 minutes of CI against 60).
+       one PRBS-7 period at `trtol=1`. The lane runs at the default reltol with `trtol=1`: the
+       stall at the default was a NaN in one Newton iteration, not the c2c follower that ngspice
+       named. An 8 ps step limit with `rshunt=1e12` took some 16 % of its Newton iterations away.
+       The CTLE AC deck sweeps its end codes only, each Verilator testbench is built once a run,
+       and the select-swap fault is judged at ss_hot alone. Time-outs and stall windows count
+       ngspice's own CPU seconds.
+     - The README's table of bench times and CPU rates from the `.ci/run` of commit 36d08b7: 41.9
+       minutes and 173 CPU minutes of CI (open: 28.8 to 43.5 CPU s/ns in the lane's data phase
+       against 25).
    * - C9
      - The c2c could not sleep and lost its gain at ss_hot_fast_passives, which also stopped the
        word clock.

@@ -50,10 +50,10 @@ thresholds.
 Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
 bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
 output at every corner (row `error_path`); the samplers' memory of their last decision (row
-`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, about twice
-its target, and CI's time; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
+`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, above
+its target; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
 
-The figures below come from the `.ci/run` of commit b91fcb8 in a fresh clone (`signoff run`,
+The figures below come from the `.ci/run` of commit 36d08b7 in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
 schematic; training, wake, reach and eye width are model figures.
 
@@ -63,14 +63,14 @@ schematic; training, wake, reach and eye width are model figures.
 | Lane words through the RTL capture and checker | 0 replay faults | lock, 0 errors at tt, lock, 0 errors at ss_hot, lock, 0 errors at ss_cold, lock, 0 errors at ff_cold | schematic and RTL | `lane` |
 | CML latches undecided or never turning | 0 | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `lane` |
 | Error path against the CTLE output (open) | 0 pins | 3 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold | schematic | `lane` |
-| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 485 tt, 578 ss_hot, 490 ss_cold, 376 ff_cold mVppd | schematic | `lane` |
-| Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.88 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
+| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 485 tt, 571 ss_hot, 489 ss_cold, 376 ff_cold mVppd | schematic | `lane` |
+| Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.86 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
 | Energy at tt | at most 25 pJ/bit | 23.0 pJ/bit (89.2 mA from vcc, 5.7 mA from vdd) | schematic | `lane`, tt |
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.50 tt, 0.01 ss_hot, 1.25 ss_cold, 0.43 ff_cold % | model and schematic | `lane` |
+| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.59 tt, 1.21 ss_hot, 1.45 ss_cold, 0.48 ff_cold % | model and schematic | `lane` |
 | Sampler memory, worst of three (open) | at most 1 mV (project) | 2.82 tt, 4.02 ss_hot, 2.22 ss_cold, 2.02 ff_cold mV | schematic, nominal | `lane` |
 | DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
-| DFE loop slack | at least 0 ps | 67.7 tt, 57.9 ss_hot, 63.5 ss_cold, 74.7 ff_cold ps | schematic | `dfe` |
+| DFE loop slack | at least 0 ps | 67.5 tt, 57.8 ss_hot, 63.2 ss_cold, 74.6 ff_cold ps | schematic | `dfe` |
 | Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.9 ss_hot, 24.6 ss_cold, 22.2 ff_cold us | model, real logic | `blocks` |
 | Warm wake to error-free PRBS-7 | at most 4 us | 1.92 tt, 1.92 ss_hot, 1.92 ss_cold, 1.92 ff_cold us | model, real logic | `blocks` |
 | dLev(1,1) reach | at most 90 % (project) | 56 tt, 64 ss_hot, 62 ss_cold, 47 ff_cold % | model codes | `blocks` |
@@ -132,28 +132,34 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench in the `.ci/run` of commit b91fcb8 in a fresh clone on 8 cores, which took
-86.0 minutes in all (307 minutes of user CPU time, against 361 at commit 91b59a0 and 213 at
-commit bfce8a3): install and tests 272 s (459 tests), the spec check 3206 s and the faults check
-1679 s. The corners of a bench run side by side, and the lane bench repeats the block runs that it
-needs, because benches share no results. Sign-off started the `blocks` runs and the lanes together,
-then `checks`, `dfe` and `logic` as cores came free. The faults start together after the spec check,
-and each reruns its row's bench at that row's corners one corner after another, so the select-swap
-fault's four `dfe` runs (about 26 minutes) set the faults check's time. The CI time is above the
-60 minutes that is the target (open).
+Times of each bench in the `.ci/run` of commit 36d08b7 in a fresh clone on 8 cores, which took
+41.9 minutes in all (173 minutes of user CPU time, against 307 at commit b91fcb8, 361 at commit
+91b59a0 and 213 at commit bfce8a3): install and tests 206 s (461 tests), the spec check 2013 s
+and the faults check 294 s. The corners of a bench run side by side, and the lane bench repeats
+the block runs that it needs, because benches share no results. Sign-off started the `blocks`
+runs and the lanes together, then `logic`, `checks` and `dfe` as cores came free, so the
+slowest lane (ff_cold, 33.5 minutes from its start) set the spec check's time. The faults start
+together after the spec check, and each reruns its row's bench at that row's corners as cores come
+free: the quartered-unit fault's four `blocks` runs, two at a time, set the faults check's time.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks` decks, two at a time | 4.0 min (208 CPU s) | 4.2 min (222) | 4.0 min (216) | 3.9 min (209) |
-| `dfe` transient (25 ns) | 7.5 min (368 CPU s) | 6.3 min (318) | 8.6 min (447) | 8.2 min (445) |
-| `lane` transient (46 ns) | 39.3 min (44.3 CPU s/ns, 49.4 in the data phase) | 32.2 min (35.2, 37.7) | 45.2 min (52.3, 60.1) | 46.9 min (54.4, 58.8) |
-| `lane` memory deck, beside the transient | 8.2 min | 8.0 min | 9.4 min | 9.2 min |
+| `blocks`, decks two at a time, then the model and the logic | 2.3 min (decks 132 CPU s) | 2.4 min (135) | 2.5 min (141) | 2.4 min (134) |
+| `checks` | 2.5 min | 2.8 min | 2.7 min | 3.0 min |
+| `dfe`, its transient of 25.4 ns | 3.7 min (184 CPU s) | 3.4 min (166) | 4.5 min (236) | 4.3 min (231) |
+| `lane`, whole bench | 25.6 min | 23.1 min | 30.8 min | 33.5 min |
+| `lane` transient (46 ns) | 23.0 min (28.0 CPU s/ns, 33.7 in the data phase) | 20.3 min (24.2, 28.8) | 28.1 min (34.5, 42.1) | 30.8 min (37.8, 43.5) |
+| `lane` memory deck, beside the transient | 4.3 min | 4.3 min | 4.4 min | 4.8 min |
 
-The lane runs with KLU at the default reltol and `trtol=1`. At the default `trtol` it stopped with a
-time step too small after a NaN in one Newton iteration, whose source is not found (design notes).
-Its data phase cost 37.7 to 60.1 CPU s/ns over the corners in this run, against 48.3 to 67.6 at
-reltol 1e-4 in the run of commit 91b59a0, short of the 25 CPU s/ns that is the target (open). The
-`dfe` bench compares one PRBS-7 period instead of two, and `blocks` runs its decks two at a time
-and starts its step decks from a settled channel. Simulator time-outs count ngspice's own CPU
-seconds, so a loaded or smaller machine meets the same limits. `make crossed` and `make trim` are
-not part of CI.
+The lane runs with KLU and Gear integration at the default reltol, `trtol=1`, `rshunt=1e12` and
+an 8 ps step limit. The step limit set its step, so 8 ps instead of 4 ps took some 16 % fewer
+Newton iterations; with 8 ps alone the lane stopped with a time step too small at ss_cold and
+ff_cold after a singular matrix, and 1 Tohm from every node to ground carried it through (design
+notes). Its data phase cost 28.8 to 43.5 CPU s/ns over the corners in this run, against 37.7 to
+60.1 at commit b91fcb8 on a more loaded machine, still above the 25 CPU s/ns that is the target
+(open). The `dfe` bench runs at `trtol=1` instead of reltol 1e-4, the `ctle_ac` deck sweeps only
+the boost codes 0 and 7, each Verilator testbench is built once a run under `build/verilator`,
+and the select-swap fault is judged on a row at ss_hot alone. Simulator time-outs count ngspice's
+own CPU seconds, so a loaded or smaller machine meets the same limits. On a machine of two cores
+the same CPU time would take at least 87 minutes. `make crossed` and `make trim` are not part of
+CI.
