@@ -160,6 +160,8 @@ notes). Its data phase cost 28.8 to 43.5 CPU s/ns over the corners in this run, 
 (open). The `dfe` bench runs at `trtol=1` instead of reltol 1e-4, the `ctle_ac` deck sweeps only
 the boost codes 0 and 7, each Verilator testbench is built once a run under `build/verilator`,
 and the select-swap fault is judged on a row at ss_hot alone. Simulator time-outs count ngspice's
-own CPU seconds, so a loaded or smaller machine meets the same limits. On a machine of two cores
-the same CPU time would take at least 87 minutes. `make crossed` and `make trim` are not part of
+own CPU seconds, so a loaded or smaller machine meets the same limits. A second `.ci/run`, of
+commit 9f979dd, which changed only documents, printed the same figures and took 46.5 minutes and
+199 CPU minutes, so the CPU time of a whole run varies by some 15 % on this machine. On a machine
+of two cores the same CPU time would take at least 87 to 100 minutes. `make crossed` and `make trim` are not part of
 CI.
