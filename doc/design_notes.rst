@@ -473,10 +473,10 @@ Lane step limit and integration
    resistor's internal node singular. `trtol` of 2 and of 3 stopped at 13.58 ns at tt, and the
    trapezoidal rule saved 6 % of the iterations with the 4 ps limit and stopped at 13.78 ns with
    8 ps. 1 Tohm from every node to ground (`rshunt=1e12`) carried the stopped ss_cold deck past
-   its stop, and 1 Gohm the ff_cold deck, while `rshunt` did not cure the stops at the default
-   `trtol` in the lane, the loop deck or the memory deck. The lane now runs at Gear, `trtol=1`,
-   `rshunt=1e12` and an 8 ps limit. Run outside CI on this tree (`signoff sim`, four lanes side by
-   side), all four corners carried PRBS-7 error-free (256 bits each) with eye heights of 485.0,
+   its stop, and 1 Gohm the ff_cold deck, while `rshunt` did not cure the stops of the lane and
+   the loop deck at the default `trtol`, nor the memory deck's at the default reltol. The lane
+   now runs at Gear, `trtol=1`, `rshunt=1e12` and an 8 ps limit. Run outside CI on this tree
+   (`signoff sim`, four lanes side by side), all four corners carried PRBS-7 error-free (256 bits each) with eye heights of 485.0,
    571.0, 489.1 and 376.5 mVppd at tt, ss_hot, ss_cold and ff_cold against 484.7, 578.1, 490.1
    and 376.1 in the `.ci/run` of commit b91fcb8 at 4 ps, the widths unchanged but at ss_hot (0.86
    against 0.88 UI), and the same counts of error-path pins. The slice holds about 1,940 MOS
@@ -528,8 +528,8 @@ Loop deck at a looser tolerance
    same decisions, margins within 0.01 mV and loop slack within 0.3 ps, and at tt the deck took
    289 CPU s against 349 at reltol 1e-4 on the same load. The deck now runs so. With a 10 ps limit
    it took more steps (2,410 rejected against 1,563), and with that limit at the default `trtol`
-   it stopped at 4.8 ns. The sampler memory deck stopped at 11.1 ns at tt and 16.0 ns at ff_cold at the
-   default reltol with `trtol=1`, so it stays at reltol 1e-4.
+   it stopped at 4.8 ns. The sampler memory deck stopped at 11.1 ns at tt and 16.0 ns at ff_cold
+   at the default reltol with `trtol=1`, so it stays at reltol 1e-4.
 
 Sampler memory at its cause (open)
    Cross-coupled dummy npn13G2 junctions on each flip-flop's slave input pair (base on a master

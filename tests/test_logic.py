@@ -119,6 +119,24 @@ def test_run_case_passes_the_targets(tmp_path):
     assert values["dlev01_given"] == pytest.approx(targets["dlev01"], abs=1e-5)
 
 
+def test_run_case_runs_in_its_own_folder(tmp_path):
+    print("a case runs in the folder it is given, never beside the shared binary")
+    params = write_params()
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    script = shared / "Vlogic_tb"
+    script.write_text(
+        "#!/usr/bin/env python3\n"
+        "import pathlib\n"
+        "pathlib.Path('written').write_text('x')\n"
+        "print('failures = 0')\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    logic.run_case(script, params, "cold", folder=tmp_path / "run")
+    assert (tmp_path / "run" / "written").is_file() and not (shared / "written").exists()
+    logic.run_case(script, params, "cold")
+    assert not (shared / "written").exists()
+
+
 # bench
 
 def test_failures_of_every_case_are_summed_in_either_order(tmp_path):

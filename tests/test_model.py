@@ -7,7 +7,6 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
-
 import pytest
 
 from pulses import nyquist_pulse

@@ -208,7 +208,7 @@ def block_figures(runner, pool, for_lane):
     report("channel_loss_db", figures["channel_loss_db"], "dB at 5 GHz")
 
     # CTLE on the front end and the samplers
-    progress("CTLE AC per boost code")
+    progress("CTLE AC at the end boost codes")
     _, _, values = runner.deck("ctle_ac")
     for code in (0, 7):
         report(f"ctle_boost_db_code{code}", need(values, f"boost_db_code{code}", "ctle_ac"))

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -131,11 +132,12 @@ def build(folder):
         raise LogicError(str(error)) from None
 
 
-def run_case(executable, params, name, figures=()):
-    """Run one case and return its figures, with `failures` among them.
+def run_case(executable, params, name, figures=(), folder=None):
+    """Run one case in folder and return its figures, with `failures` among them.
 
-    A crash, a fatal message or a missing figure raises LogicError, because it
-    is a failure of the bench and not a count of failed checks.
+    The binary is shared by every bench of a run, so a case runs in its caller's own
+    folder, or in a fresh temporary one. A crash, a fatal message or a missing figure
+    raises LogicError, because it is a failure of the bench and not a count of failed checks.
     """
     executable = Path(executable)
     if not executable.is_file():
@@ -145,7 +147,10 @@ def run_case(executable, params, name, figures=()):
     targets = file_targets(params)
     arguments = [str(executable), f"+params={params}", f"+case={name}", f"+timeout_cycles={CASE_CYCLES}",
                  f"+dlev11={targets['dlev11']:.6f}", f"+dlev01={targets['dlev01']:.6f}"]
-    result = subprocess.run(arguments, capture_output=True, text=True, cwd=executable.parent)
+    with tempfile.TemporaryDirectory() as scratch:
+        place = Path(folder) if folder is not None else Path(scratch)
+        place.mkdir(parents=True, exist_ok=True)
+        result = subprocess.run(arguments, capture_output=True, text=True, cwd=place)
     output = result.stdout + result.stderr
     lines = output.splitlines()
     for line in lines:
@@ -172,7 +177,7 @@ def run_case(executable, params, name, figures=()):
     return values
 
 
-def run_cases(executable, params, cases=CASES):
+def run_cases(executable, params, cases=CASES, folder=None):
     """Run the cases; return the summed failures and the names of cases that broke."""
     total = 0
     broken = []
@@ -181,7 +186,7 @@ def run_cases(executable, params, cases=CASES):
         label = f"{name} on {Path(case_params).name}" if own else name
         print(f"case {label}", flush=True)
         try:
-            values = run_case(executable, case_params, name, figures)
+            values = run_case(executable, case_params, name, figures, folder)
         except LogicError as error:
             print(f"  bench failure: {error}", flush=True)
             broken.append(label)
@@ -244,7 +249,7 @@ def reach_pct(codes):
 
 
 def train(params_path, folder):
-    """Build the testbench into folder and run the cold and wake cases on a parameter file.
+    """Build the testbench and run the cold and wake cases on a parameter file in folder.
 
     Returns train_us and wake_us, the failed checks of each case under
     `failures`, and the codes read after the cold bring-up. A case with a
@@ -255,7 +260,7 @@ def train(params_path, folder):
     result = {"failures": {}}
     for name, figure in (("cold", "train_us"), ("wake", "wake_us")):
         print(f"case {name} on {params_path}", flush=True)
-        values = run_case(executable, params_path, name, (figure,))
+        values = run_case(executable, params_path, name, (figure,), folder)
         failed = int(values["failures"])
         result["failures"][name] = failed
         if failed == 0 and np.isfinite(values[figure]):
@@ -290,7 +295,7 @@ def main(argv=None):
         if not Path(args.params).is_file():
             raise LogicError(f"parameter file {args.params} not found")
         executable = build(folder / "verilator")
-        total, broken = run_cases(executable, args.params)
+        total, broken = run_cases(executable, args.params, folder=folder)
         if broken:
             print(f"bench failed: cases {', '.join(broken)} did not finish", file=sys.stderr)
             status = 1

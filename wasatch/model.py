@@ -142,6 +142,7 @@ def build(folder, top, sources, flags=(), cache=None):
         if not (scratch / f"V{top}").is_file():
             shutil.rmtree(scratch, ignore_errors=True)
             raise ModelError(f"Verilator build left no V{top}")
+        shutil.rmtree(place, ignore_errors=True)
         scratch.rename(place)
     return executable
 
