@@ -52,6 +52,12 @@ xr_slave_load_n vcc e_n vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xr_slave_load_p vcc e_p vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xq_slave_in_p e_n master_p slave_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_slave_in_n e_p master_n slave_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+* Dummy junctions cross-coupled on the slave input pair. Each dummy's Cbc carries the opposite
+* output's swing into the same master node, so the slave's collectors no longer kick the master
+* toward the previous decision at the clock edge. The emitter is tied to the base, which leaves
+* only the base-collector junction, of the same area and bias range as the pair it cancels.
+xq_slave_neut_p e_p master_p master_p vss npn13G2 Nx=1 ; Cbc of xq_slave_in_p, to the other collector
+xq_slave_neut_n e_n master_n master_n vss npn13G2 Nx=1 ; Cbc of xq_slave_in_n, to the other collector
 xq_slave_hold_p e_n e_p slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_slave_hold_n e_p e_n slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_slave_ck_track slave_track ck_p slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT

@@ -53,6 +53,12 @@ xr_plus_slave_load_n vcc plus_q_n vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2
 xr_plus_slave_load_p vcc plus_q_p vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xq_plus_slave_in_p plus_q_n plus_master_p plus_slave_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_slave_in_n plus_q_p plus_master_n plus_slave_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+* Dummy junctions cross-coupled on the slave input pair. Each dummy's Cbc carries the opposite
+* output's swing into the same master node, so the slave's collectors no longer kick the master
+* toward the previous decision at the clock edge. The emitter is tied to the base, which leaves
+* only the base-collector junction, of the same area and bias range as the pair it cancels.
+xq_plus_slave_neut_p plus_q_p plus_master_p plus_master_p vss npn13G2 Nx=1 ; Cbc of xq_plus_slave_in_p, to the other collector
+xq_plus_slave_neut_n plus_q_n plus_master_n plus_master_n vss npn13G2 Nx=1 ; Cbc of xq_plus_slave_in_n, to the other collector
 xq_plus_slave_hold_p plus_q_n plus_q_p plus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_slave_hold_n plus_q_p plus_q_n plus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_slave_ck_track plus_slave_track ck_p plus_slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
@@ -104,6 +110,12 @@ xr_minus_slave_load_n vcc minus_q_n vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1
 xr_minus_slave_load_p vcc minus_q_p vss rppd w=2u l=1.65u ; 250 ohm, 300 mV at 1.2 mA
 xq_minus_slave_in_p minus_q_n minus_master_p minus_slave_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_slave_in_n minus_q_p minus_master_n minus_slave_track vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
+* Dummy junctions cross-coupled on the slave input pair. Each dummy's Cbc carries the opposite
+* output's swing into the same master node, so the slave's collectors no longer kick the master
+* toward the previous decision at the clock edge. The emitter is tied to the base, which leaves
+* only the base-collector junction, of the same area and bias range as the pair it cancels.
+xq_minus_slave_neut_p minus_q_p minus_master_p minus_master_p vss npn13G2 Nx=1 ; Cbc of xq_minus_slave_in_p, to the other collector
+xq_minus_slave_neut_n minus_q_n minus_master_n minus_master_n vss npn13G2 Nx=1 ; Cbc of xq_minus_slave_in_n, to the other collector
 xq_minus_slave_hold_p minus_q_n minus_q_p minus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_slave_hold_n minus_q_p minus_q_n minus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_slave_ck_track minus_slave_track ck_p minus_slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
