@@ -1,144 +1,254 @@
-"""Command bench trim: the logic's four-slot offset search on the schematic samplers
+"""Command bench trim: the logic's offset search on the six schematic samplers of one mismatch sample
 
-Both DFE phases, their samplers, DACs and retimers, sit on an idle line at the CTLE
-output level (deck trim_search). ngspice runs in pipe mode: the transient stops at the
-end of each search step, the bench reads the decisions, sets the next codes and resumes,
-so one transient holds the whole search and keeps its mismatch sample throughout.
-
-The slots are those of the logic (even +, even -, odd +, odd -). In each, the other
-phase's pair is parked at full scale so that its decisions force this phase's select,
-the searched samplers sit at threshold code 0, the error sampler of the other phase waits
-at the data-present level, and the error sampler of this phase is searched in the + slot.
-Each search follows the trim_search module step by step, one decision a step.
-
-After the four slots the thresholds return to code 0 with the found trims, and with the clock
-running the input difference ramps slowly up through zero and back down. The input at the
-clock edge where each sampler's flip-flop turns is read on each ramp; the mean of the two is
-the sampler's residual offset, and half their distance its memory of its last decision. The
-bench prints residual_offset_mv, the worst of the six.
+The transistors and the search are split. One transient holds both phases' samplers with their
+DACs (deck trim_ramp) and runs in ngspice's pipe mode. Ramp A takes the input slowly up and down
+over the whole trim range with every trim at code 0, and the count of each sampler's decisions on
+each slope gives its two switching points. The bench then sets each sampler's trim to the code that
+nulls its offset at the design's trim gain, and ramp B, short and fine, reads the switching points
+there; with ramp A they give the sample's trim gain. The logic's trim_search module runs in
+Verilator on ramp B's points taken back to code 0 along that gain, with the logic's step counts and
+the same input noise (wasatch.trim_logic), and returns each code. Where a code differs from ramp
+B's, ramp C reads the switching points at the codes found. The mean of a sampler's two switching
+points at its code is its residual offset, and the bench prints residual_offset_mv, the worst of
+the six.
 """
 
 import argparse
 import math
 import os
 import pathlib
-import re
 import select
 import subprocess
 import sys
 import time
 
-from . import spice
+import numpy as np
+
+from . import spice, trim_logic
 from . import slice as rx
 from .bench import report
 
-DECK = spice.ROOT / "benches" / "decks" / "trim_search.sp"
+DECK = spice.ROOT / "benches" / "decks" / "trim_ramp.sp"
 
-# search constants of the logic (trim_search, trim_control, register_block)
+# samplers: the flip-flop output each is read at, and its trim field
+SAMPLERS = ("plus", "minus", "error")
+OUTPUT = {"plus": "v(x{phase}pair.plus_q_p) - v(x{phase}pair.plus_q_n)",
+          "minus": "v(x{phase}pair.minus_q_p) - v(x{phase}pair.minus_q_n)",
+          "error": "v({phase}_e_p) - v({phase}_e_n)"}
+TRIM_FIELD = {"plus": "trp", "minus": "trm", "error": "etr"}
+KEYS = tuple((phase, name) for phase in rx.PHASES for name in SAMPLERS)
+
+# trim DAC: its rail, and the design's gain at the sampler input (circuits/trimdac.sp)
 RAIL = 31
-PARK = 63
-DETECT_CODE = 40
+DESIGN_GAIN_MV = 1.0
 
-# timing of the transient (s): the clock starts at CLOCK_START (the deck's tclock), and the
-# search at SEARCH_START, once the bias has settled and the latches have run for two of the
-# HBTs' thermal time constants (about 4.9 ns for npn13G2 Nx=1), because a latch held in one
-# state before its clock starts is left with a thermal offset that decays with that constant.
-# Five samples run with the clock from 15 ns gave the same residuals as from 40 ns.
-# Each slot's park codes settle for one step, and a step reads at its end the decisions that
-# both phases made 300 ps or more after its codes changed.
-CLOCK_START = 30e-9
-SEARCH_START = 40e-9
-STEP = 0.6e-9
-READS = (0.59e-9,)
-MAX_STEP = "50p"
+# a sampler's own trim gain is taken from ramps A and B where its code is at least this far from 0
+GAIN_CODES = 4
 
-# residual offset: the input rests at -RAMP_SPAN for RAMP_SETTLE, ramps to +RAMP_SPAN at
-# RAMP_SLOPE V/s (the deck's ramp_slope, 0.8 mV a decision), rests, and ramps back down
-RAMP_SETTLE = 1e-9
-RAMP_SPAN = 12e-3
-RAMP_SLOPE = 4e6
+# input noise of the deck and of the search, rms
+NOISE_MV = 1.0
 
-# first rising crossing of each phase's clock (the deck's pulse from tclock), and the period
-FIRST_EDGE = {"ev": CLOCK_START + 10e-12, "od": CLOCK_START + 110e-12}
+# clock: start, period, and the first deciding crossing of each phase
+TCLOCK = 6e-9
 PERIOD = 200e-12
+FIRST_EDGE = {"ev": TCLOCK + 10e-12, "od": TCLOCK + 110e-12}
 
-# each sampler's flip-flop output, inside rx_phase
-OUTPUT_NODE = {"plus": "x{phase}.xpair.plus_q", "minus": "x{phase}.xpair.minus_q", "error": "{phase}_e"}
-INSTANCE = {"ev": "even", "od": "odd"}
-
-# a decided output is at least this far from zero (V), else the read counts as undecided
+# a decision is read this long after its clock crossing, and counts as undecided under DECIDED volts
+READ_DELAY = 150e-12
 DECIDED = 0.1
 
-# slots: searched phase, searched + or - sampler; the error sampler goes with +
-SLOTS = (("ev", "plus"), ("ev", "minus"), ("od", "plus"), ("od", "minus"))
-TRIM_FIELD = {"plus": "trp", "minus": "trm", "error": "etr"}
+# ramp A spans the trim range with room: 2 mV a decision after 10 ns of clock at its low end, for the bias
+# and the latches' temperatures (thermal time constant about 4.9 ns); ramps B and C take 1 mV a
+# decision, each after SETTLE at its low end for the trim lines
+A_START = 16e-9
+A_SPAN = 40e-3
+A_SLOPE = 1e7
+BC_SPAN = 10e-3
+BC_SLOPE = 5e6
+HOLD = 0.4e-9
+SETTLE = 1e-9
+STOP_AFTER = 0.2e-9
+MAX_STEP = "50p"
 
-# code fields in the step trace
-TRACE_FIELDS = ("thp", "thm", "eth", "trp", "trm", "etr")
-
-# wall-clock guard on one pipe command, far above a step's few seconds
-COMMAND_TIMEOUT = 900.0
+# wall-clock guard on one pipe command, far above a ramp's few minutes
+COMMAND_TIMEOUT = 1800.0
 
 
 class TrimError(RuntimeError):
     pass
 
 
-class Search:
-    """The trim_search module's sequence, one measurement at a time.
+def schedule():
+    """Times (s) of the three ramps and of the stop after each."""
+    times = {"tclock": TCLOCK, "a_start": A_START, "a_span": A_SPAN, "a_slope": A_SLOPE,
+             "bc_span": BC_SPAN, "bc_slope": BC_SLOPE, "hold": HOLD, "noise_rms": 1e-3 * NOISE_MV}
+    times["a_top"] = A_START + 2 * A_SPAN / A_SLOPE
+    times["a_end"] = times["a_top"] + HOLD + 2 * A_SPAN / A_SLOPE
+    times["a_stop"] = times["a_end"] + STOP_AFTER
+    for ramp, after in (("b", "a_stop"), ("c", "b_stop")):
+        times[f"{ramp}_start"] = times[after] + SETTLE
+        times[f"{ramp}_top"] = times[f"{ramp}_start"] + 2 * BC_SPAN / BC_SLOPE
+        times[f"{ramp}_end"] = times[f"{ramp}_top"] + HOLD + 2 * BC_SPAN / BC_SLOPE
+        times[f"{ramp}_stop"] = times[f"{ramp}_end"] + STOP_AFTER
+    return times
 
-    code is the trim under measurement; update() takes the ones and samples counted at
-    it. A measurement with more ones than half raises the code, as in the module.
+
+def ramp_params(times):
+    """The deck's ramps.spice: one .param line a time of the schedule."""
+    return "".join(f".param {name}={value:.9g}\n" for name, value in times.items())
+
+
+def slopes(times, ramp):
+    """The two slopes of a ramp: (direction, start, end, input at start, V/s)."""
+    if ramp == "a":
+        span, slope = A_SPAN, A_SLOPE
+    else:
+        span, slope = BC_SPAN, BC_SLOPE
+    top = times[f"{ramp}_top"]
+    return (("up", times[f"{ramp}_start"], top, -span, slope),
+            ("down", top + HOLD, times[f"{ramp}_end"], span, -slope))
+
+
+def decisions(t, output, phase, start, end):
+    """Edges of one phase inside [start, end) and the output read after each."""
+    first = FIRST_EDGE[phase]
+    index = np.arange(math.ceil((start - first) / PERIOD - 1e-9), math.floor((end - first) / PERIOD - 1e-9) + 1)
+    edges = first + PERIOD * index
+    edges = edges[(edges >= start) & (edges < end)]
+    if edges.size < 2:
+        raise TrimError(f"fewer than two decisions of phase {phase} between {start:.4g} and {end:.4g} s")
+    if t.size == 0 or edges[-1] + READ_DELAY > t[-1]:
+        raise TrimError(f"the transient ends at {t[-1] if t.size else 0:.4g} s, before the last read at "
+                        f"{edges[-1] + READ_DELAY:.4g} s")
+    return edges, np.interp(edges + READ_DELAY, t, output)
+
+
+def switching_point(first_input, step, ones):
+    """Input (V) at which a sampler turns on one slope, from its count of decisions.
+
+    first_input is the input at the first decision and step the change a decision (negative on the
+    way down). On the way up each 0 moves the point one step, on the way down each 1 does, so noise
+    that dithers the decisions about the point averages out. A sampler that never turns on the
+    slope lies past it: +inf when it said 0 throughout, -inf when it said 1 throughout.
     """
+    ones = np.asarray(ones, dtype=bool)
+    if not ones.any():
+        return math.inf
+    if ones.all():
+        return -math.inf
+    stayed = np.count_nonzero(~ones) if step > 0 else np.count_nonzero(ones)
+    return first_input + (stayed - 0.5) * step
 
-    def __init__(self):
-        self.low = -RAIL
-        self.high = RAIL
-        self.code = 0
-        self.stage = "search"
-        self.result = None
-        self.low_ok = False
-        self.passed = False
-        self.at_rail = False
-        self.measured = []
 
-    @property
-    def done(self):
-        return self.stage == "done"
+def read_points(t, outputs, times, ramp):
+    """Each sampler's switching points (V) on a ramp's two slopes, its undecided reads and all reads."""
+    points = {}
+    undecided = 0
+    reads = 0
+    for direction, start, end, low, slope in slopes(times, ramp):
+        for phase, name in KEYS:
+            edges, levels = decisions(t, outputs[(phase, name)], phase, start, end)
+            undecided += int(np.count_nonzero(np.abs(levels) < DECIDED))
+            reads += levels.size
+            first_input = low + slope * (edges[0] - start)
+            points[(phase, name, direction)] = switching_point(first_input, slope * PERIOD, levels > 0)
+    return points, undecided, reads
 
-    @staticmethod
-    def clamp(value):
-        return max(-RAIL, min(RAIL, value))
 
-    def update(self, ones, samples):
-        if self.done:
-            raise TrimError("search already done")
-        if not 0 <= ones <= samples or samples <= 0:
-            raise TrimError(f"bad count: {ones} ones of {samples}")
-        self.measured.append((self.code, ones, samples))
-        more = 2 * ones > samples
-        fewer = 2 * ones < samples
-        if self.stage == "search":
-            if more:
-                low, high = self.code + 1, self.high
-            else:
-                low, high = self.low, self.code
-            self.low, self.high = low, high
-            if low == high:
-                self.result = low
-                self.code = self.clamp(low - 2)
-                self.stage = "check_low"
-            else:
-                self.code = self.clamp((low + high) // 2)
-        elif self.stage == "check_low":
-            self.low_ok = more
-            self.code = self.clamp(self.result + 2)
-            self.stage = "check_high"
+def middle(points, key):
+    """Mean of a sampler's two switching points, infinite where it never turned on a slope."""
+    up, down = points[(*key, "up")], points[(*key, "down")]
+    if math.isinf(up) or math.isinf(down):
+        return up if math.isinf(up) else down
+    return (up + down) / 2
+
+
+def clamp(code):
+    return max(-RAIL, min(RAIL, int(code)))
+
+
+def nulling_code(points, key):
+    """Trim code that nulls a sampler's offset at the design's gain, from its ramp A points.
+
+    A sampler that never turned on a slope sits past the ramp, so its code goes to the rail.
+    """
+    centre = middle(points, key)
+    if math.isinf(centre):
+        return -RAIL if centre > 0 else RAIL
+    return clamp(round(-1e3 * centre / DESIGN_GAIN_MV))
+
+
+def bounded(value):
+    """A switching point within ramp A, for the search: past the ramp is at its end."""
+    return max(-A_SPAN, min(A_SPAN, value))
+
+
+def trim_gains(points_a, points_b, codes):
+    """Each sampler's trim gain (mV a code) from its ramp A and B centres; None where it can't be read."""
+    gains = {}
+    for key in KEYS:
+        a, b = middle(points_a, key), middle(points_b, key)
+        if math.isinf(a) or math.isinf(b) or abs(codes[key]) < GAIN_CODES:
+            gains[key] = None
         else:
-            self.passed = self.low_ok and fewer
-            self.at_rail = self.result in (RAIL, -RAIL)
-            self.code = self.result
-            self.stage = "done"
+            gains[key] = 1e3 * (b - a) / codes[key]
+    return gains
+
+
+def sample_gain(points_a, points_b, codes):
+    """The sample's trim gain (mV a code), a least-squares fit of every sampler's move from ramp A to B.
+
+    One gain serves the whole sample because the samplers' own gains differ by less than the error of
+    reading each from a few codes; with every code at 0 the design's gain stands.
+    """
+    moves = [(1e3 * (middle(points_b, key) - middle(points_a, key)), codes[key]) for key in KEYS
+             if codes[key] != 0 and not math.isinf(middle(points_a, key)) and not math.isinf(middle(points_b, key))]
+    weight = sum(code * code for _, code in moves)
+    if weight == 0:
+        return DESIGN_GAIN_MV
+    return sum(move * code for move, code in moves) / weight
+
+
+def search_points(points_a, points_b, codes, gain):
+    """Each sampler's switching points at code 0 for the search, in mV.
+
+    They are taken back from ramp B at the sampler's code along the gain, because ramp B reads
+    them finer and near the code that the search ends on, so the gain's error hardly moves the
+    result; a sampler that never turned on ramp B keeps its ramp A points, held within the ramp.
+    """
+    points = {}
+    for key in KEYS:
+        if math.isinf(middle(points_b, key)):
+            up, down = bounded(points_a[(*key, "up")]), bounded(points_a[(*key, "down")])
+            shift = 0.0
+        else:
+            up, down = points_b[(*key, "up")], points_b[(*key, "down")]
+            shift = 1e-3 * gain * codes[key]
+        points[key] = {"up_mv": 1e3 * (up - shift), "down_mv": 1e3 * (down - shift), "gain_mv": gain}
+    return points
+
+
+def code_set(trims):
+    """Every code field of both phases: thresholds at code 0, the trims given."""
+    codes = {}
+    for phase in rx.PHASES:
+        codes[phase] = {"thp": 0, "thm": 0, "eth": 0}
+        for name in SAMPLERS:
+            codes[phase][TRIM_FIELD[name]] = trims[(phase, name)]
+    return codes
+
+
+def alterations(old, new, vdd):
+    """alter commands for the code pins that change between two code sets."""
+    lines = []
+    for phase in rx.PHASES:
+        for field, width in rx.CODE_FIELDS:
+            before = rx.offset_binary(old[phase][field], width)
+            after = rx.offset_binary(new[phase][field], width)
+            for bit, (a, b) in enumerate(zip(before, after)):
+                if a != b:
+                    lines.append(f"alter v{phase}_{field}{bit} dc={vdd if b else 0}")
+    return lines
 
 
 class Pipe:
@@ -146,7 +256,7 @@ class Pipe:
 
     def __init__(self, folder, deck, env=None, timeout=COMMAND_TIMEOUT):
         self.folder = pathlib.Path(folder)
-        self.log = open(self.folder / "trim_search.log", "w")
+        self.log = open(self.folder / "trim_ramp.log", "w")
         self.timeout = timeout
         self.count = 0
         self.child = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
@@ -219,237 +329,159 @@ def check(text, what):
         raise TrimError(f"{what}: " + "; ".join(bad[:3]))
 
 
-def slot_codes(phase, sampler, trims):
-    """Codes of every field during a slot, as trim_control sets them."""
-    other = "od" if phase == "ev" else "ev"
-    park = -PARK if sampler == "plus" else PARK
-    codes = {}
-    for name in rx.PHASES:
-        codes[name] = {"thp": 0, "thm": 0, "eth": DETECT_CODE,
-                       "trp": trims[name]["plus"], "trm": trims[name]["minus"], "etr": trims[name]["error"]}
-    codes[other]["thp"] = park
-    codes[other]["thm"] = park
-    if sampler == "plus":
-        codes[phase]["eth"] = 0
-    return codes
-
-
-def alterations(old, new, vdd):
-    """alter commands for the code pins that change between two code sets."""
-    lines = []
-    for phase in rx.PHASES:
-        for field, width in rx.CODE_FIELDS:
-            before = rx.offset_binary(old[phase][field], width)
-            after = rx.offset_binary(new[phase][field], width)
-            for bit, (a, b) in enumerate(zip(before, after)):
-                if a != b:
-                    lines.append(f"alter v{phase}_{field}{bit} dc={vdd if b else 0}")
-    return lines
-
-
 class Bench:
-    """One mismatch sample: the transient, stopped at each step."""
-
-    OUTPUTS = {"q": ("q_p", "q_n"), "e": ("e_p", "e_n")}
+    """One mismatch sample: the transient, stopped after each ramp."""
 
     def __init__(self, folder, vdd, env=None, pipe=Pipe):
         self.folder = pathlib.Path(folder)
         self.vdd = vdd
-        self.time = 0.0
-        self.reads = 0
+        self.times = schedule()
         self.undecided = 0
-        self.trims = {phase: {"plus": 0, "minus": 0, "error": 0} for phase in rx.PHASES}
-        self.codes = slot_codes("ev", "plus", self.trims)
+        self.reads = 0
+        self.trims = {key: 0 for key in KEYS}
+        self.codes = code_set(self.trims)
         (self.folder / "codes.spice").write_text(rx.code_levels(self.codes, vdd_param=vdd))
+        (self.folder / "ramps.spice").write_text(ramp_params(self.times))
         self.pipe = pipe(self.folder, DECK.name, env=env)
-        self.steps = 0
-        self.trace = open(self.folder / "trim_trace.txt", "w")
-        self.trace.write("# ns at the step's end, codes " + " ".join(TRACE_FIELDS) + " of each phase, ones of each output\n")
+        self.end = 0.0
 
-    def start(self, end):
-        out = self.pipe.send([f"stop when time > {SEARCH_START:.6g}",
-                              f"tran 2p {end:.6g} 0 {MAX_STEP} uic"])
-        check(out, "bias settling")
-        self.time = SEARCH_START
-
-    def advance(self, codes, span):
-        """Set codes, run span s, return the ones each output gave at the reads."""
+    def ramp(self, ramp, trims):
+        """Set the trims, run to the stop after a ramp, and return its switching points."""
+        self.trims = dict(trims)
+        codes = code_set(self.trims)
         lines = alterations(self.codes, codes, self.vdd)
         self.codes = codes
-        start = self.time
-        self.time += span
-        lines += ["delete all", f"stop when time > {self.time:.6g}", "resume"]
-        for phase in rx.PHASES:
-            for name, (p, n) in self.OUTPUTS.items():
-                lines.append(f"let d_{phase}_{name} = v({phase}_{p}) - v({phase}_{n})")
-                for index, read in enumerate(READS):
-                    at = start + span - STEP + read
-                    lines.append(f"meas tran r_{phase}_{name}_{index} find d_{phase}_{name} at={at:.6g}")
-        out = self.pipe.send(lines)
-        check(out, f"step ending at {self.time:.4g} s")
-        values = spice.measures(out)
-        decisions = {}
-        for phase in rx.PHASES:
-            for name in self.OUTPUTS:
-                ones = 0
-                for index in range(len(READS)):
-                    key = f"r_{phase}_{name}_{index}"
-                    if key not in values:
-                        raise TrimError(f"no reading {key} at {self.time:.4g} s")
-                    self.reads += 1
-                    self.undecided += abs(values[key]) < DECIDED
-                    ones += values[key] > 0
-                decisions[(phase, name)] = ones
-        self.steps += 1
-        self.trace.write(f"{self.time * 1e9:8.2f} "
-                         + " ".join(f"{phase}:{''.join(str(codes[phase][f]).rjust(4) for f in TRACE_FIELDS)}"
-                                    for phase in rx.PHASES)
-                         + " decisions " + " ".join(f"{phase}_{name}={ones}" for (phase, name), ones in decisions.items())
-                         + "\n")
-        self.trace.flush()
-        return decisions
-
-    def slot(self, phase, sampler):
-        """Search one slot; return each searched sampler's search."""
-        searched = [sampler] + (["error"] if sampler == "plus" else [])
-        output = {"plus": "q", "minus": "q", "error": "e"}
-        self.advance(slot_codes(phase, sampler, self.trims), STEP)
-        searches = {name: Search() for name in searched}
-        while not all(search.done for search in searches.values()):
-            trial = slot_codes(phase, sampler, self.trims)
-            for name, search in searches.items():
-                trial[phase][TRIM_FIELD[name]] = search.code
-            decisions = self.advance(trial, STEP)
-            for name, search in searches.items():
-                if not search.done:
-                    search.update(decisions[(phase, output[name])], len(READS))
-        for name, search in searches.items():
-            self.trims[phase][name] = search.code
-        return searches
-
-    def residuals(self):
-        """Each sampler's switching points (V) on the ramp up and down, None where it never turned."""
-        codes = {phase: {"thp": 0, "thm": 0, "eth": 0, "trp": self.trims[phase]["plus"],
-                         "trm": self.trims[phase]["minus"], "etr": self.trims[phase]["error"]}
-                 for phase in rx.PHASES}
-        lines = alterations(self.codes, codes, self.vdd)
-        self.codes = codes
-        run = 2 * RAMP_SPAN / RAMP_SLOPE
-        starts = {}
-        for turn, sign in (("up", 1), ("down", -1)):
-            starts[turn] = self.time + RAMP_SETTLE
-            self.time = starts[turn] + run
-            lines += [f"alter vdif_dc dc={-sign * RAMP_SPAN:.6g}", "alter vramp_on dc=0", "delete all",
-                      f"stop when time > {starts[turn]:.6g}", "resume"]
-            out = self.pipe.send(lines)
-            check(out, f"offset ramp {turn}, rest")
-            lines = [f"alter vramp_t0 dc={starts[turn]:.6g}", f"alter vramp_on dc={sign}", "delete all",
-                     f"stop when time > {self.time:.6g}", "resume"]
-            out = self.pipe.send(lines)
-            check(out, f"offset ramp {turn}")
-            lines = []
-        for phase in rx.PHASES:
-            for name, node in OUTPUT_NODE.items():
-                path = node.format(phase=INSTANCE[phase] if node.startswith("x") else phase)
-                lines.append(f"let o_{phase}_{name} = v({path}_p) - v({path}_n)")
-                lines.append(f"meas tran up_{phase}_{name} when o_{phase}_{name}=0 rise=1 td={starts['up']:.6g}")
-                lines.append(f"meas tran down_{phase}_{name} when o_{phase}_{name}=0 fall=1 td={starts['down']:.6g}")
-        values = spice.measures(self.pipe.send(lines))
-        points = {}
-        for phase in rx.PHASES:
-            for name in OUTPUT_NODE:
-                for turn, sign in (("up", 1), ("down", -1)):
-                    crossing = values.get(f"{turn}_{phase}_{name}")
-                    if crossing is None:
-                        points[(phase, name, turn)] = None
-                        continue
-                    edge = FIRST_EDGE[phase] + PERIOD * ((crossing - FIRST_EDGE[phase]) // PERIOD)
-                    points[(phase, name, turn)] = -sign * RAMP_SPAN + sign * RAMP_SLOPE * (edge - starts[turn])
+        stop = self.times[f"{ramp}_stop"]
+        if ramp == "a":
+            lines += [f"stop when time > {stop:.9g}", f"tran 2p {self.times['c_stop']:.9g} 0 {MAX_STEP} uic"]
+        else:
+            lines += ["delete all", f"stop when time > {stop:.9g}", "resume"]
+        check(self.pipe.send(lines), f"ramp {ramp.upper()}")
+        self.end = stop
+        t, outputs = self.outputs()
+        points, undecided, reads = read_points(t, outputs, self.times, ramp)
+        self.undecided += undecided
+        self.reads += reads
         return points
 
+    def outputs(self):
+        """Every sampler's output difference against time, so far."""
+        path = self.folder / "outputs.txt"
+        path.unlink(missing_ok=True)
+        names = []
+        lines = ["set wr_singlescale", "set wr_vecnames"]
+        for phase, name in KEYS:
+            vector = vector_name(phase, name)
+            names.append(vector)
+            lines.append(f"let {vector} = {OUTPUT[name].format(phase=phase)}")
+        lines.append(f"wrdata {path.name} {' '.join(names)}")
+        check(self.pipe.send(lines), "outputs")
+        if not path.is_file():
+            raise TrimError(f"ngspice wrote no {path.name}")
+        return read_outputs(path)
+
     def close(self):
-        self.trace.close()
         self.pipe.close()
 
 
-def transient_end():
-    """Upper bound of the transient's end: every slot at its longest, then the ramp."""
-    per_slot = STEP * (1 + 8)
-    return SEARCH_START + len(SLOTS) * per_slot + 2 * (RAMP_SETTLE + 2 * RAMP_SPAN / RAMP_SLOPE) + 5e-9
+def vector_name(phase, name):
+    """ngspice vector of a sampler's output; whole sampler names would trip the check for errors in the log."""
+    return f"o_{phase}_{name[0]}"
 
 
-def deck_param(text, name):
-    """Value of a deck's `.param name=value` line, with an optional n or p suffix; None if absent."""
-    match = re.search(rf"^\.param {name}=([-+0-9.eE]+)([np]?)\s*$", text, re.M)
-    if not match:
-        return None
-    return float(match.group(1)) * {"": 1.0, "n": 1e-9, "p": 1e-12}[match.group(2)]
+def read_outputs(path):
+    """Time and each sampler's output from a wrdata file with one time column."""
+    text = pathlib.Path(path).read_text().splitlines()
+    if not text:
+        raise TrimError(f"{path} is empty")
+    header = text[0].split()
+    wanted = ["time"] + [vector_name(phase, name) for phase, name in KEYS]
+    if header != wanted:
+        raise TrimError(f"{path}: columns {header}, expected {wanted}")
+    try:
+        table = np.array([[float(value) for value in line.split()] for line in text[1:]])
+    except ValueError as error:
+        raise TrimError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(wanted):
+        raise TrimError(f"{path}: no table of {len(wanted)} columns")
+    t = table[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise TrimError(f"{path}: time does not rise")
+    return t, {key: table[:, index + 1] for index, key in enumerate(KEYS)}
 
 
-def same(value, expected):
-    return value is not None and math.isclose(value, expected, rel_tol=1e-9)
-
-
-def run(folder, corner, header=None, netlist=None):
-    folder = spice.prepare(pathlib.Path(folder) / "trim_search", header=header, netlist=netlist, corner=corner)
-    text = DECK.read_text()
-    if not same(deck_param(text, "tclock"), CLOCK_START):
-        raise TrimError(f"{DECK.name} does not start its clock at CLOCK_START, {CLOCK_START:g} s")
-    if not same(deck_param(text, "ramp_slope"), RAMP_SLOPE):
-        raise TrimError(f"{DECK.name} does not ramp at RAMP_SLOPE, {RAMP_SLOPE:g} V/s")
-    (folder / DECK.name).write_text(text)
+def run(folder, corner, seed, header=None, netlist=None, search=trim_logic.search, pipe=Pipe):
+    """One mismatch sample: ramps A and B, the search, ramp C where needed; returns the figures."""
+    folder = spice.prepare(pathlib.Path(folder) / "trim_ramp", header=header, netlist=netlist, corner=corner)
+    (folder / DECK.name).write_text(DECK.read_text())
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.corners()[corner]["vdd"]))
     env = dict(os.environ, PDK=spice.KIT, PDK_ROOT=str(spice.MODELS.parents[3]), OMP_NUM_THREADS="1")
     started = time.monotonic()
-    bench = Bench(folder, vdd, env=env)
-    searches = {}
+    bench = Bench(folder, vdd, env=env, pipe=pipe)
     try:
-        bench.start(transient_end())
-        for phase, sampler in SLOTS:
-            for name, search in bench.slot(phase, sampler).items():
-                searches[(phase, name)] = search
-        points = bench.residuals()
+        points_a = bench.ramp("a", {key: 0 for key in KEYS})
+        nulling = {key: nulling_code(points_a, key) for key in KEYS}
+        points_b = bench.ramp("b", nulling)
+        gains = trim_gains(points_a, points_b, nulling)
+        gain = sample_gain(points_a, points_b, nulling)
+        searched = search(search_points(points_a, points_b, nulling, gain), NOISE_MV, seed, folder)
+        found = {key: searched[key]["code"] for key in KEYS}
+        if found == nulling:
+            points_final = points_b
+            final_ramp = "b"
+        else:
+            points_final = bench.ramp("c", found)
+            final_ramp = "c"
     finally:
         bench.close()
     usage = os.times()
     cpu = usage.children_user + usage.children_system
-    return summarise(bench, searches, points, cpu, time.monotonic() - started)
+    return summarise(points_a, points_final, final_ramp, nulling, gains, gain, searched, bench, cpu,
+                     time.monotonic() - started)
 
 
-def summarise(bench, searches, points, cpu, wall):
-    """Print each sampler's code, switching points, offset and memory and the worst offset; return it in mV."""
+def summarise(points_a, points_final, final_ramp, nulling, gains, gain, searched, bench, cpu, wall):
+    """Print each sampler's offset, memory, gain, code and residual and the worst residual; return it in mV."""
     worst = 0.0
-    failures = []
     beyond = False
-    for (phase, name), search in searches.items():
-        label = f"{phase}_{name}"
-        report(f"trim_code_{label}", search.code)
-        up, down = points[(phase, name, "up")], points[(phase, name, "down")]
-        if up is None or down is None:
-            failures.append(f"{label}: no turn within the ramp of +-{1e3 * RAMP_SPAN:g} mV")
-            worst = max(worst, 1e3 * RAMP_SPAN)
-            beyond = True
+    failures = []
+    for key in KEYS:
+        label = f"{key[0]}_{key[1]}"
+        up, down = points_a[(*key, "up")], points_a[(*key, "down")]
+        if math.isinf(up) or math.isinf(down):
+            failures.append(f"{label}: no turn within +-{1e3 * A_SPAN:g} mV at code 0")
         else:
-            report(f"switch_up_{label}_mv", 1e3 * up)
-            report(f"switch_down_{label}_mv", 1e3 * down)
-            report(f"memory_{label}_mv", 1e3 * (up - down) / 2, "half the distance between the switching points")
-            offset = 1e3 * (up + down) / 2
-            report(f"residual_{label}_mv", offset, "mean of the switching points")
-            worst = max(worst, abs(offset))
-        if not search.passed:
-            failures.append(f"{label}: the ones did not cross 50 % within two codes of {search.code}")
-        if search.at_rail:
+            report(f"offset_{label}_mv", 1e3 * (up + down) / 2, "code 0, mean of the switching points of ramp A")
+            report(f"memory_{label}_mv", 1e3 * (up - down) / 2, "code 0, half their distance")
+        if gains[key] is not None:
+            report(f"trim_gain_{label}_mv", gains[key], f"a code, from code 0 and code {nulling[key]}")
+        result = searched[key]
+        report(f"trim_code_{label}", result["code"])
+        report(f"search_words_{label}", result["words"])
+        if not result["passed"]:
+            failures.append(f"{label}: the logic's check of two codes either side of {result['code']} failed")
+        if result["at_rail"]:
             failures.append(f"{label}: trim at its rail")
-    report("trim_steps", bench.steps)
+        centre = middle(points_final, key)
+        if math.isinf(centre):
+            beyond = True
+            worst = max(worst, 1e3 * BC_SPAN)
+            failures.append(f"{label}: no turn within +-{1e3 * BC_SPAN:g} mV at code {result['code']}")
+            continue
+        up, down = points_final[(*key, "up")], points_final[(*key, "down")]
+        report(f"residual_{label}_mv", 1e3 * centre, f"at code {result['code']}, ramp {final_ramp.upper()}")
+        report(f"residual_memory_{label}_mv", 1e3 * (up - down) / 2)
+        worst = max(worst, abs(1e3 * centre))
+    report("trim_gain_mv", gain, "a code, the sample's, which the search takes")
     report("undecided_reads", bench.undecided, f"of {bench.reads}")
-    report("trim_failures", len(failures))
+    report("trim_failures", len(failures), "searches that the logic would stop, and samplers past the last ramp")
     for failure in failures:
         print(f"# {failure}", flush=True)
     report("trim_cpu_s", cpu)
-    report("trim_sim_ns", 1e9 * bench.time)
+    report("trim_sim_ns", 1e9 * bench.end)
     report("trim_wall_s", wall)
     report("residual_offset_mv", worst, "worst of the six samplers after trim, clocked at 5 GHz"
-           + ("; at least, a sampler never turned on the ramp" if beyond else ""))
+           + ("; at least, a sampler never turned on the last ramp" if beyond else ""))
     return worst
 
 
@@ -457,13 +489,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", "1")))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir or spice.ROOT / "build" / "bench" / f"trim.{args.corner}")
-    print(f"# bench trim at {args.corner} in {folder}, sample seed {os.environ.get('SIGNOFF_SEED', 'none')}",
-          flush=True)
+    print(f"# bench trim at {args.corner} in {folder}, sample seed {args.seed}", flush=True)
     try:
-        run(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-    except (TrimError, spice.SpiceError, OSError) as error:
+        run(folder, args.corner, args.seed, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+    except (TrimError, trim_logic.TrimLogicError, spice.SpiceError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0
