@@ -305,6 +305,39 @@ Trim search against the later centre (open)
    reaches well beyond the 2.4 mV that the ramp reads, or its offset drifts by some 4 mV over the
    run; neither is traced. That sample sets the bench's worst residual.
 
+Trim bench split
+   A search on the transistors with each step long enough for the 4.9 ns thermal constant would
+   cost some 2,500 CPU s a sample, so the bench now splits the transistors from the search. One
+   transient of both phases' samplers with their DACs (deck `trim_ramp`) ramps the input up and
+   down over +-40 mV at 2 mV a decision with every trim at code 0 (ramp A), then over +-10 mV at
+   1 mV a decision at the code that nulls each offset at the design's 1 mV a code (ramp B), with
+   1 mV rms of input noise held for 100 ps. Each switching point comes from the count of decisions
+   on its slope. The logic's `trim_search` module then runs in Verilator on ramp B's points taken
+   back to code 0 along the sample's trim gain (a fit of every sampler's move from ramp A to B),
+   with the logic's step counts and the same noise, and ramp C reads the switching points at the
+   codes it found. Noise that stepped on the supply ramp's last corner stopped the run at 5 ns,
+   so it now steps halfway between two decisions from the clock's start. The whole transient is
+   51.8 ns. In `make trim` on commit aebc15f (20 samples at tt, schematic, eight at a time beside
+   five lane runs) a sample cost 208 to 258 CPU s, and the run 74 CPU minutes.
+
+Offsets past the trim range (open)
+   In that run the samplers' offsets at code 0 spread with a standard deviation of 12.0 mV for
+   the 72 speculative samplers and 15.6 mV for the 34 error samplers that turned on ramp A, against
+   a trim range of +-31 codes at about 1.0 mV a code (the sample gains spanned 0.69 to 1.11 mV a
+   code). The range is therefore 2.6 and 2.0 standard deviations. The odd error sampler of sample
+   8 and the even error sampler of sample 17 did not turn within +-40 mV at code 0, so their trims
+   went to the rail and ramp C found no turn within +-10 mV, and the odd - sampler of sample 17
+   (-31 mV) ended at its rail too. In the 16 other samples that ran the worst residual was 0.5 to
+   4.5 mV. Samples 2 and 19 stopped with a time step too small in the odd error sampler's slave
+   clock pair (ramps B and C), after the HBT model's NaN message. A static deck with the mismatch
+   models, which would have split the offset between the preamp and the latch, also stopped that
+   way. Ramp A alone, run outside CI with the mismatch of one kind of device at a time (samples 1,
+   3 and 5, the other kinds nominal), split the offsets instead: about 10 mV rms for the
+   speculative samplers and 17 mV for the error samplers from the HBTs, 6 mV from the MOS devices
+   and 4 to 6 mV from the resistors, against 0 to 2 mV with no mismatch. Most of it is therefore
+   the HBTs after the preamp, which the preamp's gain of 0.43 to 0.71 multiplies at the input, so
+   raising that gain is the first cure, and then a wider trim.
+
 Sign-magnitude DACs
    Each threshold and trim bit was two hv current cells with NAND decode, about 18 devices a bit
    and some 1,370 in the slice, and their switches put 143 to 271 um of hv width on each preamp
@@ -427,6 +460,16 @@ Lane stalls after the start
    carried PRBS-7 error-free at tt (256 bits) at 57 CPU s a ns against 61 at reltol 1e-4, and
    passed 46 ns at ff_cold without a stall, so it saves little. The cause is not found (open).
 
+Lane stall after the neutralised samplers
+   In the `.ci/run` of commit aae010d the tt lane stopped with a time step too small at 20.08 ns,
+   naming the odd error path's c2c follower as before, while the three other corners carried
+   PRBS-7. Copies of that deck, run outside CI, stopped at the same instant again; with `gmin` of
+   1e-11 the tt deck ran through but the ff_cold deck stopped at 9.98 ns, and so did it with
+   `gmin` and `itl4=40`; `itl4=40` alone stopped tt at the same 20.08 ns; a 6 ps step limit stopped
+   tt at 14.4 ns; 150 ohm base resistors on the c2c followers stopped ff_cold at 9.49 ns. A
+   reltol of 5e-4 (against the default 1e-3) carried all four corners through, and the lane now
+   runs at it.
+
 Error sampler threshold after a 0 (open)
    With the error path counted against the CTLE output, the err pins disagreed with it past the
    6.3 mV tolerance at tt and ss_hot. Probing the error samplers' own outputs in a tt lane showed
@@ -542,9 +585,17 @@ Sampler memory at its cause (open)
    the master recover too late, with the data edge only about 40 ps ahead of the clock edge. The
    faster gain stage brought the shift to 16.7 mV at tt and 25.8 mV at ss_hot. With these samplers
    the `sampler_static` deck stopped with a time step too small at tt (13.7 ns, in the bench load
-   pair) and the memory deck at ss_hot, each after the HBT model's NaN message, so the change is not
-   in the slice yet. A 50 ps step limit let `sampler_static` run through at tt; the other corners
-   and the lane were not run.
+   pair) and the memory deck at ss_hot, each after the HBT model's NaN message, so that pair of
+   changes was not taken.
+
+   The neutralisation alone, with the gain stages at 500 uA, is now in the slice (commit aae010d).
+   In the `.ci/run` of that commit the memory deck gave 0.82, 0.82 and 1.22 mV (+, - and error
+   sampler) at tt and ss_hot, 0.82, 0.82 and 1.02 mV at ss_cold and 1.02, 1.02 and 1.22 mV at
+   ff_cold, so the error sampler is still above the 1 mV target. At the default reltol the memory
+   deck stalled at ss_hot, so it keeps reltol 1e-4. Its ramp now starts at 36 ns instead of 40 ns:
+   from 34 ns or earlier the switching points moved at ss_hot or ss_cold (bias and DAC lines still
+   settling), and from 35 ns the ss_hot run stopped with a time step too small. The four corners
+   gave the same figures from 36 ns in about 8 % fewer iterations (runs outside CI).
 
 Logic
 -----

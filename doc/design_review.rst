@@ -289,17 +289,26 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
    * - C5
      - Most of each sampler's memory is the slave input pair kicking the master through Cbc.
      - major
-     - Not in the slice yet. Cross-coupled dummy junctions on the slave pairs, with a 1 mA gain
-       stage, gave 0.82 to 1.42 mV in decks run outside CI, but two sampler decks then stopped in
-       the simulator (design notes, "Sampler memory at its cause"). The memory is measured beside
-       every lane.
-     - Row `sampler_memory` (1 mV, open at 2.2 to 4.0 mV).
+     - Cross-coupled dummy junctions neutralise each flip-flop's slave input pair, with the
+       limiting gain stages kept at 500 uA (commit aae010d). The gain stage has not been weighed
+       against the neutralised flip-flop, and the preamp gain is still below one. The memory is
+       measured beside every lane (design notes, "Sampler memory at its cause").
+     - Row `sampler_memory` (1 mV, open): 0.82 to 1.02 mV for the speculative samplers and 1.02 to
+       1.22 mV for the error sampler over the corners in the `.ci/run` of commit aae010d, against
+       2.2 to 4.0 mV before.
    * - C6, C7
      - The trim bench is not the logic's search in time, count or noise, and the error samplers'
        trim range is about 2.7 sigma of their estimated offset.
      - major
-     - Not done yet.
-     - Not run yet. `latch_offset` stays open.
+     - The trim bench is split: slow clocked ramps on both phases' samplers with 1 mV rms of
+       noise give each switching point, the logic's `trim_search` runs in Verilator on them with
+       the logic's step counts and the same noise, and a last ramp reads each residual (design
+       notes, "Trim bench split"). It costs about 230 CPU s a sample, so it runs outside CI
+       (`make trim`). The trim range is not widened yet.
+     - `make trim` on commit aebc15f (20 samples at tt, schematic): code-0 offsets of 12.0 mV
+       (speculative) and 15.6 mV (error) standard deviation, so the range is 2.6 and 2.0 sigma;
+       16 samples left 0.5 to 4.5 mV, two had an error sampler past the range (at least 10 mV) and
+       two stopped in the simulator. `latch_offset` stays open.
    * - C8
      - The lane's data phase cost 49 to 65 CPU s/ns, so CI had no room for the trim, the extracted
        pair and the flow.

@@ -160,12 +160,12 @@ def test_soa_warnings_after_the_power_up_ramp():
 
 
 def test_lane_runs_with_klu_and_tight_steps_then_checks():
-    print("the lane runs with KLU and trtol=1 at the default reltol and checks after its run")
+    print("the lane runs with KLU, trtol=1 and reltol 5e-4 and checks after its run")
     text = lane.deck("Lane", "* no transmitter", {"boost": 0, "ev": dict(thp=0, thm=0, trp=0, trm=0, eth=0, etr=0),
                                                    "od": dict(thp=0, thm=0, trp=0, trm=0, eth=0, etr=0)},
                      1e-9, 40e-9, 1.2, checks="meas tran probe_check max v(ck312)")
     options = re.search(r"^\.options klu .*$", text, re.M).group(0).split()
-    assert "trtol=1" in options and not any(option.startswith("reltol") for option in options)
+    assert "trtol=1" in options and "reltol=5e-4" in options
     assert "rshunt=1e12" in options
     tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+) uic$", text, re.M)
     assert [float(value) for value in tran.groups()] == pytest.approx([1e-12, 40e-9, 8e-12])

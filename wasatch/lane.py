@@ -200,7 +200,9 @@ def deck(title, transmitter, codes, first_edge, stop, vdd, probes=PROBES, step=1
 * named the netlist's last HBT (the odd error path's c2c follower), whatever the source.
 * With the 8 ps step limit the same stop came at ss_cold and ff_cold after a singular matrix;
 * 1 Tohm from every node to ground (rshunt, a picoamp at a volt) carried both through.
-.options klu warn=1 maxwarns=100000 method=gear trtol=1 rshunt=1e12
+* After the samplers' neutralisation the same stop came at tt at 20.08 ns; reltol 5e-4, half
+* the default, carried every corner through, where gmin, itl4 and a smaller step did not.
+.options klu warn=1 maxwarns=100000 method=gear trtol=1 rshunt=1e12 reltol=5e-4
 .tran {step:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
 {_readout(probes, checks)}"""
 

@@ -16,7 +16,9 @@ xbias iref sleep nbias vterm vcas vcc vdd 0 bias
 
 * 5 GHz clock at the clock buffers' output level (cml_clocks: 680 mVppd about vcc - 0.85 V),
 * rising crossings at 15.01 ns + n * 200 ps, started as the bias comes up so that the latches
-* reach their clocked temperatures (thermal time constant about 4.9 ns) before the ramp
+* reach their clocked temperatures (thermal time constant about 4.9 ns) before the ramp.
+* Keep the clock 21 ns ahead of the ramp, because with a lead of 16 ns switching points moved
+* at every corner.
 vckcm ckcm 0 pwl(0 0 5n {vcc-0.85})
 vck_p ck_p ckcm pulse(-0.17 0.17 15n 20p 20p 80p 200p)
 vck_n ck_n ckcm pulse(0.17 -0.17 15n 20p 20p 80p 200p)
@@ -24,9 +26,12 @@ vsel_p sel_p 0 pwl(0 0 5n {vcc})
 vsel_n sel_n 0 pwl(0 0 5n {vcc-0.3})
 
 * input at the CTLE output level: down to -12 mV, up to +12 mV over 12 ns (0.4 mV a decision),
-* and down again, so each sampler leaves a long run of one decision at each turn
+* and down again, so each sampler leaves a long run of one decision at each turn.
+* Start the ramp no earlier than 36 ns, because vcas and the DAC lines settle last at ss_hot.
+* A ramp from 34 ns moved a switching point there by 0.4 mV, and one from 35 ns stopped with a
+* time step too small after the HBT model's NaN message.
 vcm cm 0 pwl(0 0 5n {vcc-0.45})
-vdif dif 0 pwl(0 0 40n 0 41n -12m 53n 12m 65n -12m)
+vdif dif 0 pwl(0 0 36n 0 37n -12m 49n 12m 61n -12m)
 ein_p in_p cm dif 0 0.5
 ein_n in_n cm dif 0 -0.5
 
@@ -91,7 +96,7 @@ xw_e_n e_n 0 cparasitic c=30f
 
 .control
 set noaskquit
-tran 2p 65n 0 50p uic
+tran 2p 61n 0 50p uic
 
 * Each flip-flop output turns after the first clock edge at which the input has passed the
 * sampler's switching point; the input is read at that edge, the last rising crossing
@@ -99,24 +104,24 @@ tran 2p 65n 0 50p uic
 let q_plus = v(xpair.plus_q_p) - v(xpair.plus_q_n)
 let q_minus = v(xpair.minus_q_p) - v(xpair.minus_q_n)
 let q_err = v(e_p) - v(e_n)
-meas tran t_plus_up when q_plus=0 rise=1 td=41.5n
-meas tran t_plus_down when q_plus=0 fall=1 td=53n
-meas tran t_minus_up when q_minus=0 rise=1 td=41.5n
-meas tran t_minus_down when q_minus=0 fall=1 td=53n
-meas tran t_err_up when q_err=0 rise=1 td=41.5n
-meas tran t_err_down when q_err=0 fall=1 td=53n
+meas tran t_plus_up when q_plus=0 rise=1 td=37.5n
+meas tran t_plus_down when q_plus=0 fall=1 td=49n
+meas tran t_minus_up when q_minus=0 rise=1 td=37.5n
+meas tran t_minus_down when q_minus=0 fall=1 td=49n
+meas tran t_err_up when q_err=0 rise=1 td=37.5n
+meas tran t_err_down when q_err=0 fall=1 td=49n
 let edge_plus_up = 15.01n + 200p * floor((t_plus_up - 15.01n) / 200p)
 let edge_plus_down = 15.01n + 200p * floor((t_plus_down - 15.01n) / 200p)
 let edge_minus_up = 15.01n + 200p * floor((t_minus_up - 15.01n) / 200p)
 let edge_minus_down = 15.01n + 200p * floor((t_minus_down - 15.01n) / 200p)
 let edge_err_up = 15.01n + 200p * floor((t_err_up - 15.01n) / 200p)
 let edge_err_down = 15.01n + 200p * floor((t_err_down - 15.01n) / 200p)
-let plus_up_mv = -12 + (edge_plus_up - 41n) * 2e9
-let plus_down_mv = 12 - (edge_plus_down - 53n) * 2e9
-let minus_up_mv = -12 + (edge_minus_up - 41n) * 2e9
-let minus_down_mv = 12 - (edge_minus_down - 53n) * 2e9
-let err_up_mv = -12 + (edge_err_up - 41n) * 2e9
-let err_down_mv = 12 - (edge_err_down - 53n) * 2e9
+let plus_up_mv = -12 + (edge_plus_up - 37n) * 2e9
+let plus_down_mv = 12 - (edge_plus_down - 49n) * 2e9
+let minus_up_mv = -12 + (edge_minus_up - 37n) * 2e9
+let minus_down_mv = 12 - (edge_minus_down - 49n) * 2e9
+let err_up_mv = -12 + (edge_err_up - 37n) * 2e9
+let err_down_mv = 12 - (edge_err_down - 49n) * 2e9
 
 * half the distance between the two switching points: the overdrive past the sampler's
 * centre that turns it after a run of the opposite decision
