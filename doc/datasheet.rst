@@ -41,9 +41,23 @@ After the threshold is taken at the preamp's loads, an undegenerated pair at 500
 (gain 5.8, limiting at 300 mV) drives the master latch. The flip-flop remembers its last decision
 by about 5 mV at its own input, and behind the preamp alone (gain 0.71 in the speculative samplers,
 0.46 in the error samplers) that memory was 7 to 11 mV at the sampler's input; behind the gain
-stage it is 2.0 to 4.0 mV over the corners, the most at ss_hot (`sampler_memory` deck, nominal;
-the README names the runs). The stage also puts the master's data input at the ordinary CML
-level that the clock buffers' replica assumes.
+stage it was 2.0 to 4.0 mV over the corners. Dummy junctions cross-coupled on each slave input
+pair now cancel the slave collectors' kick into the master at the clock edge, and the memory is
+0.82 to 1.02 mV in the speculative samplers and 1.02 to 1.22 mV in the error samplers over the
+corners (`sampler_memory` deck, nominal schematic, `.ci/run` of commit aae010d). The stage also
+puts the master's data input at the ordinary CML level that the clock buffers' replica assumes.
+
+Offsets and trim
+~~~~~~~~~~~~~~~~
+
+Before trim the samplers' input offsets spread widely. In the trim bench's 20 mismatch samples
+at tt (`make trim` on commit aebc15f, schematic, clocked at 5 GHz) the offset at trim code 0 had
+a standard deviation of 12.0 mV in the speculative samplers and 15.6 mV in the error samplers,
+and the trim gain was 0.69 to 1.11 mV a code (0.99 on average). The +-31-code trim range is
+therefore only 2.6 and 2.0 standard deviations: in two samples an error sampler lay past it. Most
+of the spread comes from the HBTs behind the preamp, whose gain below one refers their mismatch
+to the input at up to twice its size. Where the range reached, the logic's search left 0.5 to
+4.5 mV. The residual-offset row is open (see the README).
 
 .. list-table::
    :header-rows: 1

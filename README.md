@@ -49,11 +49,22 @@ thresholds.
 
 Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
 bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
-output at every corner (row `error_path`); the samplers' memory of their last decision (row
-`sampler_memory`, 1 mV) and the trim bench (`latch_offset`); the lane's CPU rate, above
-its target; the clock buffers' budget and the c2c delay; the layout, the flow and their rows.
+output at every corner (row `error_path`); the error samplers' memory of their last decision, 1.02
+to 1.22 mV against the project's 1 mV (row `sampler_memory`); the residual offset after trim
+(`latch_offset`), whose bench runs outside CI and finds the samplers' offsets wider than the trim
+range; the lane's CPU rate, above its target; the clock buffers' budget and the c2c delay; the
+layout, the flow and their rows.
 
-The figures below come from the `.ci/run` of commit 36d08b7 in a fresh clone (`signoff run`,
+The trim bench (`make trim`, 20 mismatch samples at tt, schematic) ramps the input of both phases'
+samplers slowly up and down with their trims at code 0 and counts each sampler's decisions for
+its two switching points, runs the logic's own `trim_search` in Verilator on those points with
+1 mV rms of noise, and reads each residual on a last ramp at the codes found. On commit aebc15f
+16 samples left 0.5 to 4.5 mV, two had an error sampler whose offset lay past the +-31 mV trim
+range, and two stopped in the simulator. The offsets at code 0 spread with a standard deviation
+of 12.0 mV (speculative) and 15.6 mV (error samplers), mostly from the HBTs behind the preamp,
+whose gain is below one (design notes, "Offsets past the trim range").
+
+The figures below come from the `.ci/run` of commit e59a251 in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
 schematic; training, wake, reach and eye width are model figures.
 
@@ -63,12 +74,13 @@ schematic; training, wake, reach and eye width are model figures.
 | Lane words through the RTL capture and checker | 0 replay faults | lock, 0 errors at tt, lock, 0 errors at ss_hot, lock, 0 errors at ss_cold, lock, 0 errors at ff_cold | schematic and RTL | `lane` |
 | CML latches undecided or never turning | 0 | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `lane` |
 | Error path against the CTLE output (open) | 0 pins | 3 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold | schematic | `lane` |
-| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 485 tt, 571 ss_hot, 489 ss_cold, 376 ff_cold mVppd | schematic | `lane` |
+| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 486 tt, 576 ss_hot, 490 ss_cold, 378 ff_cold mVppd | schematic | `lane` |
 | Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.86 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
 | Energy at tt | at most 25 pJ/bit | 23.0 pJ/bit (89.2 mA from vcc, 5.7 mA from vdd) | schematic | `lane`, tt |
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.59 tt, 1.21 ss_hot, 1.45 ss_cold, 0.48 ff_cold % | model and schematic | `lane` |
-| Sampler memory, worst of three (open) | at most 1 mV (project) | 2.82 tt, 4.02 ss_hot, 2.22 ss_cold, 2.02 ff_cold mV | schematic, nominal | `lane` |
+| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.87 tt, 0.14 ss_hot, 1.12 ss_cold, 0.79 ff_cold % | model and schematic | `lane` |
+| Sampler memory, worst of three (open) | at most 1 mV (project) | 1.22 tt, 1.22 ss_hot, 1.02 ss_cold, 1.22 ff_cold mV (the error sampler; the speculative samplers 0.82, 0.82, 0.82 and 1.02) | schematic, nominal | `lane` |
+| Residual offset after trim (open, outside CI) | at most 8 mV, 20 samples | 0.5 to 4.5 mV in 16 samples at tt, at least 10 mV in two, two lost in the simulator | schematic, mismatch | `make trim` on commit aebc15f |
 | DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
 | DFE loop slack | at least 0 ps | 67.5 tt, 57.8 ss_hot, 63.2 ss_cold, 74.6 ff_cold ps | schematic | `dfe` |
 | Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.9 ss_hot, 24.6 ss_cold, 22.2 ff_cold us | model, real logic | `blocks` |
@@ -132,36 +144,39 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench in the `.ci/run` of commit 36d08b7 in a fresh clone on 8 cores, which took
-41.9 minutes in all (173 minutes of user CPU time, against 307 at commit b91fcb8, 361 at commit
-91b59a0 and 213 at commit bfce8a3): install and tests 206 s (461 tests), the spec check 2013 s
-and the faults check 294 s. The corners of a bench run side by side, and the lane bench repeats
+Times of each bench in the `.ci/run` of commit e59a251 in a fresh clone on 8 cores, which took
+31.0 minutes in all (125 minutes of user CPU time, against 173 at commit 36d08b7, 307 at commit
+b91fcb8 and 213 at commit bfce8a3): install and tests 169 s (516 tests), the spec check 1525 s
+and the faults check 165 s. The corners of a bench run side by side, and the lane bench repeats
 the block runs that it needs, because benches share no results. Sign-off started the `blocks`
 runs and the lanes together, then `logic`, `checks` and `dfe` as cores came free, so the
-slowest lane (ff_cold, 33.5 minutes from its start) set the spec check's time. The faults start
+slowest lane (ff_cold, 25.4 minutes from its start) set the spec check's time. The faults start
 together after the spec check, and each reruns its row's bench at that row's corners as cores come
-free: the quartered-unit fault's four `blocks` runs, two at a time, set the faults check's time.
+free.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks`, decks two at a time, then the model and the logic | 2.3 min (decks 132 CPU s) | 2.4 min (135) | 2.5 min (141) | 2.4 min (134) |
-| `checks` | 2.5 min | 2.8 min | 2.7 min | 3.0 min |
-| `dfe`, its transient of 25.4 ns | 3.7 min (184 CPU s) | 3.4 min (166) | 4.5 min (236) | 4.3 min (231) |
-| `lane`, whole bench | 25.6 min | 23.1 min | 30.8 min | 33.5 min |
-| `lane` transient (46 ns) | 23.0 min (28.0 CPU s/ns, 33.7 in the data phase) | 20.3 min (24.2, 28.8) | 28.1 min (34.5, 42.1) | 30.8 min (37.8, 43.5) |
-| `lane` memory deck, beside the transient | 4.3 min | 4.3 min | 4.4 min | 4.8 min |
+| `blocks`, decks two at a time, then the model and the logic | 1.2 min (decks 66 CPU s) | 1.2 min (73) | 1.2 min (68) | 1.2 min (65) |
+| `checks` | 1.3 min | 2.0 min | 2.2 min | 1.7 min |
+| `dfe`, its transient of 25.4 ns | 2.7 min (130 CPU s) | 2.1 min (110) | 2.7 min (151) | 2.6 min (148) |
+| `lane`, whole bench | 20.5 min | 18.3 min | 24.1 min | 25.4 min |
+| `lane` transient (46 ns) | 19.2 min (23.7 CPU s/ns, 28.3 in the data phase) | 16.9 min (20.7, 24.9) | 22.7 min (28.3, 34.3) | 24.0 min (30.3, 35.9) |
+| `lane` memory deck, beside the transient | 2.5 min (96 CPU s) | 2.3 min (94) | 3.2 min (128) | 2.8 min (119) |
 
-The lane runs with KLU and Gear integration at the default reltol, `trtol=1`, `rshunt=1e12` and
-an 8 ps step limit. The step limit set its step, so 8 ps instead of 4 ps took some 16 % fewer
-Newton iterations; with 8 ps alone the lane stopped with a time step too small at ss_cold and
-ff_cold after a singular matrix, and 1 Tohm from every node to ground carried it through (design
-notes). Its data phase cost 28.8 to 43.5 CPU s/ns over the corners in this run, against 37.7 to
-60.1 at commit b91fcb8 on a more loaded machine, still above the 25 CPU s/ns that is the target
-(open). The `dfe` bench runs at `trtol=1` instead of reltol 1e-4, the `ctle_ac` deck sweeps only
-the boost codes 0 and 7, each Verilator testbench is built once a run under `build/verilator`,
-and the select-swap fault is judged on a row at ss_hot alone. Simulator time-outs count ngspice's
-own CPU seconds, so a loaded or smaller machine meets the same limits. A second `.ci/run`, of
-commit 9f979dd, which changed only documents, printed the same figures and took 46.5 minutes and
-199 CPU minutes, so the CPU time of a whole run varies by some 15 % on this machine. On a machine
-of two cores the same CPU time would take at least 87 to 100 minutes. `make crossed` and `make trim` are not part of
-CI.
+The lane runs with KLU and Gear integration at reltol 5e-4, `trtol=1`, `rshunt=1e12` and an 8 ps
+step limit. The step limit set its step, so 8 ps instead of 4 ps took some 16 % fewer Newton
+iterations; with 8 ps alone the lane stopped with a time step too small at ss_cold and ff_cold
+after a singular matrix, and 1 Tohm from every node to ground carried it through. After the
+samplers' neutralisation the tt lane stopped again at the default reltol, and reltol 5e-4 carried
+every corner through (design notes, "Lane stall after the neutralised samplers"). Its data phase
+cost 24.9 to 35.9 CPU s/ns over the corners in this run, against 28.8 to 43.5 at commit 36d08b7
+at the default reltol, still above the 25 CPU s/ns that is the target (open). This machine was
+less loaded in this run, and the CPU time of a whole run has varied by some 15 % between runs of
+the same figures, so part of the fall is the load. The `dfe` bench runs at `trtol=1` instead of
+reltol 1e-4, the `ctle_ac` deck sweeps only the boost codes 0 and 7, each Verilator testbench is
+built once a run under `build/verilator`, and the select-swap fault is judged on a row at ss_hot
+alone. Simulator time-outs count ngspice's own CPU seconds, so a loaded or smaller machine meets
+the same limits. On a machine of two cores the same CPU time would take at least 63 minutes.
+`make crossed` and `make trim` are not part of CI. `make trim` on commit aebc15f took 19.3 minutes
+on 8 cores beside five lane runs, eight samples at a time, and 74 CPU minutes (208 to 258 CPU s a
+sample), which is why the trim bench stays outside CI.
