@@ -173,7 +173,10 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
      - Built instead: the limiting gain stage of D4 moves each master latch's data input from the
        preamp level to the ordinary CML level (vcc to vcc - 0.3 V) that the clock buffers' replica
        already assumes, so the clock pairs sit as in the retimers.
-     - Not measured: no deck prints the clock pairs' forward Vbc.
+     - Row `clock_vbc` (0.3 V, project, open): the memory deck prints the largest forward Vbc of
+       one phase's twelve clock pairs, with ideal clocks of 680 mVppd about vcc - 0.85 V. Run
+       outside CI on commit e59a251's netlists it read 0.44 V at tt and 0.48 V at ff_cold, in the
+       master hold and slave track pairs; the slave hold pairs read 0.29 to 0.35 V.
    * - D8
      - The c2c converters draw about 14 mW in sleep.
      - major

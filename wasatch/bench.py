@@ -280,6 +280,8 @@ def sampler_memory(runner):
         report(f"{name}_memory_mv", figures[f"{name}_memory_mv"], "half the distance between the two switching points")
     report("sampler_memory_mv", max(figures.values()),
            "overdrive past the centre after a run of the opposite decision, worst of three")
+    report("clock_vbc_v", need(values, "clock_vbc_v", "sampler_memory"),
+           "largest forward base-collector voltage of the twelve clock pairs, clocks at the buffers' level")
     return figures
 
 
