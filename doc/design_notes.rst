@@ -338,6 +338,15 @@ Offsets past the trim range (open)
    the HBTs after the preamp, which the preamp's gain of 0.43 to 0.71 multiplies at the input, so
    raising that gain is the first cure, and then a wider trim.
 
+   Two changes were then tried on copies of the netlist, with the same HBT mismatch draws (ramp A,
+   samples 1, 3 and 5, outside CI, not in the slice). Longer preamp loads (about 530 ohm in the
+   speculative samplers and 350 ohm in the error samplers, some 1.37 times the gain) took the HBT
+   part from 10.3 to 8.6 mV rms and from 17.5 to 13.9 mV, and the tt memory deck from 0.82, 0.82
+   and 1.22 mV to 0.62, 0.62 and 1.02 mV. Preamp input pairs of Nx=4 took it to 9.3 and 14.5 mV.
+   Neither scales as a post-preamp offset would, so the source is not yet placed. Without the
+   neutralising dummies the speculative samplers read 6.4 mV rms, but removing devices changes
+   which random draw each device gets, so that comparison is not paired and is not a finding.
+
 Sign-magnitude DACs
    Each threshold and trim bit was two hv current cells with NAND decode, about 18 devices a bit
    and some 1,370 in the slice, and their switches put 143 to 271 um of hv width on each preamp

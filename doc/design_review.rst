@@ -174,9 +174,10 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
        preamp level to the ordinary CML level (vcc to vcc - 0.3 V) that the clock buffers' replica
        already assumes, so the clock pairs sit as in the retimers.
      - Row `clock_vbc` (0.3 V, project, open): the memory deck prints the largest forward Vbc of
-       one phase's twelve clock pairs, with ideal clocks of 680 mVppd about vcc - 0.85 V. Run
-       outside CI on commit e59a251's netlists it read 0.44 V at tt and 0.48 V at ff_cold, in the
-       master hold and slave track pairs; the slave hold pairs read 0.29 to 0.35 V.
+       one phase's twelve clock pairs, with ideal clocks of 680 mVppd about vcc - 0.85 V. In the
+       `.ci/run` of commit 276cee9 it read 0.44 V at tt, 0.38 V at ss_hot, 0.50 V at ss_cold and
+       0.48 V at ff_cold. Copies of the deck at tt and ff_cold put the most in the master hold and
+       slave track pairs, and 0.29 to 0.35 V in the slave hold pairs.
    * - D8
      - The c2c converters draw about 14 mW in sleep.
      - major

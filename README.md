@@ -50,7 +50,8 @@ thresholds.
 Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
 bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
 output at every corner (row `error_path`); the error samplers' memory of their last decision, 1.02
-to 1.22 mV against the project's 1 mV (row `sampler_memory`); the residual offset after trim
+to 1.22 mV against the project's 1 mV (row `sampler_memory`); the sampler clock pairs' forward Vbc, up
+to 0.50 V against the project's 0.3 V (row `clock_vbc`); the residual offset after trim
 (`latch_offset`), whose bench runs outside CI and finds the samplers' offsets wider than the trim
 range; the lane's CPU rate, above its target; the clock buffers' budget and the c2c delay; the
 layout, the flow and their rows.
@@ -80,6 +81,7 @@ schematic; training, wake, reach and eye width are model figures.
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
 | Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.87 tt, 0.14 ss_hot, 1.12 ss_cold, 0.79 ff_cold % | model and schematic | `lane` |
 | Sampler memory, worst of three (open) | at most 1 mV (project) | 1.22 tt, 1.22 ss_hot, 1.02 ss_cold, 1.22 ff_cold mV (the error sampler; the speculative samplers 0.82, 0.82, 0.82 and 1.02) | schematic, nominal | `lane` |
+| Sampler clock pairs' forward Vbc (open) | at most 0.3 V (project) | 0.44 tt, 0.38 ss_hot, 0.50 ss_cold, 0.48 ff_cold V | schematic, nominal, ideal clocks | `lane`, commit 276cee9 |
 | Residual offset after trim (open, outside CI) | at most 8 mV, 20 samples | 0.5 to 4.5 mV in 16 samples at tt, at least 10 mV in two, two lost in the simulator | schematic, mismatch | `make trim` on commit aebc15f |
 | DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
 | DFE loop slack | at least 0 ps | 67.5 tt, 57.8 ss_hot, 63.2 ss_cold, 74.6 ff_cold ps | schematic | `dfe` |
@@ -177,6 +179,7 @@ reltol 1e-4, the `ctle_ac` deck sweeps only the boost codes 0 and 7, each Verila
 built once a run under `build/verilator`, and the select-swap fault is judged on a row at ss_hot
 alone. Simulator time-outs count ngspice's own CPU seconds, so a loaded or smaller machine meets
 the same limits. On a machine of two cores the same CPU time would take at least 63 minutes.
-`make crossed` and `make trim` are not part of CI. `make trim` on commit aebc15f took 19.3 minutes
+A second `.ci/run`, of commit 276cee9, which added the clock pairs' Vbc to the memory deck, gave
+the same figures in 30.3 minutes and 121 CPU minutes. `make crossed` and `make trim` are not part of CI. `make trim` on commit aebc15f took 19.3 minutes
 on 8 cores beside five lane runs, eight samples at a time, and 74 CPU minutes (208 to 258 CPU s a
 sample), which is why the trim bench stays outside CI.
