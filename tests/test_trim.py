@@ -3,6 +3,7 @@
 import math
 import pathlib
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -328,3 +329,20 @@ def test_rtl_search_lands_on_the_first_code_without_ones(tmp_path, threshold, ti
     assert tuple(int(value) for value in match.groups()) == expected
     codes = [int(line.split()[1]) for line in lines if line.startswith("code ")]
     assert codes[0] == 0 and len(codes) <= 9
+
+
+def test_pipe_stops_a_command_past_its_cpu_budget(tmp_path, monkeypatch):
+    readings = iter([0.0, 10.0, 950.0])
+    monkeypatch.setattr(trim.spice, "child_cpu", lambda pid: next(readings))
+    pipe = trim.Pipe.__new__(trim.Pipe)
+    pipe.child = subprocess.Popen(["sleep", "30"], stdin=subprocess.PIPE, stdout=subprocess.PIPE)
+    pipe.log = open(tmp_path / "log", "w")
+    pipe.timeout = trim.COMMAND_CPU_S
+    pipe.count = 0
+    try:
+        with pytest.raises(trim.TrimError, match="950 CPU s"):
+            pipe.send(["tran 2p 1n"])
+    finally:
+        pipe.kill()
+        pipe.log.close()
+    assert pipe.child.poll() is not None

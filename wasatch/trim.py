@@ -70,8 +70,9 @@ SETTLE = 1e-9
 STOP_AFTER = 0.2e-9
 MAX_STEP = "50p"
 
-# wall-clock guard on one pipe command, far above a ramp's few minutes
-COMMAND_TIMEOUT = 1800.0
+# guard on one pipe command in ngspice's own CPU seconds, far above ramp A's 100 to 260; the wall
+# clock stops a child that uses no CPU at spice.WALL_FACTOR times this, as in every batch run
+COMMAND_CPU_S = 900.0
 
 
 class TrimError(RuntimeError):
@@ -183,16 +184,21 @@ def bounded(value):
     return max(-A_SPAN, min(A_SPAN, value))
 
 
-def trim_gains(points_a, points_b, codes):
-    """Each sampler's trim gain (mV a code) from its ramp A and B centres; None where it can't be read."""
-    gains = {}
+def gain_moves(points_a, points_b, codes):
+    """Each sampler's move (mV) from ramp A's centre to ramp B's, with its code, where both turned."""
+    moves = {}
     for key in KEYS:
         a, b = middle(points_a, key), middle(points_b, key)
-        if math.isinf(a) or math.isinf(b) or abs(codes[key]) < GAIN_CODES:
-            gains[key] = None
-        else:
-            gains[key] = 1e3 * (b - a) / codes[key]
-    return gains
+        if codes[key] != 0 and not math.isinf(a) and not math.isinf(b):
+            moves[key] = (1e3 * (b - a), codes[key])
+    return moves
+
+
+def trim_gains(points_a, points_b, codes):
+    """Each sampler's trim gain (mV a code) from its ramp A and B centres; None where it can't be read."""
+    moves = gain_moves(points_a, points_b, codes)
+    return {key: moves[key][0] / moves[key][1] if key in moves and abs(codes[key]) >= GAIN_CODES else None
+            for key in KEYS}
 
 
 def sample_gain(points_a, points_b, codes):
@@ -201,8 +207,7 @@ def sample_gain(points_a, points_b, codes):
     One gain serves the whole sample because the samplers' own gains differ by less than the error of
     reading each from a few codes; with every code at 0 the design's gain stands.
     """
-    moves = [(1e3 * (middle(points_b, key) - middle(points_a, key)), codes[key]) for key in KEYS
-             if codes[key] != 0 and not math.isinf(middle(points_a, key)) and not math.isinf(middle(points_b, key))]
+    moves = gain_moves(points_a, points_b, codes).values()
     weight = sum(code * code for _, code in moves)
     if weight == 0:
         return DESIGN_GAIN_MV
@@ -254,14 +259,13 @@ def alterations(old, new, vdd):
 class Pipe:
     """ngspice in pipe mode, one command batch at a time, its output kept in a log."""
 
-    def __init__(self, folder, deck, env=None, timeout=COMMAND_TIMEOUT):
+    def __init__(self, folder, deck, env=None, timeout=COMMAND_CPU_S):
         self.folder = pathlib.Path(folder)
         self.log = open(self.folder / "trim_ramp.log", "w")
         self.timeout = timeout
         self.count = 0
         self.child = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=env, bufsize=0)
-        self.started = time.monotonic()
 
     def send(self, lines):
         """Send commands; return their output, up to a marker echoed after them."""
@@ -275,13 +279,14 @@ class Pipe:
             raise TrimError(f"ngspice ended: {error}") from error
         out = []
         buffer = b""
-        deadline = time.monotonic() + self.timeout
+        first_cpu = spice.child_cpu(self.child.pid) or 0.0
+        deadline = time.monotonic() + spice.WALL_FACTOR * self.timeout
         while True:
-            left = deadline - time.monotonic()
-            if left <= 0:
+            used = (spice.child_cpu(self.child.pid) or first_cpu) - first_cpu
+            if used > self.timeout or time.monotonic() > deadline:
                 self.kill()
-                raise TrimError(f"no answer from ngspice after {self.timeout:g} s")
-            ready, _, _ = select.select([self.child.stdout], [], [], min(left, 5.0))
+                raise TrimError(f"no answer from ngspice after {used:.0f} CPU s (limit {self.timeout:g})")
+            ready, _, _ = select.select([self.child.stdout], [], [], 5.0)
             if not ready:
                 if self.child.poll() is not None:
                     raise TrimError(f"ngspice ended with exit {self.child.returncode}")

@@ -131,44 +131,22 @@ let err_memory_mv = (err_up_mv - err_down_mv) / 2
 print plus_up_mv plus_down_mv minus_up_mv minus_down_mv err_up_mv err_down_mv
 print plus_memory_mv minus_memory_mv err_memory_mv
 
-* forward base-collector voltage of the twelve clock pairs once clocked, the largest
+* forward base-collector voltage of the twelve clock pairs once clocked, the largest; each
+* pair's base is the clock named on the loop and its collector the node listed
 let vbc = vector(12)
-let vbc_0 = v(ck_n) - v(xpair.plus_master_track)
-meas tran vbc_max_0 max vbc_0 from=20n to=61n
-let vbc[0] = vbc_max_0
-let vbc_1 = v(ck_p) - v(xpair.plus_master_hold)
-meas tran vbc_max_1 max vbc_1 from=20n to=61n
-let vbc[1] = vbc_max_1
-let vbc_2 = v(ck_p) - v(xpair.plus_slave_track)
-meas tran vbc_max_2 max vbc_2 from=20n to=61n
-let vbc[2] = vbc_max_2
-let vbc_3 = v(ck_n) - v(xpair.plus_slave_hold)
-meas tran vbc_max_3 max vbc_3 from=20n to=61n
-let vbc[3] = vbc_max_3
-let vbc_4 = v(ck_n) - v(xpair.minus_master_track)
-meas tran vbc_max_4 max vbc_4 from=20n to=61n
-let vbc[4] = vbc_max_4
-let vbc_5 = v(ck_p) - v(xpair.minus_master_hold)
-meas tran vbc_max_5 max vbc_5 from=20n to=61n
-let vbc[5] = vbc_max_5
-let vbc_6 = v(ck_p) - v(xpair.minus_slave_track)
-meas tran vbc_max_6 max vbc_6 from=20n to=61n
-let vbc[6] = vbc_max_6
-let vbc_7 = v(ck_n) - v(xpair.minus_slave_hold)
-meas tran vbc_max_7 max vbc_7 from=20n to=61n
-let vbc[7] = vbc_max_7
-let vbc_8 = v(ck_n) - v(xerr.master_track)
-meas tran vbc_max_8 max vbc_8 from=20n to=61n
-let vbc[8] = vbc_max_8
-let vbc_9 = v(ck_p) - v(xerr.master_hold)
-meas tran vbc_max_9 max vbc_9 from=20n to=61n
-let vbc[9] = vbc_max_9
-let vbc_10 = v(ck_p) - v(xerr.slave_track)
-meas tran vbc_max_10 max vbc_10 from=20n to=61n
-let vbc[10] = vbc_max_10
-let vbc_11 = v(ck_n) - v(xerr.slave_hold)
-meas tran vbc_max_11 max vbc_11 from=20n to=61n
-let vbc[11] = vbc_max_11
+let k = 0
+foreach node xpair.plus_master_track xpair.plus_slave_hold xpair.minus_master_track xpair.minus_slave_hold xerr.master_track xerr.slave_hold
+  let vbc_now = v(ck_n) - v($node)
+  meas tran vbc_most max vbc_now from=20n to=61n
+  let vbc[k] = vbc_most
+  let k = k + 1
+end
+foreach node xpair.plus_master_hold xpair.plus_slave_track xpair.minus_master_hold xpair.minus_slave_track xerr.master_hold xerr.slave_track
+  let vbc_now = v(ck_p) - v($node)
+  meas tran vbc_most max vbc_now from=20n to=61n
+  let vbc[k] = vbc_most
+  let k = k + 1
+end
 let clock_vbc_v = vecmax(vbc)
 print clock_vbc_v
 .endc

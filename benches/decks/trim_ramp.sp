@@ -40,8 +40,6 @@ vnoise noise 0 dc 0 trrandom(2 100p {tclock+50p} {noise_rms} 0)
 bdif dif 0 v = v(ramp) + v(noise)
 ein_p in_p cm dif 0 0.5
 ein_n in_n cm dif 0 -0.5
-xwin_p in_p 0 cparasitic c=60f
-xwin_n in_n 0 cparasitic c=60f
 
 * code pins of both phases, one source a bit
 .include codes.spice
