@@ -315,8 +315,12 @@ Trim bench split
    on its slope. The logic's `trim_search` module then runs in Verilator on ramp B's points taken
    back to code 0 along the sample's trim gain (a fit of every sampler's move from ramp A to B),
    with the logic's step counts and the same noise, and ramp C reads the switching points at the
-   codes it found. Noise that stepped on the supply ramp's last corner stopped the run at 5 ns,
-   so it now steps halfway between two decisions from the clock's start. The whole transient is
+   codes it found. The deck's operating point failed (gmin and source stepping), as every deck
+   holding the samplers has, so it starts from zero with the supplies ramped over 5 ns. Noise that
+   stepped on the supply ramp's last corner stopped the run at 5 ns, so it now steps halfway
+   between two decisions from the clock's start. The bench first named its output vectors after
+   the samplers, and the error sampler's name tripped the bench's scan of the log for ngspice
+   errors; the vectors now carry the samplers' initials. The whole transient is
    51.8 ns. In `make trim` on commit aebc15f (20 samples at tt, schematic, eight at a time beside
    five lane runs) a sample cost 208 to 258 CPU s, and the run 74 CPU minutes.
 

@@ -83,7 +83,7 @@ class StandIn:
     where it is sent.
     """
 
-    def __init__(self, folder, deck, env=None, offsets=None, memory=0.5e-3, garble=False):
+    def __init__(self, folder, deck, env=None, offsets=None, memory=0.5e-3, garble=False, weak=None):
         self.folder = pathlib.Path(folder)
         self.pins = {}
         for line in (self.folder / "codes.spice").read_text().splitlines():
@@ -92,6 +92,7 @@ class StandIn:
         self.offsets = offsets
         self.memory = memory
         self.garble = garble
+        self.weak = weak
         self.now = 0.0
         self.stop = 0.0
         self.changes = [(0.0, self.trims())]
@@ -131,7 +132,8 @@ class StandIn:
                 state = int(self.ramp(edge) > point)
                 decided.append(state)
             index = np.searchsorted(edges + CLOCK_TO_Q, t, side="right") - 1
-            level = np.where(index < 0, 0.0, np.where(np.array(decided)[np.maximum(index, 0)] == 1, 0.3, -0.3))
+            swing = 0.05 if key == self.weak else 0.3
+            level = np.where(index < 0, 0.0, np.where(np.array(decided)[np.maximum(index, 0)] == 1, swing, -swing))
             columns.append(level)
         names = ["time"] + [trim.vector_name(*key) for key in trim.KEYS]
         if self.garble:
@@ -250,6 +252,14 @@ def test_bench_measures_a_residual_short_of_the_rail(tmp_path, monkeypatch, caps
     values = figures(capsys.readouterr().out)
     assert values["trim_code_ev_plus"] == -31
     assert worst == pytest.approx(1e3 * (36e-3 - 31 * GAIN), abs=0.5)
+
+
+def test_bench_counts_undecided_reads_as_a_failure(tmp_path, monkeypatch, capsys):
+    run_stand_in(tmp_path, monkeypatch, weak=("od", "minus"))
+    out = capsys.readouterr().out
+    values = figures(out)
+    assert values["undecided_reads"] > 0
+    assert values["trim_failures"] == 1 and "reads within 0.1 V of zero" in out
 
 
 def test_bench_fails_on_garbled_outputs(tmp_path, monkeypatch):

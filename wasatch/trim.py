@@ -479,7 +479,10 @@ def summarise(points_a, points_final, final_ramp, nulling, gains, gain, searched
         worst = max(worst, abs(1e3 * centre))
     report("trim_gain_mv", gain, "a code, the sample's, which the search takes")
     report("undecided_reads", bench.undecided, f"of {bench.reads}")
-    report("trim_failures", len(failures), "searches that the logic would stop, and samplers past the last ramp")
+    if bench.undecided:
+        failures.append(f"{bench.undecided} reads within {DECIDED:g} V of zero")
+    report("trim_failures", len(failures),
+           "searches that the logic would stop, samplers past a ramp, and undecided reads")
     for failure in failures:
         print(f"# {failure}", flush=True)
     report("trim_cpu_s", cpu)
