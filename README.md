@@ -65,7 +65,7 @@ range, and two stopped in the simulator. The offsets at code 0 spread with a sta
 of 12.0 mV (speculative) and 15.6 mV (error samplers), mostly from the HBTs behind the preamp,
 whose gain is below one (design notes, "Offsets past the trim range").
 
-The figures below come from the `.ci/run` of commit e59a251 in a fresh clone (`signoff run`,
+The figures below come from the `.ci/run` of commit 842802b in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
 schematic; training, wake, reach and eye width are model figures.
 
@@ -81,7 +81,7 @@ schematic; training, wake, reach and eye width are model figures.
 | Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
 | Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.87 tt, 0.14 ss_hot, 1.12 ss_cold, 0.79 ff_cold % | model and schematic | `lane` |
 | Sampler memory, worst of three (open) | at most 1 mV (project) | 1.22 tt, 1.22 ss_hot, 1.02 ss_cold, 1.22 ff_cold mV (the error sampler; the speculative samplers 0.82, 0.82, 0.82 and 1.02) | schematic, nominal | `lane` |
-| Sampler clock pairs' forward Vbc (open) | at most 0.3 V (project) | 0.44 tt, 0.38 ss_hot, 0.50 ss_cold, 0.48 ff_cold V | schematic, nominal, ideal clocks | `lane`, commit 276cee9 |
+| Sampler clock pairs' forward Vbc (open) | at most 0.3 V (project) | 0.44 tt, 0.38 ss_hot, 0.50 ss_cold, 0.48 ff_cold V | schematic, nominal, ideal clocks | `lane` |
 | Residual offset after trim (open, outside CI) | at most 8 mV, 20 samples | 0.5 to 4.5 mV in 16 samples at tt, at least 10 mV in two, two lost in the simulator | schematic, mismatch | `make trim` on commit aebc15f |
 | DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
 | DFE loop slack | at least 0 ps | 67.5 tt, 57.8 ss_hot, 63.2 ss_cold, 74.6 ff_cold ps | schematic | `dfe` |
@@ -146,24 +146,24 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench in the `.ci/run` of commit e59a251 in a fresh clone on 8 cores, which took
-31.0 minutes in all (125 minutes of user CPU time, against 173 at commit 36d08b7, 307 at commit
-b91fcb8 and 213 at commit bfce8a3): install and tests 169 s (516 tests), the spec check 1525 s
-and the faults check 165 s. The corners of a bench run side by side, and the lane bench repeats
-the block runs that it needs, because benches share no results. Sign-off started the `blocks`
-runs and the lanes together, then `logic`, `checks` and `dfe` as cores came free, so the
-slowest lane (ff_cold, 25.4 minutes from its start) set the spec check's time. The faults start
-together after the spec check, and each reruns its row's bench at that row's corners as cores come
-free.
+Times of each bench in the `.ci/run` of commit 842802b in a fresh clone on 8 cores, which took
+26.0 minutes in all (104 minutes of user CPU time, against 125 at commit e59a251, 173 at commit
+36d08b7, 307 at commit b91fcb8 and 213 at commit bfce8a3): install and tests 156 s (520 tests),
+the spec check 1244 s and the faults check 156 s. The corners of a bench run side by side, and the
+lane bench repeats the block runs that it needs, because benches share no results. Sign-off
+started the `blocks` runs and the lanes together, then `logic`, `checks` and `dfe` as cores came
+free, so the slowest lane (ff_cold, 20.7 minutes from its start) set the spec check's time. The
+faults start together after the spec check, and each reruns its row's bench at that row's corners
+as cores come free.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks`, decks two at a time, then the model and the logic | 1.2 min (decks 66 CPU s) | 1.2 min (73) | 1.2 min (68) | 1.2 min (65) |
-| `checks` | 1.3 min | 2.0 min | 2.2 min | 1.7 min |
-| `dfe`, its transient of 25.4 ns | 2.7 min (130 CPU s) | 2.1 min (110) | 2.7 min (151) | 2.6 min (148) |
-| `lane`, whole bench | 20.5 min | 18.3 min | 24.1 min | 25.4 min |
-| `lane` transient (46 ns) | 19.2 min (23.7 CPU s/ns, 28.3 in the data phase) | 16.9 min (20.7, 24.9) | 22.7 min (28.3, 34.3) | 24.0 min (30.3, 35.9) |
-| `lane` memory deck, beside the transient | 2.5 min (96 CPU s) | 2.3 min (94) | 3.2 min (128) | 2.8 min (119) |
+| `blocks`, decks two at a time, then the model and the logic | 1.1 min (decks 57 CPU s) | 1.1 min (63) | 1.0 min (58) | 1.0 min (60) |
+| `checks` | 1.4 min | 1.6 min | 1.5 min | 1.8 min |
+| `dfe`, its transient of 25.4 ns | 1.9 min (92 CPU s) | 1.7 min (82) | 2.3 min (119) | 2.2 min (123) |
+| `lane`, whole bench | 17.3 min | 14.9 min | 20.0 min | 20.7 min |
+| `lane` transient (46 ns) | 16.1 min (19.9 CPU s/ns, 23.8 in the data phase) | 13.6 min (16.8, 20.0) | 18.8 min (23.8, 28.9) | 19.5 min (24.3, 29.0) |
+| `lane` memory deck, beside the transient | 2.0 min (83 CPU s) | 1.8 min (79) | 2.3 min (96) | 2.1 min (93) |
 
 The lane runs with KLU and Gear integration at reltol 5e-4, `trtol=1`, `rshunt=1e12` and an 8 ps
 step limit. The step limit set its step, so 8 ps instead of 4 ps took some 16 % fewer Newton
@@ -171,15 +171,15 @@ iterations; with 8 ps alone the lane stopped with a time step too small at ss_co
 after a singular matrix, and 1 Tohm from every node to ground carried it through. After the
 samplers' neutralisation the tt lane stopped again at the default reltol, and reltol 5e-4 carried
 every corner through (design notes, "Lane stall after the neutralised samplers"). Its data phase
-cost 24.9 to 35.9 CPU s/ns over the corners in this run, against 28.8 to 43.5 at commit 36d08b7
-at the default reltol, still above the 25 CPU s/ns that is the target (open). This machine was
-less loaded in this run, and the CPU time of a whole run has varied by some 15 % between runs of
-the same figures, so part of the fall is the load. The `dfe` bench runs at `trtol=1` instead of
+cost 20.0 to 29.0 CPU s/ns over the corners in this run, against 28.8 to 43.5 at commit 36d08b7
+at the default reltol, still above the 25 CPU s/ns that is the target at the cold corners (open).
+This machine was less loaded in this run, and the CPU time of a whole run has varied by some 15 %
+between runs of the same figures, so part of the fall is the load. The `dfe` bench runs at `trtol=1` instead of
 reltol 1e-4, the `ctle_ac` deck sweeps only the boost codes 0 and 7, each Verilator testbench is
 built once a run under `build/verilator`, and the select-swap fault is judged on a row at ss_hot
 alone. Simulator time-outs count ngspice's own CPU seconds, so a loaded or smaller machine meets
-the same limits. On a machine of two cores the same CPU time would take at least 63 minutes.
-A second `.ci/run`, of commit 276cee9, which added the clock pairs' Vbc to the memory deck, gave
-the same figures in 30.3 minutes and 121 CPU minutes. `make crossed` and `make trim` are not part of CI. `make trim` on commit aebc15f took 19.3 minutes
+the same limits. On a machine of two cores the same CPU time would take at least 52 minutes.
+The `.ci/run`s of commits e59a251 (31.0 minutes, 125 CPU minutes) and 276cee9 (30.3 minutes,
+121 CPU minutes) printed the same figures. `make crossed` and `make trim` are not part of CI. `make trim` on commit aebc15f took 19.3 minutes
 on 8 cores beside five lane runs, eight samples at a time, and 74 CPU minutes (208 to 258 CPU s a
 sample), which is why the trim bench stays outside CI.
