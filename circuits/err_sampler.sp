@@ -6,22 +6,27 @@ xm_dac_ref dac_pgate nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9
 xm_dac_pdiode dac_pgate dac_pgate vdd vdd sg13_lv_pmos w=5u l=0.5u m=4 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; Vsd 0.6 V, leaves the reference 0.5 V at ss_cold
 xm_dac_pcopy dbias dac_pgate vdd vdd sg13_lv_pmos w=5u l=0.5u m=4 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; 100 uA, charges the DAC gates in about 10 ns
 xm_dac_diode dbias dbias vss vss sg13_lv_nmos w=0.5u l=1u m=56 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; 1.79 uA a unit, 2 mV a code with 1.1 kohm
-xm_trim_pcopy tbias dac_pgate vdd vdd sg13_lv_pmos w=5u l=0.5u m=2 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; 50 uA into the trim unit diode
-xm_trim_diode tbias tbias vss vss sg13_lv_nmos w=0.5u l=1u m=56 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; 0.89 uA a unit, 1 mV a code
+xm_trim_pcopy tbias dac_pgate vdd vdd sg13_lv_pmos w=5u l=0.5u m=6 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; 150 uA into the trim unit diode
+xm_trim_diode tbias tbias vss vss sg13_lv_nmos w=0.5u l=1u m=56 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; 2.68 uA a unit, 3 mV a code, +-93 mV over +-31 codes
 
 * preamp
 xq_in_p amp_n in_p emit_p vss npn13G2 Nx=1 ; 500 uA, low input load
 xq_in_n amp_p in_n emit_n vss npn13G2 Nx=1 ; matches its pair
 xr_degen emit_p emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 kohm with both re, as in every sampler
-xm_tail_p emit_p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, linear within 3 % to 400 mV
-xm_tail_n emit_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; matches its pair
-xr_load_p vcc amp_p vss rppd w=2u l=1.69u ; 253 ohm, 0.25 V drop with the DAC's standing 485 uA, gain 0.46
+* Each tail is two l=0.5u devices in series, twice the bias diode's length, which halves the
+* tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
+* the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
+xm_tail_p emit_p nbias tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
+xm_tail_p_bottom tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 470 to 540 uA over the corners (521 at tt)
+xm_tail_n emit_n nbias tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
+xm_tail_n_bottom tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
+xr_load_p vcc amp_p vss rppd w=2u l=1.69u ; 253 ohm, 0.26 V drop with the DACs' standing 540 uA, gain 0.43
 xr_load_n vcc amp_n vss rppd w=2u l=1.69u ; matches its pair
 xw_amp_p amp_p vss cparasitic c=6f
 xw_amp_n amp_n vss cparasitic c=6f
 
 * DAC injection
-xm_cas_p amp_p vcas inj_p vss sg13_hv_nmos w=8u l=0.45u ng=2 m=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u ; 30 uA/um at full scale, as the vcas replica
+xm_cas_p amp_p vcas inj_p vss sg13_hv_nmos w=8u l=0.45u ng=2 m=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u ; 34 uA/um at full scale with the wider trim, near the vcas replica's 33
 xm_cas_n amp_n vcas inj_n vss sg13_hv_nmos w=8u l=0.45u ng=2 m=4 ad=2.32p as=2.32p pd=16.6u ps=16.6u ; matches its pair
 
 * limiting gain stage: the latch's memory of its last decision, about 5 mV at its input,
