@@ -13,8 +13,9 @@ TARGET = 1e-12
 ISI_BINS = 4096
 SAMPLERS = ("ev_plus", "ev_minus", "ev_error", "od_plus", "od_minus", "od_error")
 PARAMETERS = (
-    ("corner", "g_th_mv", "g_trim_mv")
-    + tuple(f"offset_{sampler}_mv" for sampler in SAMPLERS)
+    ("corner",)
+    + tuple(name.format(sampler) for name in ("threshold_{}_mv_per_code", "trim_{}_mv_per_code", "offset_{}_mv",
+                                              "after_one_{}_mv", "after_zero_{}_mv") for sampler in SAMPLERS)
     + ("latency_ui", "wake_ns", "noise_mv", "jitter_ps", "seed")
 )
 

@@ -26,7 +26,8 @@ module slice_model (
     localparam int MAX_POINTS = 8192;
     localparam int HISTORY = 256;
     localparam int DECISIONS = 4096;
-    localparam int PARAMETER_COUNT = 14;
+    localparam int SAMPLER_FIELDS = 5;
+    localparam int PARAMETER_COUNT = 6 + 6 * SAMPLER_FIELDS;
     localparam logic [6:0] PRBS_SEED = 7'h7F;
     localparam int FULL_SCALE = 255;
     localparam int STUCK_NOISE = 0;
@@ -36,9 +37,11 @@ module slice_model (
     // parameters from the file
     string parameter_file;
     string corner;
-    real g_th;
-    real g_trim;
+    real g_th [0:5];
+    real g_trim [0:5];
     real offset [0:5];
+    real after_one [0:5];
+    real after_zero [0:5];
     int latency_ui;
     real wake_ns;
     real noise;
@@ -46,12 +49,8 @@ module slice_model (
     real eye_offset_ps;
     longint unsigned seed;
     bit found [0:PARAMETER_COUNT-1];
-    string names [0:PARAMETER_COUNT-1] = '{
-        "corner", "g_th_mv", "g_trim_mv",
-        "offset_ev_plus_mv", "offset_ev_minus_mv", "offset_ev_error_mv",
-        "offset_od_plus_mv", "offset_od_minus_mv", "offset_od_error_mv",
-        "latency_ui", "wake_ns", "noise_mv", "jitter_ps", "seed"
-    };
+    string sampler_names [0:5] = '{"ev_plus", "ev_minus", "ev_error", "od_plus", "od_minus", "od_error"};
+    string names [0:PARAMETER_COUNT-1];
 
     // pulse response per boost code
     real pulse [0:7][0:MAX_POINTS-1];
@@ -75,10 +74,17 @@ module slice_model (
     // run options
     bit use_noise;
     bit use_jitter;
+    real decision_offset_ps;
     integer eye_fd;
+    integer decision_fd;
     logic [31:0] far_word;
     bit far_word_given;
     int wake_words;
+
+    // far end from a bit file, idle before its first bit
+    bit far_bits [$];
+    int far_bits_from;
+    bit far_bits_given;
 
     // far end and decisions
     real symbol [0:HISTORY-1];
@@ -131,6 +137,22 @@ module slice_model (
         spare_gauss = radius * $sin(angle);
         spare_valid = 1;
         return radius * $cos(angle);
+    endfunction
+
+    // Each sampler takes its threshold and trim gains in mV a code, the offset it adds to the signal,
+    // and the moves of its threshold after a previous 1 and after a previous 0, all in mV.
+    function automatic void name_parameters();
+        string prefixes [0:SAMPLER_FIELDS-1] = '{"threshold_", "trim_", "offset_", "after_one_", "after_zero_"};
+        string suffixes [0:SAMPLER_FIELDS-1] = '{"_mv_per_code", "_mv_per_code", "_mv", "_mv", "_mv"};
+        names[0] = "corner";
+        for (int field = 0; field < SAMPLER_FIELDS; field++)
+            for (int sampler = 0; sampler < 6; sampler++)
+                names[1 + 6 * field + sampler] = {prefixes[field], sampler_names[sampler], suffixes[field]};
+        names[1 + 6 * SAMPLER_FIELDS] = "latency_ui";
+        names[2 + 6 * SAMPLER_FIELDS] = "wake_ns";
+        names[3 + 6 * SAMPLER_FIELDS] = "noise_mv";
+        names[4 + 6 * SAMPLER_FIELDS] = "jitter_ps";
+        names[5 + 6 * SAMPLER_FIELDS] = "seed";
     endfunction
 
     function automatic int parameter_index(input string name);
@@ -204,15 +226,22 @@ module slice_model (
             end
             count = $fscanf(fd, "%f", value);
             assert (count == 1) else $fatal(1, "slice_model: parameter %s has no number", name);
-            case (index)
-                1: g_th = value * 1e-3;
-                2: g_trim = value * 1e-3;
-                3, 4, 5, 6, 7, 8: offset[index - 3] = value * 1e-3;
-                9: latency_ui = int'(value);
-                10: wake_ns = value;
-                11: noise = value * 1e-3;
-                12: jitter_ps = value;
-                13: seed = longint'(value);
+            if (index > 0 && index <= 6 * SAMPLER_FIELDS) begin
+                case ((index - 1) / 6)
+                    0: g_th[(index - 1) % 6] = value * 1e-3;
+                    1: g_trim[(index - 1) % 6] = value * 1e-3;
+                    2: offset[(index - 1) % 6] = value * 1e-3;
+                    3: after_one[(index - 1) % 6] = value * 1e-3;
+                    default: after_zero[(index - 1) % 6] = value * 1e-3;
+                endcase
+                continue;
+            end
+            case (index - 6 * SAMPLER_FIELDS)
+                1: latency_ui = int'(value);
+                2: wake_ns = value;
+                3: noise = value * 1e-3;
+                4: jitter_ps = value;
+                5: seed = longint'(value);
                 default: ;
             endcase
         end
@@ -223,7 +252,9 @@ module slice_model (
             assert (found[index]) else $fatal(1, "slice_model: parameter %s missing from %s", names[index], parameter_file);
         assert (latency_ui >= 0 && latency_ui < DECISIONS - HISTORY)
             else $fatal(1, "slice_model: latency_ui %0d out of range", latency_ui);
-        assert (g_th > 0.0 && g_trim > 0.0) else $fatal(1, "slice_model: DAC gains must be positive");
+        for (int sampler = 0; sampler < 6; sampler++)
+            assert (g_th[sampler] > 0.0 && g_trim[sampler] > 0.0)
+                else $fatal(1, "slice_model: DAC gains of the %s sampler must be positive", sampler_names[sampler]);
         assert (wake_ns >= 0.0 && noise >= 0.0 && jitter_ps >= 0.0)
             else $fatal(1, "slice_model: wake_ns, noise_mv and jitter_ps must not be negative");
     endtask
@@ -245,13 +276,13 @@ module slice_model (
         return index & (HISTORY - 1);
     endfunction
 
-    // Threshold of a sampler in volts. The error samplers' preamps compress toward full scale by
+    // Threshold of a sampler (0 to 5) in volts. The error samplers' preamps compress toward full scale by
     // error_compression there, as a third-order curve that stays monotonic up to 0.33.
     function automatic real threshold_volts(input int sampler, input int code);
         real linear;
         real ratio;
-        linear = g_th * code;
-        if (sampler != 2 || error_compression == 0.0) return linear;
+        linear = g_th[sampler] * code;
+        if (sampler % 3 != 2 || error_compression == 0.0) return linear;
         ratio = real'(code) / FULL_SCALE;
         return linear * (1.0 - error_compression * ratio * ratio);
     endfunction
@@ -276,7 +307,18 @@ module slice_model (
         prbs_window = {prbs_window[5:0], prbs};
 
         case (mode)
-            2'd1: value = prbs;
+            2'd1: if (far_bits_given) begin
+                if (next_sent < far_bits_from) begin
+                    sent[slot(next_sent)] = 0;
+                    is_data[slot(next_sent)] = 0;
+                    symbol[slot(next_sent)] = 0.0;
+                    next_sent++;
+                    return;
+                end
+                assert (next_sent - far_bits_from < far_bits.size())
+                    else $fatal(1, "slice_model: the far-end bit file ends at bit %0d", far_bits.size());
+                value = far_bits[next_sent - far_bits_from];
+            end else value = prbs;
             2'd2: value = !prbs;
             2'd3: begin
                 assert (far_word_given) else $fatal(1, "slice_model: far_mode 3 needs +far_word=HEX");
@@ -290,6 +332,29 @@ module slice_model (
         next_sent++;
     endtask
 
+    // read the far end's bits, one 0 or 1 a token
+    task automatic read_far_bits(input string path);
+        integer fd;
+        integer count;
+        string token;
+        string rest;
+        fd = $fopen(path, "r");
+        assert (fd != 0) else $fatal(1, "slice_model: cannot open far-end bit file %s", path);
+        forever begin
+            count = $fscanf(fd, "%s", token);
+            if (count != 1) break;
+            if (token.substr(0, 0) == "#") begin
+                count = $fgets(rest, fd);
+                continue;
+            end
+            assert (token == "0" || token == "1")
+                else $fatal(1, "slice_model: far-end bit file %s holds %s at bit %0d", path, token, far_bits.size());
+            far_bits.push_back(token == "1");
+        end
+        $fclose(fd);
+        assert (far_bits.size() > 0) else $fatal(1, "slice_model: far-end bit file %s holds no bits", path);
+    endtask
+
     // decide one bit with both samplers and the error sampler of its phase
     task automatic decide(input int index, input int code, input bit shaped);
         int received;
@@ -297,13 +362,15 @@ module slice_model (
         real jitter;
         real v;
         real v_nominal;
-        real level;
+        real level [0:2];
+        real previous_symbol;
         bit decision [0:2];
         bit complete;
 
         received = index + latency_ui;
         phase = (received % 2 == 1) ? 0 : 1;
-        jitter = use_jitter ? jitter_ps * gauss() : 0.0;
+        jitter = decision_offset_ps + (use_jitter ? jitter_ps * gauss() : 0.0);
+        previous_symbol = (index > 0 && shaped) ? symbol[slot(index - 1)] : 0.0;
 
         v = 0.0;
         v_nominal = 0.0;
@@ -320,12 +387,16 @@ module slice_model (
 
         v *= pulse_scale;
         v_nominal *= pulse_scale;
+        // An idle or unshaped previous bit moves no threshold.
         for (int sampler = 0; sampler < 3; sampler++) begin
-            level = v + offset[3 * phase + sampler] - threshold_volts(sampler, threshold[phase][sampler])
-                    - g_trim * trim[phase][sampler];
-            if (use_noise) level += noise * gauss();
-            decision[sampler] = (level > 0.0);
-            if (3 * phase + sampler == stuck_sampler) decision[sampler] = stuck_decision();
+            automatic int which = 3 * phase + sampler;
+            automatic real move = previous_symbol > 0.0 ? after_one[which]
+                                : previous_symbol < 0.0 ? after_zero[which] : 0.0;
+            level[sampler] = v + offset[which] - threshold_volts(which, threshold[phase][sampler])
+                             - g_trim[which] * trim[phase][sampler] - move;
+            if (use_noise) level[sampler] += noise * gauss();
+            decision[sampler] = (level[sampler] > 0.0);
+            if (which == stuck_sampler) decision[sampler] = stuck_decision();
         end
 
         // select by the other phase's last decision
@@ -335,6 +406,9 @@ module slice_model (
 
         if (eye_fd != 0 && complete && shaped && !sleep)
             $fwrite(eye_fd, "%0d %0d %0d %.9e\n", index, sent[slot(index)], sent[slot(index - 1)], v_nominal);
+        if (decision_fd != 0 && is_data[slot(index)] && shaped && !sleep)
+            $fwrite(decision_fd, "%0d %0d %0d %0d %.9e %.9e %.9e\n", index, phase, sent[slot(index)],
+                    previous_decision, level[0], level[1], level[2]);
     endtask
 
     initial begin
@@ -361,11 +435,22 @@ module slice_model (
 
         assert ($value$plusargs("params=%s", parameter_file))
             else $fatal(1, "slice_model: no +params=FILE");
+        name_parameters();
         read_parameters();
 
         use_noise = !$test$plusargs("no_noise") && noise > 0.0;
         use_jitter = !$test$plusargs("no_jitter") && jitter_ps > 0.0;
         far_word_given = $value$plusargs("far_word=%h", far_word);
+        begin
+            string bit_file;
+            far_bits_given = $value$plusargs("far_bits=%s", bit_file);
+            far_bits_from = 0;
+            void'($value$plusargs("far_bits_from=%d", far_bits_from));
+            assert (far_bits_from >= 0) else $fatal(1, "slice_model: far_bits_from %0d is negative", far_bits_from);
+            if (far_bits_given) read_far_bits(bit_file);
+        end
+        decision_offset_ps = 0.0;
+        void'($value$plusargs("decision_offset_ps=%f", decision_offset_ps));
         rng = splitmix(seed);
         if (rng == 0) rng = 64'h1;
         $display("slice_model: corner %s, latency %0d UI, wake %0.1f ns, noise %s, jitter %s", corner,
@@ -399,7 +484,22 @@ module slice_model (
         end
     end
 
-    final if (eye_fd != 0) $fclose(eye_fd);
+    // every decided data bit: index, phase, bit sent, decision and the three samplers' levels past
+    // their thresholds
+    initial begin
+        string decision_file;
+        decision_fd = 0;
+        if ($value$plusargs("decisionfile=%s", decision_file)) begin
+            decision_fd = $fopen(decision_file, "w");
+            assert (decision_fd != 0) else $fatal(1, "slice_model: cannot write %s", decision_file);
+            $fwrite(decision_fd, "# slice_model decisions: index phase sent data plus_v minus_v error_v\n");
+        end
+    end
+
+    final begin
+        if (eye_fd != 0) $fclose(eye_fd);
+        if (decision_fd != 0) $fclose(decision_fd);
+    end
 
     always @(posedge clk312) begin
         int code;

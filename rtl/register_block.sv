@@ -138,7 +138,7 @@ module register_block (
     // settings
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            det              <= 9'sd40;
+            det              <= 9'sd48;
             detect_count     <= 8'd4;
             detect_window    <= 8'd16;
             latency          <= 4'd4;

@@ -52,7 +52,7 @@ def window_width(height, noise, jitter):
 
 
 def write_case(name, pulse, noise_mv=1.0, jitter_ps=0.8):
-    return model.write_params(CASES / name, "tt", {7: (T, pulse)}, 2.0, 1.0, [0] * 6, 80, 300,
+    return model.write_params(CASES / name, "tt", {7: (T, pulse)}, model.samplers(2.0, 1.0, 0.0), 80, 300,
                               noise_mv=noise_mv, jitter_ps=jitter_ps, generator=GENERATOR)
 
 
@@ -158,8 +158,10 @@ def garble(name, change):
 
 
 @pytest.mark.parametrize("name, change, message", [
-    ("budget_garbled.params", lambda lines: [line.replace("g_th_mv 2", "g_th_mv x2") for line in lines],
-     "not a number"),
+    ("budget_garbled.params", lambda lines: [line.replace("after_one_od_error_mv 0", "after_one_od_error_mv x0")
+                                             for line in lines], "not a number"),
+    ("budget_no_trim.params", lambda lines: [line for line in lines if not line.startswith("trim_ev_minus")],
+     "missing trim_ev_minus_mv_per_code"),
     ("budget_missing.params", lambda lines: [line for line in lines if not line.startswith("noise_mv")],
      "missing noise_mv"),
     ("budget_short.params", lambda lines: lines[:-3], "values"),

@@ -163,8 +163,13 @@ def lane_bench(clean, tmp_path, monkeypatch):
         calls["model_eye"] = (transistor_eye, thresholds)
         return []
 
+    def model_sampling(runner, figures, codes, result, offset):
+        calls["model_sampling"] = (result["offset"], offset)
+        return calls.get("sampling_faults", [])
+
     monkeypatch.setattr(bench, "lane_run", lane_run)
     monkeypatch.setattr(bench, "model_eye", model_eye)
+    monkeypatch.setattr(bench, "model_sampling", model_sampling)
     monkeypatch.setattr(bench, "transmitter_swing", lambda runner: None)
     monkeypatch.setattr(bench, "SUPPLY_FLOOR_MA", {"vcc": -1.0, "vdd": -1.0})
     runner = bench.Runner(tmp_path, "tt", None, None, levels=False)
@@ -258,8 +263,142 @@ def test_lane_bench_without_the_memory_figure_fails(lane_bench):
         lane_bench(memory_figures={"plus_memory_mv": 1.0})
 
 
+def test_lane_bench_fails_after_its_checks_when_the_model_cannot_compare(lane_bench, capsys):
+    print("lane bench whose model comparison gave a fault: every other row printed, then the bench fails")
+    lane_bench.calls["sampling_faults"] = ["the model could not be compared with the lane's pins: test"]
+    with pytest.raises(bench.BenchError, match="could not be compared"):
+        lane_bench()
+    figures, _ = printed(capsys)
+    assert "model_sampling" in lane_bench.calls and "tx_swing_loaded_mvppd" in figures
+    assert figures["replay_faults"] == 0 and figures["error_path_faults"] == 0
+
+
 def test_lane_bench_counts_a_replay_that_does_not_lock(lane_bench, capsys):
     print("lane bench with dout5 inverted: the RTL replay cannot lock, a replay fault for its row")
     lane_bench(invert="dout5")
     figures, output = printed(capsys)
     assert figures["replay_faults"] >= 1 and "RTL replay" in output
+
+
+# the model on the behavioural lane's own bits
+
+def fitted_pulse(result, first_ui=40, last_ui=85):
+    """Pulse response of the behavioural lane from its own CTLE output, by least squares on the bits sent.
+
+    The shelf equaliser and the channel are linear, so the output at each instant is the sum of
+    the symbols (+-1/2, 0 while idle) times the pulse. Returns t from the pulse's peak and the
+    pulse, and the peak's time after the first bit sent.
+    """
+    waves = result["waves"]
+    v = waves["ctle_p"] - waves["ctle_n"]
+    symbols = np.asarray(result["bits"], dtype=float) - 0.5
+    lags = np.arange(first_ui, last_ui)
+    step = 1e-12
+    table = np.zeros((lags.size, 100))
+    for place in range(100):
+        instants = result["t_data"] + place * step + np.arange(last_ui, symbols.size) * lane.UI
+        instants = instants[instants < waves["t"][-1]]
+        bits = np.arange(last_ui, last_ui + instants.size)
+        matrix = np.array([symbols[bits - lag] for lag in lags]).T
+        table[:, place], *_ = np.linalg.lstsq(matrix, measure.sample(waves["t"], v, instants), rcond=None)
+    u = (lags[:, None] * lane.UI + np.arange(100)[None, :] * step).reshape(-1)
+    pulse = table.reshape(-1)
+    peak = u[np.argmax(pulse)]
+    return u - peak, pulse, peak
+
+
+def model_figures(pulse, error_gain_mv=2.0, after_zero_mv=0.0):
+    """Figures of the behavioural samplers as the DAC transfer and history decks give them."""
+    t, p, _ = pulse
+    dacs, history = {}, {}
+    for phase in rx.PHASES:
+        for sampler in ("plus", "minus", "error"):
+            gain = error_gain_mv if sampler == "error" else 2.0
+            dacs[(phase, sampler)] = {"th_mv_per_code": gain, "trim_mv_per_code": 3.0 if sampler == "error" else 2.0,
+                                      "offset_mv": 1.0}
+            history[(phase, sampler)] = {"after_one_mv": 50.0, "after_zero_mv": 50.0 + after_zero_mv,
+                                         "static_mv": 50.0, "shift_mv": -after_zero_mv, "h1_pct": 0.0}
+    return {"dacs": dacs, "history": history, "boost": 0, "pulse": (t, p), "wake_ns": 30.0}
+
+
+# dLev of 297 mV, the median of the behavioural lane's 1 bits, so the error bits split
+SAMPLING_CODES = codes(eth=(148, 148))
+
+
+@pytest.fixture(scope="module")
+def sampling(tmp_path_factory):
+    print("behavioural lane with dLev at the median of its 1 bits")
+    lane_result = run(tmp_path_factory.mktemp("sampling"), table=SAMPLING_CODES)
+    pulse = fitted_pulse(lane_result)
+    result = {**lane_result, "latency": pulse[2]}
+    offsets = [offset for _, offset in decision_offsets(result).values()]
+    return pulse, result, float(np.median(offsets))
+
+
+def model_counts(folder, sampling, capsys, figures=None, result=None):
+    pulse, lane_result, offset = sampling
+    runner = bench.Runner(folder, "tt", None, None, levels=False)
+    faults = bench.model_sampling(runner, figures or model_figures(pulse), SAMPLING_CODES, result or lane_result,
+                                  offset)
+    output = capsys.readouterr().out
+    print(output)
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in output.splitlines()
+             if " = " in line and line.startswith("model_")}
+    return faults, found
+
+
+def test_fitted_pulse_rebuilds_the_lane(sampling):
+    print("the pulse fitted to the behavioural lane rebuilds its CTLE output within 4 mV at the decision instants, "
+          "with its tail past 40 UI left out")
+    (t, p, peak), result, offset = sampling
+    waves = result["waves"]
+    v = waves["ctle_p"] - waves["ctle_n"]
+    symbols = np.asarray(result["bits"], dtype=float) - 0.5
+    bits = np.arange(60, int((waves["t"][-1] - result["t_data"] - peak - offset) / lane.UI))
+    instants = result["t_data"] + peak + offset + bits * lane.UI
+    rebuilt = [sum(symbols[bit - k] * np.interp(k * lane.UI + offset, t, p) for k in range(-2, 40) if bit - k >= 0)
+               for bit in bits]
+    error = np.max(np.abs(measure.sample(waves["t"], v, instants) - np.array(rebuilt)))
+    print(f"  peak {1e12 * peak:.0f} ps after the first bit, h0 {1e3 * p.max():.1f} mV, worst error "
+          f"{1e3 * error:.2f} mV over {bits.size} bits")
+    assert error < 4e-3 and 0.2 < p.max() < 0.7 and bits.size > 200
+
+
+def test_model_agrees_with_the_behavioural_lane(sampling, tmp_path, capsys):
+    print("model on the behavioural lane's bits at its own thresholds: no data or error bit disagrees")
+    faults, found = model_counts(tmp_path, sampling, capsys)
+    assert faults == []
+    assert found["model_disagreements"] == 0 and found["model_data_disagreements"] == 0
+    assert found["model_error_disagreements"] == 0
+
+
+@pytest.mark.parametrize("error_gain_mv, after_zero_mv", [(2.2, 0.0), (1.8, 0.0), (2.0, 30.0), (2.0, -30.0)])
+def test_wrong_error_gain_or_move_disagrees(sampling, tmp_path, capsys, error_gain_mv, after_zero_mv):
+    print(f"error DACs at {error_gain_mv} mV a code, a move of {after_zero_mv:+.0f} mV after a 0, "
+          "against samplers at 2 mV and none: error bits disagree")
+    faults, found = model_counts(tmp_path, sampling, capsys,
+                                 figures=model_figures(sampling[0], error_gain_mv, after_zero_mv))
+    assert faults == [] and found["model_error_disagreements"] > 0 and found["model_data_disagreements"] == 0
+
+
+def test_lane_framed_one_bit_off_disagrees(sampling, tmp_path, capsys):
+    print("the lane's word offset taken one bit late: data bits disagree")
+    result = {**sampling[1], "offset": sampling[1]["offset"] + 1}
+    faults, found = model_counts(tmp_path, sampling, capsys, result=result)
+    assert faults == [] and found["model_data_disagreements"] > 32
+
+
+def test_nothing_compared_or_missing_files_fail(sampling, tmp_path, capsys, monkeypatch):
+    print("no word compared, no DAC transfer figures, or a model run that leaves no files: a fault and no count")
+    result = {**sampling[1], "compared": 31}
+    faults, found = model_counts(tmp_path, sampling, capsys, result=result)
+    assert "compared no whole word" in faults[0] and not found
+
+    figures = model_figures(sampling[0])
+    del figures["dacs"][("od", "minus")]
+    faults, found = model_counts(tmp_path, sampling, capsys, figures=figures)
+    assert "od minus" in faults[0] and not found
+
+    monkeypatch.setattr(bench.model, "run", lambda *arguments, **options: {})
+    faults, found = model_counts(tmp_path, sampling, capsys)
+    assert "model.words" in faults[0] and not found

@@ -18,11 +18,13 @@ GENERATOR = "tests/test_logic.py through wasatch.model.write_params"
 UI = 100e-12
 BOOST = 5
 CURSORS = {-1: 0.010, 0: 0.200, 1: 0.100, 2: 0.020, 3: -0.008, 4: 0.004}
+TRIM_MV = [2.0, 2.0, 3.0] * 2
 
 
 def write_params(name="logic.params", cursors=CURSORS, g_th_mv=2.0):
-    return model.write_params(CASES / name, "tt", {BOOST: nyquist_pulse(cursors)}, g_th_mv, 1.0, [0.0] * 6,
-                              111, 30.0, noise_mv=1.0, jitter_ps=0.8, seed=1, generator=GENERATOR)
+    return model.write_params(CASES / name, "tt", {BOOST: nyquist_pulse(cursors)},
+                              model.samplers(g_th_mv, TRIM_MV, 0.0), 111, 30.0, noise_mv=1.0, jitter_ps=0.8, seed=1,
+                              generator=GENERATOR)
 
 
 def fake_binary(folder, outputs, exit_codes=None):
@@ -44,39 +46,41 @@ def fake_binary(folder, outputs, exit_codes=None):
 # level targets
 
 def test_targets_of_a_two_cursor_pulse_are_the_means():
-    print("h0 200 mV and h1 60 mV at 2 mV a code: medians (h0 + h1) / 2 and (h0 - h1) / 2, 65 and 35 codes")
+    print("h0 200 mV and h1 60 mV: medians (h0 + h1) / 2 and (h0 - h1) / 2, 130 and 70 mV")
     targets = logic.file_targets(write_params("two_cursors.params", {0: 0.200, 1: 0.060}))
     print(f"  {targets}")
-    assert targets["dlev11"] == pytest.approx(65.0, abs=1e-3)
-    assert targets["dlev01"] == pytest.approx(35.0, abs=1e-3)
+    assert targets["dlev11"] == pytest.approx(130.0, abs=2e-3)
+    assert targets["dlev01"] == pytest.approx(70.0, abs=2e-3)
 
 
 @pytest.mark.parametrize("h2, h3", [(0.040, -0.016), (-0.040, 0.016)])
 def test_second_and_third_cursors_in_both_signs_keep_the_medians(h2, h3):
     # The PRBS-7 period holds every pattern of the two bits before a pair equally often, so each
     # class has the four levels A +- h2 / 2 +- h3 / 2 eight times each, and its median stays at A.
-    print(f"h2 {1e3 * h2:+.0f} mV and h3 {1e3 * h3:+.0f} mV: medians stay at 65 and 35 codes")
+    print(f"h2 {1e3 * h2:+.0f} mV and h3 {1e3 * h3:+.0f} mV: medians stay at 130 and 70 mV")
     targets = logic.file_targets(write_params("four_cursors.params", {0: 0.200, 1: 0.060, 2: h2, 3: h3}))
     print(f"  {targets}")
-    assert targets["dlev11"] == pytest.approx(65.0, abs=1e-3)
-    assert targets["dlev01"] == pytest.approx(35.0, abs=1e-3)
+    assert targets["dlev11"] == pytest.approx(130.0, abs=2e-3)
+    assert targets["dlev01"] == pytest.approx(70.0, abs=2e-3)
 
 
 def test_skewed_class_gives_the_median_and_not_the_mean():
     # With b(n) = b(n-6) xor b(n-7), the bit after a pair is b(n-5) xor b(n-6), so equal cursors of
     # 20 mV at -1, 5 and 6 add -30 mV to a quarter of each class and +10 mV to the rest. The mean
-    # stays put and the median moves up 10 mV, which is 5 codes at 2 mV a code.
-    print("cursors of 20 mV at -1, 5 and 6: medians 70 and 40 codes where the means are 65 and 35")
+    # stays put and the median moves up 10 mV.
+    print("cursors of 20 mV at -1, 5 and 6: medians 140 and 80 mV where the means are 130 and 70")
     cursors = {-1: 0.020, 0: 0.200, 1: 0.060, 5: 0.020, 6: 0.020}
     targets = logic.file_targets(write_params("skewed.params", cursors))
     print(f"  {targets}")
-    assert targets["dlev11"] == pytest.approx(70.0, abs=1e-3)
-    assert targets["dlev01"] == pytest.approx(40.0, abs=1e-3)
+    assert targets["dlev11"] == pytest.approx(140.0, abs=2e-3)
+    assert targets["dlev01"] == pytest.approx(80.0, abs=2e-3)
 
-    print("the same pulse at 4 mV a code halves both targets")
-    halved = logic.file_targets(write_params("skewed_coarse.params", cursors, g_th_mv=4.0))
-    assert halved["dlev11"] == pytest.approx(35.0, abs=1e-3)
-    assert halved["dlev01"] == pytest.approx(20.0, abs=1e-3)
+    print("the file's DAC gains leave the targets in mV alone, and 2 mV a code gives 70 and 40 codes")
+    coarse = logic.file_targets(write_params("skewed_coarse.params", cursors, g_th_mv=4.0))
+    assert coarse == pytest.approx(targets)
+    codes = logic.level_targets(*nyquist_pulse(cursors), 2e-3)
+    assert codes["dlev11"] == pytest.approx(70.0, abs=1e-3)
+    assert codes["dlev01"] == pytest.approx(40.0, abs=1e-3)
 
 
 def test_targets_refuse_a_missing_garbled_or_ambiguous_file(tmp_path):
@@ -91,7 +95,7 @@ def test_targets_refuse_a_missing_garbled_or_ambiguous_file(tmp_path):
         logic.file_targets(garbled)
 
     two = model.write_params(tmp_path / "two.params", "tt", {4: nyquist_pulse(CURSORS), BOOST: nyquist_pulse(CURSORS)},
-                             2.0, 1.0, [0.0] * 6, 111, 30.0, generator=GENERATOR)
+                             model.samplers(2.0, TRIM_MV, 0.0), 111, 30.0, generator=GENERATOR)
     with pytest.raises(logic.LogicError, match="exactly one pulse"):
         logic.file_targets(two)
 
@@ -101,15 +105,15 @@ def test_targets_refuse_a_missing_garbled_or_ambiguous_file(tmp_path):
 
 
 def test_run_case_passes_the_targets(tmp_path):
-    print("run_case hands the file's targets to the testbench as +dlev11 and +dlev01")
+    print("run_case hands the file's targets to the testbench as +dlev11_mv and +dlev01_mv")
     params = write_params()
     script = tmp_path / "Vlogic_tb"
     script.write_text(
         "#!/usr/bin/env python3\n"
         "import sys\n"
         "for argument in sys.argv[1:]:\n"
-        "    if argument.startswith(('+dlev11=', '+dlev01=')):\n"
-        "        name, value = argument[1:].split('=')\n"
+        "    if argument.startswith(('+dlev11_mv=', '+dlev01_mv=')):\n"
+        "        name, value = argument[1:].split('_mv=')\n"
         "        print(f'{name}_given = {value}')\n"
         "print('failures = 0')\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
@@ -223,8 +227,8 @@ def test_case_with_its_own_file_runs_on_it(tmp_path, capsys):
         "#!/usr/bin/env python3\n"
         "import sys\n"
         "for argument in sys.argv[1:]:\n"
-        "    if argument.startswith('+dlev11='):\n"
-        "        print(f'dlev11_given = {argument[8:]}')\n"
+        "    if argument.startswith('+dlev11_mv='):\n"
+        "        print(f'dlev11_given = {argument[11:]}')\n"
         "print('failures = 0')\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     total, broken = logic.run_cases(script, params, [("alpha", ("dlev11_given",)),
@@ -232,7 +236,7 @@ def test_case_with_its_own_file_runs_on_it(tmp_path, capsys):
     output = capsys.readouterr().out
     assert total == 0 and broken == []
     assert f"alpha: 0 failed of 0 checks, dlev11_given {logic.file_targets(params)['dlev11']:g}" in output
-    assert "beta on own.params: 0 failed of 0 checks, dlev11_given 90" in output
+    assert "beta on own.params: 0 failed of 0 checks, dlev11_given 180" in output
 
 
 def test_dfe_files_are_the_generator_output(tmp_path):
@@ -247,11 +251,11 @@ def test_dfe_files_are_the_generator_output(tmp_path):
     for path in written:
         assert (logic.CASE_FILES / path.name).read_text() == path.read_text()
 
-    print("h1 of +60 and -60 mV: dLev(1,1) and dLev(0,1) swap, 92.3 and 61.5 codes")
+    print("h1 of +60 and -60 mV: dLev(1,1) and dLev(0,1) swap, 180 and 120 mV")
     plus = logic.file_targets(logic.CASE_FILES / "dfe_h1_plus.params")
     minus = logic.file_targets(logic.CASE_FILES / "dfe_h1_minus.params")
-    assert plus["dlev11"] == pytest.approx(180 / 1.95006, abs=0.05)
-    assert plus["dlev01"] == pytest.approx(120 / 1.95006, abs=0.05)
+    assert plus["dlev11"] == pytest.approx(180, abs=0.1)
+    assert plus["dlev01"] == pytest.approx(120, abs=0.1)
     assert minus["dlev11"] == pytest.approx(plus["dlev01"], abs=1e-6)
     assert minus["dlev01"] == pytest.approx(plus["dlev11"], abs=1e-6)
 
@@ -377,14 +381,14 @@ def test_dfe_case_end_to_end(binary, name, sign):
     values = logic.run_case(binary, logic.CASE_FILES / name, "dfe", ("alpha_pin_error", "alpha"))
     assert values["failures"] == 0 and values["checks"] >= 20
     assert values["alpha_pin_error"] <= 2.5
-    assert values["alpha"] == pytest.approx(sign * 60 / 2 / 1.95006, abs=2.5)
+    assert values["alpha"] == pytest.approx(sign * 60 / 2 / 1.93293, abs=2.5)
 
 
 def test_cold_case_that_cannot_reach_its_level_stops_at_the_rail(binary, tmp_path):
     # At 0.5 mV a code the 286 mV level of this pulse needs 572 codes, past the DAC's 255.
     print("h0 + h1 of 572 mV at 0.5 mV a code: the cold case stops with CODE_RAIL and gives no time")
     params = model.write_params(tmp_path / "quarter.params", "tt", {BOOST: nyquist_pulse({0: 0.512, 1: 0.060})},
-                                0.5, 1.0, [0.0] * 6, 111, 30.0, noise_mv=1.0, jitter_ps=0.8, seed=1,
+                                model.samplers(0.5, TRIM_MV, 0.0), 111, 30.0, noise_mv=1.0, jitter_ps=0.8, seed=1,
                                 generator=GENERATOR)
     values = logic.run_case(binary, params, "cold", ("train_us", "fail_cause", "fail_index"))
     assert values["failures"] > 0 and values["train_us"] == float("inf")

@@ -11,7 +11,7 @@ import time
 
 import numpy as np
 
-from . import channel, frontend, lane, logic, measure, model, prbs, replay, spice, tx
+from . import agree, channel, frontend, lane, logic, measure, model, prbs, replay, spice, tx
 from . import slice as rx
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -496,20 +496,119 @@ def model_eye(runner, figures, codes, transistor_eye, offset, thresholds):
     return []
 
 
-def write_model_params(runner, figures, path):
+def model_sampling(runner, figures, codes, result, offset):
+    """The model's decisions and error bits on the lane's own bits against the lane's dout and err pins.
+
+    The model runs at the lane's measured word latency and decision instant, with each
+    sampler's threshold, trim, offset and threshold moves at this corner and the logic's
+    codes, noise and jitter off. The lane's bits enter the model after an idle line, where
+    they frame the words as the lane's capture did. An error bit whose model level lies
+    within one code of its error DAC is left out, because the lane's sampler may resolve
+    it either way. Returns the faults that leave the comparison without a count, so that
+    its row fails on the missing figure and the bench fails after its other checks.
+    """
+    try:
+        counts = compare_with_model(runner, figures, codes, result, offset)
+    except (BenchError, model.ModelError, agree.AgreeError, measure.MeasureError, OSError) as error:
+        progress(f"model on the lane's bits: {error}")
+        return [f"the model could not be compared with the lane's pins: {error}"]
+    report("model_data_disagreements", counts["data"], f"of {counts['bits']} lane data bits, model on the lane's bits")
+    report("model_error_disagreements", counts["error"],
+           f"of {counts['checked']} error bits, {counts['excluded']} within a code of the model's dLev left out")
+    report("model_disagreements", counts["data"] + counts["error"], "data and error bits, model against the lane's pins")
+    return []
+
+
+def compare_with_model(runner, figures, codes, result, offset):
+    folder = runner.folder / "model_sampling"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("model.words", "model.decisions"):
+        (folder / name).unlink(missing_ok=True)
+    words = result["compared"] // rx.WORD_BITS
+    if words < 1 or result["errs"].shape[1] < words:
+        raise BenchError("the lane compared no whole word, so the model has none to match")
+    latency = int(round((result["capture"][0] - result["t_data"]) / lane.UI - result["offset"]))
+    progress(f"model on the lane's bits at {latency} UI, {1e12 * offset:.1f} ps after the eye centre")
+
+    # lane words as captured, and the model run that frames them alike
+    _, word_list, _, _ = lane.words(result["waves"], result["first_edge"], runner.vdd,
+                                    result["first_edge"] - lane.WORD / 2)
+    lane_words = np.array(word_list[:words])
+    params = write_model_params(runner, figures, folder / "model.params", latency_ui=latency)
+    gains = sampler_figures(figures, "dacs", ("th_mv_per_code",))
+    tolerances = {index: 1e-3 * gains[f"{phase}_error"]["th_mv_per_code"] for index, phase in enumerate(rx.PHASES)}
+    wake_words = int(np.ceil(figures["wake_ns"] / 3.2))
+    start = agree.far_bits_start(result["offset"], latency, rx.WORD_BITS * (wake_words + 2))
+    first = agree.first_model_word(start, result["offset"], latency)
+    cycles = first + words + 1
+    bits = agree.write_far_bits(folder / "lane.bits", result["bits"], rx.WORD_BITS * (cycles + 2) - start,
+                                result["offset"], words)
+    binary = model.build(folder, "model_tb", model.MODEL_SOURCES + [model.TESTBENCH])
+    plusargs = {"params": params, "far_mode": 1, "far_bits": bits, "far_bits_from": start, "boost": codes["boost"],
+                "no_noise": None, "no_jitter": None, "decision_offset_ps": f"{1e12 * offset:.3f}",
+                "wordfile": folder / "model.words", "decisionfile": folder / "model.decisions", "cycles": cycles}
+    for phase in rx.PHASES:
+        for field in ("thp", "thm", "trp", "trm", "eth", "etr"):
+            plusargs[f"{phase}_{field}"] = codes[phase][field]
+    model.run(binary, plusargs, timeout_cycles=cycles + 10, cwd=folder)
+
+    # compare from the model's word 0, leaving out error bits within a code of its dLev
+    index, dout, err = model.read_words(folder / "model.words")
+    kept = index >= 0
+    if not np.any(kept) or index[kept][0] != 0:
+        raise BenchError("the model's word file does not start at word 0")
+    decisions = agree.read_decisions(folder / "model.decisions")
+    return agree.compare(lane_words, result["errs"][:, :words], dout[kept], err[kept], first, decisions, latency,
+                         tolerances)
+
+
+def sampler_figures(figures, group, fields):
+    """One group of per-sampler figures (dacs or history) by the model's sampler name, every field present."""
+    table = figures.get(group)
+    if not isinstance(table, dict):
+        raise BenchError(f"no {group} figures for the model's samplers")
+    found = {}
+    for phase in rx.PHASES:
+        for sampler in ("plus", "minus", "error"):
+            entry = table.get((phase, sampler))
+            if not isinstance(entry, dict):
+                raise BenchError(f"no {group} figures for the {phase} {sampler} sampler")
+            missing = [field for field in fields if field not in entry]
+            if missing:
+                raise BenchError(f"the {phase} {sampler} sampler's {group} figures hold no {', '.join(missing)}")
+            values = {}
+            for field in fields:
+                try:
+                    values[field] = float(entry[field])
+                except (TypeError, ValueError):
+                    raise BenchError(f"{group} {field} of the {phase} {sampler} sampler is {entry[field]!r}") from None
+                if not np.isfinite(values[field]):
+                    raise BenchError(f"{group} {field} of the {phase} {sampler} sampler is not finite")
+            found[f"{phase}_{sampler}"] = values
+    return found
+
+
+def write_model_params(runner, figures, path, latency_ui=None):
     """Model parameter file of this corner: the front end's pulse at the chosen boost code.
 
-    One threshold gain serves all six samplers, the mean of the three that the sampler
-    deck measures on one phase, and the trim gain is half of it, as the trim DAC's unit
-    is. Each sampler's offset is its measured threshold at code 0 with the opposite sign,
-    because the model adds an offset to the signal. The wake time is the later of the bias
-    deck's nbias and the DAC wake deck's lines, and the latency the lane's at tt.
+    Every sampler takes its own threshold and trim gains and offset from the DAC transfer
+    figures, and its threshold moves after a previous 1 and 0 from the history figures.
+    The offset is the threshold at signed code 0 of both DACs with the opposite sign,
+    because the model adds an offset to the signal. Each move is the history deck's
+    switching point after that bit less its static threshold. The wake time is the later
+    of the bias deck's nbias and the DAC wake deck's lines. The latency is the lane's
+    measured one where given, and MODEL_LATENCY_UI, the lane's at tt, before the lane runs.
     """
-    gain = float(np.mean([figures[f"{name}_mv_per_code"] for name in ("plus", "minus", "err")]))
-    offsets = [-figures[f"{name}_offset_mv"] for name in ("plus", "minus", "err")] * 2
-    model.write_params(path, runner.corner, {figures["boost"]: figures["pulse"]},
-                       g_th_mv=gain, g_trim_mv=gain / 2, offsets_mv=offsets,
-                       latency_ui=MODEL_LATENCY_UI, wake_ns=figures["wake_ns"],
+    dacs = sampler_figures(figures, "dacs", ("th_mv_per_code", "trim_mv_per_code", "offset_mv"))
+    history = sampler_figures(figures, "history", ("after_one_mv", "after_zero_mv", "static_mv"))
+    table = {name: {"threshold": dacs[name]["th_mv_per_code"], "trim": dacs[name]["trim_mv_per_code"],
+                    "offset": -dacs[name]["offset_mv"],
+                    "after_one": history[name]["after_one_mv"] - history[name]["static_mv"],
+                    "after_zero": history[name]["after_zero_mv"] - history[name]["static_mv"]}
+             for name in model.SAMPLERS}
+    model.write_params(path, runner.corner, {figures["boost"]: figures["pulse"]}, table,
+                       latency_ui=MODEL_LATENCY_UI if latency_ui is None else latency_ui,
+                       wake_ns=figures["wake_ns"],
                        generator=f"python3 -m wasatch.bench params --corner {runner.corner}")
     return path
 
@@ -615,6 +714,7 @@ def lane_bench(runner, figures):
     offset = float(np.median(np.concatenate(list(offsets.values()))))
     report("decision_offset_ps", 1e12 * offset, "decision instant less the eye centre")
     faults += model_eye(runner, figures, codes, min(eyes["eye_height_mv"]), offset, thresholds)
+    faults += model_sampling(runner, figures, codes, result, offset)
 
     # every CML latch over the data words
     extremes = lane.read_latch_extremes(runner.folder / "lane" / lane.LATCH_FILE)
@@ -697,7 +797,7 @@ def main(argv=None):
         if args.bench == "lane":
             lane_bench(runner, figures)
     except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError, model.ModelError,
-            logic.LogicError, replay.ReplayError, OSError) as error:
+            agree.AgreeError, logic.LogicError, replay.ReplayError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     finally:

@@ -69,8 +69,8 @@ def load_budget():
     return module
 
 
-def level_targets(t, pulse, g_th):
-    """dLev(1,1) and dLev(0,1) targets in error-threshold codes for a pulse (t in s, volts).
+def level_targets(t, pulse, g_th=1e-3):
+    """dLev(1,1) and dLev(0,1) targets for a pulse (t in s, volts), in units of g_th volts (mV by default).
 
     A sign-sign loop settles where half of its class's samples lie above the
     threshold, so each target is the median of v over the PRBS-7 bits of the
@@ -105,7 +105,10 @@ def level_targets(t, pulse, g_th):
 
 
 def file_targets(params_path):
-    """Level targets of a parameter file, which must hold exactly one pulse."""
+    """Level targets in mV of a parameter file, which must hold exactly one pulse.
+
+    The testbench turns them into each phase's codes on its own error sampler's gain.
+    """
     budget = load_budget()
     try:
         params, pulses = budget.read_params(params_path)
@@ -114,7 +117,7 @@ def file_targets(params_path):
     if len(pulses) != 1:
         raise LogicError(f"{params_path}: the logic bench needs exactly one pulse, the file holds {len(pulses)}")
     (t, pulse), = pulses.values()
-    return level_targets(t, pulse, params["g_th_mv"] * 1e-3)
+    return level_targets(t, pulse)
 
 
 def sources():
@@ -146,7 +149,7 @@ def run_case(executable, params, name, figures=(), folder=None):
         raise LogicError(f"parameter file {params} not found")
     targets = file_targets(params)
     arguments = [str(executable), f"+params={params}", f"+case={name}", f"+timeout_cycles={CASE_CYCLES}",
-                 f"+dlev11={targets['dlev11']:.6f}", f"+dlev01={targets['dlev01']:.6f}"]
+                 f"+dlev11_mv={targets['dlev11']:.6f}", f"+dlev01_mv={targets['dlev01']:.6f}"]
     with tempfile.TemporaryDirectory() as scratch:
         place = Path(folder) if folder is not None else Path(scratch)
         place.mkdir(parents=True, exist_ok=True)

@@ -16,9 +16,18 @@ PULSE_STEP = 1e-12
 PULSE_FIRST_UI = -2
 PULSE_LAST_UI = 40
 SAMPLERS = ("ev_plus", "ev_minus", "ev_error", "od_plus", "od_minus", "od_error")
+
+# fields of each sampler: key of a sampler table, and the parameter's name in the file
+SAMPLER_FIELDS = (
+    ("threshold", "threshold_{}_mv_per_code"),
+    ("trim", "trim_{}_mv_per_code"),
+    ("offset", "offset_{}_mv"),
+    ("after_one", "after_one_{}_mv"),
+    ("after_zero", "after_zero_{}_mv"),
+)
 PARAMETERS = (
-    ("corner", "g_th_mv", "g_trim_mv")
-    + tuple(f"offset_{sampler}_mv" for sampler in SAMPLERS)
+    ("corner",)
+    + tuple(name.format(sampler) for _, name in SAMPLER_FIELDS for sampler in SAMPLERS)
     + ("latency_ui", "wake_ns", "noise_mv", "jitter_ps", "seed")
 )
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,33 +60,67 @@ def _pulse_table(t, pulse):
     return grid, np.interp(grid, t, pulse)
 
 
-def write_params(path, corner, pulses, g_th_mv, g_trim_mv, offsets_mv, latency_ui, wake_ns,
+def _six(values, what):
+    """Six floats in the order of SAMPLERS from one number, a sequence or a dict by sampler."""
+    if isinstance(values, dict):
+        if sorted(values) != sorted(SAMPLERS):
+            raise ModelError(f"{what} needs exactly {', '.join(SAMPLERS)}")
+        values = [values[name] for name in SAMPLERS]
+    elif np.ndim(values) == 0:
+        values = [values] * len(SAMPLERS)
+    values = list(values)
+    if len(values) != len(SAMPLERS):
+        raise ModelError(f"six sampler {what} values are needed, got {len(values)}")
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise ModelError(f"a sampler {what} value is not a number") from None
+    if not all(np.isfinite(values)):
+        raise ModelError(f"a sampler {what} value is not finite")
+    return values
+
+
+def samplers(threshold_mv, trim_mv, offsets_mv, after_one_mv=0.0, after_zero_mv=0.0):
+    """Sampler table of write_params from each field's one value, six values or dict by sampler."""
+    given = (threshold_mv, trim_mv, offsets_mv, after_one_mv, after_zero_mv)
+    columns = {field: _six(values, field) for (field, _), values in zip(SAMPLER_FIELDS, given)}
+    return {name: {field: columns[field][index] for field in columns} for index, name in enumerate(SAMPLERS)}
+
+
+def write_params(path, corner, pulses, sampler_table, latency_ui, wake_ns,
                  noise_mv=1.0, jitter_ps=0.8, seed=1, generator="wasatch.model.write_params"):
     """Write the model's parameter file.
 
     pulses maps a boost code to (t, p): the pulse response at the CTLE output
-    in volts, t in seconds from the pulse's own peak. offsets_mv holds the six
-    sampler offsets in the order of SAMPLERS, as a sequence or a dict.
+    in volts, t in seconds from the pulse's own peak. sampler_table maps each
+    name of SAMPLERS to its threshold and trim gains (mV a code), its offset
+    (mV, added to the signal) and the moves of its threshold after a previous
+    1 and after a previous 0 (after_one and after_zero, mV), as samplers()
+    builds it.
     """
     if not re.fullmatch(r"[A-Za-z0-9_.-]+", str(corner)):
         raise ModelError(f"corner must be one word, got {corner!r}")
-    if isinstance(offsets_mv, dict):
-        missing = [name for name in SAMPLERS if name not in offsets_mv]
-        if missing or len(offsets_mv) != len(SAMPLERS):
-            raise ModelError(f"offsets need exactly {', '.join(SAMPLERS)}")
-        offsets_mv = [offsets_mv[name] for name in SAMPLERS]
-    offsets_mv = [float(value) for value in offsets_mv]
-    if len(offsets_mv) != len(SAMPLERS):
-        raise ModelError(f"six sampler offsets are needed, got {len(offsets_mv)}")
+    if not isinstance(sampler_table, dict) or sorted(sampler_table) != sorted(SAMPLERS):
+        raise ModelError(f"the sampler table needs exactly {', '.join(SAMPLERS)}")
+    sampler_values = {}
+    for sampler in SAMPLERS:
+        entry = sampler_table[sampler]
+        for field, name in SAMPLER_FIELDS:
+            if field not in entry:
+                raise ModelError(f"sampler {sampler} has no {field}")
+            value = entry[field]
+            if not isinstance(value, (int, float, np.number)) or not np.isfinite(value):
+                raise ModelError(f"sampler {sampler} {field} is not a finite number: {value!r}")
+            if field in ("threshold", "trim") and value <= 0:
+                raise ModelError(f"sampler {sampler} {field} gain must be positive, got {value}")
+            sampler_values[name.format(sampler)] = float(value)
     if not pulses:
         raise ModelError("at least one pulse response is needed")
     if int(latency_ui) != latency_ui or latency_ui < 0:
         raise ModelError(f"latency_ui must be a whole number of UI, got {latency_ui}")
-    if g_th_mv <= 0 or g_trim_mv <= 0:
-        raise ModelError("DAC gains must be positive")
 
-    values = dict(zip(PARAMETERS, [
-        corner, g_th_mv, g_trim_mv, *offsets_mv, int(latency_ui), wake_ns, noise_mv, jitter_ps, int(seed)]))
+    values = {"corner": corner, **sampler_values, "latency_ui": int(latency_ui), "wake_ns": wake_ns,
+              "noise_mv": noise_mv, "jitter_ps": jitter_ps, "seed": int(seed)}
     lines = [f"# generated by {generator}"]
     for name in PARAMETERS:
         value = values[name]

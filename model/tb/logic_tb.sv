@@ -74,9 +74,8 @@ module logic_tb;
     real   cursor0;
     real   cursor1;
     real   isi_volts;
-    real   target11_code;
-    real   target01_code;
-    real   file_g_th;
+    real   target11_mv;
+    real   target01_mv;
 
     // monitors
     int    parking_violations = 0;
@@ -340,8 +339,8 @@ module logic_tb;
             if (k != 0 && k != 1) isi_volts += absolute(cursor(k)) / 2.0;
     endtask
 
-    // error-sampler code whose threshold is a level in volts, on the model's own threshold curve
-    function automatic real level_code(input real volts);
+    // code of an error sampler (2 or 5) whose threshold is a level in volts, on the model's own curve
+    function automatic real level_code(input int sampler, input real volts);
         int low;
         int high;
         int middle;
@@ -351,32 +350,34 @@ module logic_tb;
         high = FULL_SCALE;
         while (high - low > 1) begin
             middle = (low + high) / 2;
-            if (model.threshold_volts(2, middle) < volts) low = middle;
+            if (model.threshold_volts(sampler, middle) < volts) low = middle;
             else high = middle;
         end
-        below = model.threshold_volts(2, low);
-        above = model.threshold_volts(2, high);
+        below = model.threshold_volts(sampler, low);
+        above = model.threshold_volts(sampler, high);
         return low + (volts - below) / (above - below);
     endfunction
 
-    // The targets are medians of the file's pulse in codes of the file's g_th, so a case that scales
-    // the pulse or the DAC converts them through volts.
-    function automatic real target_volts(input real file_code);
-        return file_code * file_g_th * model.pulse_scale;
+    // The targets are medians of the file's pulse in mV, scaled with the pulse.
+    function automatic real target_volts(input real file_mv);
+        return 1e-3 * file_mv * model.pulse_scale;
     endfunction
 
-    function automatic real expected_dlev11();
-        return level_code(target_volts(target11_code));
+    // A loop settles where the error sampler's threshold after the class's previous bit meets the
+    // median, and that threshold sits its move after a 1 or a 0 away from its code.
+    function automatic real expected_dlev11(input int phase);
+        return level_code(3 * phase + 2, target_volts(target11_mv) - model.after_one[3 * phase + 2]);
     endfunction
 
-    function automatic real expected_dlev01();
-        return level_code(target_volts(target01_code));
+    function automatic real expected_dlev01(input int phase);
+        return level_code(3 * phase + 2, target_volts(target01_mv) - model.after_zero[3 * phase + 2]);
     endfunction
 
-    // The model adds each offset at its sampler's input and the trim takes g_trim a code off it,
-    // so a trimmed sampler holds offset / g_trim.
+    // The model adds each offset at its sampler's input and the trim takes its own gain a code off
+    // it, so a trimmed sampler holds its offset over that gain. The line is idle while the trim
+    // runs, so no threshold moves with a previous bit.
     function automatic real expected_trim(input int sampler);
-        return model.offset[sampler] / model.g_trim;
+        return model.offset[sampler] / model.g_trim[sampler];
     endfunction
 
     // no speculative search unless the other phase is parked at full scale
@@ -523,21 +524,23 @@ module logic_tb;
 
     task automatic check_levels(input real tolerance);
         int levels [0:4];
-        real dlev11;
-        real dlev01;
+        real dlev11 [0:1];
+        real dlev01 [0:1];
         real half;
-        dlev11 = expected_dlev11();
-        dlev01 = expected_dlev01();
-        half = (dlev11 - dlev01) / 2.0;
+        for (int phase = 0; phase < 2; phase++) begin
+            dlev11[phase] = expected_dlev11(phase);
+            dlev01[phase] = expected_dlev01(phase);
+        end
+        half = (dlev11[0] + dlev11[1] - dlev01[0] - dlev01[1]) / 4.0;
         read_levels(levels);
-        check(absolute(levels[0] - dlev11) <= tolerance,
-              $sformatf("even dLev(1,1) %0d within %0.0f codes of %0.2f", levels[0], tolerance, dlev11));
-        check(absolute(levels[2] - dlev11) <= tolerance,
-              $sformatf("odd dLev(1,1) %0d within %0.0f codes of %0.2f", levels[2], tolerance, dlev11));
-        check(absolute(levels[1] - dlev01) <= tolerance,
-              $sformatf("even dLev(0,1) %0d within %0.0f codes of %0.2f", levels[1], tolerance, dlev01));
-        check(absolute(levels[3] - dlev01) <= tolerance,
-              $sformatf("odd dLev(0,1) %0d within %0.0f codes of %0.2f", levels[3], tolerance, dlev01));
+        check(absolute(levels[0] - dlev11[0]) <= tolerance,
+              $sformatf("even dLev(1,1) %0d within %0.0f codes of %0.2f", levels[0], tolerance, dlev11[0]));
+        check(absolute(levels[2] - dlev11[1]) <= tolerance,
+              $sformatf("odd dLev(1,1) %0d within %0.0f codes of %0.2f", levels[2], tolerance, dlev11[1]));
+        check(absolute(levels[1] - dlev01[0]) <= tolerance,
+              $sformatf("even dLev(0,1) %0d within %0.0f codes of %0.2f", levels[1], tolerance, dlev01[0]));
+        check(absolute(levels[3] - dlev01[1]) <= tolerance,
+              $sformatf("odd dLev(0,1) %0d within %0.0f codes of %0.2f", levels[3], tolerance, dlev01[1]));
 
         // The logic rounds alpha to a whole code, which adds half a code.
         check(absolute(levels[4] - half) <= tolerance + 0.5,
@@ -764,8 +767,8 @@ module logic_tb;
 
         // Allow a code of trim residue beyond the PRBS-7 levels of the 1 bits.
         one_levels(lowest, highest);
-        low_limit = int'($floor(level_code(lowest))) - 1;
-        high_limit = int'($ceil(level_code(highest))) + 1;
+        low_limit = int'($floor(level_code(2, lowest))) - 1;
+        high_limit = int'($ceil(level_code(2, highest))) + 1;
         empty = 1'b0;
         low_ok = 1'b1;
         high_ok = 1'b1;
@@ -817,8 +820,8 @@ module logic_tb;
         int found_cause;
         int found_index;
 
-        // The odd + sampler sits 45 mV off, past the 31 codes of its trim.
-        model.offset[3] = 45e-3;
+        // The odd + sampler sits 80 mV off, past the 31 codes of a 2 mV trim.
+        model.offset[3] = 80e-3;
         far_mode = 2'd0;
         power_up();
         wait_failed(words_of(20.0), seen);
@@ -872,10 +875,12 @@ module logic_tb;
 
         // h0 + h1 of 300 mV with both DACs 15 % low
         model.pulse_scale = 0.6 / (cursor0 + cursor1);
-        model.g_th = 0.85 * model.g_th;
-        model.g_trim = 0.85 * model.g_trim;
+        for (int sampler = 0; sampler < 6; sampler++) begin
+            model.g_th[sampler] = 0.85 * model.g_th[sampler];
+            model.g_trim[sampler] = 0.85 * model.g_trim[sampler];
+        end
         read_pulse();
-        figure("dlev11_mv", 1e3 * target_volts(target11_code));
+        figure("dlev11_mv", 1e3 * target_volts(target11_mv));
         bring_up(at);
         check_levels(2.0);
         at_rail = 0;
@@ -1097,10 +1102,10 @@ module logic_tb;
         // 10 % at full scale stands in for it, with h0 + h1 of 300 mV where it matters.
         model.pulse_scale = 0.6 / (cursor0 + cursor1);
         read_pulse();
-        linear = target_volts(target11_code) / model.g_th;
+        linear = target_volts(target11_mv) / model.g_th[2];
         model.error_compression = 0.1;
         figure("dlev11_linear", linear);
-        figure("dlev11_expected", expected_dlev11());
+        figure("dlev11_expected", expected_dlev11(0));
         bring_up(at);
         check_levels(2.0);
         if (at >= 0) check_prbs_clean(2.0);
@@ -1111,20 +1116,17 @@ module logic_tb;
     task automatic check_alpha_pins(input real tolerance, output real worst);
         int codes [0:3];
         real wanted [0:3];
-        real expected;
         string names [0:3] = '{"even +", "even -", "odd +", "odd -"};
+        int samplers [0:3] = '{0, 1, 3, 4};
 
         // With symbols of +-1/2 a previous 1 adds h1 / 2 to the signal, so alpha is h1 / 2 of the
-        // pulse, half the difference of the two levels, in codes of the linear speculative DAC.
-        expected = cursor1 / 2.0 / model.g_th;
+        // pulse, half the difference of the two levels, in codes of each linear speculative DAC.
         codes[0] = code_of(9'(ev_thp_ob), 7);
         codes[1] = code_of(9'(ev_thm_ob), 7);
         codes[2] = code_of(9'(od_thp_ob), 7);
         codes[3] = code_of(9'(od_thm_ob), 7);
-        wanted[0] = expected;
-        wanted[1] = -expected;
-        wanted[2] = expected;
-        wanted[3] = -expected;
+        for (int pin = 0; pin < 4; pin++)
+            wanted[pin] = (pin % 2 == 0 ? 1.0 : -1.0) * cursor1 / 2.0 / model.g_th[samplers[pin]];
         worst = 0.0;
         for (int pin = 0; pin < 4; pin++) begin
             check(codes[pin] != 0 && (codes[pin] > 0) == (wanted[pin] > 0.0),
@@ -1161,17 +1163,16 @@ module logic_tb;
         if (!$value$plusargs("case=%s", case_name))
             $fatal(1, "logic_tb: no +case=NAME");
         void'($value$plusargs("timeout_cycles=%d", timeout_cycles));
-        if (!$value$plusargs("dlev11=%f", target11_code) || !$value$plusargs("dlev01=%f", target01_code))
-            $fatal(1, "logic_tb: no +dlev11=CODES and +dlev01=CODES targets");
+        if (!$value$plusargs("dlev11_mv=%f", target11_mv) || !$value$plusargs("dlev01_mv=%f", target01_mv))
+            $fatal(1, "logic_tb: no +dlev11_mv=MV and +dlev01_mv=MV targets");
 
         // set the case up once the model has read its file
         #1;
         model.unshaped_words = UNSHAPED_WORDS;
-        file_g_th = model.g_th;
         read_pulse();
         $display("logic_tb: case %s, boost code %0d, h0 + h1 = %0.1f mV, residual ISI %0.1f mV", case_name,
                  boost_code, 1e3 * (cursor0 + cursor1) / 2.0, 1e3 * isi_volts);
-        $display("logic_tb: median dLev(1,1) %0.2f and dLev(0,1) %0.2f codes", target11_code, target01_code);
+        $display("logic_tb: median dLev(1,1) %0.2f and dLev(0,1) %0.2f mV", target11_mv, target01_mv);
         check(model.use_noise && model.use_jitter && model.noise > 0.0 && model.jitter_ps > 0.0,
               $sformatf("model noise %0.2f mV and jitter %0.2f ps on", 1e3 * model.noise, model.jitter_ps));
 

@@ -12,15 +12,15 @@ from wasatch import model  # noqa: E402
 
 GENERATOR = "tests/cases/make_dfe_pulses.py"
 
-# DAC gains, offsets, latency and wake of the typical corner's parameter file
-G_TH_MV = 1.95006
-G_TRIM_MV = 0.975032
-OFFSETS_MV = [-1.37245, -1.37245, -1.4214, -1.37245, -1.37245, -1.4214]
+# sampler gains, offsets, latency and wake of the typical corner's parameter file
+THRESHOLD_MV = [1.93293, 1.93294, 1.98432] * 2
+TRIM_MV = [2.0, 2.0, 3.0] * 2
+OFFSETS_MV = [-1.44345, -1.44795, -1.49055] * 2
 LATENCY_UI = 111
-WAKE_NS = 26.0393
+WAKE_NS = 35.8537
 
 # A low boost code leaves a large first post-cursor. The error thresholds must stay above the
-# detect level of 40 codes on both classes, so h0 is 300 mV for an h1 of 60 mV.
+# detect level of 48 codes on both classes, so h0 is 300 mV for an h1 of 60 mV.
 BOOST = 0
 CURSORS = {-1: 0.008, 0: 0.300, 1: 0.060, 2: 0.012, 3: -0.005}
 FILES = {"dfe_h1_plus.params": 1.0, "dfe_h1_minus.params": -1.0}
@@ -31,7 +31,7 @@ def write(folder=HERE):
     for name, sign in FILES.items():
         cursors = {**CURSORS, 1: sign * CURSORS[1]}
         paths.append(model.write_params(pathlib.Path(folder) / name, "tt", {BOOST: nyquist_pulse(cursors)},
-                                        G_TH_MV, G_TRIM_MV, OFFSETS_MV, LATENCY_UI, WAKE_NS,
+                                        model.samplers(THRESHOLD_MV, TRIM_MV, OFFSETS_MV), LATENCY_UI, WAKE_NS,
                                         noise_mv=1.0, jitter_ps=0.8, seed=1, generator=GENERATOR))
     return paths
 
