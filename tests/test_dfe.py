@@ -5,11 +5,13 @@ import re
 import numpy as np
 import pytest
 
-from wasatch import dfe, measure, prbs, spice, tx
+from wasatch import dacs, dfe, measure, prbs, spice, tx
+from wasatch import slice as rx
 from wasatch.bench import BenchError
 
 UI = dfe.UI
 STEP = 1e-12
+PAIRS = {"ev": (-0.09, 0.09), "od": (-0.09, 0.09)}
 
 
 def square(t, rising, falling, swing=0.2, edge=10e-12):
@@ -217,7 +219,7 @@ def test_loop_slack_without_a_turn_fails():
 def test_ideal_loop_passes_with_its_figures(capsys):
     print("an ideal DFE on the pattern: no error, margins +60, -30 and -120 mV, slack as placed")
     waves, bits = synthetic()
-    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
     printed = figures(capsys.readouterr().out)
     assert printed["dfe_bits"] == dfe.COMPARED_BITS
     assert printed["dfe_errors"] == 0
@@ -235,14 +237,14 @@ def test_worst_slack_of_either_phase(capsys, late_bit):
     while bits[late_bit] == bits[late_bit - 1] or bits[late_bit] == bits[late_bit - 2]:
         late_bit += 2
     waves, bits = synthetic(late={late_bit: 12e-12})
-    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
     assert figures(capsys.readouterr().out)["dfe_loop_slack_ps"] == pytest.approx(11, abs=1)
 
 
 def test_swapped_selects_are_counted(capsys):
     print("an odd phase that decides every transition as the previous bit shows in dfe_errors")
     waves, bits = synthetic(swap_odd=True)
-    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
     printed = figures(capsys.readouterr().out)
     assert printed["dfe_errors"] == np.count_nonzero(
         bits[dfe.LEAD_BITS + 1:dfe.LEAD_BITS + dfe.COMPARED_BITS:2]
@@ -252,7 +254,7 @@ def test_swapped_selects_are_counted(capsys):
 def test_swapped_clock_edge_is_seen(capsys):
     print("a clock of the wrong sense reads the other phase's bits: errors and a negative slack")
     waves, bits = synthetic(invert_clock=True)
-    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
     printed = figures(capsys.readouterr().out)
     assert printed["dfe_errors"] >= dfe.COMPARED_BITS // 4
     assert printed["dfe_loop_slack_ps"] < 0
@@ -272,7 +274,7 @@ def test_pattern_missing_a_history_fails():
     print("a 1100 pattern gives the even phase only transitions and the odd phase none, and the bench fails")
     waves, bits = synthetic(bits=np.resize([1, 1, 0, 0], dfe.LEAD_BITS + dfe.COMPARED_BITS + 6))
     with pytest.raises(BenchError, match="ev: the compared bits hold 2 of the four two-bit histories"):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+        dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
 
 
 @pytest.mark.parametrize("previous", [1, 0])
@@ -284,14 +286,14 @@ def test_zero_and_swapped_thresholds_erring_apart_fail(previous):
     level = 0.01 if bits[bit] else -0.01
     waves, bits = synthetic(moved={bit: level})
     with pytest.raises(BenchError, match="zero and swapped thresholds err on different bits \\(1 differ\\)"):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+        dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
 
 
 def test_thresholds_that_the_pattern_passes_without_fail():
-    print("thresholds far from the post tap leave too little margin and fail")
+    print("odd thresholds far from the post tap, even ones right: too little margin, and the bench fails")
     waves, bits = synthetic()
     with pytest.raises(BenchError, match="keep"):
-        dfe.judge(waves, bits, 0.05, -0.05, 2.5, 1.2)
+        dfe.judge(waves, bits, {"ev": (-0.09, 0.09), "od": (-0.05, 0.05)}, 2.5, 1.2)
 
 
 def test_dead_supply_fails():
@@ -299,14 +301,14 @@ def test_dead_supply_fails():
     waves, bits = synthetic()
     waves["ivdd"] = np.zeros_like(waves["ivdd"])
     with pytest.raises(BenchError, match="vdd draws"):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+        dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
 
 
 def test_undecided_retimer_counts_as_wrong(capsys):
     print("a retimer output that never leaves its crossing counts every read as wrong")
     waves, bits = synthetic()
     waves["ev_q_p"] = waves["ev_q_n"] + 0.02
-    dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+    dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
     assert figures(capsys.readouterr().out)["dfe_errors"] >= dfe.COMPARED_BITS // 2 - 1
 
 
@@ -356,7 +358,7 @@ def test_no_sampling_edge_fails():
     waves["ckev_p"] = waves["ckev_n"] + 0.1
     waves["ckod_n"] = waves["ckod_p"] + 0.1
     with pytest.raises(measure.MeasureError):
-        dfe.judge(waves, bits, 0.09, -0.09, 2.5, 1.2)
+        dfe.judge(waves, bits, PAIRS, 2.5, 1.2)
 
 
 def test_deck_joins_rx_dfe_with_its_supplies_first():
@@ -384,3 +386,28 @@ def test_deck_sources_and_reference_kick():
     options = re.search(r"^\.options klu .*$", deck, re.M).group(0).split()
     assert "bdata_p data_psrc cm v =" in deck and "trtol=1" in options
     assert not any(option.startswith("reltol") for option in options)
+
+
+def transfer_table(od_plus_offset_mv=1.0):
+    table = {}
+    for phase in rx.PHASES:
+        for sampler, width in (("plus", 7), ("minus", 7), ("error", 9)):
+            offset = od_plus_offset_mv if (phase, sampler) == ("od", "plus") else 1.0
+            table[(phase, sampler)] = dacs.ideal(2.0, 2.0, offset, width, 6)
+    return table
+
+
+def test_thresholds_come_from_each_phase_dac_transfer():
+    print("exact DACs of 2 mV a code: alpha 45, dLev 75, and the odd +alpha sampler's own 3 mV offset")
+    alpha, error, pairs = dfe.thresholds(None, transfer_table(od_plus_offset_mv=3.0))
+    assert (alpha, error) == (45, 75)
+    assert pairs["ev"] == (pytest.approx(-0.089), pytest.approx(0.091))
+    assert pairs["od"] == (pytest.approx(-0.089), pytest.approx(0.093))
+
+
+def test_thresholds_without_a_sampler_fail():
+    print("a DAC transfer without the odd error sampler must raise")
+    table = transfer_table()
+    del table[("od", "error")]
+    with pytest.raises(measure.MeasureError, match="od error"):
+        dfe.thresholds(None, table)

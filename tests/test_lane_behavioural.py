@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from wasatch import bench, lane, measure
+from wasatch import bench, dacs, lane, measure
 from wasatch import slice as rx
 
 CASE = pathlib.Path(__file__).parent / "cases" / "rx_slice_behavioural.sp"
@@ -15,6 +15,8 @@ CASE = pathlib.Path(__file__).parent / "cases" / "rx_slice_behavioural.sp"
 FIGURES = {f"{name}_{figure}": value for name in ("plus", "minus", "err")
            for figure, value in (("mv_per_code", 2.0), ("offset_mv", 1.0))}
 FIGURES["err_memory_mv"] = 0.0
+FIGURES["dacs"] = {(phase, sampler): dacs.ideal(2.0, 2.0, 1.0, width, 6) for phase in rx.PHASES
+                   for sampler, width in (("plus", 7), ("minus", 7), ("error", 9))}
 
 
 def codes(eth=(100, 100)):
@@ -248,9 +250,9 @@ def test_healthy_lane_counts_no_fault(lane_bench, capsys):
 
 
 def test_lane_bench_without_the_memory_figure_fails(lane_bench):
-    print("lane bench without a static figure fails before its run, without the memory deck or its figure after it")
-    with pytest.raises(measure.MeasureError, match="minus_offset_mv"):
-        lane_bench(drop=["minus_offset_mv"])
+    print("lane bench without the DAC transfer fails before its run, without the memory deck or its figure after it")
+    with pytest.raises(measure.MeasureError, match="DAC transfer"):
+        lane_bench(drop=["dacs"])
     assert "lane_run" not in lane_bench.calls
     with pytest.raises(bench.BenchError, match="sampler memory"):
         lane_bench(drop=["memory"])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wasatch import measure
+from wasatch import dacs, measure
 
 UI = 100e-12
 
@@ -175,8 +175,16 @@ def test_swapped_threshold_sign_closes_the_eye():
     assert width == 0.0 and margins == pytest.approx({0: -0.02, 1: -0.02}, abs=1e-9)
 
 
-FIGURES = {"plus_mv_per_code": 2.0, "minus_mv_per_code": 2.5, "plus_offset_mv": 1.0, "minus_offset_mv": -3.0,
-           "err_mv_per_code": 1.5, "err_offset_mv": -2.0, "err_memory_mv": 0.5}
+def transfer_figures(od_plus_offset_mv=4.0):
+    """Block figures whose DAC transfer holds exact DACs, each sampler with its own steps and offset."""
+    samplers = {"plus": (2.0, 2.0, 1.0, 7), "minus": (2.5, 2.0, -3.0, 7), "error": (1.5, 3.0, -2.0, 9)}
+    table = {}
+    for phase in ("ev", "od"):
+        for sampler, (step, trim, offset, width) in samplers.items():
+            if (phase, sampler) == ("od", "plus"):
+                offset = od_plus_offset_mv
+            table[(phase, sampler)] = dacs.ideal(step, trim, offset, width, 6)
+    return {"dacs": table, "err_memory_mv": 0.5}
 
 
 def phase_codes(**changes):
@@ -188,24 +196,56 @@ def phase_codes(**changes):
 
 
 def test_sampler_thresholds_from_codes_and_measured_dacs():
-    print("thresholds: code times volts a code, trim at half a code, plus offset, each phase its own codes")
-    table = measure.sampler_thresholds(FIGURES, phase_codes())
-    # ev: minus 2.5*(-8 - 1) - 3, plus 2*(8 + 2) + 1; od: minus 2.5*(8 - 1) - 3, plus 2*(-8 + 2) + 1
-    assert table["ev"] == pytest.approx((-0.0255, 0.021), abs=1e-12)
-    assert table["od"] == pytest.approx((0.0145, -0.011), abs=1e-12)
-    levels = measure.error_thresholds(FIGURES, phase_codes())
-    # ev 1.5*(160 + 3) - 2, od 1.5*(140 + 3) - 2; tolerance 2 + 0.5 + 1.5
-    assert levels["ev"] == pytest.approx((0.2425, 0.004), abs=1e-12)
-    assert levels["od"] == pytest.approx((0.2125, 0.004), abs=1e-12)
+    print("thresholds: each DAC's own step, the trim at its own step, each sampler's offset, each phase's codes")
+    table = measure.sampler_thresholds(transfer_figures(), phase_codes())
+    # ev: minus 2.5*(-8) + 2*(-2) - 3, plus 2*8 + 2*4 + 1; od: minus 2.5*8 + 2*(-2) - 3, plus 2*(-8) + 2*4 + 4
+    assert table["ev"] == pytest.approx((-0.027, 0.025), abs=1e-9)
+    assert table["od"] == pytest.approx((0.013, -0.004), abs=1e-9)
+    levels = measure.error_thresholds(transfer_figures(), phase_codes())
+    # ev 1.5*160 + 3*6 - 2, od 1.5*140 + 3*6 - 2; tolerance 2 + 0.5 + 1.5
+    assert levels["ev"][0] == pytest.approx(0.256, abs=1e-9) and levels["ev"][1] == pytest.approx(0.004, abs=1e-12)
+    assert levels["od"][0] == pytest.approx(0.226, abs=1e-9) and levels["od"][1] == pytest.approx(0.004, abs=1e-12)
 
 
-@pytest.mark.parametrize("missing", ["plus_mv_per_code", "minus_offset_mv", "err_memory_mv"])
-def test_thresholds_without_a_block_figure_fail(missing):
-    print(f"thresholds without {missing} must raise")
-    figures = {name: value for name, value in FIGURES.items() if name != missing}
-    with pytest.raises(measure.MeasureError, match=missing):
+def test_thresholds_follow_the_sign_and_size_of_a_dac_step():
+    print("a threshold step twice as large, or of the other sign, moves the thresholds")
+    figures = transfer_figures()
+    figures["dacs"][("ev", "plus")] = dacs.ideal(4.0, 2.0, 1.0, 7, 6)
+    assert measure.sampler_thresholds(figures, phase_codes())["ev"][1] == pytest.approx(0.041, abs=1e-9)
+    figures["dacs"][("ev", "plus")] = dacs.ideal(-2.0, 2.0, 1.0, 7, 6)
+    assert measure.sampler_thresholds(figures, phase_codes())["ev"][1] == pytest.approx(-0.007, abs=1e-9)
+
+
+@pytest.mark.parametrize("missing", [("od", "error"), ("ev", "minus")])
+def test_thresholds_without_a_dac_transfer_fail(missing):
+    print(f"thresholds without the DAC transfer of the {missing[0]} {missing[1]} sampler must raise")
+    figures = transfer_figures()
+    del figures["dacs"][missing]
+    with pytest.raises(measure.MeasureError, match=" ".join(missing)):
         measure.sampler_thresholds(figures, phase_codes())
         measure.error_thresholds(figures, phase_codes())
+
+
+def test_thresholds_without_the_dac_figures_or_memory_fail():
+    print("figures without the DAC transfer, or without the memory, must raise")
+    with pytest.raises(measure.MeasureError, match="DAC transfer"):
+        measure.sampler_thresholds({"err_memory_mv": 0.5}, phase_codes())
+    figures = transfer_figures()
+    del figures["err_memory_mv"]
+    with pytest.raises(measure.MeasureError, match="err_memory_mv"):
+        measure.error_thresholds(figures, phase_codes())
+
+
+def test_garbled_dac_transfer_fails():
+    print("a DAC transfer with a step that is not a number, or without its response, must raise")
+    figures = transfer_figures()
+    figures["dacs"][("ev", "error")]["th_mv_per_code"] = float("nan")
+    with pytest.raises(measure.MeasureError, match="th_mv_per_code"):
+        measure.error_thresholds(figures, phase_codes())
+    figures = transfer_figures()
+    del figures["dacs"][("od", "minus")]["response_mv"]
+    with pytest.raises(measure.MeasureError, match="od minus"):
+        measure.sampler_thresholds(figures, phase_codes())
 
 
 def test_thresholds_without_a_code_fail():
@@ -213,7 +253,7 @@ def test_thresholds_without_a_code_fail():
     codes = phase_codes()
     del codes["od"]["thm"]
     with pytest.raises(measure.MeasureError, match="od thm"):
-        measure.sampler_thresholds(FIGURES, codes)
+        measure.sampler_thresholds(transfer_figures(), codes)
 
 
 def test_latch_faults_catch_a_stuck_a_weak_and_an_undecided_latch():

@@ -11,7 +11,7 @@ import time
 
 import numpy as np
 
-from . import channel, frontend, lane, logic, measure, model, prbs, replay, spice, tx
+from . import channel, dacs, frontend, lane, logic, measure, model, prbs, replay, spice, tx
 from . import slice as rx
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -185,7 +185,10 @@ def blocks(runner, for_lane=False):
         names = ["ctle_ac", "channel_ac", "sampler_static", "bias_dc", "dac_wake"]
         if for_lane:
             names.insert(2, "cml_clkbuf")
-        figures = block_figures(Ahead(runner, pool, names), pool, for_lane)
+
+        # Start the DAC transfer first, because it is the longest deck here.
+        transfer = pool.submit(dacs.measure_transfer, runner)
+        figures = block_figures(Ahead(runner, pool, names), pool, for_lane, transfer)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     cpu = sum(cpu for _, _, cpu in runner.runs)
@@ -197,7 +200,7 @@ def blocks(runner, for_lane=False):
     return figures
 
 
-def block_figures(runner, pool, for_lane):
+def block_figures(runner, pool, for_lane, transfer):
     figures = {}
 
     # channel
@@ -239,6 +242,9 @@ def block_figures(runner, pool, for_lane):
     report("dac_node_min_v", min(nodes), "DAC outputs at codes 50 and 150")
     report("dac_node_max_v", max(nodes))
     report("vcas_v", need(values, "vcas_v", "sampler_static"))
+
+    # every DAC of both phases through rx_dfe, whose bit weights give the lane's thresholds
+    figures["dacs"] = transfer.result()
 
     # bias line, vterm and the DAC bias lines, asleep then awake
     figures["wake_ns"] = bias_and_wake(runner)
@@ -558,7 +564,8 @@ PHASE_CODES = {"even": "ev", "odd": "od"}
 
 
 def lane_bench(runner, figures):
-    codes, _ = logic_codes(figures, lsb=1e-3 * figures["err_mv_per_code"])
+    lsb = np.mean([measure.dac_figure(figures, phase, "error", "th_mv_per_code") for phase in rx.PHASES])
+    codes, _ = logic_codes(figures, lsb=1e-3 * lsb)
 
     # thresholds of every sampler, before the long run so a missing figure stops it
     thresholds = measure.sampler_thresholds(figures, codes)
@@ -696,8 +703,8 @@ def main(argv=None):
         figures["params"], figures["trained"] = model_figures(runner, figures)
         if args.bench == "lane":
             lane_bench(runner, figures)
-    except (BenchError, spice.SpiceError, measure.MeasureError, channel.ChannelError, model.ModelError,
-            logic.LogicError, replay.ReplayError, OSError) as error:
+    except (BenchError, spice.SpiceError, measure.MeasureError, dacs.DacError, channel.ChannelError,
+            model.ModelError, logic.LogicError, replay.ReplayError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     finally:

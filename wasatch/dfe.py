@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from . import lane, measure, prbs, spice, tx
+from . import dacs, lane, measure, prbs, spice, tx
 from . import slice as rx
-from .bench import BenchError, Runner, need, progress, report
+from .bench import BenchError, Runner, progress, report
 
 UI = 100e-12
 PERIOD = 2 * UI
@@ -22,9 +22,9 @@ SOURCE_OHMS = 50
 COMMON_BELOW_VCC = 0.45
 SEED = 0x5A
 
-# The speculative codes reach POST with room to spare: sampler_static gives 1.77 (ss_cold)
-# to 2.06 (ss_hot) mV a code over the corners, so 44 to 51 codes of 63. The bench fails
-# past 55.
+# The speculative codes reach POST with room to spare: the DAC transfer deck gives 1.85
+# (ss_cold) to 2.10 (ss_hot) mV a code over the four corners, so 43 to 49 codes of 63.
+# The bench fails past 55.
 ROOM_CODES = 8
 CODE_RAIL = 63
 
@@ -327,20 +327,29 @@ def loop_slack(t, master, edges, chosen):
     return worst, counted
 
 
-def thresholds(runner):
-    """Thresholds of the speculative pair at this corner, from the sampler deck: codes and volts."""
-    progress("sampler thresholds")
-    _, _, values = runner.deck("sampler_static")
-    gain = {name: need(values, f"{name}_mv_per_code", "sampler_static") for name in ("plus", "minus", "err")}
-    offset = {name: need(values, f"{name}_offset_mv", "sampler_static") for name in ("plus", "minus")}
-    alpha = int(round(1e3 * POST / np.mean([gain["plus"], gain["minus"]])))
+def thresholds(runner, table=None):
+    """Codes of the speculative pair and the error sampler at this corner, and each phase's pair of thresholds (V).
+
+    The thresholds come from the bit weights that the DAC transfer deck measures through
+    rx_dfe, which it runs unless table holds its figures already.
+    """
+    if table is None:
+        progress("sampler thresholds from the DAC transfer deck")
+        table = dacs.measure_transfer(runner)
+    figures = {"dacs": table}
+    speculative = [measure.dac_figure(figures, phase, side, "th_mv_per_code") for phase in rx.PHASES
+                   for side in ("plus", "minus")]
+    error_step = np.mean([measure.dac_figure(figures, phase, "error", "th_mv_per_code") for phase in rx.PHASES])
+    alpha = int(round(1e3 * POST / np.mean(speculative)))
     if not 0 < alpha <= CODE_RAIL - ROOM_CODES:
         raise BenchError(f"alpha needs code {alpha}, beyond {CODE_RAIL - ROOM_CODES}")
-    error = int(round(1e3 * (MAIN + POST) / gain["err"]))
-    plus = 1e-3 * (offset["plus"] + alpha * gain["plus"])
-    minus = 1e-3 * (offset["minus"] - alpha * gain["minus"])
-    report("dfe_alpha_code", alpha, f"speculative code at {gain['plus']:.3f} mV a code, {CODE_RAIL - ROOM_CODES} at most")
-    return alpha, error, plus, minus
+    error = int(round(1e3 * (MAIN + POST) / error_step))
+    pairs = measure.sampler_thresholds(figures, {phase: phase_codes(alpha, error) for phase in rx.PHASES})
+    report("dfe_alpha_code", alpha, f"speculative code at {np.mean(speculative):.3f} mV a code, {CODE_RAIL - ROOM_CODES} at most")
+    for phase, (minus, plus) in pairs.items():
+        report(f"dfe_{phase}_plus_mv", 1e3 * plus, "threshold after a previous 1, from the DAC transfer")
+        report(f"dfe_{phase}_minus_mv", 1e3 * minus, "threshold after a previous 0, from the DAC transfer")
+    return alpha, error, pairs
 
 
 def run_loop(runner, alpha, error):
@@ -384,8 +393,10 @@ def unsettled(waves, first, last):
     return moved
 
 
-def judge(waves, bits, plus, minus, vcc, vdd):
+def judge(waves, bits, pairs, vcc, vdd):
     """Figures of one run; raises, after printing them, where the run cannot prove the loop.
+
+    pairs holds each phase's thresholds (V) after a previous 0 and after a previous 1.
 
     Wrong decisions are left to the dfe_errors row, so a broken loop reads as a missed row
     and not as a bench that could not run.
@@ -398,6 +409,7 @@ def judge(waves, bits, plus, minus, vcc, vdd):
     collected = {name: [] for name in ("right", "zero", "swapped")}
     window = None
     for phase in PHASES:
+        minus, plus = pairs[phase]
         edges = phase_edges(waves, phase, DATA_START)
         index, place = bit_positions(edges[:, 0], DATA_START)
         keep = (index >= LEAD_BITS) & (index < LEAD_BITS + COMPARED_BITS) & (edges[:, 1] + UI < t[-1])
@@ -480,13 +492,13 @@ def main(argv=None):
     runner = Runner(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
     progress(f"bench dfe at {args.corner} in {folder}")
     try:
-        alpha, error, plus, minus = thresholds(runner)
+        alpha, error, pairs = thresholds(runner)
         waves, bits = run_loop(runner, alpha, error)
         moved = unsettled(waves, DATA_START + LEAD_BITS * UI, DATA_START + (LEAD_BITS + COMPARED_BITS) * UI)
-        judge(waves, bits, plus, minus, runner.vcc, runner.vdd)
+        judge(waves, bits, pairs, runner.vcc, runner.vdd)
         if moved:
             raise BenchError("the data starts before the bias has settled: " + "; ".join(moved))
-    except (BenchError, spice.SpiceError, measure.MeasureError, OSError) as failure:
+    except (BenchError, spice.SpiceError, measure.MeasureError, dacs.DacError, OSError) as failure:
         print(f"bench failed: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from . import dacs
+
 
 class MeasureError(ValueError):
     pass
@@ -239,39 +241,58 @@ def _code(codes, phase, field):
         raise MeasureError(f"the codes hold no {phase} {field}") from None
 
 
+def _dac(figures, phase, sampler):
+    try:
+        return figures["dacs"][(phase, sampler)]
+    except (KeyError, TypeError):
+        raise MeasureError(f"the block figures hold no DAC transfer of the {phase} {sampler} sampler, "
+                           "which the dac_transfer deck gives") from None
+
+
+def dac_figure(figures, phase, sampler, name):
+    """One figure of a sampler's DAC transfer."""
+    value = _dac(figures, phase, sampler).get(name)
+    if value is None or not np.isfinite(value):
+        raise MeasureError(f"the DAC transfer of the {phase} {sampler} sampler holds no {name}")
+    return float(value)
+
+
+def _threshold(figures, codes, phase, sampler, field, trim):
+    """Threshold (V) of one sampler at its phase's codes, from its measured DAC bit weights."""
+    try:
+        return 1e-3 * dacs.threshold_mv(_dac(figures, phase, sampler), _code(codes, phase, field),
+                                        _code(codes, phase, trim))
+    except dacs.DacError as error:
+        raise MeasureError(f"{phase} {sampler}: {error}") from None
+
+
 def sampler_thresholds(figures, codes, phases=("ev", "od")):
     """Threshold in volts of each phase's two data samplers, from their codes and the measured DACs.
 
     Returns by phase the pair (after a previous 0, after a previous 1), that is the
-    -alpha sampler's threshold and then the +alpha sampler's. A threshold is the code
-    times the measured volts a code plus the sampler's offset at code 0. The trim code
-    counts half a threshold code, as the model takes it, because sampler_static
-    measures the threshold DAC alone.
+    -alpha sampler's threshold and then the +alpha sampler's. Each comes from the bit
+    weights of that sampler's own threshold and trim DACs, read through rx_dfe by the
+    DAC transfer deck, and the preamp's measured response.
     """
-    gains = {side: _figure(figures, f"{side}_mv_per_code", "sampler_static") for side in ("plus", "minus")}
-    offsets = {side: _figure(figures, f"{side}_offset_mv", "sampler_static") for side in ("plus", "minus")}
-    table = {}
-    for phase in phases:
-        plus = gains["plus"] * (_code(codes, phase, "thp") + _code(codes, phase, "trp") / 2) + offsets["plus"]
-        minus = gains["minus"] * (_code(codes, phase, "thm") + _code(codes, phase, "trm") / 2) + offsets["minus"]
-        table[phase] = (1e-3 * minus, 1e-3 * plus)
-    return table
+    return {phase: (_threshold(figures, codes, phase, "minus", "thm", "trm"),
+                    _threshold(figures, codes, phase, "plus", "thp", "trp")) for phase in phases}
 
 
 def error_thresholds(figures, codes, phases=("ev", "od")):
     """dLev of each phase's error sampler in volts, and the distance from it within which a bit is not judged.
 
-    dLev is the phase's own code times the measured volts a code plus the offset,
-    the trim at half a code as above. The tolerance is the sampler's offset, its
-    memory and one code, because the offset is measured with the clock held and
-    the memory moves the threshold with the last decision.
+    dLev comes from the phase's own codes and its error sampler's measured DACs, as
+    above. The tolerance is the sampler's offset, its memory and one code, because the
+    offset is measured with the clocks held and the memory moves the threshold with the
+    last decision.
     """
-    gain = _figure(figures, "err_mv_per_code", "sampler_static")
-    offset = _figure(figures, "err_offset_mv", "sampler_static")
     memory = _figure(figures, "err_memory_mv", "sampler_memory")
-    tolerance = 1e-3 * (abs(offset) + abs(memory) + abs(gain))
-    return {phase: (1e-3 * (gain * (_code(codes, phase, "eth") + _code(codes, phase, "etr") / 2) + offset), tolerance)
-            for phase in phases}
+    table = {}
+    for phase in phases:
+        tolerance = 1e-3 * (abs(dac_figure(figures, phase, "error", "offset_mv")) + abs(memory)
+                            + abs(dac_figure(figures, phase, "error", "th_mv_per_code")))
+        table[phase] = (_threshold(figures, codes, phase, "error", "eth", "etr"), tolerance)
+    return table
 
 
 def stuck_rows(levels):
