@@ -40,9 +40,9 @@ def test_started_decks_run_once_and_others_run_directly():
         ahead = bench.Ahead(runner, pool, ["ctle_ac", "bias_dc", "dac_wake"])
         assert ahead.deck("dac_wake")[2] == {"deck": "dac_wake"}
         assert ahead.deck("ctle_ac")[2] == {"deck": "ctle_ac"}
-        assert ahead.deck("sampler_memory")[2] == {"deck": "sampler_memory"}
+        assert ahead.deck("cml_clkbuf")[2] == {"deck": "cml_clkbuf"}
         assert ahead.deck("bias_dc")[2] == {"deck": "bias_dc"}
-    assert sorted(runner.calls) == ["bias_dc", "ctle_ac", "dac_wake", "sampler_memory"]
+    assert sorted(runner.calls) == ["bias_dc", "cml_clkbuf", "ctle_ac", "dac_wake"]
     assert ahead.corner == "tt"
 
 
@@ -65,33 +65,3 @@ def test_failed_deck_reaches_its_caller():
         assert ahead.deck("bias_dc")[2] == {"deck": "bias_dc"}
         with pytest.raises(spice.SpiceError, match="dac_wake"):
             ahead.deck("dac_wake")
-
-
-class MemoryRunner:
-    def __init__(self, values):
-        self.values = values
-
-    def deck(self, name):
-        assert name == "sampler_memory"
-        return None, "", dict(self.values)
-
-
-MEMORY = {"plus_up_mv": 0.42, "plus_down_mv": -1.22, "plus_memory_mv": 0.82, "minus_up_mv": 0.42,
-          "minus_down_mv": -1.22, "minus_memory_mv": 0.82, "err_up_mv": 4.02, "err_down_mv": 1.58,
-          "err_memory_mv": 1.22, "clock_vbc_v": 0.44}
-
-
-def test_memory_deck_reports_the_worst_sampler_and_the_clock_pairs_vbc(capsys):
-    figures = bench.sampler_memory(MemoryRunner(MEMORY))
-    out = capsys.readouterr().out
-    assert figures == {"plus_memory_mv": 0.82, "minus_memory_mv": 0.82, "err_memory_mv": 1.22}
-    assert "sampler_memory_mv = 1.22" in out and "clock_vbc_v = 0.44" in out
-    swapped = dict(MEMORY, plus_memory_mv=1.5, err_memory_mv=0.5)
-    bench.sampler_memory(MemoryRunner(swapped))
-    assert "sampler_memory_mv = 1.5" in capsys.readouterr().out
-
-
-def test_memory_deck_without_the_clock_vbc_fails():
-    values = {name: value for name, value in MEMORY.items() if name != "clock_vbc_v"}
-    with pytest.raises(bench.BenchError, match="clock_vbc_v"):
-        bench.sampler_memory(MemoryRunner(values))

@@ -1,6 +1,5 @@
 """Lane bench on the behavioural slice"""
 
-import concurrent.futures
 import pathlib
 
 import numpy as np
@@ -11,10 +10,11 @@ from wasatch import slice as rx
 
 CASE = pathlib.Path(__file__).parent / "cases" / "rx_slice_behavioural.sp"
 
-# the behavioural DACs: 2 mV a code and half a code above the signed value, no memory
+# the behavioural DACs: 2 mV a code and half a code above the signed value, no history
 FIGURES = {f"{name}_{figure}": value for name in ("plus", "minus", "err")
            for figure, value in (("mv_per_code", 2.0), ("offset_mv", 1.0))}
-FIGURES["err_memory_mv"] = 0.0
+FLAT = {"after_one_mv": 150.0, "after_zero_mv": 150.0, "static_mv": 150.0, "shift_mv": 0.0, "h1_pct": 0.0}
+FIGURES["history"] = {(phase, sampler): dict(FLAT) for phase in rx.PHASES for sampler in ("plus", "minus", "error")}
 
 
 def codes(eth=(100, 100)):
@@ -170,21 +170,17 @@ def lane_bench(clean, tmp_path, monkeypatch):
     runner = bench.Runner(tmp_path, "tt", None, None, levels=False)
     (tmp_path / "lane").mkdir()
     (tmp_path / "lane" / lane.LATCH_FILE).write_text(HEALTHY_LATCHES)
-    memory = concurrent.futures.Future()
-    memory.set_result({"err_memory_mv": FIGURES["err_memory_mv"]})
-    figures = {**{name: value for name, value in FIGURES.items() if name != "err_memory_mv"},
-               "memory": memory, "clock_delay": 0.0, "latency": 4.37e-9, "trained": {"codes": codes()}}
+    figures = {**FIGURES, "clock_delay": 0.0, "latency": 4.37e-9, "trained": {"codes": codes()}}
 
-    def run(latches=HEALTHY_LATCHES, errs=None, drop=(), invert=None, memory_figures=None):
+    def run(latches=HEALTHY_LATCHES, errs=None, drop=(), invert=None, history=None):
         (tmp_path / "lane" / lane.LATCH_FILE).write_text(latches)
         calls.pop("lane_run", None)
         calls["invert"] = invert
         if errs is not None:
             calls["errs"] = errs
         given = {name: value for name, value in figures.items() if name not in drop}
-        if memory_figures is not None:
-            given["memory"] = concurrent.futures.Future()
-            given["memory"].set_result(memory_figures)
+        if history is not None:
+            given["history"] = history
         bench.lane_bench(runner, given)
         return calls
 
@@ -247,15 +243,29 @@ def test_healthy_lane_counts_no_fault(lane_bench, capsys):
     assert figures["latch_faults"] == figures["replay_faults"] == figures["error_path_faults"] == 0
 
 
-def test_lane_bench_without_the_memory_figure_fails(lane_bench):
-    print("lane bench without a static figure fails before its run, without the memory deck or its figure after it")
+def test_lane_bench_without_the_history_figures_fails(lane_bench):
+    print("lane bench without a static figure fails before its run, without an error sampler's history after it")
     with pytest.raises(measure.MeasureError, match="minus_offset_mv"):
         lane_bench(drop=["minus_offset_mv"])
     assert "lane_run" not in lane_bench.calls
-    with pytest.raises(bench.BenchError, match="sampler memory"):
-        lane_bench(drop=["memory"])
-    with pytest.raises(measure.MeasureError, match="err_memory_mv"):
-        lane_bench(memory_figures={"plus_memory_mv": 1.0})
+    with pytest.raises(measure.MeasureError, match="history"):
+        lane_bench(drop=["history"])
+    partial = {key: entry for key, entry in FIGURES["history"].items() if key != ("od", "error")}
+    with pytest.raises(measure.MeasureError, match="od error"):
+        lane_bench(history=partial)
+    garbled = {**FIGURES["history"], ("ev", "error"): {**FLAT, "after_zero_mv": "x"}}
+    with pytest.raises(measure.MeasureError, match="ev error"):
+        lane_bench(history=garbled)
+
+
+def test_lane_bench_prints_the_judged_thresholds(lane_bench, capsys):
+    print("dLev after a 1 and after a 0 from the error sampler's moves, each phase its own")
+    moved = {**FIGURES["history"], ("od", "error"): {**FLAT, "after_one_mv": 140.0, "after_zero_mv": 175.0}}
+    lane_bench(history=moved)
+    figures, _ = printed(capsys)
+    assert figures["dlev_od_after_one_mv"] == pytest.approx(figures["dlev_od_mv"] - 10.0)
+    assert figures["dlev_od_after_zero_mv"] == pytest.approx(figures["dlev_od_mv"] + 25.0)
+    assert figures["dlev_ev_after_one_mv"] == figures["dlev_ev_after_zero_mv"] == pytest.approx(figures["dlev_ev_mv"])
 
 
 def test_lane_bench_counts_a_replay_that_does_not_lock(lane_bench, capsys):

@@ -112,7 +112,8 @@ WORDS = 8
 # levels at the error bits of each word; dLev is 200 mV on the even phase and 250 mV on the odd one
 EVEN_LEVELS = [0.215, -0.3, 0.3, 0.175, -0.31, 0.215, 0.29, -0.29]
 ODD_LEVELS = [0.235, 0.3, -0.3, 0.235, 0.265, -0.33, 0.21, 0.3]
-DLEV = {0: (0.200, 0.005), 1: (0.250, 0.005)}
+STILL = {1: 0.0, 0: 0.0}
+DLEV = {0: (0.200, 0.005, STILL), 1: (0.250, 0.005, STILL)}
 
 
 def error_lane():
@@ -168,7 +169,7 @@ def test_inverted_err_pin_fails(phase):
 def test_constant_pin_with_constant_expectation_is_undecided(phase):
     print(f"err{phase} low where the CTLE output puts every checked bit below dLev: undecided, no fault")
     waves, errs = error_lane()
-    high = {0: (0.5, 0.005), 1: (0.5, 0.005)}
+    high = {0: (0.5, 0.005, STILL), 1: (0.5, 0.005, STILL)}
     errs[:] = 0
     counts = lane.error_bit_check(waves, errs, OFFSET, T_DATA, {0: UI / 2, 1: UI / 2}, high)
     assert counts[phase][3] == 0
@@ -183,7 +184,7 @@ def test_constant_pin_with_constant_expectation_is_undecided(phase):
 def test_each_phase_is_judged_at_its_own_dlev():
     print("the mean dLev of both phases, or the phases' dLev swapped, mismatch healthy error bits")
     _, errs = error_lane()
-    mean = {phase: (0.225, 0.005) for phase in (0, 1)}
+    mean = {phase: (0.225, 0.005, STILL) for phase in (0, 1)}
     swapped = {0: DLEV[1], 1: DLEV[0]}
     for thresholds in (mean, swapped):
         counts = check(errs, thresholds)
@@ -193,9 +194,50 @@ def test_each_phase_is_judged_at_its_own_dlev():
 def test_bits_within_the_tolerance_are_not_judged():
     print("a level 15 mV from dLev is left unjudged under a 20 mV tolerance, and judged under 5 mV")
     _, errs = error_lane()
-    wide = {phase: (level, 0.02) for phase, (level, _) in DLEV.items()}
+    wide = {phase: (level, 0.02, STILL) for phase, (level, _, _) in DLEV.items()}
     counts = check(1 - errs, wide)
     assert counts[0][:3] == (6, 2, 6) and counts[1][:3] == (5, 3, 5)
+
+
+def previous_signs():
+    """Sign of the CTLE output one UI before each error bit, by phase and word."""
+    waves, _ = error_lane()
+    v = waves["ctle_p"] - waves["ctle_n"]
+    signs = {}
+    for phase in (0, 1):
+        instants = [T_DATA + (OFFSET + rx.WORD_BITS * word + rx.ERR_INDEX[phase] - 0.5) * UI for word in range(WORDS)]
+        signs[phase] = np.interp(instants, waves["t"], v) > 0
+    return signs
+
+
+def test_each_bit_is_judged_at_its_threshold_after_the_previous_bit():
+    print("dLev 32 mV lower after a 1 and 32 mV higher after a 0: bits in between turn, the others stay")
+    _, errs = error_lane()
+    signs = previous_signs()
+    moves = {1: -0.032, 0: 0.032}
+    moved = {phase: (level, tolerance, moves) for phase, (level, tolerance, _) in DLEV.items()}
+    expected = errs.copy()
+    for phase, table in ((0, EVEN_LEVELS), (1, ODD_LEVELS)):
+        for word, level in enumerate(table):
+            expected[phase, word] = int(level > DLEV[phase][0] + moves[int(signs[phase][word])])
+    turned = int((expected != errs).sum())
+    assert turned >= 2
+    counts = check(expected, moved)
+    assert counts[0][:3] == (0, 0, 8) and counts[1][:3] == (0, 0, 8)
+
+    # the same bits against the still threshold, and with the moves swapped, mismatch
+    assert sum(check(expected)[phase][0] for phase in (0, 1)) == turned
+    swapped = {phase: (level, tolerance, {1: 0.032, 0: -0.032}) for phase, (level, tolerance, _) in DLEV.items()}
+    assert sum(check(expected, swapped)[phase][0] for phase in (0, 1)) >= turned
+
+
+def test_error_check_without_the_moves_fails():
+    print("a phase's dLev without its moves after a 0 and a 1, or with one missing, raises")
+    _, errs = error_lane()
+    for broken in ({0: DLEV[0], 1: DLEV[1][:2]}, {0: DLEV[0], 1: (0.25, 0.005, {1: 0.0})},
+                   {0: (0.2, 0.005, {1: 0.0, 0: "x"}), 1: DLEV[1]}):
+        with pytest.raises(measure.MeasureError, match="moves"):
+            check(errs, broken)
 
 
 def test_error_check_without_a_phase_or_a_bit_fails():

@@ -176,7 +176,9 @@ def test_swapped_threshold_sign_closes_the_eye():
 
 
 FIGURES = {"plus_mv_per_code": 2.0, "minus_mv_per_code": 2.5, "plus_offset_mv": 1.0, "minus_offset_mv": -3.0,
-           "err_mv_per_code": 1.5, "err_offset_mv": -2.0, "err_memory_mv": 0.5}
+           "err_mv_per_code": 1.5, "err_offset_mv": -2.0,
+           "history": {("ev", "error"): {"after_one_mv": 146.0, "after_zero_mv": 171.0, "static_mv": 150.0},
+                       ("od", "error"): {"after_one_mv": 152.0, "after_zero_mv": 149.0, "static_mv": 150.0}}}
 
 
 def phase_codes(**changes):
@@ -194,12 +196,36 @@ def test_sampler_thresholds_from_codes_and_measured_dacs():
     assert table["ev"] == pytest.approx((-0.0255, 0.021), abs=1e-12)
     assert table["od"] == pytest.approx((0.0145, -0.011), abs=1e-12)
     levels = measure.error_thresholds(FIGURES, phase_codes())
-    # ev 1.5*(160 + 3) - 2, od 1.5*(140 + 3) - 2; tolerance 2 + 0.5 + 1.5
-    assert levels["ev"] == pytest.approx((0.2425, 0.004), abs=1e-12)
-    assert levels["od"] == pytest.approx((0.2125, 0.004), abs=1e-12)
+    # ev 1.5*(160 + 3) - 2, od 1.5*(140 + 3) - 2; tolerance 2 + 1.5
+    assert levels["ev"][:2] == pytest.approx((0.2425, 0.0035), abs=1e-12)
+    assert levels["od"][:2] == pytest.approx((0.2125, 0.0035), abs=1e-12)
 
 
-@pytest.mark.parametrize("missing", ["plus_mv_per_code", "minus_offset_mv", "err_memory_mv"])
+def test_error_threshold_moves_from_the_history_deck():
+    print("moves after a 1 and a 0: each phase's switching points less its static threshold, keyed by the previous bit")
+    levels = measure.error_thresholds(FIGURES, phase_codes())
+    assert levels["ev"][2] == pytest.approx({1: -0.004, 0: 0.021}, abs=1e-12)
+    assert levels["od"][2] == pytest.approx({1: 0.002, 0: -0.001}, abs=1e-12)
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled", "infinite", "no table"])
+def test_error_thresholds_without_a_history_fail(broken):
+    print(f"an error sampler's history {broken}: fails")
+    history = {key: dict(entry) for key, entry in FIGURES["history"].items()}
+    if broken == "missing":
+        del history[("od", "error")]
+    elif broken == "garbled":
+        history[("od", "error")]["after_zero_mv"] = "x"
+    elif broken == "infinite":
+        history[("od", "error")]["static_mv"] = float("inf")
+    figures = {**FIGURES, "history": history}
+    if broken == "no table":
+        del figures["history"]
+    with pytest.raises(measure.MeasureError, match="error sampler"):
+        measure.error_thresholds(figures, phase_codes())
+
+
+@pytest.mark.parametrize("missing", ["plus_mv_per_code", "minus_offset_mv", "err_offset_mv"])
 def test_thresholds_without_a_block_figure_fail(missing):
     print(f"thresholds without {missing} must raise")
     figures = {name: value for name, value in FIGURES.items() if name != missing}

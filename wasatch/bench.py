@@ -175,9 +175,10 @@ def step_response(runner, code, load):
 def blocks(runner, for_lane=False):
     """Block figures at one corner that a row or the model reads; returns what the lane needs.
 
-    The lane adds the clock buffer delay that places its bench clock and the samplers'
-    memory that bounds its error-bit check. Every deck starts at once in a pool of
-    BLOCK_WORKERS, the CTLE's first because the step decks wait for its sampler load.
+    The lane adds the clock buffer delay that places its bench clock. Every deck starts
+    at once in a pool of BLOCK_WORKERS, the CTLE's first because the step decks wait for
+    its sampler load. The history deck runs last, at the samplers' codes and the swing
+    that the decks before it give.
     """
     started = time.time()
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS)
@@ -191,9 +192,12 @@ def blocks(runner, for_lane=False):
     cpu = sum(cpu for _, _, cpu in runner.runs)
     progress(f"block decks took {time.time() - started:.1f} s, {cpu:.1f} CPU s, {BLOCK_WORKERS} at a time")
 
-    # The memory deck takes minutes and only the lane's error-bit check reads it, so it runs beside the lane.
-    if for_lane:
-        figures["memory"] = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(sampler_memory, runner)
+    # samplers after full-swing bits, at the operating points that the decks above give
+    from . import history
+    try:
+        figures.update(history.run(runner, figures))
+    except history.HistoryError as failure:
+        raise BenchError(f"history: {failure}") from None
     return figures
 
 
@@ -264,24 +268,6 @@ def block_figures(runner, pool, for_lane):
     report("boost_code", code)
     report("predicted_eye_mv", 1e3 * eye)
     report("frontend_delay_ps", 1e12 * delay)
-    return figures
-
-
-def sampler_memory(runner):
-    """Each sampler's memory of its last decision, clocked at 5 GHz on a slow ramp up and down."""
-    progress("sampler memory")
-    _, _, values = runner.deck("sampler_memory")
-    figures = {}
-    for name in ("plus", "minus", "err"):
-        for turn in ("up", "down"):
-            report(f"{name}_switch_{turn}_mv", need(values, f"{name}_{turn}_mv", "sampler_memory"),
-                   f"input at which the decisions turn on the way {turn}")
-        figures[f"{name}_memory_mv"] = need(values, f"{name}_memory_mv", "sampler_memory")
-        report(f"{name}_memory_mv", figures[f"{name}_memory_mv"], "half the distance between the two switching points")
-    report("sampler_memory_mv", max(figures.values()),
-           "overdrive past the centre after a run of the opposite decision, worst of three")
-    report("clock_vbc_v", need(values, "clock_vbc_v", "sampler_memory"),
-           "largest forward base-collector voltage of the twelve clock pairs, clocks at the buffers' level")
     return figures
 
 
@@ -579,14 +565,14 @@ def lane_bench(runner, figures):
     report("clock_placement_ps", 1e12 * clock_delay, "clock buffer delay from its own deck")
     faults = []
 
-    # the memory deck that ran beside the lane, and each error sampler's level
-    if "memory" not in figures:
-        raise BenchError("the lane's block part ran no sampler memory deck")
-    figures.update(figures.pop("memory").result())
+    # each error sampler's level, and its move with the previous bit from the history deck
     error_levels = measure.error_thresholds(figures, codes)
     for phase in rx.PHASES:
-        report(f"dlev_{phase}_mv", 1e3 * error_levels[phase][0], "error sampler, code and offset")
-    report("error_bit_tolerance_mv", 1e3 * error_levels[rx.PHASES[0]][1], "error sampler's offset, memory and one code")
+        dlev, _, moves = error_levels[phase]
+        report(f"dlev_{phase}_mv", 1e3 * dlev, "error sampler, code and offset")
+        report(f"dlev_{phase}_after_one_mv", 1e3 * (dlev + moves[1]), "judged threshold after a previous 1")
+        report(f"dlev_{phase}_after_zero_mv", 1e3 * (dlev + moves[0]), "judged threshold after a previous 0")
+    report("error_bit_tolerance_mv", 1e3 * error_levels[rx.PHASES[0]][1], "error sampler's offset and one code")
 
     # clock path delay and each phase's eye at its samplers' thresholds
     table = phase_instants(t, waves, centre + 2 * lane.UI)

@@ -338,10 +338,12 @@ def error_bit_check(waves, errs, offset, t_data, decision_offsets, thresholds):
 
     Error bit of phase p in word w belongs to the received bit 32*w + ERR_INDEX[p],
     that is sent bit offset + 32*w + ERR_INDEX[p], read at its decision instant
-    t_data + bit*UI + decision_offsets[p]. thresholds[p] holds the phase's dLev and
-    the tolerance within which a level is not judged, because a real sampler may
-    resolve it either way. Returns by phase the mismatches, the bits left unjudged,
-    the bits checked and how many of those the CTLE output puts above dLev.
+    t_data + bit*UI + decision_offsets[p]. thresholds[p] holds the phase's dLev, the
+    tolerance within which a level is not judged, because a real sampler may resolve
+    it either way, and the move of dLev after a previous 1 and after a previous 0,
+    keyed 1 and 0. The previous bit is the sign of the CTLE output one UI before.
+    Returns by phase the mismatches, the bits left unjudged, the bits checked and how
+    many of those the CTLE output puts above their threshold.
     """
     t = waves["t"]
     v = waves["ctle_p"] - waves["ctle_n"]
@@ -352,20 +354,26 @@ def error_bit_check(waves, errs, offset, t_data, decision_offsets, thresholds):
     for phase in (0, 1):
         if phase not in thresholds or phase not in decision_offsets:
             raise measure.MeasureError(f"no dLev or decision instant for error phase {phase}")
-        dlev, tolerance = thresholds[phase]
+        try:
+            dlev, tolerance, moves = thresholds[phase]
+            moves = {previous: float(moves[previous]) for previous in (0, 1)}
+        except (TypeError, ValueError, KeyError):
+            raise measure.MeasureError(f"error phase {phase} needs dLev, a tolerance and its moves after a 0 "
+                                       "and a 1") from None
         mismatches = ambiguous = checked = ones = 0
         for word in range(errs.shape[1]):
             bit = offset + rx.WORD_BITS * word + rx.ERR_INDEX[phase]
             instant = t_data + bit * UI + decision_offsets[phase]
             if instant > t[-1]:
                 continue
-            level = float(measure.sample(t, v, [instant])[0])
-            if abs(level - dlev) < tolerance:
+            level, before = measure.sample(t, v, [instant, instant - UI])
+            threshold = dlev + moves[int(before > 0)]
+            if abs(level - threshold) < tolerance:
                 ambiguous += 1
                 continue
             checked += 1
-            ones += int(level > dlev)
-            mismatches += int((level > dlev) != bool(errs[phase, word]))
+            ones += int(level > threshold)
+            mismatches += int((level > threshold) != bool(errs[phase, word]))
         counts[phase] = (mismatches, ambiguous, checked, ones)
     if not any(checked for _, _, checked, _ in counts.values()):
         raise measure.MeasureError("no error bit could be checked")

@@ -259,19 +259,35 @@ def sampler_thresholds(figures, codes, phases=("ev", "od")):
 
 
 def error_thresholds(figures, codes, phases=("ev", "od")):
-    """dLev of each phase's error sampler in volts, and the distance from it within which a bit is not judged.
+    """dLev of each phase's error sampler in volts, the distance from it within which a bit is not judged,
+    and its move with the previous bit.
 
     dLev is the phase's own code times the measured volts a code plus the offset,
-    the trim at half a code as above. The tolerance is the sampler's offset, its
-    memory and one code, because the offset is measured with the clock held and
-    the memory moves the threshold with the last decision.
+    the trim at half a code as above. The tolerance is the sampler's offset and one
+    code, because the offset is measured with the clock held. The move after a
+    previous 1 and after a previous 0 is the history deck's switching point after a
+    full-swing bit of that sign less the sampler's static threshold at the deck's code.
     """
     gain = _figure(figures, "err_mv_per_code", "sampler_static")
     offset = _figure(figures, "err_offset_mv", "sampler_static")
-    memory = _figure(figures, "err_memory_mv", "sampler_memory")
-    tolerance = 1e-3 * (abs(offset) + abs(memory) + abs(gain))
-    return {phase: (1e-3 * (gain * (_code(codes, phase, "eth") + _code(codes, phase, "etr") / 2) + offset), tolerance)
+    tolerance = 1e-3 * (abs(offset) + abs(gain))
+    return {phase: (1e-3 * (gain * (_code(codes, phase, "eth") + _code(codes, phase, "etr") / 2) + offset), tolerance,
+                    history_moves(figures, phase))
             for phase in phases}
+
+
+def history_moves(figures, phase):
+    """Move (V) of a phase's error threshold after a previous 1 and a previous 0, from the history deck."""
+    try:
+        entry = figures["history"][(phase, "error")]
+        values = {name: float(entry[name]) for name in ("after_one_mv", "after_zero_mv", "static_mv")}
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the block figures hold no history of the {phase} error sampler, "
+                           "which the history deck gives") from None
+    if not all(np.isfinite(list(values.values()))):
+        raise MeasureError(f"the history of the {phase} error sampler is not finite")
+    return {1: 1e-3 * (values["after_one_mv"] - values["static_mv"]),
+            0: 1e-3 * (values["after_zero_mv"] - values["static_mv"])}
 
 
 def stuck_rows(levels):
