@@ -126,6 +126,12 @@ def points(shifts, centre=None):
 STATIC = {"plus": 0.008, "minus": -0.008, "error": 0.15}
 
 
+def test_summary_of_no_shift_is_a_plain_zero():
+    print("no shift gives an own h1 of 0, not -0")
+    summary, worst, _ = history.summarise(points({}), AMPLITUDE, STATIC)
+    assert worst == 0.0 and f"{summary[('ev', 'plus')]['h1_pct']:g}" == "0"
+
+
 def test_summary_known_answer():
     print("a -29 mV shift at 290 mV full swing is an own h1 of 5 % of h0, sign and factor checked")
     summary, worst, differences = history.summarise(points({("ev", "error"): -29.0}), AMPLITUDE, STATIC)
@@ -284,13 +290,15 @@ def test_simulator_complaints_fail():
 
 
 def test_operating_points_from_block_figures():
-    print("alpha from |h1| / 2 in speculative codes, dLev near 150 mV, static thresholds code times gain plus offset")
+    print("alpha from |h1| / 2 in speculative codes, dLev at the full swing, static thresholds code times gain plus offset")
     figures = {"cursors": {0: 0.5, 1: -0.08}, "plus_mv_per_code": 2.0, "minus_mv_per_code": 2.0, "err_mv_per_code": 3.0,
                "plus_offset_mv": 1.0, "minus_offset_mv": -2.0, "err_offset_mv": 4.0}
     codes, amplitude, static = history.operating_points(figures)
     assert amplitude == pytest.approx(0.29)
-    assert codes["ev"] == codes["od"] == {"thp": 20, "thm": -20, "trp": 0, "trm": 0, "eth": 50, "etr": 0}
-    assert static == pytest.approx({"plus": 0.041, "minus": -0.042, "error": 0.154})
+    assert codes["ev"] == codes["od"] == {"thp": 20, "thm": -20, "trp": 0, "trm": 0, "eth": 97, "etr": 0}
+    assert static == pytest.approx({"plus": 0.041, "minus": -0.042, "error": 0.295})
+    with pytest.raises(history.HistoryError, match="error code"):
+        history.operating_points({**figures, "err_mv_per_code": 1.0})
     with pytest.raises(history.HistoryError, match="err_offset_mv"):
         history.operating_points({name: value for name, value in figures.items() if name != "err_offset_mv"})
     with pytest.raises(history.HistoryError, match="h0"):

@@ -42,8 +42,8 @@ START = dfe.DATA_START + 20 * PERIOD
 FRAMES = 8
 BRACKET_MV = {"plus": (-160.0, 160.0), "minus": (-160.0, 160.0), "error": (-160.0, 160.0)}
 
-# error sampler's threshold: about a typical trained dLev
-DLEV = 0.150
+# top code of the error DAC
+ERROR_FULL_SCALE = 255
 
 # a decision is read this long after its sampling edge, and counts as undecided under DECIDED volts
 READ_DELAY = 150e-12
@@ -303,7 +303,8 @@ def operating_points(figures):
 
     The previous bit swings to (h0 + |h1|) / 2 of the front end's pulse at the chosen boost code,
     the level of a bit after one of its own sign. The speculative samplers sit at +-alpha,
-    alpha = |h1| / 2 in their codes, and the error sampler at DLEV in its codes.
+    alpha = |h1| / 2 in their codes. The error sampler sits at the full-swing level, about where
+    training puts dLev(1,1), so its test after a 0 is a (0,1) bit at dLev.
     """
     def figure(name):
         if name not in figures:
@@ -325,7 +326,9 @@ def operating_points(figures):
     if min(gains.values()) <= 0:
         raise HistoryError("a threshold DAC has no positive volts a code")
     alpha = max(1, min(dfe.CODE_RAIL, round(1e3 * h1 / 2 / np.mean([gains["plus"], gains["minus"]]))))
-    error = round(1e3 * DLEV / gains["err"])
+    error = round(1e3 * amplitude / gains["err"])
+    if not 0 < error <= ERROR_FULL_SCALE:
+        raise HistoryError(f"the full swing needs error code {error}, outside 1 to {ERROR_FULL_SCALE}")
     phase_codes = dfe.phase_codes(alpha, error)
     static = {"plus": 1e-3 * (alpha * gains["plus"] + offsets["plus"]),
               "minus": 1e-3 * (-alpha * gains["minus"] + offsets["minus"]),
@@ -363,7 +366,7 @@ def summarise(points, amplitude, static):
         shift = after_one - after_zero
         history[(phase, sampler)] = {"after_one_mv": 1e3 * after_one, "after_zero_mv": 1e3 * after_zero,
                                      "static_mv": 1e3 * static[sampler], "shift_mv": 1e3 * shift,
-                                     "h1_pct": -100 * shift / (2 * amplitude)}
+                                     "h1_pct": -100 * shift / (2 * amplitude) + 0.0}
     worst_shift = max(abs(entry["shift_mv"]) for entry in history.values())
     differences = {}
     for phase in rx.PHASES:
@@ -486,7 +489,7 @@ def run(runner, figures, frames=FRAMES):
     searches = brackets(static)
     report("history_full_swing_mv", 1e3 * amplitude, "previous bit, (h0 + |h1|) / 2 at the chosen boost code")
     report("history_alpha_code", codes["ev"]["thp"], "speculative samplers at +-alpha, alpha = |h1| / 2")
-    report("history_dlev_code", codes["ev"]["eth"], f"error sampler at about {1e3 * DLEV:.0f} mV")
+    report("history_dlev_code", codes["ev"]["eth"], "error sampler at about the full-swing level")
     for sampler in SAMPLERS:
         report(f"history_{sampler}_static_mv", 1e3 * static[sampler], "code times volts a code plus offset")
 
