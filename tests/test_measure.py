@@ -175,6 +175,10 @@ def test_swapped_threshold_sign_closes_the_eye():
     assert width == 0.0 and margins == pytest.approx({0: -0.02, 1: -0.02}, abs=1e-9)
 
 
+HISTORY = {("ev", "error"): {"after_one_mv": 146.0, "after_zero_mv": 171.0, "static_mv": 150.0},
+           ("od", "error"): {"after_one_mv": 152.0, "after_zero_mv": 149.0, "static_mv": 150.0}}
+
+
 def transfer_figures(od_plus_offset_mv=4.0):
     """Block figures whose DAC transfer holds exact DACs, each sampler with its own steps and offset."""
     samplers = {"plus": (2.0, 2.0, 1.0, 7), "minus": (2.5, 2.0, -3.0, 7), "error": (1.5, 3.0, -2.0, 9)}
@@ -184,7 +188,7 @@ def transfer_figures(od_plus_offset_mv=4.0):
             if (phase, sampler) == ("od", "plus"):
                 offset = od_plus_offset_mv
             table[(phase, sampler)] = dacs.ideal(step, trim, offset, width, 6)
-    return {"dacs": table, "err_memory_mv": 0.5}
+    return {"dacs": table, "history": {key: dict(entry) for key, entry in HISTORY.items()}}
 
 
 def phase_codes(**changes):
@@ -202,9 +206,9 @@ def test_sampler_thresholds_from_codes_and_measured_dacs():
     assert table["ev"] == pytest.approx((-0.027, 0.025), abs=1e-9)
     assert table["od"] == pytest.approx((0.013, -0.004), abs=1e-9)
     levels = measure.error_thresholds(transfer_figures(), phase_codes())
-    # ev 1.5*160 + 3*6 - 2, od 1.5*140 + 3*6 - 2; tolerance 2 + 0.5 + 1.5
-    assert levels["ev"][0] == pytest.approx(0.256, abs=1e-9) and levels["ev"][1] == pytest.approx(0.004, abs=1e-12)
-    assert levels["od"][0] == pytest.approx(0.226, abs=1e-9) and levels["od"][1] == pytest.approx(0.004, abs=1e-12)
+    # ev 1.5*160 + 3*6 - 2, od 1.5*140 + 3*6 - 2; tolerance 2 + 1.5
+    assert levels["ev"][0] == pytest.approx(0.256, abs=1e-9) and levels["ev"][1] == pytest.approx(0.0035, abs=1e-12)
+    assert levels["od"][0] == pytest.approx(0.226, abs=1e-9) and levels["od"][1] == pytest.approx(0.0035, abs=1e-12)
 
 
 def test_thresholds_follow_the_sign_and_size_of_a_dac_step():
@@ -214,6 +218,30 @@ def test_thresholds_follow_the_sign_and_size_of_a_dac_step():
     assert measure.sampler_thresholds(figures, phase_codes())["ev"][1] == pytest.approx(0.041, abs=1e-9)
     figures["dacs"][("ev", "plus")] = dacs.ideal(-2.0, 2.0, 1.0, 7, 6)
     assert measure.sampler_thresholds(figures, phase_codes())["ev"][1] == pytest.approx(-0.007, abs=1e-9)
+
+
+def test_error_threshold_moves_from_the_history_deck():
+    print("moves after a 1 and a 0: each phase's switching points less its static threshold, keyed by the previous bit")
+    levels = measure.error_thresholds(transfer_figures(), phase_codes())
+    assert levels["ev"][2] == pytest.approx({1: -0.004, 0: 0.021}, abs=1e-12)
+    assert levels["od"][2] == pytest.approx({1: 0.002, 0: -0.001}, abs=1e-12)
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled", "infinite", "no table"])
+def test_error_thresholds_without_a_history_fail(broken):
+    print(f"an error sampler's history {broken}: fails")
+    figures = transfer_figures()
+    history = figures["history"]
+    if broken == "missing":
+        del history[("od", "error")]
+    elif broken == "garbled":
+        history[("od", "error")]["after_zero_mv"] = "x"
+    elif broken == "infinite":
+        history[("od", "error")]["static_mv"] = float("inf")
+    if broken == "no table":
+        del figures["history"]
+    with pytest.raises(measure.MeasureError, match="error sampler"):
+        measure.error_thresholds(figures, phase_codes())
 
 
 @pytest.mark.parametrize("missing", [("od", "error"), ("ev", "minus")])
@@ -226,14 +254,12 @@ def test_thresholds_without_a_dac_transfer_fail(missing):
         measure.error_thresholds(figures, phase_codes())
 
 
-def test_thresholds_without_the_dac_figures_or_memory_fail():
-    print("figures without the DAC transfer, or without the memory, must raise")
+def test_thresholds_without_the_dac_figures_fail():
+    print("figures without the DAC transfer must raise")
     with pytest.raises(measure.MeasureError, match="DAC transfer"):
-        measure.sampler_thresholds({"err_memory_mv": 0.5}, phase_codes())
-    figures = transfer_figures()
-    del figures["err_memory_mv"]
-    with pytest.raises(measure.MeasureError, match="err_memory_mv"):
-        measure.error_thresholds(figures, phase_codes())
+        measure.sampler_thresholds({"history": HISTORY}, phase_codes())
+    with pytest.raises(measure.MeasureError, match="DAC transfer"):
+        measure.error_thresholds({"history": HISTORY}, phase_codes())
 
 
 def test_garbled_dac_transfer_fails():
