@@ -25,9 +25,9 @@ blocks: build
 lane: build
 	signoff sim $(CONFIG) lane --corner tt
 
-# the trim bench's 20 mismatch samples at tt, outside CI (signoff/trim.toml)
+# the trim bench's 20 mismatch samples at tt, three at a time
 trim: build
-	signoff sim signoff/trim.toml trim --corner tt
+	signoff sim $(CONFIG) trim --corner tt -j 3
 
 # every block's shortest deck at the crossed corners and tt, recorded in doc/crossed.rst
 crossed:
