@@ -68,15 +68,17 @@ def test_switching_point_refuses_unequal_lengths_and_a_ramp_that_turns():
         trim.switching_point([0.0], [1])
 
 
-def test_code0_offset_adds_the_last_ramps_memory_to_ramp_a():
+def test_code0_offset_adds_the_memory_of_the_last_ramp_that_turned_to_ramp_a():
     key = ("od", "error")
     a = {(*key, "down"): 10e-3}
-    final = {(*key, "up"): 3e-3, (*key, "down"): 1e-3}
-    assert trim.code0_offset(a, final, key) == pytest.approx(11e-3)
-    final = {(*key, "up"): -1e-3, (*key, "down"): -5e-3}
-    assert trim.code0_offset(a, final, key) == pytest.approx(12e-3)
-    assert trim.code0_offset(a, {(*key, "up"): math.inf, (*key, "down"): 1e-3}, key) is None
-    assert trim.code0_offset({(*key, "down"): -math.inf}, final, key) is None
+    b = {(*key, "up"): -1e-3, (*key, "down"): -5e-3}
+    c = {(*key, "up"): 3e-3, (*key, "down"): 1e-3}
+    assert trim.code0_offset(a, (c, b), key) == pytest.approx(11e-3)
+    assert trim.code0_offset(a, (b, c), key) == pytest.approx(12e-3)
+    beyond = {(*key, "up"): math.inf, (*key, "down"): 1e-3}
+    assert trim.code0_offset(a, (beyond, b), key) == pytest.approx(12e-3)
+    assert trim.code0_offset(a, (beyond, beyond), key) is None
+    assert trim.code0_offset({(*key, "down"): -math.inf}, (c, b), key) is None
 
 
 def test_schedule_runs_ramps_in_order_with_their_steps():

@@ -71,9 +71,9 @@ MAX_STEP = "50p"
 # the noise steps halfway between the two phases' decisions
 NOISE_DELAY = 50e-12
 
-# static clock levels below vcc (V) that hold the odd error sampler's sub-sampling latch in
-# track, the clock buffers' high and low about vcc - 0.85 V
-TRACK_CLOCK = (0.68, 1.02)
+# the sub-sampling latch's clock: common mode below vcc and amplitude a side (V), as the clock
+# buffers give it
+SUBSAMPLE_CLOCK = (0.85, 0.17)
 
 # guard on one pipe command in ngspice's own CPU seconds, far above a whole sample's target;
 # the wall clock stops a child that uses no CPU at spice.WALL_FACTOR times this
@@ -210,17 +210,21 @@ def middle(points, key):
     return (up + down) / 2
 
 
-def code0_offset(points_a, points_final, key):
-    """A sampler's offset (V) at code 0, or None where a ramp gives no point.
+def code0_offset(points_a, later, key):
+    """A sampler's offset (V) at code 0, or None where no ramp gives it.
 
-    Ramp A's falling point lies one memory below the offset, and the memory is read as half
-    the distance of the two points on the last ramp, because a trim moves both points alike.
+    Ramp A's falling point lies one memory below the offset. The memory is half the distance of
+    the two points on the first of the later ramps (the last one first) where the sampler turned
+    both ways, because a trim moves both points alike.
     """
     down = points_a[(*key, "down")]
-    up, last = points_final[(*key, "up")], points_final[(*key, "down")]
-    if any(math.isinf(value) for value in (down, up, last)):
+    if math.isinf(down):
         return None
-    return down + (up - last) / 2
+    for points in later:
+        up, last = points[(*key, "up")], points[(*key, "down")]
+        if not math.isinf(up) and not math.isinf(last):
+            return down + (up - last) / 2
+    return None
 
 
 def clamp(code):
@@ -398,14 +402,16 @@ def check(text, what):
 
 
 # Next stages: the demultiplexer's master pairs on ev_q held on as in the dfe bench, and the
-# odd error output on its own sub-sampling latch held in track by a static 2.5 GHz clock level
-# behind 50 ohm. The dfe bench's held pair in that place (xqsubodm) stopped every trial sample
-# with a time step too small after a NaN in its HBT's self-heating.
+# odd error output on its own sub-sampling latch, clocked at 2.5 GHz by a sine at the clock
+# buffers' level behind 50 ohm. The dfe bench's held pair in that place (xqsubodm) stopped
+# every trial sample at the default reltol with a time step too small after a NaN in its HBT's
+# self-heating.
 NEXT_STAGES = "\n".join([
     dfe.next_stage("demuxfm", "ev_q_p", "ev_q_n", 6, 500),
     dfe.next_stage("demuxrm", "ev_q_p", "ev_q_n", 6, 500),
-    f"vck1_p ck1_psrc 0 pwl(0 0 {dfe.RAMP:.3g} {{vcc-{TRACK_CLOCK[0]}}})",
-    f"vck1_n ck1_nsrc 0 pwl(0 0 {dfe.RAMP:.3g} {{vcc-{TRACK_CLOCK[1]}}})",
+    f"vck1cm ck1cm 0 pwl(0 0 {dfe.RAMP:.3g} {{vcc-{SUBSAMPLE_CLOCK[0]}}})",
+    f"vck1_p ck1_psrc ck1cm sin(0 {SUBSAMPLE_CLOCK[1]} {1 / (2 * PERIOD):.6g})",
+    f"vck1_n ck1_nsrc ck1cm sin(0 {-SUBSAMPLE_CLOCK[1]} {1 / (2 * PERIOD):.6g})",
     "rck1_p ck1_psrc ck1_p 50",
     "rck1_n ck1_nsrc ck1_n 50",
     "xsubodm od_e_p od_e_n ck1_p ck1_n od_em_p od_em_n nbias vcc_dfe 0 subsample",
@@ -551,10 +557,11 @@ def run(folder, corner, seed, header=None, netlist=None, search=trim_logic.searc
         bench.close()
     usage = os.times()
     cpu = usage.children_user + usage.children_system
-    return summarise(points_a, points_final, final_ramp, gains, searched, bench, cpu, time.monotonic() - started)
+    return summarise(points_a, points_b, points_final, final_ramp, gains, searched, bench, cpu,
+                     time.monotonic() - started)
 
 
-def summarise(points_a, points_final, final_ramp, gains, searched, bench, cpu, wall):
+def summarise(points_a, points_b, points_final, final_ramp, gains, searched, bench, cpu, wall):
     """Print each sampler's offset at code 0 and residual, the worst residual and the failures; return the worst in mV."""
     worst = 0.0
     beyond = False
@@ -584,14 +591,14 @@ def summarise(points_a, points_final, final_ramp, gains, searched, bench, cpu, w
             report(f"residual_{label}_mv", 1e3 * centre, f"at code {code}, ramp {final_ramp.upper()}")
             progress(f"{label}: memory {0.5e3 * (up - down):.2f} mV at code {code}")
             worst = max(worst, abs(1e3 * centre))
-        offset = code0_offset(points_a, points_final, key)
+        offset = code0_offset(points_a, (points_final, points_b), key)
         if math.isinf(points_a[(*key, "down")]):
             failures.append(f"{label}: no turn within +-{1e3 * A_SPAN:g} mV at code 0")
         elif offset is None:
-            failures.append(f"{label}: no memory read, so no offset at code 0")
+            failures.append(f"{label}: no turn both ways on ramp B or C, so no offset at code 0")
         else:
             report(f"offset_code0_{label}_mv", 1e3 * offset,
-                   f"ramp A's falling point plus the memory of the last ramp, to +-{0.5e3 * A_STEP:g} mV")
+                   f"ramp A's falling point plus the sampler's memory, to +-{0.5e3 * A_STEP:g} mV")
     progress(f"undecided reads: {bench.undecided} of {bench.reads}")
     if bench.undecided:
         failures.append(f"{bench.undecided} reads within {DECIDED:g} V of zero")

@@ -18,7 +18,9 @@ bdata_n data_nsrc cm v = -0.5 * (v(ramp) + v(noise))
 rdata_p data_psrc ctle_p 150
 rdata_n data_nsrc ctle_n 150
 
-* Run at the dfe bench's tolerances. The old reltol of 1e-4 cost twice the CPU time and left
-* the switching points of a trial sample where they were.
-.options klu warn=1 maxwarns=100000 method=gear trtol=1 rshunt=1e12
+* Run at the dfe bench's tolerances with reltol 5e-4. At the default reltol 6 of 20 samples
+* stopped with a time step too small in ramps B and C, after a NaN in the self-heating of an
+* HBT of the odd error output's sub-sampling latch; 5e-4 ran three of them through at about
+* 30 % more CPU time, and 1e-4 cost twice the time.
+.options klu warn=1 maxwarns=100000 method=gear trtol=1 rshunt=1e12 reltol=5e-4
 .end
