@@ -38,13 +38,16 @@ xm2 s2_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m={unit}
 xrra vcc rep_base vss rppd w=1u l=5.5u                  ; 1.5 kohm at 100 uA, data common mode
 xmra rep_base nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=1
 + ad=2.9p as=2.9p pd=20.6u ps=20.6u                     ; 100 uA unit
-xqr vcc rep_base rep_emitter vss npn13G2 Nx=1           ; 0.6 mA, the data transistor density
-xmr rep_emitter nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=8
-+ ad=2.9p as=2.9p pd=20.6u ps=20.6u                     ; 0.8 mA, 0.2 mA of it from the divider
+xqr vcc rep_base ck_bias vss npn13G2 Nx=1               ; 0.6 mA, the data transistor density
+xmr ck_bias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=6
++ ad=2.9p as=2.9p pd=20.6u ps=20.6u                     ; 0.6 mA
 
-* clock bias one Vbe below the data common mode plus 0.2 V
-xrdu vcc ck_bias vss rppd w=1u l=16.27u                 ; 4.3 kohm, upper divider leg
-xrdl ck_bias rep_emitter vss rppd w=1u l=3.58u          ; 1 kohm, sets 0.2 V above the replica emitter
+* clock bias at the replica emitter, one Vbe below the data crossing
+* Keep no lift above the replica emitter. A latch's clock pair turns on while the data bases
+* above it still sit at their crossing, so its collector is one Vbe below the crossing and
+* the clock's high level, some 0.19 V over this bias at ss_cold, is its forward Vbc. A bias
+* 0.2 V higher gave up to 0.44 V of forward Vbc at ss_cold, and this one 0.18 V, with the
+* latch tails' Vds down to 0.39 V there.
 xcbias ck_bias vss cap_cmim w=30u l=30u                 ; 1.4 pF, AC ground for the clock bias
 
 * clock outputs coupled onto the replica bias

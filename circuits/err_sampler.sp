@@ -17,7 +17,7 @@ xr_degen emit_p emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 kohm with both re, as
 * tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
 * the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
 xm_tail_p emit_p nbias tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
-xm_tail_p_bottom tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 470 to 540 uA over the corners (521 at tt)
+xm_tail_p_bottom tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 469 (ss_cold) to 539 uA (ss_hot), 506 at ff_cold
 xm_tail_n emit_n nbias tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
 xm_tail_n_bottom tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
 xr_load_p vcc amp_p vss rppd w=2u l=1.69u ; 253 ohm, 0.26 V drop with the DACs' standing 540 uA, gain 0.43
@@ -48,7 +48,7 @@ xq_master_hold_p master_n master_p master_hold vss npn13G2 Nx=1 ; 1.2 mA, near p
 xq_master_hold_n master_p master_n master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_master_ck_track master_track ck_n master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_master_ck_hold master_hold ck_p master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xm_master_tail master_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.5 V at ss_cold
+xm_master_tail master_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 xw_master_p master_p vss cparasitic c=4f
 xw_master_n master_n vss cparasitic c=4f
 
@@ -67,7 +67,7 @@ xq_slave_hold_p e_n e_p slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_slave_hold_n e_p e_n slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_slave_ck_track slave_track ck_p slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_slave_ck_hold slave_hold ck_n slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xm_slave_tail slave_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.5 V at ss_cold
+xm_slave_tail slave_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 xw_e_p e_p vss cparasitic c=6f
 xw_e_n e_n vss cparasitic c=6f
 .ends err_sampler

@@ -15,7 +15,7 @@ xq4 q_p q_n hold vss npn13G2 Nx=1                ; 1.2 mA, near peak fT
 xq5 track ck_p tail vss npn13G2 Nx=1             ; 1.2 mA, near peak fT
 xq6 hold ck_n tail vss npn13G2 Nx=1              ; 1.2 mA, near peak fT
 xm1 tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12
-+ ad=2.9p as=2.9p pd=20.6u ps=20.6u              ; 1.2 mA tail, Vds 0.5 V at ss_cold
++ ad=2.9p as=2.9p pd=20.6u ps=20.6u              ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 
 * wire loads
 xw1 q_p vss cparasitic c=3f

@@ -11,7 +11,7 @@ xq4 m_p m_n m_hold vss npn13G2 Nx=1              ; 1.2 mA, near peak fT
 xq5 m_track ck_n m_tail vss npn13G2 Nx=1         ; 1.2 mA, near peak fT
 xq6 m_hold ck_p m_tail vss npn13G2 Nx=1          ; 1.2 mA, near peak fT
 xm1 m_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12
-+ ad=2.9p as=2.9p pd=20.6u ps=20.6u              ; 1.2 mA tail, Vds 0.5 V at ss_cold
++ ad=2.9p as=2.9p pd=20.6u ps=20.6u              ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 
 * slave latch, transparent while ck is high
 xr3 vcc q_n vss rppd w=2u l=1.65u                ; 250 ohm, 300 mV at 1.2 mA
@@ -23,7 +23,7 @@ xq10 q_p q_n s_hold vss npn13G2 Nx=1             ; 1.2 mA, near peak fT
 xq11 s_track ck_p s_tail vss npn13G2 Nx=1        ; 1.2 mA, near peak fT
 xq12 s_hold ck_n s_tail vss npn13G2 Nx=1         ; 1.2 mA, near peak fT
 xm2 s_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12
-+ ad=2.9p as=2.9p pd=20.6u ps=20.6u              ; 1.2 mA tail, Vds 0.5 V at ss_cold
++ ad=2.9p as=2.9p pd=20.6u ps=20.6u              ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 
 * wire loads
 xw1 m_p vss cparasitic c=4f

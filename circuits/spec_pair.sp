@@ -18,7 +18,7 @@ xr_plus_degen plus_emit_p plus_emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 kohm w
 * tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
 * the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
 xm_plus_tail_p plus_emit_p nbias plus_tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
-xm_plus_tail_p_bottom plus_tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 470 to 540 uA over the corners (521 at tt)
+xm_plus_tail_p_bottom plus_tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 469 (ss_cold) to 539 uA (ss_hot), 506 at ff_cold
 xm_plus_tail_n plus_emit_n nbias plus_tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
 xm_plus_tail_n_bottom plus_tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
 xr_plus_load_p vcc plus_amp_p vss rppd w=2u l=2.75u ; 390 ohm, 0.27 V drop with the DACs' standing 170 uA, gain 0.66
@@ -49,7 +49,7 @@ xq_plus_master_hold_p plus_master_n plus_master_p plus_master_hold vss npn13G2 N
 xq_plus_master_hold_n plus_master_p plus_master_n plus_master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_master_ck_track plus_master_track ck_n plus_master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_master_ck_hold plus_master_hold ck_p plus_master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xm_plus_master_tail plus_master_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.5 V at ss_cold
+xm_plus_master_tail plus_master_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 xw_plus_master_p plus_master_p vss cparasitic c=4f
 xw_plus_master_n plus_master_n vss cparasitic c=4f
 
@@ -68,7 +68,7 @@ xq_plus_slave_hold_p plus_q_n plus_q_p plus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA
 xq_plus_slave_hold_n plus_q_p plus_q_n plus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_slave_ck_track plus_slave_track ck_p plus_slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_plus_slave_ck_hold plus_slave_hold ck_n plus_slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xm_plus_slave_tail plus_slave_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.5 V at ss_cold
+xm_plus_slave_tail plus_slave_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 xw_plus_q_p plus_q_p vss cparasitic c=6f
 xw_plus_q_n plus_q_n vss cparasitic c=6f
 
@@ -80,7 +80,7 @@ xr_minus_degen minus_emit_p minus_emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 koh
 * tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
 * the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
 xm_minus_tail_p minus_emit_p nbias minus_tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
-xm_minus_tail_p_bottom minus_tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 470 to 540 uA over the corners (521 at tt)
+xm_minus_tail_p_bottom minus_tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 469 (ss_cold) to 539 uA (ss_hot), 506 at ff_cold
 xm_minus_tail_n minus_emit_n nbias minus_tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
 xm_minus_tail_n_bottom minus_tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
 xr_minus_load_p vcc minus_amp_p vss rppd w=2u l=2.75u ; 390 ohm, 0.27 V drop with the DACs' standing 170 uA, gain 0.66
@@ -111,7 +111,7 @@ xq_minus_master_hold_p minus_master_n minus_master_p minus_master_hold vss npn13
 xq_minus_master_hold_n minus_master_p minus_master_n minus_master_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_master_ck_track minus_master_track ck_n minus_master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_master_ck_hold minus_master_hold ck_p minus_master_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xm_minus_master_tail minus_master_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.5 V at ss_cold
+xm_minus_master_tail minus_master_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 xw_minus_master_p minus_master_p vss cparasitic c=4f
 xw_minus_master_n minus_master_n vss cparasitic c=4f
 
@@ -130,7 +130,7 @@ xq_minus_slave_hold_p minus_q_n minus_q_p minus_slave_hold vss npn13G2 Nx=1 ; 1.
 xq_minus_slave_hold_n minus_q_p minus_q_n minus_slave_hold vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_slave_ck_track minus_slave_track ck_p minus_slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
 xq_minus_slave_ck_hold minus_slave_hold ck_n minus_slave_tail vss npn13G2 Nx=1 ; 1.2 mA, near peak fT
-xm_minus_slave_tail minus_slave_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.5 V at ss_cold
+xm_minus_slave_tail minus_slave_tail nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=12 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 1.2 mA tail, Vds 0.39 V at ss_cold on the 5 GHz buffer
 xw_minus_q_p minus_q_p vss cparasitic c=6f
 xw_minus_q_n minus_q_n vss cparasitic c=6f
 

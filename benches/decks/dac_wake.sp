@@ -26,8 +26,8 @@ vtails tails 0 1.45
 * pair. Each latch then settles toward its input as the tails wake. With one clock side high,
 * each holding latch woke from an exact balance and its regeneration stopped the run with a time
 * step too small at ss_hot, ss_hot_fast_passives and ff_cold.
-vck_p ck_p_src 0 {vcc-0.8}
-vck_n ck_n_src 0 {vcc-0.8}
+vck_p ck_p_src 0 {vcc-1.05}
+vck_n ck_n_src 0 {vcc-1.05}
 rck_p ck_p_src ck_p 50
 rck_n ck_n_src ck_n 50
 

@@ -15,9 +15,9 @@ iiref vcc iref pwl(0 0 5n 100u)
 vsleep sleep 0 0
 xbias iref sleep nbias vterm vcas vcc vdd 0 bias
 
-* clock held so both master latches track
-vck_p ck_p 0 pwl(0 0 5n {vcc-0.95})
-vck_n ck_n 0 pwl(0 0 5n {vcc-0.65})
+* clock held so both master latches track, at the clock buffer's levels (about vcc - 1.05 V)
+vck_p ck_p 0 pwl(0 0 5n {vcc-1.2})
+vck_n ck_n 0 pwl(0 0 5n {vcc-0.9})
 vsel_p sel_p 0 pwl(0 0 5n {vcc})
 vsel_n sel_n 0 pwl(0 0 5n {vcc-0.3})
 

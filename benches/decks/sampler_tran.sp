@@ -2,7 +2,7 @@ Sampler decisions, clock-to-q and select delay
 .include header.spice
 .include cells.spice
 .option warn=1 method=gear
-.param ckcm={vcc-0.85}
+.param ckcm={vcc-1.05}
 
 * supplies and bias stand-in
 vcc vcc 0 {vcc}
