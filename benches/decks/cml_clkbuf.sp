@@ -92,7 +92,7 @@ let margins[0] = vecmin(v(xdut.s1_tail)) - vdss
 let vdss = @n.xdut.xm2.nsg13_hv_nmos[vdss]
 let margins[1] = vecmin(v(xdut.s2_tail)) - vdss
 let vdss = @n.xdut.xmr.nsg13_hv_nmos[vdss]
-let margins[2] = vecmin(v(xdut.rep_emitter)) - vdss
+let margins[2] = vecmin(v(xdut.ck_bias)) - vdss
 let vdss = @n.xlatch0.xm1.nsg13_hv_nmos[vdss]
 let latch_margin = vecmin(v(xlatch0.tail)) - vdss
 let tail_margin_mv = 1000 * vecmin(margins)
@@ -102,7 +102,7 @@ let latch_tail_margin_mv = 1000 * latch_margin
 let peaks = vector(5)
 let peaks[0] = vecmax(v(vcc_dut) - v(xdut.s1_tail))
 let peaks[1] = vecmax(v(vcc_dut) - v(xdut.s2_tail))
-let peaks[2] = vecmax(v(vcc_dut) - v(xdut.rep_emitter))
+let peaks[2] = vecmax(v(vcc_dut) - v(xdut.ck_bias))
 let peaks[3] = vecmax(v(vcc) - v(xlatch0.hold))
 let peaks[4] = vecmax(v(xlatch0.track) - v(xlatch0.tail))
 let vce_awake_v = vecmax(peaks)
@@ -116,7 +116,7 @@ op
 let peaks = vector(5)
 let peaks[0] = v(vcc_dut) - v(xdut.s1_tail)
 let peaks[1] = v(vcc_dut) - v(xdut.s2_tail)
-let peaks[2] = v(vcc_dut) - v(xdut.rep_emitter)
+let peaks[2] = v(vcc_dut) - v(xdut.ck_bias)
 let peaks[3] = v(vcc) - v(xlatch0.hold)
 let peaks[4] = v(xlatch0.track) - v(xlatch0.tail)
 let vce_asleep_v = vecmax(peaks)
