@@ -17,8 +17,8 @@ xmgn ngate awake iref vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u p
 xmgclamp ngate sleep vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u     $ holds the copy off in sleep
 
 * nbias line driver
-* The line carries about 1000 tail units (some 23 pF of gate). A unit diode at
-* 100 uA would settle it with a 32 ns time constant, so ten units at ten times
+* The line carries about 780 tail units (some 18 pF of gate). A unit diode at
+* 100 uA would settle it with a 25 ns time constant, so ten units at ten times
 * the current drive it instead and the line settles ten times faster.
 xmcopy pgate ngate vss vss sg13_hv_nmos w=20u l=1u ng=2 m=10 ad=2.9p as=5.8p pd=21.2u ps=42.4u  $ 1 mA, ten masters
 xmpd pgate pgate vcc vcc sg13_hv_pmos w=400u l=2u ng=40 ad=58p as=58p pd=420u ps=420u        $ pmos diode, long so the two Vsd differ little in current

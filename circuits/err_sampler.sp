@@ -13,13 +13,11 @@ xm_trim_diode tbias tbias vss vss sg13_lv_nmos w=0.5u l=1u m=56 ad=0.145p as=0.1
 xq_in_p amp_n in_p emit_p vss npn13G2 Nx=1 ; 500 uA, low input load
 xq_in_n amp_p in_n emit_n vss npn13G2 Nx=1 ; matches its pair
 xr_degen emit_p emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 kohm with both re, as in every sampler
-* Each tail is two l=0.5u devices in series, twice the bias diode's length, which halves the
-* tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
-* the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
-xm_tail_p emit_p nbias tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
-xm_tail_p_bottom tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 469 (ss_cold) to 539 uA (ss_hot), 506 at ff_cold
-xm_tail_n emit_n nbias tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
-xm_tail_n_bottom tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
+* Keep each tail a single l=0.5u device. Two in series, for half the tails' share of the offset,
+* moved every sampler's threshold by about 105 mV with the previous full-swing bit at tt (5 mV
+* with one device), so the wider trims alone cover the offset spread.
+xm_tail_p emit_p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, linear within 3 % to 400 mV
+xm_tail_n emit_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; matches its pair
 xr_load_p vcc amp_p vss rppd w=2u l=1.69u ; 253 ohm, 0.26 V drop with the DACs' standing 540 uA, gain 0.43
 xr_load_n vcc amp_n vss rppd w=2u l=1.69u ; matches its pair
 xw_amp_p amp_p vss cparasitic c=6f

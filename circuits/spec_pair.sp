@@ -14,13 +14,11 @@ xm_trim_diode tbias tbias vss vss sg13_lv_nmos w=0.5u l=1u m=56 ad=0.145p as=0.1
 xq_plus_in_p plus_amp_n in_p plus_emit_p vss npn13G2 Nx=1 ; 500 uA, low input load
 xq_plus_in_n plus_amp_p in_n plus_emit_n vss npn13G2 Nx=1 ; matches its pair
 xr_plus_degen plus_emit_p plus_emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 kohm with both re, as in every sampler
-* Each tail is two l=0.5u devices in series, twice the bias diode's length, which halves the
-* tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
-* the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
-xm_plus_tail_p plus_emit_p nbias plus_tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
-xm_plus_tail_p_bottom plus_tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 469 (ss_cold) to 539 uA (ss_hot), 506 at ff_cold
-xm_plus_tail_n plus_emit_n nbias plus_tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
-xm_plus_tail_n_bottom plus_tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
+* Keep each tail a single l=0.5u device. Two in series, for half the tails' share of the offset,
+* moved every sampler's threshold by about 105 mV with the previous full-swing bit at tt (5 mV
+* with one device), so the wider trims alone cover the offset spread.
+xm_plus_tail_p plus_emit_p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, linear within 3 % to 400 mV
+xm_plus_tail_n plus_emit_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; matches its pair
 xr_plus_load_p vcc plus_amp_p vss rppd w=2u l=2.75u ; 390 ohm, 0.27 V drop with the DACs' standing 170 uA, gain 0.66
 xr_plus_load_n vcc plus_amp_n vss rppd w=2u l=2.75u ; matches its pair
 xw_plus_amp_p plus_amp_p vss cparasitic c=6f
@@ -76,13 +74,8 @@ xw_plus_q_n plus_q_n vss cparasitic c=6f
 xq_minus_in_p minus_amp_n in_p minus_emit_p vss npn13G2 Nx=1 ; 500 uA, low input load
 xq_minus_in_n minus_amp_p in_n minus_emit_n vss npn13G2 Nx=1 ; matches its pair
 xr_minus_degen minus_emit_p minus_emit_n vss rppd w=1u l=3.71u ; 1 kohm, 1.1 kohm with both re, as in every sampler
-* Each tail is two l=0.5u devices in series, twice the bias diode's length, which halves the
-* tails' share of the offset. A single l=1u device does not track the l=0.5u diode on nbias: at
-* the same W/L its current went from 0.98 (ss_hot) to 0.63 (ff_cold) of the l=0.5u tail's.
-xm_minus_tail_p minus_emit_p nbias minus_tail_mid_p vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; 500 uA, linear within 3 % to 400 mV
-xm_minus_tail_p_bottom minus_tail_mid_p nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; w=23u for 469 (ss_cold) to 539 uA (ss_hot), 506 at ff_cold
-xm_minus_tail_n minus_emit_n nbias minus_tail_mid_n vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
-xm_minus_tail_n_bottom minus_tail_mid_n nbias vss vss sg13_hv_nmos w=23u l=0.5u ng=2 m=5 ad=6.67p as=6.67p pd=46.6u ps=46.6u ; matches its pair
+xm_minus_tail_p minus_emit_p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; 500 uA, linear within 3 % to 400 mV
+xm_minus_tail_n minus_emit_n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5 ad=2.9p as=2.9p pd=20.6u ps=20.6u ; matches its pair
 xr_minus_load_p vcc minus_amp_p vss rppd w=2u l=2.75u ; 390 ohm, 0.27 V drop with the DACs' standing 170 uA, gain 0.66
 xr_minus_load_n vcc minus_amp_n vss rppd w=2u l=2.75u ; matches its pair
 xw_minus_amp_p minus_amp_p vss cparasitic c=6f

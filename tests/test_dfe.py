@@ -382,7 +382,7 @@ def test_deck_sources_and_reference_kick():
     pwl = [line for line in deck.splitlines() if "pwl(" in line]
     assert [line.split()[0] for line in pwl] == ["vvcc", "iiref", "vcm"]
     kick = [float(word) for word in re.search(r"pwl\((.*)\)", pwl[1]).group(1).split()]
-    assert kick[-2:] == pytest.approx([2.5e-9, 100e-6]) and max(kick[1::2]) == pytest.approx(1e-3)
+    assert kick[-2:] == pytest.approx([2.3e-9, 100e-6]) and max(kick[1::2]) == pytest.approx(1e-3)
     options = re.search(r"^\.options klu .*$", deck, re.M).group(0).split()
     assert "bdata_p data_psrc cm v =" in deck and "trtol=1" in options
     assert not any(option.startswith("reltol") for option in options)

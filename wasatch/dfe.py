@@ -40,15 +40,14 @@ DATA_RAMP = DATA_EDGE / tx.SPAN_20_80
 # timing (s): every node starts at zero with the clock running, and the supplies and the
 # input common mode ramp over RAMP. The bench reference follows KICK (s, A). Its first ns at
 # 1 mA brings the reference and the line driver's pmos gate to their levels while vcc ramps,
-# and 600 uA up to 2.0 ns charges the nbias line, about 28 pF with the preamps' stacked
-# tails, that the 1 mA line driver alone charges at some 35 mV/ns. A longer kick overshoots
-# (600 uA to 2.4 ns left nbias 3 % high at the first compared bit at ss_hot), and the line
-# then relaxes through its ten-unit diode with about 5 ns. The speculative DAC bias line
-# settles last at ss_hot, where it is within 5 % of its level by 11.5 ns, so the first
-# compared bit falls at 12 ns. An .ic start from the bias block's operating point failed (design notes).
+# and 400 uA up to 1.8 ns charges the nbias line, about 20 pF that the 1 mA line driver
+# alone charges at some 45 mV/ns. A longer kick overshoots, and the line then relaxes
+# through its ten-unit diode with about 3.5 ns. The speculative DAC bias line settles last
+# at ss_hot, where it is within 5 % of its level by 11.5 ns, so the first compared bit
+# falls at 12 ns. An .ic start from the bias block's operating point failed (design notes).
 # Each bit is centred on a sampling edge, the bench edge plus the clock path's delay.
 RAMP = 2e-9
-KICK = ((0.1e-9, 1e-3), (0.9e-9, 1e-3), (1.0e-9, 600e-6), (2.0e-9, 600e-6), (2.5e-9, 100e-6))
+KICK = ((0.1e-9, 1e-3), (0.9e-9, 1e-3), (1.0e-9, 400e-6), (1.8e-9, 400e-6), (2.3e-9, 100e-6))
 CLOCK_START = 0.2e-9
 CLOCK_DELAY = 15e-12
 DATA_START = 11.2e-9 + CLOCK_START + CLOCK_DELAY - UI / 2

@@ -18,9 +18,8 @@ rsleep sleep_src sleep 1k
 * block under test
 xbias iref sleep nbias vterm vcas vcc vdd vss bias
 
-* nbias line: the slice's 996 tail units, of which the CTLE below holds 58 and one copy is measured
-* Each preamp's two stacked tails count as 46 units (2 x 23u x 0.5u against 10u x 0.5u, m=5).
-xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=937 ad=1.45p as=2.9p pd=10.6u ps=21.2u
+* nbias line: the slice's 780 tail units, of which the CTLE below holds 58 and one copy is measured
+xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=721 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vtails tails 0 1.45
 xcopy copy nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vcopy copy 0 1.45

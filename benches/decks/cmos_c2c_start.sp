@@ -12,8 +12,8 @@ iiref vcc_rail iref pwl(0 0 3n 0 3.5n 300u 8n 300u 8.5n 100u)
 vsleep sleep 0 0
 xbias iref sleep nbias vterm vcas vcc_rail vdd_rail 0 bias
 
-* gates of the slice's other tail units on nbias, about 996 in all
-xmline 0 nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=986 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+* gates of the slice's other tail units on nbias, about 780 in all
+xmline 0 nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=770 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 
 * 1.25 GHz bench clock behind 50 ohm, running from the start as in the lane
 vck_p ck_src_p 0 pulse(-0.3 0.3 600p 20p 20p 380p 800p)

@@ -18,7 +18,7 @@ rsleep sleep_src sleep 1k
 xbias iref sleep nbias vterm vcas vcc vdd vss bias
 xwnbias nbias vss cparasitic c=200f
 
-* The two phases hold 538 of the slice's 996 tail units, and these stand for the other 458.
+* The two phases hold 322 of the slice's 780 tail units, and these stand for the other 458.
 xtails tails nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=458 ad=1.45p as=2.9p pd=10.6u ps=21.2u
 vtails tails 0 1.45
 
