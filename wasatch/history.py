@@ -37,10 +37,11 @@ STOP_BIT = 26.5
 START = dfe.DATA_START + 20 * PERIOD
 
 # Each test level is searched by halving its bracket (mV about the sampler's static threshold)
-# once a frame, so FRAMES frames leave a bracket of span / 2**FRAMES. The brackets are wide
-# because the samplers' thresholds move by 40 to 60 mV each way at tt.
-FRAMES = 8
-BRACKET_MV = {"plus": (-160.0, 160.0), "minus": (-160.0, 160.0), "error": (-160.0, 160.0)}
+# once a frame, so FRAMES frames leave a bracket of span / 2**FRAMES, here 1.25 mV. The
+# thresholds sat within 10 mV of their static values at tt; a sampler that moves past its
+# bracket fails the deck.
+FRAMES = 6
+BRACKET_MV = {"plus": (-40.0, 40.0), "minus": (-40.0, 40.0), "error": (-40.0, 40.0)}
 
 # top code of the error DAC
 ERROR_FULL_SCALE = 255
