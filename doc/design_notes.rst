@@ -547,6 +547,38 @@ Front-end step runs stalling at ss_cold
    With that limit a run that stopped exactly on the 1 ps grid failed its last step at ss_hot
    (time step too small at the stop time), so the runs stop 1.3 ps past it.
 
+Stacked preamp tails moved every threshold with the previous bit
+   To halve the tails' share of the offset, each preamp tail was built as two l=0.5u devices in
+   series (w=23u), because a single l=1u device did not track the l=0.5u diode on nbias (its
+   current went from 0.98 to 0.63 of the short tail's over the corners). The history deck then
+   put every sampler's threshold after a full-swing 1 about 105 mV below its threshold after a
+   full-swing 0 at tt and 131 to 134 mV at ss_hot, all six alike, an own post cursor of some
+   -18 % of h0. With single tails the same deck reads 5 to 6 mV. The cause was not isolated. The
+   tails are single l=0.5u devices again, and the wider trims alone cover the offset spread.
+
+Trim DAC backwards at code 0 after the wider trim
+   The trim unit went from 0.89 to 1.79 uA (speculative) and 2.68 uA (error), and every bit kept
+   its 0.3 um switch. The 32-unit bit's switch then left its cell out of saturation, its tail at
+   0.11 to 0.16 V against 0.47 V for bit 0, so the DAC stepped backwards from code -1 to 0 (13
+   codes at ss_hot). In the trim bench's first 20 samples at tt 22 of the 24 samplers that never
+   turned on the last ramp sat at a negative code. The upper three switches are now 0.45, 0.9 and
+   1.8 um, and the DAC transfer deck reads the trim DACs' worst DNL at 0.14 to 0.17 LSB at tt.
+
+Clock pairs forward biased
+   A latch's clock pair turns on while its data bases still sit at their crossing, so its
+   collector is one Vbe below the crossing, and the clock's high level over that is the pair's
+   forward Vbc. The clock buffer lifted its bias 0.2 V above its replica emitter, which gave 0.44 V
+   at ss_cold and 0.38 V at ff_cold with the real buffer on one phase. The bias now sits at the
+   replica emitter: 0.18 and 0.14 V, with the latch tails' Vds down to 0.39 V at ss_cold.
+
+Error samplers' history and the faster limiting stage
+   A limiting stage of 1 mA into 300 ohm in the error samplers was tried once, as the way to cut
+   their shift with the previous bit. It ran through every deck and kept the DFE bench at 0 errors
+   and 67.4 ps of slack at tt, but the history deck read 102.5 mV with and without it at tt (127.5
+   and 130 mV at ss_hot), because the stacked tails above were still in. It is not in the slice.
+   With single tails the error samplers shift 6.25 mV at tt (history deck), and the stage has not
+   been tried again.
+
 DFE loop
 --------
 
@@ -731,3 +763,21 @@ Lane at ss_cold exited in CI only
    wall clock, now count ngspice's own CPU seconds, with a wall-clock backstop at eight times the
    limit for a child that uses no CPU.
 
+Trim bench lost samples in the simulator
+   With its samplers loaded by their next stages, the trim deck lost 6 of 20 samples with a time
+   step too small at the default reltol, and the odd error output on the dfe bench's held
+   sub-sampling pair, or on a statically clocked latch, stopped samples after a NaN from an HBT's
+   self-heating. A reltol change sent while ngspice was paused had no effect. The deck now runs at
+   reltol 5e-4 and drives the odd error output into a clocked `subsample` latch, and no sample
+   was lost in 20 at tt.
+
+History deck set each test level on the bit before it as well
+   The first history deck added each test's level to the full-swing bit before the test bit as
+   well, so the previous bit was not full swing. Each level now scales a window on its test bit
+   alone, and a test checks the input at every sampling edge.
+
+DAC transfer deck at a 50 ps step
+   The DAC transfer deck stopped at 5 ns with a time step too small at a 50 ps step limit. It runs
+   at 20 ps. The 256-unit cell rings for some 0.8 ns at ss_cold, so the upper carries get longer
+   slots, and from carry 4 up each lower code is read again after the upper one and the two reads
+   are averaged, because the two reads of code 127 differed by 0.43 mV at ff_cold.

@@ -364,14 +364,22 @@ module logic_tb;
     endfunction
 
     // A loop settles where the error sampler's threshold after the class's previous bit meets the
-    // median, and that threshold sits its move after a 1 or a 0 away from its code.
-    function automatic real expected_dlev11(input int phase);
-        return level_code(3 * phase + 2, target_volts(target11_mv) - model.after_one[3 * phase + 2]);
+    // median. That threshold sits its move after a 1 or a 0 from its code, less the offset that its
+    // trim leaves, which is up to half a trim step (1.5 mV at 3 mV a code) and so near a code.
+    function automatic real expected_dlev11(input int phase, input real residual);
+        return level_code(3 * phase + 2, target_volts(target11_mv) - model.after_one[3 * phase + 2] + residual);
     endfunction
 
-    function automatic real expected_dlev01(input int phase);
-        return level_code(3 * phase + 2, target_volts(target01_mv) - model.after_zero[3 * phase + 2]);
+    function automatic real expected_dlev01(input int phase, input real residual);
+        return level_code(3 * phase + 2, target_volts(target01_mv) - model.after_zero[3 * phase + 2] + residual);
     endfunction
+
+    // offset (V) at the error sampler's input that its trained trim code leaves
+    task automatic error_residual(input int phase, output real residual);
+        int code;
+        read_signed(TRIM_REGISTER[3 * phase + 2], code);
+        residual = model.offset[3 * phase + 2] - model.g_trim[3 * phase + 2] * code;
+    endtask
 
     // The model adds each offset at its sampler's input and the trim takes its own gain a code off
     // it, so a trimmed sampler holds its offset over that gain. The line is idle while the trim
@@ -527,9 +535,11 @@ module logic_tb;
         real dlev11 [0:1];
         real dlev01 [0:1];
         real half;
+        real residual;
         for (int phase = 0; phase < 2; phase++) begin
-            dlev11[phase] = expected_dlev11(phase);
-            dlev01[phase] = expected_dlev01(phase);
+            error_residual(phase, residual);
+            dlev11[phase] = expected_dlev11(phase, residual);
+            dlev01[phase] = expected_dlev01(phase, residual);
         end
         half = (dlev11[0] + dlev11[1] - dlev01[0] - dlev01[1]) / 4.0;
         read_levels(levels);
@@ -1105,7 +1115,7 @@ module logic_tb;
         linear = target_volts(target11_mv) / model.g_th[2];
         model.error_compression = 0.1;
         figure("dlev11_linear", linear);
-        figure("dlev11_expected", expected_dlev11(0));
+        figure("dlev11_expected", expected_dlev11(0, 0.0));
         bring_up(at);
         check_levels(2.0);
         if (at >= 0) check_prbs_clean(2.0);
