@@ -33,15 +33,16 @@ FIRST_TEST = {"od": 1, "ev": 14}
 STOP_BIT = 26.5
 
 # The first frame starts 20 clock periods after the dfe bench's first bit, with the input at zero
-# until then, because the DAC bias lines at ss_hot are still 20 % under their level at that bit.
+# until then, because at ss_hot the even DAC bias line still moved 5.4 % over the frames when
+# they started at that bit.
 START = dfe.DATA_START + 20 * PERIOD
 
 # Each test level is searched by halving its bracket (mV about the sampler's static threshold)
 # once a frame, so FRAMES frames leave a bracket of span / 2**FRAMES, here 1.25 mV. The
-# thresholds sat within 10 mV of their static values at tt; a sampler that moves past its
-# bracket fails the deck.
-FRAMES = 6
-BRACKET_MV = {"plus": (-40.0, 40.0), "minus": (-40.0, 40.0), "error": (-40.0, 40.0)}
+# thresholds sat within 8.2 mV of their static values at the four corners; a sampler that moves
+# past its bracket fails the deck.
+FRAMES = 5
+BRACKET_MV = {"plus": (-20.0, 20.0), "minus": (-20.0, 20.0), "error": (-20.0, 20.0)}
 
 # top code of the error DAC
 ERROR_FULL_SCALE = 255
