@@ -22,8 +22,9 @@ test: build
 blocks: build
 	signoff sim $(CONFIG) blocks --corner tt
 
+# rows that miss end the run with an error; their open reasons follow from signoff/pending
 lane: build
-	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner tt || { echo "open rows of the specification and their reasons (signoff/pending):"; grep '^slice:spec:' signoff/pending; exit 1; }
 
 # the trim bench's 20 mismatch samples at tt, three at a time
 trim: build

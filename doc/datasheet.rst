@@ -38,26 +38,56 @@ and switch pair a bit, and each sampler's DAC currents enter its preamp loads th
 cascode pair whose gate vcas the bias block makes from vcc, so the DAC outputs sit near 0.6 V.
 
 After the threshold is taken at the preamp's loads, an undegenerated pair at 500 uA into 600 ohm
-(gain 5.8, limiting at 300 mV) drives the master latch. The flip-flop remembers its last decision
-by about 5 mV at its own input, and behind the preamp alone (gain 0.71 in the speculative samplers,
-0.46 in the error samplers) that memory was 7 to 11 mV at the sampler's input; behind the gain
-stage it was 2.0 to 4.0 mV over the corners. Dummy junctions cross-coupled on each slave input
-pair now cancel the slave collectors' kick into the master at the clock edge, and the memory is
-0.82 to 1.02 mV in the speculative samplers and 1.02 to 1.22 mV in the error samplers over the
-corners (`sampler_memory` deck, nominal schematic, `.ci/run` of commit aae010d). The stage also
-puts the master's data input at the ordinary CML level that the clock buffers' replica assumes.
+(gain 5.8, limiting at 300 mV) drives the master latch. Dummy junctions cross-coupled on each slave
+input pair cancel the slave collectors' kick into the master at the clock edge. The stage also puts
+the master's data input at the ordinary CML level that the clock buffers' replica assumes.
+
+A sampler's memory of earlier bits is measured as its threshold shift: the history deck drives
+both phases' samplers through `rx_dfe`, clocked by the slice's own clock buffers, with a full-swing
+previous bit of each sign before each test bit, and searches each switching point to 1.25 mV. The
+shift is the threshold after a 1 less the threshold after a 0.
+
+.. list-table:: Threshold shift after a full-swing bit, worst of six samplers (history deck, nominal schematic, ``signoff sim blocks`` on commit 639bb5e)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Worst shift (project target 5 mV)
+     - 6.25 mV
+     - 8.75 mV
+     - 1.25 mV
+     - 3.75 mV
+   * - Own post cursor, error against speculative (target 1 % of h0)
+     - 1.29 %
+     - 1.22 %
+     - 0.20 %
+     - 0.84 %
+   * - Largest forward Vbc of the 24 clock pairs (target 0.3 V)
+     - 0.258 V
+     - 0.300 V
+     - 0.340 V
+     - 0.206 V
+
+The error samplers set the worst shift at tt and ss_hot. The clock bias sits at the clock buffer's
+replica emitter, one Vbe below the data crossing, which took the largest forward Vbc at ss_cold
+from 0.44 V to 0.18 V in a one-phase deck. The history deck, with both phases and their loads,
+reads 0.34 V there, and the cause of the difference is open.
 
 Offsets and trim
 ~~~~~~~~~~~~~~~~
 
-Before trim the samplers' input offsets spread widely. In the trim bench's 20 mismatch samples
-at tt (`make trim` on commit aebc15f, schematic, clocked at 5 GHz) the offset at trim code 0 had
-a standard deviation of 12.0 mV in the speculative samplers and 15.6 mV in the error samplers,
-and the trim gain was 0.69 to 1.11 mV a code (0.99 on average). The +-31-code trim range is
-therefore only 2.6 and 2.0 standard deviations: in two samples an error sampler lay past it. Most
-of the spread comes from the HBTs behind the preamp, whose gain below one refers their mismatch
-to the input at up to twice its size. Where the range reached, the logic's search left 0.5 to
-4.5 mV. The residual-offset row is open (see the README).
+Before trim the samplers' input offsets spread widely, mostly from the HBTs behind the preamp,
+because the kit draws one area factor for each HBT instance whatever its size, and the preamp's
+gain below one refers the later stages' mismatch to the input at up to twice its size. In the trim
+bench's 20 mismatch samples at tt (``signoff sim trim`` on commit 639bb5e, schematic, clocked at
+5 GHz) the offset at trim code 0 had a standard deviation of 13.6 mV in the speculative samplers
+(12.0 to 15.7 mV by sampler) and 17.6 mV in the error samplers, read to +-4 mV. The trim range is
+therefore 4.6 sigma in the speculative samplers as a whole (3.9 to 5.0 by sampler) and 5.3 sigma
+in the error samplers. The logic's search left a residual of 3.0 to 6.0 mV in every sample, read
+to 1 mV on the last ramp, with no trim at a rail, against the 8 mV limit.
 
 .. list-table::
    :header-rows: 1
@@ -66,29 +96,39 @@ to the input at up to twice its size. Where the range reached, the logic's searc
      - Used for
      - Bits
      - Unit current
-     - Step at the sampler input
+     - Step at the sampler input, tt
      - Range
    * - thdac
      - error sampler threshold (dLev)
      - 9
      - 1.79 uA
-     - about 1.95 mV
+     - 1.99 mV
      - -256 to +255 codes
    * - thdac7
      - +alpha and -alpha thresholds
      - 7
      - 1.79 uA
-     - about 1.95 mV
+     - 1.98 mV
      - -64 to +63 codes
    * - trimdac
-     - offset trim of every sampler
+     - offset trim of the speculative samplers
      - 6
-     - 0.89 uA
-     - about 0.98 mV
+     - 1.79 uA
+     - 2.07 mV
+     - -32 to +31 codes
+   * - trimdac
+     - offset trim of the error samplers
+     - 6
+     - 2.68 uA
+     - 3.02 mV
      - -32 to +31 codes
 
-Offset binary puts a threshold half a code above its signed value (the error and speculative
-samplers read 1.4 mV at code 0 with both DACs at code 0), which the trim takes up.
+The steps come from the DAC transfer deck, which steps every carry of the twelve DACs through
+`rx_dfe` as the slice wires them. Every DAC is monotonic with a worst DNL of 0.09 to 0.35 LSB over
+the corners (``signoff sim blocks`` on commit 639bb5e). Bits 4 and up of each DAC are copies of one
+short switch, so every bit's tail sits at the same voltage. Offset binary puts a threshold half a
+code above its signed value (2.3 mV in the speculative and 3.2 mV in the error samplers at code 0
+of both DACs, at tt), which the trim takes up.
 
 Each phase's stream is demultiplexed 1:2 at 2.5 GHz and again 1:2 at 1.25 GHz in CML, converted to
 CMOS and deserialised 1:4, which gives 16 bits a phase at 312.5 MHz. The error bit of each phase is

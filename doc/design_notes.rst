@@ -561,8 +561,20 @@ Trim DAC backwards at code 0 after the wider trim
    its 0.3 um switch. The 32-unit bit's switch then left its cell out of saturation, its tail at
    0.11 to 0.16 V against 0.47 V for bit 0, so the DAC stepped backwards from code -1 to 0 (13
    codes at ss_hot). In the trim bench's first 20 samples at tt 22 of the 24 samplers that never
-   turned on the last ramp sat at a negative code. The upper three switches are now 0.45, 0.9 and
-   1.8 um, and the DAC transfer deck reads the trim DACs' worst DNL at 0.14 to 0.17 LSB at tt.
+   turned on the last ramp sat at a negative code. Wider upper switches cured the reversal, and the
+   next note gives the switches that the DACs have now.
+
+Threshold DACs short at their carries
+   The DAC transfer deck found 6 to 12 of the 12 DACs non-monotonic at ss_hot and ss_cold, with a
+   worst DNL of 1.3 to 2.8 LSB at the error DAC's top carry. Bits 0 to 4 all had 0.3 um switches,
+   so their current density ran from 6 to 95 uA/um, and each bit's tail sat one switch Vgs below
+   its gate level. The unit cell (w=0.5u, l=1u) changes its current by about 0.04 % a mV of Vds, so
+   the crowded bits fell a few % short, and at the 256-unit bit 0.2 % is half an LSB. Equal W/L per
+   unit did not equalise the tails (narrow-width and short-channel effects), and long switches for
+   the low bits needed a length that varied 1.9 times over the corners and did not settle in a
+   slot. Bits 4 and up are now copies of one short switch (m=), the next bit down two of them in
+   series, and the lowest bits short switches over slightly narrower cells. The worst DNL is 0.09
+   to 0.35 LSB over the corners and every DAC is monotonic (signoff sim blocks on commit 639bb5e).
 
 Clock pairs forward biased
    A latch's clock pair turns on while its data bases still sit at their crossing, so its
@@ -576,8 +588,14 @@ Error samplers' history and the faster limiting stage
    their shift with the previous bit. It ran through every deck and kept the DFE bench at 0 errors
    and 67.4 ps of slack at tt, but the history deck read 102.5 mV with and without it at tt (127.5
    and 130 mV at ss_hot), because the stacked tails above were still in. It is not in the slice.
-   With single tails the error samplers shift 6.25 mV at tt (history deck), and the stage has not
-   been tried again.
+   With single tails the error samplers shift 6.25 mV at tt and 8.75 mV at ss_hot (history deck),
+   and the stage has not been tried again.
+
+Logic testbench expected dLev without the trim's residual
+   With trim steps of 3 mV the trained error trim leaves up to about 1.5 mV of offset, close to a
+   threshold code, and the cold case at ss_hot and ss_cold failed its dLev(1,1) check by 0.19
+   codes (158 against 160.19). The expected levels now take the offset that each error sampler's
+   trained trim code leaves, and every case passes at the four corners.
 
 DFE loop
 --------

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it and reported only faults they could show. A second review of the plan added three
 cases (S1 to S3). The first transistor lane was then reviewed by reading every netlist, bench and
 document and by short runs (D1 to D13), and the amended plan was reviewed again (P1 to P5). The
-corner lane was reviewed in the same way (C1 to C10). The table keeps each finding with its fix and
+corner lane was reviewed in the same way (C1 to C10), and then the sampler landing (E1 to E8). The table keeps each finding with its fix and
 the run or test that covers it. "Not run yet" means that no run covers the finding today.
 
 .. list-table::
@@ -350,3 +350,71 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
        reads through the register block. The logic has 1,269 flops.
      - The `logic` cases `scan` and `sleep_scan`, and the scan benches in `tests/test_rtl.py`. The
        flow has not run yet.
+   * - E1
+     - The kit draws one HBT area factor per instance whatever its Nx, and the samplers' offsets at
+       code 0 spread with 12 and 16 to 18 mV sigma, wider than a +-31 mV trim.
+     - blocking
+     - Trim units of about 2 mV (speculative, +-62 mV) and 3 mV (error, +-93 mV) from the trim bias
+       copies, with the trim DAC's switches rebuilt for equal tails. The preamp tails at twice their
+       length, as two devices in series, moved every threshold by about 105 mV with the previous
+       bit and were taken out again (design notes). The past-range testbench case is at 80 mV on a
+       speculative sampler and the data-present detect at 48 codes.
+     - The `trim` bench in CI, 20 samples at tt: `latch_offset` 3.0 to 6.0 mV, no trim failure; the
+       spread rows met for the error and + samplers and missed for the - samplers (15.7 and 14.0 mV
+       against 13.77, open) in `signoff sim trim` on commit 639bb5e and the `.ci/run` of commit
+       c618ccd. The `logic` case `trim_range`.
+   * - E2
+     - The preamp gain is held below one by the load drop and the CTLE output level.
+     - major
+     - No gain change. The preamp pairs' forward Vbc at +-400 mV at ff_cold is 0.21 V
+       (speculative) and 0.23 V (error) with the wider trims' standing current.
+     - The DAC transfer deck prints each preamp's gain (0.43 to 0.45 for the error samplers). The
+       forward Vbc was read in a deck outside CI.
+   * - E3
+     - The error samplers decide a bit after a full-swing 0 as if their threshold sat 20 to 40 mV
+       higher, and no deck drives a sampler from a full-swing bit.
+     - major
+     - The history deck in `blocks` drives all six samplers through `rx_dfe` with a full-swing
+       previous bit of each sign before each test bit, and `error_path` judges each error bit at
+       the threshold after its previous bit. The faster limiting stage was tried once, but with the
+       stacked tails in, so the trial says nothing of the stage.
+     - Row `sampler_history` (5 mV, open): 6.25 mV at tt and 8.75 mV at ss_hot, 1.25 and 3.75 mV at
+       the cold corners. Row `error_path` (open) at every corner.
+   * - E4
+     - No figure checks a DAC's bit order as the slice wires it.
+     - major
+     - A `uic` transient through `rx_dfe` steps every carry of the 12 DACs and reads each
+       sampler's threshold, and the `dfe` and `lane` thresholds come from its measured bit weights.
+       It found the threshold DACs short at their carries, and their switches were rebuilt.
+     - Rows `dac_dnl` and `dac_monotonic` (0.09 to 0.35 LSB, all monotonic), and the fault that
+       crosses thp4 and thp5 in `rx_phase` (32 LSB) on row `dac_dnl_tt`.
+   * - E5
+     - The model is compared with the transistors only through the same pulse response.
+     - major
+     - The model takes each sampler's threshold gain, trim gain and offset from the DAC transfer
+       deck and its moves after a 1 and a 0 from the history deck. The lane runs the model on its
+       own bits at its measured latency and compares data and error bits with its pins.
+     - Row `model_sampling` (open): every data bit agrees, 3 to 6 of 16 error bits do not, the same
+       bits that `error_path` finds.
+   * - E6
+     - The trim configuration is outside CI, and its deck drives ideal sources into lightly loaded
+       samplers.
+     - major
+     - The `trim` bench and its rows are in the slice's configuration. Its deck clocks both phases
+       through the slice's clock buffers from a 50 ohm source, drives the input behind 150 ohm a
+       side and loads each output with its next stage, at reltol 5e-4.
+     - The `.ci/run` of commit c618ccd. A sample costs 130 to 182 CPU s, above the 120 CPU s
+       target.
+   * - E7
+     - The flow's rows stand pending as not built while the stock flow is on the machine.
+     - minor
+     - Not done yet: the flow is its own piece of work.
+     - Not run yet.
+   * - E8
+     - The memory deck ramps only +-12 mV, and `clock_vbc` used ideal clocks.
+     - minor
+     - The history deck replaces the memory deck as the samplers' memory figure, and it is clocked
+       from `clkbuf_cml` on the slice load, so `clock_vbc` reads the real clock level. The clock
+       bias now sits at the replica emitter, without the 0.2 V lift.
+     - Row `clock_vbc` (0.3 V, open): 0.21 to 0.34 V over the corners, over at ss_cold and by
+       0.2 mV at ss_hot.

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import select
 import shutil
 import subprocess
 import threading
@@ -321,3 +322,79 @@ def measures(log_text):
         except ValueError:
             continue
     return values
+
+
+class Pipe:
+    """ngspice in pipe mode, one command batch at a time, its output kept in a log.
+
+    A subclass names the error it raises. The time-out counts ngspice's own CPU seconds for
+    each batch, with a wall-clock backstop for a child that uses none.
+    """
+
+    error = RuntimeError
+
+    def __init__(self, folder, deck, log_name, timeout, env=None):
+        self.folder = pathlib.Path(folder)
+        self.log_path = self.folder / log_name
+        self.log = open(self.log_path, "w")
+        self.timeout = timeout
+        self.count = 0
+        self.child = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=env, bufsize=0)
+
+    def send(self, lines):
+        """Send commands; return their output, up to a marker echoed after them."""
+        self.count += 1
+        marker = f"@@end{self.count}@@"
+        try:
+            self.child.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {marker}"]).encode())
+            self.child.stdin.flush()
+        except BrokenPipeError as failure:
+            raise self.error(f"ngspice ended: {failure}") from failure
+        out, buffer = [], b""
+        first_cpu = child_cpu(self.child.pid) or 0.0
+        deadline = time.monotonic() + WALL_FACTOR * self.timeout
+        while True:
+            used = (child_cpu(self.child.pid) or first_cpu) - first_cpu
+            if used > self.timeout or time.monotonic() > deadline:
+                self.kill()
+                raise self.error(f"no answer from ngspice after {used:.0f} CPU s (limit {self.timeout:g})")
+            ready, _, _ = select.select([self.child.stdout], [], [], 5.0)
+            if not ready:
+                if self.child.poll() is not None:
+                    raise self.error(f"ngspice ended with exit {self.child.returncode}")
+                continue
+            chunk = os.read(self.child.stdout.fileno(), 65536)
+            if not chunk:
+                raise self.error(f"ngspice ended with exit {self.child.wait()}")
+            buffer += chunk
+            *done, buffer = buffer.split(b"\n")
+            for raw in done:
+                line = raw.decode("latin-1").rstrip("\r")
+                self.log.write(line + "\n")
+                if line.strip() == marker:
+                    self.log.flush()
+                    return "\n".join(out)
+                out.append(line)
+
+    def cpu(self):
+        return child_cpu(self.child.pid)
+
+    def close(self):
+        if self.child.poll() is None:
+            try:
+                self.child.stdin.write(b"quit\n")
+                self.child.stdin.flush()
+            except BrokenPipeError:
+                pass
+        try:
+            rest, _ = self.child.communicate(timeout=60)
+            self.log.write(rest.decode("latin-1"))
+        except subprocess.TimeoutExpired:
+            self.kill()
+        self.log.close()
+
+    def kill(self):
+        if self.child.poll() is None:
+            self.child.kill()
+            self.child.wait()

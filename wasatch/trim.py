@@ -4,8 +4,6 @@ import argparse
 import math
 import os
 import pathlib
-import select
-import subprocess
 import sys
 import time
 
@@ -323,72 +321,14 @@ def alterations(old, new, vdd):
     return lines
 
 
-class Pipe:
-    """ngspice in pipe mode, one command batch at a time, its output kept in a log."""
+class Pipe(spice.Pipe):
+    """The trim deck in ngspice's pipe mode."""
+
+    error = TrimError
 
     def __init__(self, folder, deck, env=None, timeout=COMMAND_CPU_S):
-        self.folder = pathlib.Path(folder)
-        self.log = open(self.folder / "trim_ramp.log", "w")
-        self.timeout = timeout
-        self.count = 0
-        self.child = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
-                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=env, bufsize=0)
+        super().__init__(folder, deck, "trim_ramp.log", timeout, env)
 
-    def send(self, lines):
-        """Send commands; return their output, up to a marker echoed after them."""
-        self.count += 1
-        marker = f"@@end{self.count}@@"
-        text = "".join(f"{line}\n" for line in [*lines, f"echo {marker}"])
-        try:
-            self.child.stdin.write(text.encode())
-            self.child.stdin.flush()
-        except BrokenPipeError as error:
-            raise TrimError(f"ngspice ended: {error}") from error
-        out = []
-        buffer = b""
-        first_cpu = spice.child_cpu(self.child.pid) or 0.0
-        deadline = time.monotonic() + spice.WALL_FACTOR * self.timeout
-        while True:
-            used = (spice.child_cpu(self.child.pid) or first_cpu) - first_cpu
-            if used > self.timeout or time.monotonic() > deadline:
-                self.kill()
-                raise TrimError(f"no answer from ngspice after {used:.0f} CPU s (limit {self.timeout:g})")
-            ready, _, _ = select.select([self.child.stdout], [], [], 5.0)
-            if not ready:
-                if self.child.poll() is not None:
-                    raise TrimError(f"ngspice ended with exit {self.child.returncode}")
-                continue
-            chunk = os.read(self.child.stdout.fileno(), 65536)
-            if not chunk:
-                raise TrimError(f"ngspice ended with exit {self.child.wait()}")
-            buffer += chunk
-            *lines_done, buffer = buffer.split(b"\n")
-            for raw in lines_done:
-                line = raw.decode("latin-1").rstrip("\r")
-                self.log.write(line + "\n")
-                if line.strip() == marker:
-                    self.log.flush()
-                    return "\n".join(out)
-                out.append(line)
-
-    def close(self):
-        if self.child.poll() is None:
-            try:
-                self.child.stdin.write(b"quit\n")
-                self.child.stdin.flush()
-            except BrokenPipeError:
-                pass
-        try:
-            rest, _ = self.child.communicate(timeout=60)
-            self.log.write(rest.decode("latin-1"))
-        except subprocess.TimeoutExpired:
-            self.kill()
-        self.log.close()
-
-    def kill(self):
-        if self.child.poll() is None:
-            self.child.kill()
-            self.child.wait()
 
 
 BAD = ("error", "timestep too small", "aborted", "singular", "fatal")

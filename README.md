@@ -47,23 +47,25 @@ quarter of its current fails `cold_training`, and the margin scan measures one p
 which took the logic from 3,347 to 1,269 flops. Eye height and width are read at the samplers' own
 thresholds.
 
-Open, and listed with its reason in `signoff/pending`, which CI prints: the error samplers decide a
-bit after a 0 as if their threshold sat some 20 mV higher, so the error path disagrees with the CTLE
-output at every corner (row `error_path`); the error samplers' memory of their last decision, 1.02
-to 1.22 mV against the project's 1 mV (row `sampler_memory`); the sampler clock pairs' forward Vbc, up
-to 0.50 V against the project's 0.3 V (row `clock_vbc`); the residual offset after trim
-(`latch_offset`), whose bench runs outside CI and finds the samplers' offsets wider than the trim
-range; the lane's CPU rate, above its target; the clock buffers' budget and the c2c delay; the
-layout, the flow and their rows.
+Each sampler's thresholds are read as the slice wires them: a `uic` transient through both
+phases steps every carry of the twelve threshold and trim DACs, and the DFE and lane benches take
+their thresholds from its measured bit weights. A history deck drives all six samplers with a
+full-swing previous bit of each sign and gives each sampler's threshold shift and own post cursor.
+The model takes each sampler's threshold gain, trim gain, offset and history from these decks,
+and the lane runs the model on its own bits and compares it with its dout and err pins.
 
-The trim bench (`make trim`, 20 mismatch samples at tt, schematic) ramps the input of both phases'
-samplers slowly up and down with their trims at code 0 and counts each sampler's decisions for
-its two switching points, runs the logic's own `trim_search` in Verilator on those points with
-1 mV rms of noise, and reads each residual on a last ramp at the codes found. On commit aebc15f
-16 samples left 0.5 to 4.5 mV, two had an error sampler whose offset lay past the +-31 mV trim
-range, and two stopped in the simulator. The offsets at code 0 spread with a standard deviation
-of 12.0 mV (speculative) and 15.6 mV (error samplers), mostly from the HBTs behind the preamp,
-whose gain is below one (design notes, "Offsets past the trim range").
+The trim bench runs in CI on 20 mismatch samples at tt. It ramps the input of both phases'
+samplers slowly with their trims at code 0 for each switching point, runs the logic's own
+`trim_search` in Verilator on those points with 1 mV rms of noise, and reads each residual on a
+last ramp at the codes found. The trims are about 2 mV a code in the speculative samplers (+-62 mV)
+and 3 mV in the error samplers (+-93 mV).
+
+Open, and listed with its reason in `signoff/pending`, which CI prints: the spread of the -alpha
+samplers' offsets against their trim range (3.9 and 4.4 sigma against 4.5); the error samplers'
+threshold shift after a full-swing bit (up to 8.75 mV against the project's 5 mV) and their own
+post cursor against the speculative samplers'; the clock pairs' forward Vbc at the slow corners;
+the error path and the model's error bits against the lane's pins; the lane's CPU rate; the clock
+buffers' budget and the c2c delay; the layout, the flow and their rows.
 
 The figures below come from the `.ci/run` of commit 842802b in a fresh clone (`signoff run`,
 benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
@@ -125,9 +127,14 @@ The tests (the command CI runs):
 
     make test
 
-`make lane` runs the bench `lane` at the typical corner through `signoff sim`. `make signoff`
-runs every bench (`blocks`, `checks`, `dfe`, `lane` and `logic`) at every corner, as CI does. `make trim` runs the trim bench's 20 mismatch
-samples at tt from its own configuration, `signoff/trim.toml`, outside CI. `python3 -m wasatch.logic` runs the logic's
+`make lane` runs the bench `lane` at the typical corner through `signoff sim`. It takes about 25
+minutes on one core (some 23 CPU minutes at tt in the runs of this release, most of it the lane's
+46 ns transient). Its last lines list every row it judges, met or missed. While rows of the lane
+still miss (today `error_path` and `model_sampling`), the command ends with an error from `make`,
+after it prints the open rows of `signoff/pending` with their reasons, so a lane with 0 errors in
+256 bits and those rows missed is the expected result. `make signoff` runs every bench (`blocks`,
+`checks`, `dfe`, `lane`, `logic` and `trim`) at every corner, as CI does. `make trim` runs the trim
+bench's 20 mismatch samples at tt, three at a time. `python3 -m wasatch.logic` runs the logic's
 testbench cases around the model and its reset test. `make crossed` runs every block deck at the
 crossed corners of `doc/crossed.rst` (about 30 minutes on two cores, outside CI). Each simulation
 runs in its own folder under `build/` with one ngspice thread.
