@@ -297,8 +297,10 @@ def test_operating_points_from_block_figures():
     assert amplitude == pytest.approx(0.29)
     assert codes["ev"] == codes["od"] == {"thp": 20, "thm": -20, "trp": 0, "trm": 0, "eth": 97, "etr": 0}
     assert static == pytest.approx({"plus": 0.041, "minus": -0.042, "error": 0.295})
-    with pytest.raises(history.HistoryError, match="error code"):
-        history.operating_points({**figures, "err_mv_per_code": 1.0})
+    print("a DAC too weak for the full swing holds the error samplers at its top code")
+    weak, _, weak_static = history.operating_points({**figures, "err_mv_per_code": 1.0})
+    assert weak["ev"]["eth"] == weak["od"]["eth"] == history.ERROR_FULL_SCALE
+    assert weak_static["error"] == pytest.approx(0.259)
     with pytest.raises(history.HistoryError, match="err_offset_mv"):
         history.operating_points({name: value for name, value in figures.items() if name != "err_offset_mv"})
     with pytest.raises(history.HistoryError, match="h0"):

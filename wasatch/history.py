@@ -326,9 +326,12 @@ def operating_points(figures):
     if min(gains.values()) <= 0:
         raise HistoryError("a threshold DAC has no positive volts a code")
     alpha = max(1, min(dfe.CODE_RAIL, round(1e3 * h1 / 2 / np.mean([gains["plus"], gains["minus"]]))))
-    error = round(1e3 * amplitude / gains["err"])
-    if not 0 < error <= ERROR_FULL_SCALE:
-        raise HistoryError(f"the full swing needs error code {error}, outside 1 to {ERROR_FULL_SCALE}")
+    # Hold the error code within its DAC, so a DAC too weak for the full swing still gives the
+    # model its figures and fails the training rows rather than stopping the bench.
+    wanted = round(1e3 * amplitude / gains["err"])
+    error = max(1, min(ERROR_FULL_SCALE, wanted))
+    if error != wanted:
+        progress(f"history: the full swing needs error code {wanted}, so the error samplers sit at code {error}")
     phase_codes = dfe.phase_codes(alpha, error)
     static = {"plus": 1e-3 * (alpha * gains["plus"] + offsets["plus"]),
               "minus": 1e-3 * (-alpha * gains["minus"] + offsets["minus"]),

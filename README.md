@@ -67,43 +67,47 @@ post cursor against the speculative samplers'; the clock pairs' forward Vbc at t
 the error path and the model's error bits against the lane's pins; the lane's CPU rate; the clock
 buffers' budget and the c2c delay; the layout, the flow and their rows.
 
-The figures below come from the `.ci/run` of commit 842802b in a fresh clone (`signoff run`,
-benches `blocks`, `checks`, `dfe`, `lane` and `logic`). Lane, block, clock and DFE figures are
-schematic; training, wake, reach and eye width are model figures.
+The figures below come from the `.ci/run` of commit c618ccd in a fresh clone (`signoff run`,
+benches `blocks`, `checks`, `dfe`, `lane`, `logic` and `trim`). Lane, block, clock and DFE figures
+are schematic; training, wake, reach and eye width at 1e-12 are model figures.
 
 | Figure | Limit | Value | From | Run |
 |---|---|---|---|---|
-| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt, 0 of 256 at ss_hot, 0 of 256 at ss_cold, 0 of 256 at ff_cold | schematic | `lane` |
-| Lane words through the RTL capture and checker | 0 replay faults | lock, 0 errors at tt, lock, 0 errors at ss_hot, lock, 0 errors at ss_cold, lock, 0 errors at ff_cold | schematic and RTL | `lane` |
-| CML latches undecided or never turning | 0 | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `lane` |
-| Error path against the CTLE output (open) | 0 pins | 3 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold | schematic | `lane` |
-| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 486 tt, 576 ss_hot, 490 ss_cold, 378 ff_cold mVppd | schematic | `lane` |
-| Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.86 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
-| Energy at tt | at most 25 pJ/bit | 23.0 pJ/bit (89.2 mA from vcc, 5.7 mA from vdd) | schematic | `lane`, tt |
-| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd (805.5 at the loaded channel input) | bench transmitter | `lane` |
-| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.87 tt, 0.14 ss_hot, 1.12 ss_cold, 0.79 ff_cold % | model and schematic | `lane` |
-| Sampler memory, worst of three (open) | at most 1 mV (project) | 1.22 tt, 1.22 ss_hot, 1.02 ss_cold, 1.22 ff_cold mV (the error sampler; the speculative samplers 0.82, 0.82, 0.82 and 1.02) | schematic, nominal | `lane` |
-| Sampler clock pairs' forward Vbc (open) | at most 0.3 V (project) | 0.44 tt, 0.38 ss_hot, 0.50 ss_cold, 0.48 ff_cold V | schematic, nominal, ideal clocks | `lane` |
-| Residual offset after trim (open, outside CI) | at most 8 mV, 20 samples | 0.5 to 4.5 mV in 16 samples at tt, at least 10 mV in two, two lost in the simulator | schematic, mismatch | `make trim` on commit aebc15f |
-| DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 tt, 0 ss_hot, 0 ss_cold, 0 ff_cold | schematic | `dfe` |
-| DFE loop slack | at least 0 ps | 67.5 tt, 57.8 ss_hot, 63.2 ss_cold, 74.6 ff_cold ps | schematic | `dfe` |
-| Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.9 ss_hot, 24.6 ss_cold, 22.2 ff_cold us | model, real logic | `blocks` |
-| Warm wake to error-free PRBS-7 | at most 4 us | 1.92 tt, 1.92 ss_hot, 1.92 ss_cold, 1.92 ff_cold us | model, real logic | `blocks` |
-| dLev(1,1) reach | at most 90 % (project) | 56 tt, 64 ss_hot, 62 ss_cold, 47 ff_cold % | model codes | `blocks` |
+| PRBS-7 bit errors, transistor lane | 0 | 0 of 256 at tt, ss_hot, ss_cold and ff_cold | schematic | `lane` |
+| Lane words through the RTL capture and checker | 0 replay faults | lock, 0 errors at every corner | schematic and RTL | `lane` |
+| CML latches undecided or never turning | 0 | 0 at every corner | schematic | `lane` |
+| Error path against the CTLE output (open) | 0 pins | 2 tt, 1 ss_hot, 2 ss_cold, 3 ff_cold | schematic | `lane` |
+| Model on the lane's bits against its pins (open) | 0 bits (project) | 0 of 256 data bits at every corner; 6 tt, 3 ss_hot, 4 ss_cold, 4 ff_cold of 16 error bits | model and schematic | `lane` |
+| Conditioned eye height at the samplers' thresholds, decision instant | at least 50 mVppd at the slow corners, extracted | 482 tt, 574 ss_hot, 488 ss_cold, 383 ff_cold mVppd | schematic | `lane` |
+| Conditioned eye width at the samplers' thresholds | at least 0.45 UI (stretch) | 0.90 tt, 0.88 ss_hot, 0.88 ss_cold, 0.92 ff_cold UI | schematic | `lane` |
+| Energy at tt | at most 25 pJ/bit | 22.6 pJ/bit (87.6 mA from vcc, 6.1 mA from vdd) | schematic | `lane`, tt |
+| Launch swing into 50 ohm per side | 795 to 805 mVppd | 800.0 mVppd | bench transmitter | `lane` |
+| Model eye against the transistors' at the samplers' thresholds | within 20 % | 0.83 tt, 0.33 ss_hot, 1.25 ss_cold, 0.69 ff_cold % | model and schematic | `lane` |
+| Residual offset after trim | at most 8 mV, 20 samples | 3.0 to 6.0 mV, no trim failure in any sample | schematic, mismatch, tt | `trim` |
+| Offset spread at code 0 against the trim range (two open) | at most range / 4.5 (project) | +alpha 12.9 and 12.3 mV, -alpha 15.7 and 14.0 mV (range 62 mV), error 17.8 and 17.9 mV (range 93 mV), even and odd | schematic, mismatch, tt | `trim` |
+| Threshold shift after a full-swing bit, worst of six (open) | at most 5 mV (project) | 6.25 tt, 8.75 ss_hot, 1.25 ss_cold, 3.75 ff_cold mV | schematic, nominal | `blocks` |
+| Own post cursor, error against speculative sampler (open) | at most 1 % of h0 (project) | 1.29 tt, 1.22 ss_hot, 0.20 ss_cold, 0.84 ff_cold % | schematic, nominal | `blocks` |
+| Sampler clock pairs' forward Vbc (open) | at most 0.3 V (project) | 0.258 tt, 0.300 ss_hot, 0.340 ss_cold, 0.206 ff_cold V | schematic, clocks from `clkbuf_cml` | `blocks` |
+| Worst DNL of the twelve DACs, non-monotonic DACs | at most 0.5 LSB, 0 (project) | 0.18 tt, 0.12 ss_hot, 0.09 ss_cold, 0.35 ff_cold LSB; 0 at every corner | schematic | `blocks` |
+| DFE loop on a post tap over its main tap | 0 of 127 wrong | 0 at every corner | schematic | `dfe` |
+| DFE loop slack | at least 0 ps | 67.5 tt, 57.8 ss_hot, 63.2 ss_cold, 74.5 ff_cold ps | schematic | `dfe` |
+| Cold training, reset to error-free PRBS-7 | at most 40 us | 23.6 tt, 24.6 ss_hot, 23.9 ss_cold, 22.4 ff_cold us | model, real logic | `blocks` |
+| Warm wake to error-free PRBS-7 | at most 4 us | 1.92 us at every corner | model, real logic | `blocks` |
+| dLev(1,1) reach | at most 90 % (project) | 53 tt, 62 ss_hot, 59 ss_cold, 45 ff_cold % | model codes | `blocks` |
 | Model eye width at 1e-12 | at least 0.30 UI (stretch) | 0.90 tt, 0.91 ss_hot, 0.91 ss_cold, 0.89 ff_cold UI (estimate, 1 mV rms noise, 0.8 ps rms jitter) | model | `blocks` |
 | Channel loss at 5 GHz | 14.0 to 14.6 dB | 14.31 dB at every corner | channel model | `blocks` |
 | CTLE boost at 5 GHz, top code | at least 6 dB at the slow corners, extracted | 10.76 tt, 11.22 ss_hot, 11.48 ss_cold, 9.90 ff_cold dB | schematic | `blocks` |
-| Threshold DAC step at the sampler input | (about 2 mV) | 1.98 tt, 2.12 ss_hot, 1.83 ss_cold, 1.87 ff_cold mV error samplers; 1.93 tt, 2.06 ss_hot, 1.77 ss_cold, 1.83 ff_cold mV speculative | schematic | `blocks` |
-| Wake time the model takes (nbias or DAC lines, the later) | (model wake time) | 35.9 tt, 41.4 ss_hot, 35.5 ss_cold, 32.3 ff_cold ns | schematic | `blocks` |
-| DAC lines dead at the wake, threshold drift over the last 30 ns | 0, at most 0.2 mV (project) | 0 lines at every corner; 0.031 tt, 0.030 ss_hot, 0.027 ss_cold, 0.030 ff_cold mV | schematic | `blocks` |
-| Clock buffer skew on the slice loads | at most 15 ps (project) | 9.9 tt, 13.1 ss_hot, 11.5 ss_cold, 7.6 ff_cold ps | schematic | `checks` |
+| Threshold and trim steps at the sampler input | (about 2 and 2 or 3 mV) | threshold 1.99 tt, 2.13 ss_hot, 1.84 ss_cold, 1.87 ff_cold mV (error); trim 2.07, 2.23, 1.93, 1.93 mV (speculative) and 3.02, 3.24, 2.83, 2.84 mV (error) | schematic, DAC transfer deck | `blocks` |
+| Wake time the model takes (nbias or DAC lines, the later) | (model wake time) | 35.9 tt, 41.3 ss_hot, 35.5 ss_cold, 32.3 ff_cold ns | schematic | `blocks` |
+| DAC lines dead at the wake, threshold drift over the last 30 ns | 0, at most 0.2 mV (project) | 0 lines at every corner; 0.036 tt, 0.034 ss_hot, 0.031 ss_cold, 0.034 ff_cold mV | schematic | `blocks` |
+| Clock buffer skew on the slice loads | at most 15 ps (project) | 9.8 tt, 12.9 ss_hot, 11.4 ss_cold, 7.6 ff_cold ps | schematic | `checks` |
 | Word clock capture from the nearest shift | at least 25 % (project) | 37 tt, 31 ss_hot, 38 ss_cold, 40 ff_cold % | schematic | `checks` |
-| Logic testbench failures, reset unknowns | 0, 0 | 0 failed checks in 14 case runs, 0 unknown outputs | RTL and model | `logic` |
+| Logic testbench failures, reset unknowns | 0, 0 | 0, 0 | RTL and model | `logic` |
 
 The eye height and boost rows are judged by the specification on the extracted lane, which waits
-for the layout, so the schematic figures above stand in. The model takes one threshold gain for
-all six samplers, the mean of the three that the sampler deck measures, and the measured half-code
-offsets. A short run proves no low error rate: 256 bits were compared at each corner, and the eye
+for the layout, so the schematic figures above stand in. The model takes each sampler's threshold gain,
+trim gain and offset from the DAC transfer deck and its moves with the previous bit from the
+history deck. A short run proves no low error rate: 256 bits were compared at each corner, and the eye
 width at 1e-12 is a model estimate with the noise and jitter stated.
 
 ![Pulse response at the CTLE output for each boost code, tt, schematic](doc/plots/frontend_pulse_tt.png)
