@@ -403,8 +403,8 @@ the run or test that covers it. "Not run yet" means that no run covers the findi
      - The `trim` bench and its rows are in the slice's configuration. Its deck clocks both phases
        through the slice's clock buffers from a 50 ohm source, drives the input behind 150 ohm a
        side and loads each output with its next stage, at reltol 5e-4.
-     - The `.ci/run` of commit c618ccd. A sample costs 130 to 182 CPU s, above the 120 CPU s
-       target.
+     - The `.ci/run`s of commits c618ccd and e2c4bcc. A sample costs 145 to 190 CPU s, above the
+       120 CPU s target, and the whole CI 185 and 224 CPU minutes, above its 180 (open).
    * - E7
      - The flow's rows stand pending as not built while the stock flow is on the machine.
      - minor

@@ -158,8 +158,8 @@ Data-present detect
 ~~~~~~~~~~~~~~~~~~~
 
 An error sampler decides 1 on an idle line only while its threshold lies inside the untrimmed
-offset range, so a threshold at or above DET (default 40 codes, about 80 mV) sees ones only from
-data. Data is present when the error samplers decide 1 at least DETECT_COUNT times in a window of
+offset range, so a threshold at or above DET (default 48 codes, about 96 mV, above the error
+samplers' untrimmed offsets that occur) sees ones only from data. Data is present when the error samplers decide 1 at least DETECT_COUNT times in a window of
 DETECT_WINDOW words. A phase's error bits count only while its threshold has been at or above DET
 for LATENCY words, which covers the waits at DET, the other phase during a trim slot and both
 phases at their dLev levels while the loops run. The detect gates every loop update and the PRBS
@@ -490,7 +490,7 @@ straight from the coarse to the fine step.
    * - 0x30
      - DET
      - rw
-     - 40
+     - 48
      - detect level, signed
    * - 0x31
      - DETECT_COUNT

@@ -132,8 +132,8 @@ The tests (the command CI runs):
     make test
 
 `make lane` runs the bench `lane` at the typical corner through `signoff sim`. It takes about 25
-minutes on one core (some 23 CPU minutes at tt in the runs of this release, most of it the lane's
-46 ns transient). Its last lines list every row it judges, met or missed. While rows of the lane
+minutes on one core (25 CPU minutes at tt in the `.ci/run` of commit e2c4bcc, 19 of them the
+lane's 46 ns transient). Its last lines list every row it judges, met or missed. While rows of the lane
 still miss (today `error_path` and `model_sampling`), the command ends with an error from `make`,
 after it prints the open rows of `signoff/pending` with their reasons, so a lane with 0 errors in
 256 bits and those rows missed is the expected result. `make signoff` runs every bench (`blocks`,
@@ -157,24 +157,26 @@ runs in its own folder under `build/` with one ngspice thread.
 
 ## Bench times
 
-Times of each bench in the `.ci/run` of commit 842802b in a fresh clone on 8 cores, which took
-26.0 minutes in all (104 minutes of user CPU time, against 125 at commit e59a251, 173 at commit
-36d08b7, 307 at commit b91fcb8 and 213 at commit bfce8a3): install and tests 156 s (520 tests),
-the spec check 1244 s and the faults check 156 s. The corners of a bench run side by side, and the
-lane bench repeats the block runs that it needs, because benches share no results. Sign-off
-started the `blocks` runs and the lanes together, then `logic`, `checks` and `dfe` as cores came
-free, so the slowest lane (ff_cold, 20.7 minutes from its start) set the spec check's time. The
-faults start together after the spec check, and each reruns its row's bench at that row's corners
-as cores come free.
+Times of each bench in the `.ci/run` of commit e2c4bcc in a fresh clone on 8 cores, which ended
+`SIGNOFF OPEN` after 38.1 minutes and 224 minutes of user CPU time (`/usr/bin/time`): install and
+tests 178 s (654 tests), the spec check 1846 s and the faults check 262 s. The `.ci/run` of commit
+c618ccd, with the same figures, took 31.6 minutes and 185 CPU minutes, with one fault stopped early
+(the quartered-unit fault, since cured). Every bench ran some 15 to 25 % slower in the second run,
+so the load of the host sets part of the difference. Either way CI is over its budget of 180 CPU
+minutes, which a machine of two cores needs to finish within 120 minutes, and this stays open
+(`ci_cpu` in `signoff/pending`). The corners of a bench run side by side, and the lane bench
+repeats the block runs that it needs, because benches share no results. The faults start together
+after the spec check, and each reruns its row's bench at that row's corners.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `blocks`, decks two at a time, then the model and the logic | 1.1 min (decks 57 CPU s) | 1.1 min (63) | 1.0 min (58) | 1.0 min (60) |
-| `checks` | 1.4 min | 1.6 min | 1.5 min | 1.8 min |
-| `dfe`, its transient of 25.4 ns | 1.9 min (92 CPU s) | 1.7 min (82) | 2.3 min (119) | 2.2 min (123) |
-| `lane`, whole bench | 17.3 min | 14.9 min | 20.0 min | 20.7 min |
-| `lane` transient (46 ns) | 16.1 min (19.9 CPU s/ns, 23.8 in the data phase) | 13.6 min (16.8, 20.0) | 18.8 min (23.8, 28.9) | 19.5 min (24.3, 29.0) |
-| `lane` memory deck, beside the transient | 2.0 min (83 CPU s) | 1.8 min (79) | 2.3 min (96) | 2.1 min (93) |
+| `blocks`: decks two at a time (CPU s) | 114 | 124 | 123 | 116 |
+| `blocks`: DAC transfer deck, among the decks (CPU s) | 53 | 51 | 57 | 55 |
+| `blocks`: history deck, after the decks (CPU s) | 154 | 125 | 206 | 233 |
+| `dfe`: DAC transfer, then the loop (CPU s) | 68 + 156 | 68 + 139 | 73 + 185 | 68 + 198 |
+| `lane`: block part, decks and history (CPU s) | 138 + 144 | 137 + 125 | 143 + 181 | 145 + 213 |
+| `lane`: transient of 46 ns | 19.3 min (24.4 CPU s/ns, 29.4 in the data phase) | 16.9 min (21.1, 25.6) | 23.2 min (29.4, 35.7) | 25.2 min (32.2, 38.7) |
+| `trim`: 20 mismatch samples at tt | 149 to 190 CPU s a sample, 57 CPU minutes in all | | | |
 
 The lane runs with KLU and Gear integration at reltol 5e-4, `trtol=1`, `rshunt=1e12` and an 8 ps
 step limit. The step limit set its step, so 8 ps instead of 4 ps took some 16 % fewer Newton
@@ -182,15 +184,10 @@ iterations; with 8 ps alone the lane stopped with a time step too small at ss_co
 after a singular matrix, and 1 Tohm from every node to ground carried it through. After the
 samplers' neutralisation the tt lane stopped again at the default reltol, and reltol 5e-4 carried
 every corner through (design notes, "Lane stall after the neutralised samplers"). Its data phase
-cost 20.0 to 29.0 CPU s/ns over the corners in this run, against 28.8 to 43.5 at commit 36d08b7
-at the default reltol, still above the 25 CPU s/ns that is the target at the cold corners (open).
-This machine was less loaded in this run, and the CPU time of a whole run has varied by some 15 %
-between runs of the same figures, so part of the fall is the load. The `dfe` bench runs at `trtol=1` instead of
-reltol 1e-4, the `ctle_ac` deck sweeps only the boost codes 0 and 7, each Verilator testbench is
-built once a run under `build/verilator`, and the select-swap fault is judged on a row at ss_hot
-alone. Simulator time-outs count ngspice's own CPU seconds, so a loaded or smaller machine meets
-the same limits. On a machine of two cores the same CPU time would take at least 52 minutes.
-The `.ci/run`s of commits e59a251 (31.0 minutes, 125 CPU minutes) and 276cee9 (30.3 minutes,
-121 CPU minutes) printed the same figures. `make crossed` and `make trim` are not part of CI. `make trim` on commit aebc15f took 19.3 minutes
-on 8 cores beside five lane runs, eight samples at a time, and 74 CPU minutes (208 to 258 CPU s a
-sample), which is why the trim bench stays outside CI.
+cost 22.9 to 31.1 CPU s/ns over the corners in the `.ci/run` of commit c618ccd and 25.6 to 38.7 in
+that of commit e2c4bcc, above the 25 CPU s/ns that is the target at the cold corners (open). The
+`dfe` bench runs at `trtol=1` instead of reltol 1e-4, the `ctle_ac` deck sweeps only the boost
+codes 0 and 7, each Verilator testbench is built once a run under `build/verilator`, and the
+select-swap, quartered-unit, reversed-boost and crossed-code-line faults are each judged on a row
+at one corner. Simulator time-outs count ngspice's own CPU seconds, so a loaded or smaller machine
+meets the same limits. `make crossed` is not part of CI.
